@@ -1,0 +1,17 @@
+* opxtalk: $title
+$header
+
+vvdd vdd 0 $vdd
+vvss vss 0 0
+viovdd iovdd 0 $iovdd
+viovss iovss 0 0
+vin $input 0 $level
+xdut $ports $cell
+
+.control
+set num_threads=1
+op
+$prints
+quit
+.endc
+.end

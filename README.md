@@ -1,0 +1,45 @@
+# opxtalk
+
+opxtalk characterises the output and input pads of the IHP sg13g2_io library with ngspice, for crosstalk sign-off
+of an I/O ring. It repairs the kit's pad netlist so that ngspice 45 can run it, measures each pad at the three kit
+corners on the grids of the architecture, and writes Liberty that OpenSTA and Yosys read. The linear driver models,
+the XSIM crosstalk solver, the crosstalk tables, SPEF and the transistor playback follow in later parts; what is not
+built yet stands in `signoff/pending`.
+
+## Set-up
+
+The machine needs Python 3.11, ngspice 45, Yosys, OpenSTA and the ihp-sg13g2 kit under `PDK_ROOT` (default
+`/opt/pdk`). The machine's default `PDK` is another kit, so every ngspice run of opxtalk sets `PDK=ihp-sg13g2` for
+itself.
+
+| purpose | command |
+| --- | --- |
+| main job: characterise every cell at every corner and write `lib/` | `pip install -e . && opxtalk all` |
+| tests | `pip install -e ".[test]" && python3 -m pytest` |
+
+`opxtalk all` takes about 1,000 ngspice runs and uses every core. Its bulk results stay in `build/`.
+
+| command | what it does |
+| --- | --- |
+| `opxtalk netlist` | writes the characterisation netlist, `build/netlist/sg13g2_io.spi` |
+| `opxtalk characterise` | characterises cells into `build/lib/CORNER/CELL.json`, `.lib` and `.crossings.csv` |
+| `opxtalk merge` | merges the characterised cells of a corner into `lib/opxtalk_CORNER.lib` |
+
+## Cells
+
+| cell | arc | grid, input slew (ns) by load (pF) |
+| --- | --- | --- |
+| sg13g2_IOPadOut16mA | c2p to pad | 0.02 to 1.6 by 0.1 to 20 |
+| sg13g2_IOPadIn | pad to p2c | 0.1 to 8 by 0.001 to 0.1 |
+
+## Sign-off
+
+The project is signed off by the `signoff` command, a tool that the project needs on the machine. It reads
+`signoff/opxtalk.toml`, which includes the locked specification `signoff/opxtalk.limits.toml`, simulates the Liberty
+again with ngspice and prints its verdict on its last line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
+that every failure stands in `signoff/pending`, which also lists each part of the specification not built yet.
+
+    signoff run signoff/opxtalk.toml
+
+CI runs `.ci/run`, which installs the package, runs the tests, characterises the typical corner afresh, compares it
+with the committed Liberty and runs signoff whole.
