@@ -7,7 +7,6 @@ arc bound at the middle of a table interval, that interval is split, up to two l
 
 import csv
 import json
-import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -24,7 +23,6 @@ PAD_SLEWS = (0.1, 0.2, 0.5, 1, 2, 4, 8)
 P2C_LOADS = (0.001, 0.005, 0.01, 0.02, 0.05, 0.1)
 
 
-
 @dataclass(frozen=True)
 class Arc:
     cell: str
@@ -35,6 +33,7 @@ class Arc:
     output_supply: str
     slews: tuple
     loads: tuple
+    # A rough output resistance that only sizes the settle window. A window that proves too short fails the run.
     drive_ohms: float
     area: float = 14400.0
 
@@ -180,6 +179,21 @@ def misses(grid, centre, slews, loads, i, j):
         guess = sum(one[name] for one in corners) / 4
         if abs(guess - centre[name]) > bound(centre[name]):
             found.append((name, guess, centre[name]))
+    return found
+
+
+def unresolved(result):
+    """[(slew, load, figures)] of final grid intervals whose centre interpolation still misses the arc bound."""
+    slews, loads = result["slews"], result["loads"]
+    found = []
+    for i in range(len(slews) - 1):
+        for j in range(len(loads) - 1):
+            point = ((slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2)
+            entry = result["checked"].get(point)
+            if entry is None:
+                raise CharacterisationError(f"the centre {point} of a table interval was never simulated")
+            if entry["missed"]:
+                found.append((*point, entry["missed"]))
     return found
 
 
@@ -414,6 +428,11 @@ def merge(corner, cells, source, target, command):
         name, result = load(Path(source) / corner.name / f"{cell}.json")
         if name != cell:
             raise CharacterisationError(f"{source}/{corner.name}/{cell}.json holds {name}")
+        if missed := unresolved(result):
+            slew, load_pf, figures = missed[0]
+            raise CharacterisationError(f"{cell} at {corner.name}: interpolation still misses the arc bound for "
+                                        f"{', '.join(figures)} at slew {slew:g} ns, load {load_pf:g} pF; "
+                                        "leave the cell out of the library and list it in signoff/pending")
         results[cell] = result
     path = Path(target) / f"opxtalk_{corner.name}.lib"
     path.parent.mkdir(parents=True, exist_ok=True)

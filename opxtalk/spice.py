@@ -68,6 +68,7 @@ def environment():
 
 def control(measures, tstop, tmax, steps=STEP_BUDGET, tstep=None):
     """The .control block of a transient: step budget, run, measures and the end time reached."""
+    # The deck has no .tran card, because ngspice -b runs such a card once more besides any analysis started here.
     lines = [".control", "set num_threads=1", f"stop after {int(steps)}",
              f"tran {tstep or tmax:.6g} {tstop:.6g} 0 {tmax:.6g}"]
     lines += list(measures)

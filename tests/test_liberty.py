@@ -89,8 +89,25 @@ def fake_result(arc):
         figures |= {f"energy_{supply}_{edge}": 1e-12 for supply in liberty.SUPPLIES}
     slews, loads = list(arc.slews[:3]), list(arc.loads[:2])
     grid = {(s, l): dict(figures, delay_rise=s * 1e-9 + l * 1e-10) for s in slews for l in loads}
-    return {"slews": slews, "loads": loads, "grid": grid, "checked": {},
+    checked = {((slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2): {"missed": [], "figures": figures}
+               for i in range(len(slews) - 1) for j in range(len(loads) - 1)}
+    return {"slews": slews, "loads": loads, "grid": grid, "checked": checked,
             "leakage": {0: {"vdd": 1e-10, "iovdd": 2e-10}, 1: {"vdd": 3e-10, "iovdd": 4e-10}}}
+
+
+def test_merge_leaves_out_a_cell_that_still_misses(tmp_path):
+    corner = kit.corner(TYP)
+    arc = liberty.arc_of("sg13g2_IOPadOut16mA")
+    result = fake_result(arc)
+    last = max(result["checked"])
+    result["checked"][last]["missed"] = ["delay_fall"]
+    liberty.save(arc.cell, corner, result, tmp_path)
+    with pytest.raises(liberty.CharacterisationError, match="delay_fall"):
+        liberty.merge(corner, [arc.cell], tmp_path, tmp_path / "lib", "opxtalk merge")
+
+    del result["checked"][last]
+    with pytest.raises(liberty.CharacterisationError, match="never simulated"):
+        liberty.unresolved(result)
 
 
 def test_written_library_reads_back(tmp_path):
