@@ -139,13 +139,16 @@ def repair(text):
     lines = text.split("\n")
 
     # subcircuits with a floating rppd body, and those of them without a ground port
-    floating, portless, subcircuit = set(), set(), None
-    for line in lines:
+    floating, portless, subcircuit, ports = set(), set(), None, []
+    for number, line in enumerate(lines):
         words = line.split()
-        if words[:1] == [".subckt"]:
-            subcircuit = words[1]
-            ports = words[2:]
+        if words[:1] and words[0].lower() == ".subckt":
+            subcircuit, ports = words[1], words[2:]
+        elif words[:1] and words[0].lower() == ".ends":
+            subcircuit, ports = None, []
         elif words[:1] and words[0][0] in "Xx" and "sub!" in words and _master(words) == "rppd":
+            if subcircuit is None:
+                raise KitError(f"line {number + 1}: an rppd body on sub! outside any subcircuit has no iovss to tie to")
             floating.add(subcircuit)
             if "iovss" not in ports:
                 portless.add(subcircuit)
@@ -154,7 +157,7 @@ def repair(text):
     for number, line in enumerate(lines):
         words = line.split()
         new = line
-        if words[:1] == [".subckt"] and words[1] in portless:
+        if words[:1] and words[0].lower() == ".subckt" and words[1] in portless:
             new = line.rstrip() + " iovss"
         elif words[:1] and words[0][0] in "Xx":
             master = _master(words)

@@ -182,6 +182,26 @@ def misses(grid, centre, slews, loads, i, j):
     return found
 
 
+def worst_centre(result):
+    """(share of the arc bound, figure, slew, load) of the worst centre interpolation of the final grid."""
+    slews, loads, grid = result["slews"], result["loads"], result["grid"]
+    worst = None
+    for i in range(len(slews) - 1):
+        for j in range(len(loads) - 1):
+            point = ((slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2)
+            if point not in result["checked"]:
+                raise CharacterisationError(f"the centre {point} of a table interval was never simulated")
+            centre = result["checked"][point]["figures"]
+            for name in TIMED:
+                guess = sum(grid[(slews[a], loads[b])][name] for a in (i, i + 1) for b in (j, j + 1)) / 4
+                share = abs(guess - centre[name]) / bound(centre[name])
+                if worst is None or share > worst[0]:
+                    worst = (share, name, *point)
+    if worst is None:
+        raise CharacterisationError("the grid has no interval")
+    return worst
+
+
 def unresolved(result):
     """[(slew, load, figures)] of final grid intervals whose centre interpolation still misses the arc bound."""
     slews, loads = result["slews"], result["loads"]

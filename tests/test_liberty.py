@@ -76,6 +76,16 @@ def test_load_refuses_garbled_and_incomplete_results(tmp_path):
         liberty.load(holed)
 
 
+def test_decks_start_the_transient_once():
+    corner = kit.corner(TYP)
+    for arc in liberty.ARCS.values():
+        deck, _, _, _ = liberty.point_deck(arc, corner, arc.slews[0], arc.loads[0])
+        lines = [line.strip().lower() for line in deck.splitlines()]
+        assert not [line for line in lines if line.startswith(".tran") or line == "run"]
+        assert len([line for line in lines if line.startswith("tran ")]) == 1
+        assert "set num_threads=1" in lines and any(line.startswith("stop after ") for line in lines)
+
+
 def test_unknown_cell_is_refused():
     with pytest.raises(liberty.CharacterisationError):
         liberty.arc_of("sg13g2_IOPadOut4mA")
@@ -93,6 +103,24 @@ def fake_result(arc):
                for i in range(len(slews) - 1) for j in range(len(loads) - 1)}
     return {"slews": slews, "loads": loads, "grid": grid, "checked": checked,
             "leakage": {0: {"vdd": 1e-10, "iovdd": 2e-10}, 1: {"vdd": 3e-10, "iovdd": 4e-10}}}
+
+
+def test_worst_centre_is_picked_in_either_order():
+    arc = liberty.arc_of("sg13g2_IOPadOut16mA")
+    result = fake_result(arc)
+    slews, loads, grid = result["slews"], result["loads"], result["grid"]
+    centres = sorted(result["checked"])
+    exact = {}
+    for i, point in enumerate(centres):
+        exact[point] = {name: sum(grid[(s, l)][name] for s in slews[i:i + 2] for l in loads) / 4 for name in liberty.TIMED}
+
+    for first, second in ((1.01, 1.03), (1.03, 1.01)):
+        for point, factor in zip(centres, (first, second)):
+            result["checked"][point]["figures"] = dict(exact[point], delay_rise=exact[point]["delay_rise"] * factor)
+        share, figure, slew, load = liberty.worst_centre(result)
+        worst = centres[0] if first > second else centres[1]
+        assert figure == "delay_rise" and (slew, load) == worst
+        assert share == pytest.approx(0.03 / 1.03 * 100 / liberty.ARC_PCT, rel=1e-6)
 
 
 def test_merge_leaves_out_a_cell_that_still_misses(tmp_path):
