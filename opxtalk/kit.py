@@ -138,8 +138,8 @@ def repair(text):
     """(repaired text, [(line number, old line, new line)]) of the kit's sg13g2_io netlist."""
     lines = text.split("\n")
 
-    # subcircuits with a floating rppd body, and those of them without a ground port
-    floating, portless, subcircuit, ports = set(), set(), None, []
+    # subcircuits whose floating rppd body has no ground port to go to
+    portless, subcircuit, ports = set(), None, []
     for number, line in enumerate(lines):
         words = line.split()
         if words[:1] and words[0].lower() == ".subckt":
@@ -149,7 +149,6 @@ def repair(text):
         elif words[:1] and words[0][0] in "Xx" and "sub!" in words and _master(words) == "rppd":
             if subcircuit is None:
                 raise KitError(f"line {number + 1}: an rppd body on sub! outside any subcircuit has no iovss to tie to")
-            floating.add(subcircuit)
             if "iovss" not in ports:
                 portless.add(subcircuit)
 

@@ -77,17 +77,16 @@ def control(measures, tstop, tmax, steps=STEP_BUDGET, tstep=None):
 
 
 def parse(text):
-    """{name: value} of the 'name = number' lines, and the names of failed measures."""
-    values, failed = {}, set()
+    """{name: value} of the 'name = number' lines, and {name: line} of failed or unreadable results."""
+    values, failed = {}, {}
     for line in text.splitlines():
         if match := FAILED_MEASURE.match(line):
-            failed.add(match[1].lower())
-            continue
-        if match := RESULT.match(line):
+            failed[match[1].lower()] = line.strip()
+        elif match := RESULT.match(line):
             try:
                 values[match[1].lower()] = float(match[2])
             except ValueError:
-                continue
+                failed[match[1].lower()] = line.strip()
     return values, failed
 
 
@@ -116,14 +115,14 @@ def check(folder, text, code, expect=(), tstop=None):
     if found := [line.strip() for line in text.splitlines() if FAILURES.search(line)]:
         raise RunError(f"{folder}: {found[0][:200]}")
     values, failed = parse(text)
-    if failed:
-        raise RunError(f"{folder}: measure {sorted(failed)[0]} failed")
     if tstop is not None:
         if "tend" not in values:
             raise RunError(f"{folder}: the run printed no end time")
         if values["tend"] < tstop * (1 - 1e-9):
             raise RunError(f"{folder}: the transient stopped at {values['tend']:.4g} s of {tstop:.4g} s (step budget)")
     wanted = {name.lower() for name in expect}
+    if bad := sorted(name for name in failed if name in wanted or "meas" in failed[name]):
+        raise RunError(f"{folder}: measure {bad[0]} failed: {failed[bad[0]][:120]}")
     if missing := sorted(wanted - values.keys()):
         raise RunError(f"{folder}: no result for {missing[0]}")
     if bad := sorted(name for name in wanted if not math.isfinite(values[name])):
