@@ -18,5 +18,5 @@ error of each, as a share of the arc bound.
 | slow_1p08V_3p0V_125C | sg13g2_IOPadIn | 10 by 12 | 92% | cell_rise at 0.35 ns, 0.002 pF |
 
 The output pad's grid needed no split at any corner. The input pad's rising delay passes through zero as the input
-slew grows, because the pad switches near 0.59 V while the delay is measured from 1.65 V. Near zero the bound is the
+slew grows, because the pad switches near 0.59 V at the typical corner while the delay is measured from half of iovdd. Near zero the bound is the
 2 ps floor, so its tables were split once at every corner.
