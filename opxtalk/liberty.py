@@ -171,14 +171,34 @@ def bound(value):
 TIMED = tuple(f"{kind}_{edge}" for kind in ("delay", "transition") for edge in EDGES)
 
 
+def centres(slews, loads):
+    """[(i, j, (slew, load))] of the centre of every table interval."""
+    return [(i, j, ((slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2))
+            for i in range(len(slews) - 1) for j in range(len(loads) - 1)]
+
+
+def interpolated(grid, slews, loads, i, j, name):
+    """Bilinear interpolation of a figure at the centre of an interval, the mean of its four corners."""
+    return sum(grid[(slews[a], loads[b])][name] for a in (i, i + 1) for b in (j, j + 1)) / 4
+
+
 def misses(grid, centre, slews, loads, i, j):
     """The figures at an interval's centre that bilinear interpolation misses by more than the arc bound."""
-    corners = [grid[(slews[a], loads[b])] for a in (i, i + 1) for b in (j, j + 1)]
     found = []
     for name in TIMED:
-        guess = sum(one[name] for one in corners) / 4
+        guess = interpolated(grid, slews, loads, i, j, name)
         if abs(guess - centre[name]) > bound(centre[name]):
             found.append((name, guess, centre[name]))
+    return found
+
+
+def checked_centres(result):
+    """[(i, j, point, entry)] of the final grid's interval centres; each must have been simulated."""
+    found = []
+    for i, j, point in centres(result["slews"], result["loads"]):
+        if point not in result["checked"]:
+            raise CharacterisationError(f"the centre {point} of a table interval was never simulated")
+        found.append((i, j, point, result["checked"][point]))
     return found
 
 
@@ -186,17 +206,12 @@ def worst_centre(result):
     """(share of the arc bound, figure, slew, load) of the worst centre interpolation of the final grid."""
     slews, loads, grid = result["slews"], result["loads"], result["grid"]
     worst = None
-    for i in range(len(slews) - 1):
-        for j in range(len(loads) - 1):
-            point = ((slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2)
-            if point not in result["checked"]:
-                raise CharacterisationError(f"the centre {point} of a table interval was never simulated")
-            centre = result["checked"][point]["figures"]
-            for name in TIMED:
-                guess = sum(grid[(slews[a], loads[b])][name] for a in (i, i + 1) for b in (j, j + 1)) / 4
-                share = abs(guess - centre[name]) / bound(centre[name])
-                if worst is None or share > worst[0]:
-                    worst = (share, name, *point)
+    for i, j, point, entry in checked_centres(result):
+        for name in TIMED:
+            value = entry["figures"][name]
+            share = abs(interpolated(grid, slews, loads, i, j, name) - value) / bound(value)
+            if worst is None or share > worst[0]:
+                worst = (share, name, *point)
     if worst is None:
         raise CharacterisationError("the grid has no interval")
     return worst
@@ -204,17 +219,7 @@ def worst_centre(result):
 
 def unresolved(result):
     """[(slew, load, figures)] of final grid intervals whose centre interpolation still misses the arc bound."""
-    slews, loads = result["slews"], result["loads"]
-    found = []
-    for i in range(len(slews) - 1):
-        for j in range(len(loads) - 1):
-            point = ((slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2)
-            entry = result["checked"].get(point)
-            if entry is None:
-                raise CharacterisationError(f"the centre {point} of a table interval was never simulated")
-            if entry["missed"]:
-                found.append((*point, entry["missed"]))
-    return found
+    return [(*point, entry["missed"]) for _, _, point, entry in checked_centres(result) if entry["missed"]]
 
 
 def characterise(cell, corner, root=None, levels=LEVELS):
@@ -232,13 +237,11 @@ def characterise(cell, corner, root=None, levels=LEVELS):
         results = spice.each(measure_point, [(arc, corner, s, l, folder(s, l)) for s, l in wanted],
                              f"{cell} {corner.name} grid")
         grid.update(zip(wanted, results))
-        centres = [(i, j) for i in range(len(slews) - 1) for j in range(len(loads) - 1)
-                   if ((slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2) not in checked]
-        points = [((slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2) for i, j in centres]
-        results = spice.each(measure_point, [(arc, corner, s, l, folder(s, l)) for s, l in points],
+        fresh = [(i, j, point) for i, j, point in centres(slews, loads) if point not in checked]
+        results = spice.each(measure_point, [(arc, corner, s, l, folder(s, l)) for _, _, (s, l) in fresh],
                              f"{cell} {corner.name} midpoints")
         split_slews, split_loads = set(), set()
-        for (i, j), point, centre in zip(centres, points, results):
+        for (i, j, point), centre in zip(fresh, results):
             missed = misses(grid, centre, slews, loads, i, j)
             checked[point] = {"missed": [name for name, _, _ in missed], "figures": centre}
             if missed:
