@@ -131,8 +131,9 @@ def check(folder, text, code, expect=(), tstop=None):
 
 
 def workers():
+    """One worker a core that this process may run on, so that taskset limits the pool too."""
     count = os.environ.get("OPXTALK_WORKERS")
-    return max(1, int(count)) if count else max(1, os.cpu_count() or 1)
+    return max(1, int(count)) if count else max(1, len(os.sched_getaffinity(0)))
 
 
 def each(function, jobs, what="runs"):
