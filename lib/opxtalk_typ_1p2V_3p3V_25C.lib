@@ -39,26 +39,26 @@ library (opxtalk_typ_1p2V_3p3V_25C) {
   lu_table_template (delay_IOPadOut16mA_c2p_pad) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+    index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 2.5");
     index_2 ("0.1, 0.2, 0.5, 1, 2, 5, 10, 20");
   }
   power_lut_template (energy_IOPadOut16mA_c2p_pad) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+    index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 2.5");
     index_2 ("0.1, 0.2, 0.5, 1, 2, 5, 10, 20");
   }
   lu_table_template (delay_IOPadIn_pad_p2c) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.1, 0.2, 0.35, 0.5, 0.75, 1, 2, 3, 4, 8");
-    index_2 ("0.001, 0.003, 0.005, 0.0075, 0.01, 0.015, 0.02, 0.035, 0.05, 0.075, 0.1");
+    index_2 ("0.001, 0.003, 0.005, 0.0075, 0.01, 0.015, 0.02, 0.035, 0.05, 0.075, 0.1, 0.25");
   }
   power_lut_template (energy_IOPadIn_pad_p2c) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.1, 0.2, 0.35, 0.5, 0.75, 1, 2, 3, 4, 8");
-    index_2 ("0.001, 0.003, 0.005, 0.0075, 0.01, 0.015, 0.02, 0.035, 0.05, 0.075, 0.1");
+    index_2 ("0.001, 0.003, 0.005, 0.0075, 0.01, 0.015, 0.02, 0.035, 0.05, 0.075, 0.1, 0.25");
   }
   cell (sg13g2_IOPadOut16mA) {
     area : 14400;
@@ -109,7 +109,7 @@ library (opxtalk_typ_1p2V_3p3V_25C) {
       capacitance : 0.0403512;
       rise_capacitance : 0.0403502;
       fall_capacitance : 0.0403522;
-      max_transition : 1.6;
+      max_transition : 2.5;
     }
     pin (pad) {
       direction : output;
@@ -123,7 +123,7 @@ library (opxtalk_typ_1p2V_3p3V_25C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_IOPadOut16mA_c2p_pad) {
-          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 2.5");
           index_2 ("0.1, 0.2, 0.5, 1, 2, 5, 10, 20");
           values ( \
             "1.09421, 1.13298, 1.21995, 1.32486, 1.48215, 1.84843, 2.39876, 3.47908",  \
@@ -132,11 +132,12 @@ library (opxtalk_typ_1p2V_3p3V_25C) {
             "1.16914, 1.2079, 1.29489, 1.3998, 1.55708, 1.92336, 2.4737, 3.55402",  \
             "1.26669, 1.30545, 1.39244, 1.49735, 1.65464, 2.02092, 2.57125, 3.65157",  \
             "1.46714, 1.5059, 1.5929, 1.69781, 1.8551, 2.22138, 2.77171, 3.85203",  \
-            "1.86289, 1.90164, 1.98864, 2.09355, 2.25084, 2.61712, 3.16746, 4.24777" \
+            "1.86289, 1.90164, 1.98864, 2.09355, 2.25084, 2.61712, 3.16746, 4.24777",  \
+            "2.29328, 2.33203, 2.41903, 2.52394, 2.68123, 3.04751, 3.59785, 4.67816" \
           );
         }
         rise_transition (delay_IOPadOut16mA_c2p_pad) {
-          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 2.5");
           index_2 ("0.1, 0.2, 0.5, 1, 2, 5, 10, 20");
           values ( \
             "0.210582, 0.251622, 0.346802, 0.469484, 0.681967, 1.30434, 2.37841, 4.58182",  \
@@ -145,11 +146,12 @@ library (opxtalk_typ_1p2V_3p3V_25C) {
             "0.210585, 0.251651, 0.346786, 0.469474, 0.681972, 1.30434, 2.37841, 4.58182",  \
             "0.210598, 0.251649, 0.346776, 0.469484, 0.681976, 1.30433, 2.37841, 4.58182",  \
             "0.210618, 0.25163, 0.346802, 0.469452, 0.681973, 1.30433, 2.37841, 4.58182",  \
-            "0.210617, 0.251646, 0.346798, 0.469472, 0.681976, 1.30433, 2.37841, 4.58182" \
+            "0.210617, 0.251646, 0.346798, 0.469472, 0.681976, 1.30433, 2.37841, 4.58182",  \
+            "0.210544, 0.251624, 0.346809, 0.469492, 0.681978, 1.30434, 2.37841, 4.58182" \
           );
         }
         cell_fall (delay_IOPadOut16mA_c2p_pad) {
-          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 2.5");
           index_2 ("0.1, 0.2, 0.5, 1, 2, 5, 10, 20");
           values ( \
             "0.987064, 1.00528, 1.05353, 1.12341, 1.24499, 1.55639, 2.0541, 3.08679",  \
@@ -158,11 +160,12 @@ library (opxtalk_typ_1p2V_3p3V_25C) {
             "1.01533, 1.03354, 1.08178, 1.15166, 1.27324, 1.58463, 2.08227, 3.1149",  \
             "1.03182, 1.05001, 1.09825, 1.16813, 1.28972, 1.6011, 2.0987, 3.13129",  \
             "1.05274, 1.07094, 1.11917, 1.18904, 1.31063, 1.62201, 2.11958, 3.15212",  \
-            "1.08922, 1.10741, 1.15563, 1.22549, 1.34708, 1.65845, 2.15593, 3.18838" \
+            "1.08922, 1.10741, 1.15563, 1.22549, 1.34708, 1.65845, 2.15593, 3.18838",  \
+            "1.1348, 1.15299, 1.20121, 1.27107, 1.39267, 1.70403, 2.20151, 3.23395" \
           );
         }
         fall_transition (delay_IOPadOut16mA_c2p_pad) {
-          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 2.5");
           index_2 ("0.1, 0.2, 0.5, 1, 2, 5, 10, 20");
           values ( \
             "0.48857, 0.492606, 0.515923, 0.580888, 0.73016, 1.24804, 2.21175, 4.2233",  \
@@ -171,7 +174,8 @@ library (opxtalk_typ_1p2V_3p3V_25C) {
             "0.489116, 0.493152, 0.516416, 0.581297, 0.730511, 1.24829, 2.21192, 4.22337",  \
             "0.48944, 0.493453, 0.516707, 0.581552, 0.73074, 1.24843, 2.21201, 4.22341",  \
             "0.489778, 0.493794, 0.517016, 0.581814, 0.73094, 1.24859, 2.21212, 4.22346",  \
-            "0.49052, 0.49452, 0.51769, 0.5824, 0.73146, 1.24893, 2.21234, 4.22356" \
+            "0.49052, 0.49452, 0.51769, 0.5824, 0.73146, 1.24893, 2.21234, 4.22356",  \
+            "0.49058, 0.49457, 0.51774, 0.58245, 0.73149, 1.24896, 2.21236, 4.22358" \
           );
         }
       }
@@ -179,7 +183,7 @@ library (opxtalk_typ_1p2V_3p3V_25C) {
         related_pin : "c2p";
         related_pg_pin : iovdd;
         rise_power (energy_IOPadOut16mA_c2p_pad) {
-          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 2.5");
           index_2 ("0.1, 0.2, 0.5, 1, 2, 5, 10, 20");
           values ( \
             "4.74982, 4.7214, 4.68464, 4.67658, 4.70221, 4.77506, 4.82949, 4.86739",  \
@@ -188,11 +192,12 @@ library (opxtalk_typ_1p2V_3p3V_25C) {
             "4.75346, 4.72493, 4.68812, 4.68007, 4.70574, 4.77869, 4.83279, 4.87102",  \
             "4.76911, 4.74054, 4.7037, 4.69565, 4.72132, 4.7942, 4.84863, 4.88653",  \
             "4.80544, 4.77686, 4.74, 4.73195, 4.75765, 4.8305, 4.88492, 4.92282",  \
-            "4.878, 4.84942, 4.81259, 4.80454, 4.83021, 4.90309, 4.95752, 4.99542" \
+            "4.878, 4.84942, 4.81259, 4.80454, 4.83021, 4.90309, 4.95752, 4.99542",  \
+            "4.95419, 4.92561, 4.88878, 4.88073, 4.90637, 4.97931, 5.03374, 5.07164" \
           );
         }
         fall_power (energy_IOPadOut16mA_c2p_pad) {
-          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 2.5");
           index_2 ("0.1, 0.2, 0.5, 1, 2, 5, 10, 20");
           values ( \
             "18.4899, 18.092, 17.0621, 15.7104, 13.8041, 10.8537, 8.78011, 7.08098",  \
@@ -201,7 +206,8 @@ library (opxtalk_typ_1p2V_3p3V_25C) {
             "18.5007, 18.1026, 17.0717, 15.7186, 13.81, 10.855, 8.77747, 7.07488",  \
             "18.5073, 18.109, 17.0777, 15.7238, 13.8138, 10.8562, 8.77645, 7.07187",  \
             "18.5113, 18.1128, 17.0809, 15.7261, 13.8147, 10.8542, 8.77216, 7.06547",  \
-            "18.5313, 18.1326, 17.0995, 15.7428, 13.8281, 10.8613, 8.77387, 7.06243" \
+            "18.5313, 18.1326, 17.0995, 15.7428, 13.8281, 10.8613, 8.77387, 7.06243",  \
+            "18.5345, 18.1357, 17.1026, 15.7458, 13.8309, 10.8637, 8.77627, 7.0645" \
           );
         }
       }
@@ -209,7 +215,7 @@ library (opxtalk_typ_1p2V_3p3V_25C) {
         related_pin : "c2p";
         related_pg_pin : vdd;
         rise_power (energy_IOPadOut16mA_c2p_pad) {
-          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 2.5");
           index_2 ("0.1, 0.2, 0.5, 1, 2, 5, 10, 20");
           values ( \
             "-0.0102875, -0.0102872, -0.0102873, -0.0102872, -0.0102874, -0.0102875, -0.0102875, -0.0102875",  \
@@ -218,11 +224,12 @@ library (opxtalk_typ_1p2V_3p3V_25C) {
             "-0.0100233, -0.0100234, -0.0100236, -0.010023, -0.010023, -0.010023, -0.010023, -0.010023",  \
             "-0.00563417, -0.00563367, -0.00563375, -0.00563372, -0.00563417, -0.00563421, -0.00563422, -0.00563421",  \
             "0.00501658, 0.00501658, 0.00501604, 0.00501571, 0.00501573, 0.00501589, 0.00501594, 0.00501598",  \
-            "0.0285263, 0.0285263, 0.0285261, 0.028526, 0.0285261, 0.028526, 0.028526, 0.0285261" \
+            "0.0285263, 0.0285263, 0.0285261, 0.028526, 0.0285261, 0.028526, 0.028526, 0.0285261",  \
+            "0.0561455, 0.0561455, 0.0561456, 0.0561457, 0.0561455, 0.0561456, 0.0561456, 0.0561456" \
           );
         }
         fall_power (energy_IOPadOut16mA_c2p_pad) {
-          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 2.5");
           index_2 ("0.1, 0.2, 0.5, 1, 2, 5, 10, 20");
           values ( \
             "0.0491116, 0.0491125, 0.0491125, 0.0491123, 0.0491122, 0.0491119, 0.0491119, 0.0491118",  \
@@ -231,7 +238,8 @@ library (opxtalk_typ_1p2V_3p3V_25C) {
             "0.0511362, 0.0511338, 0.0511345, 0.0511371, 0.0511338, 0.051137, 0.0511349, 0.0511342",  \
             "0.0560607, 0.0560602, 0.0560631, 0.0560628, 0.0560621, 0.0560615, 0.0560613, 0.0560627",  \
             "0.0672802, 0.0672801, 0.0672818, 0.0672809, 0.0672807, 0.0672806, 0.0672815, 0.0672809",  \
-            "0.0913179, 0.0913176, 0.0913168, 0.091318, 0.0913182, 0.0913177, 0.0913192, 0.0913185" \
+            "0.0913179, 0.0913176, 0.0913168, 0.091318, 0.0913182, 0.0913177, 0.0913192, 0.0913185",  \
+            "0.119237, 0.119236, 0.119237, 0.119236, 0.119236, 0.119236, 0.119236, 0.119237" \
           );
         }
       }
@@ -294,73 +302,73 @@ library (opxtalk_typ_1p2V_3p3V_25C) {
       function : "pad";
       related_power_pin : vdd;
       related_ground_pin : vss;
-      max_capacitance : 0.1;
+      max_capacitance : 0.25;
       timing () {
         related_pin : "pad";
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_IOPadIn_pad_p2c) {
           index_1 ("0.1, 0.2, 0.35, 0.5, 0.75, 1, 2, 3, 4, 8");
-          index_2 ("0.001, 0.003, 0.005, 0.0075, 0.01, 0.015, 0.02, 0.035, 0.05, 0.075, 0.1");
+          index_2 ("0.001, 0.003, 0.005, 0.0075, 0.01, 0.015, 0.02, 0.035, 0.05, 0.075, 0.1, 0.25");
           values ( \
-            "0.05238, 0.054902, 0.057217, 0.059907, 0.062435, 0.067194, 0.071579, 0.083455, 0.094439, 0.111972, 0.129083",  \
-            "0.043457, 0.046101, 0.048502, 0.051267, 0.053843, 0.058622, 0.063073, 0.075351, 0.086886, 0.105444, 0.123607",  \
-            "0.020928, 0.02379, 0.026363, 0.029302, 0.032015, 0.036988, 0.04157, 0.054022, 0.065536, 0.0839, 0.101771",  \
-            "-0.007297, -0.004244, -0.001508, 0.001604, 0.004454, 0.00965, 0.014382, 0.027119, 0.038709, 0.057047, 0.074865",  \
-            "-0.061447, -0.058113, -0.05513, -0.05176, -0.048677, -0.043127, -0.038125, -0.024906, -0.013047, 0.005408, 0.023182",  \
-            "-0.121104, -0.11755, -0.114353, -0.110734, -0.107445, -0.101546, -0.096283, -0.08255, -0.070422, -0.051765, -0.03395",  \
-            "-0.387965, -0.383785, -0.379982, -0.375651, -0.371683, -0.364602, -0.358334, -0.342533, -0.329195, -0.309468, -0.291212",  \
-            "-0.678312, -0.673794, -0.669595, -0.664776, -0.660338, -0.652351, -0.645255, -0.627515, -0.612854, -0.591825, -0.572911",  \
-            "-0.981644, -0.976875, -0.972424, -0.967253, -0.962439, -0.953736, -0.945985, -0.92649, -0.910529, -0.888079, -0.868351",  \
-            "-2.26325, -2.25805, -2.25305, -2.24709, -2.24143, -2.23095, -2.22139, -2.19684, -2.1765, -2.14836, -2.12468" \
+            "0.05238, 0.054902, 0.057217, 0.059907, 0.062435, 0.067194, 0.071579, 0.083455, 0.094439, 0.111972, 0.129083, 0.230014",  \
+            "0.043457, 0.046101, 0.048502, 0.051267, 0.053843, 0.058622, 0.063073, 0.075351, 0.086886, 0.105444, 0.123607, 0.225957",  \
+            "0.020928, 0.02379, 0.026363, 0.029302, 0.032015, 0.036988, 0.04157, 0.054022, 0.065536, 0.0839, 0.101771, 0.206638",  \
+            "-0.007297, -0.004244, -0.001508, 0.001604, 0.004454, 0.00965, 0.014382, 0.027119, 0.038709, 0.057047, 0.074865, 0.179011",  \
+            "-0.061447, -0.058113, -0.05513, -0.05176, -0.048677, -0.043127, -0.038125, -0.024906, -0.013047, 0.005408, 0.023182, 0.126729",  \
+            "-0.121104, -0.11755, -0.114353, -0.110734, -0.107445, -0.101546, -0.096283, -0.08255, -0.070422, -0.051765, -0.03395, 0.069273",  \
+            "-0.387965, -0.383785, -0.379982, -0.375651, -0.371683, -0.364602, -0.358334, -0.342533, -0.329195, -0.309468, -0.291212, -0.188355",  \
+            "-0.678312, -0.673794, -0.669595, -0.664776, -0.660338, -0.652351, -0.645255, -0.627515, -0.612854, -0.591825, -0.572911, -0.469783",  \
+            "-0.981644, -0.976875, -0.972424, -0.967253, -0.962439, -0.953736, -0.945985, -0.92649, -0.910529, -0.888079, -0.868351, -0.764541",  \
+            "-2.26325, -2.25805, -2.25305, -2.24709, -2.24143, -2.23095, -2.22139, -2.19684, -2.1765, -2.14836, -2.12468, -2.01459" \
           );
         }
         rise_transition (delay_IOPadIn_pad_p2c) {
           index_1 ("0.1, 0.2, 0.35, 0.5, 0.75, 1, 2, 3, 4, 8");
-          index_2 ("0.001, 0.003, 0.005, 0.0075, 0.01, 0.015, 0.02, 0.035, 0.05, 0.075, 0.1");
+          index_2 ("0.001, 0.003, 0.005, 0.0075, 0.01, 0.015, 0.02, 0.035, 0.05, 0.075, 0.1, 0.25");
           values ( \
-            "0.023129, 0.026265, 0.029225, 0.032811, 0.036328, 0.043118, 0.049927, 0.070368, 0.090987, 0.125712, 0.160711",  \
-            "0.025989, 0.02891, 0.031776, 0.035313, 0.038804, 0.045864, 0.052901, 0.074055, 0.095703, 0.13056, 0.165506",  \
-            "0.030142, 0.033098, 0.035855, 0.039397, 0.042761, 0.049582, 0.056389, 0.076707, 0.09732, 0.132529, 0.168148",  \
-            "0.034011, 0.036931, 0.039692, 0.043121, 0.046566, 0.053242, 0.059778, 0.079646, 0.099799, 0.134205, 0.16926",  \
-            "0.039801, 0.042785, 0.045654, 0.04909, 0.05242, 0.058851, 0.065422, 0.084454, 0.104086, 0.137598, 0.1719",  \
-            "0.045119, 0.048237, 0.051174, 0.054652, 0.058052, 0.064518, 0.070762, 0.089344, 0.108438, 0.141181, 0.174836",  \
-            "0.064096, 0.067221, 0.070361, 0.074166, 0.077723, 0.084295, 0.090639, 0.108286, 0.125764, 0.15616, 0.187736",  \
-            "0.080856, 0.083932, 0.087196, 0.09097, 0.094634, 0.101785, 0.108206, 0.125882, 0.14276, 0.171379, 0.201308",  \
-            "0.096237, 0.099301, 0.102475, 0.106402, 0.110301, 0.117565, 0.124301, 0.142455, 0.159027, 0.186556, 0.215142",  \
-            "0.150638, 0.153508, 0.15644, 0.160369, 0.164209, 0.172021, 0.179553, 0.200045, 0.218003, 0.244855, 0.270601" \
+            "0.023129, 0.026265, 0.029225, 0.032811, 0.036328, 0.043118, 0.049927, 0.070368, 0.090987, 0.125712, 0.160711, 0.374016",  \
+            "0.025989, 0.02891, 0.031776, 0.035313, 0.038804, 0.045864, 0.052901, 0.074055, 0.095703, 0.13056, 0.165506, 0.378011",  \
+            "0.030142, 0.033098, 0.035855, 0.039397, 0.042761, 0.049582, 0.056389, 0.076707, 0.09732, 0.132529, 0.168148, 0.381528",  \
+            "0.034011, 0.036931, 0.039692, 0.043121, 0.046566, 0.053242, 0.059778, 0.079646, 0.099799, 0.134205, 0.16926, 0.383516",  \
+            "0.039801, 0.042785, 0.045654, 0.04909, 0.05242, 0.058851, 0.065422, 0.084454, 0.104086, 0.137598, 0.1719, 0.384402",  \
+            "0.045119, 0.048237, 0.051174, 0.054652, 0.058052, 0.064518, 0.070762, 0.089344, 0.108438, 0.141181, 0.174836, 0.385234",  \
+            "0.064096, 0.067221, 0.070361, 0.074166, 0.077723, 0.084295, 0.090639, 0.108286, 0.125764, 0.15616, 0.187736, 0.391011",  \
+            "0.080856, 0.083932, 0.087196, 0.09097, 0.094634, 0.101785, 0.108206, 0.125882, 0.14276, 0.171379, 0.201308, 0.398183",  \
+            "0.096237, 0.099301, 0.102475, 0.106402, 0.110301, 0.117565, 0.124301, 0.142455, 0.159027, 0.186556, 0.215142, 0.406117",  \
+            "0.150638, 0.153508, 0.15644, 0.160369, 0.164209, 0.172021, 0.179553, 0.200045, 0.218003, 0.244855, 0.270601, 0.442289" \
           );
         }
         cell_fall (delay_IOPadIn_pad_p2c) {
           index_1 ("0.1, 0.2, 0.35, 0.5, 0.75, 1, 2, 3, 4, 8");
-          index_2 ("0.001, 0.003, 0.005, 0.0075, 0.01, 0.015, 0.02, 0.035, 0.05, 0.075, 0.1");
+          index_2 ("0.001, 0.003, 0.005, 0.0075, 0.01, 0.015, 0.02, 0.035, 0.05, 0.075, 0.1, 0.25");
           values ( \
-            "0.38624, 0.390831, 0.39509, 0.400054, 0.404645, 0.412994, 0.420471, 0.439391, 0.455043, 0.477146, 0.496373",  \
-            "0.420187, 0.424771, 0.429043, 0.43399, 0.438587, 0.44691, 0.454372, 0.473281, 0.488931, 0.511009, 0.530219",  \
-            "0.490265, 0.494855, 0.499122, 0.504061, 0.508649, 0.516974, 0.524431, 0.543321, 0.558951, 0.581023, 0.600226",  \
-            "0.566583, 0.571171, 0.575434, 0.580374, 0.584963, 0.593284, 0.600733, 0.619615, 0.635241, 0.657301, 0.676499",  \
-            "0.698201, 0.702782, 0.707042, 0.711987, 0.716566, 0.724893, 0.732334, 0.751214, 0.766826, 0.788878, 0.80806",  \
-            "0.832013, 0.836594, 0.840854, 0.845792, 0.850378, 0.858695, 0.866144, 0.88501, 0.90063, 0.92266, 0.94184",  \
-            "1.37362, 1.37821, 1.38247, 1.3874, 1.39199, 1.4003, 1.40775, 1.4266, 1.4422, 1.4642, 1.48335",  \
-            "1.9179, 1.92239, 1.92661, 1.9315, 1.93604, 1.94431, 1.9517, 1.97048, 1.98603, 2.00801, 2.02714",  \
-            "2.45391, 2.45859, 2.46299, 2.46813, 2.47292, 2.48167, 2.48951, 2.50935, 2.52555, 2.54807, 2.56747",  \
-            "4.49927, 4.50423, 4.50906, 4.51484, 4.52035, 4.53063, 4.54005, 4.56445, 4.5848, 4.61302, 4.63671" \
+            "0.38624, 0.390831, 0.39509, 0.400054, 0.404645, 0.412994, 0.420471, 0.439391, 0.455043, 0.477146, 0.496373, 0.5901",  \
+            "0.420187, 0.424771, 0.429043, 0.43399, 0.438587, 0.44691, 0.454372, 0.473281, 0.488931, 0.511009, 0.530219, 0.62388",  \
+            "0.490265, 0.494855, 0.499122, 0.504061, 0.508649, 0.516974, 0.524431, 0.543321, 0.558951, 0.581023, 0.600226, 0.69384",  \
+            "0.566583, 0.571171, 0.575434, 0.580374, 0.584963, 0.593284, 0.600733, 0.619615, 0.635241, 0.657301, 0.676499, 0.77008",  \
+            "0.698201, 0.702782, 0.707042, 0.711987, 0.716566, 0.724893, 0.732334, 0.751214, 0.766826, 0.788878, 0.80806, 0.90162",  \
+            "0.832013, 0.836594, 0.840854, 0.845792, 0.850378, 0.858695, 0.866144, 0.88501, 0.90063, 0.92266, 0.94184, 1.03538",  \
+            "1.37362, 1.37821, 1.38247, 1.3874, 1.39199, 1.4003, 1.40775, 1.4266, 1.4422, 1.4642, 1.48335, 1.57683",  \
+            "1.9179, 1.92239, 1.92661, 1.9315, 1.93604, 1.94431, 1.9517, 1.97048, 1.98603, 2.00801, 2.02714, 2.12055",  \
+            "2.45391, 2.45859, 2.46299, 2.46813, 2.47292, 2.48167, 2.48951, 2.50935, 2.52555, 2.54807, 2.56747, 2.66117",  \
+            "4.49927, 4.50423, 4.50906, 4.51484, 4.52035, 4.53063, 4.54005, 4.56445, 4.5848, 4.61302, 4.63671, 4.74177" \
           );
         }
         fall_transition (delay_IOPadIn_pad_p2c) {
           index_1 ("0.1, 0.2, 0.35, 0.5, 0.75, 1, 2, 3, 4, 8");
-          index_2 ("0.001, 0.003, 0.005, 0.0075, 0.01, 0.015, 0.02, 0.035, 0.05, 0.075, 0.1");
+          index_2 ("0.001, 0.003, 0.005, 0.0075, 0.01, 0.015, 0.02, 0.035, 0.05, 0.075, 0.1, 0.25");
           values ( \
-            "0.094182, 0.096967, 0.099752, 0.103192, 0.106569, 0.112958, 0.118914, 0.135006, 0.149333, 0.171662, 0.193403",  \
-            "0.094056, 0.09681, 0.099654, 0.103073, 0.106435, 0.112802, 0.118777, 0.134866, 0.149223, 0.171558, 0.193302",  \
-            "0.093847, 0.096674, 0.099504, 0.102962, 0.106256, 0.112685, 0.11866, 0.134741, 0.149041, 0.17145, 0.19323",  \
-            "0.093719, 0.096572, 0.099394, 0.102791, 0.106151, 0.112605, 0.118582, 0.134679, 0.148983, 0.171369, 0.193153",  \
-            "0.09373, 0.096479, 0.099239, 0.102785, 0.106139, 0.112544, 0.118511, 0.134496, 0.148875, 0.171347, 0.19308",  \
-            "0.093703, 0.096473, 0.099264, 0.102665, 0.106124, 0.112506, 0.118452, 0.134568, 0.148913, 0.1713, 0.19309",  \
-            "0.09365, 0.09646, 0.09931, 0.1027, 0.10614, 0.11251, 0.1185, 0.13456, 0.14907, 0.17147, 0.19334",  \
-            "0.0974, 0.10009, 0.10276, 0.10618, 0.1094, 0.11557, 0.12141, 0.13716, 0.15132, 0.17345, 0.19501",  \
-            "0.11583, 0.11818, 0.12069, 0.1237, 0.12665, 0.13238, 0.13775, 0.15222, 0.16524, 0.1857, 0.20586",  \
-            "0.1851, 0.18709, 0.18931, 0.19214, 0.19501, 0.20092, 0.2066, 0.22228, 0.23606, 0.25625, 0.2749" \
+            "0.094182, 0.096967, 0.099752, 0.103192, 0.106569, 0.112958, 0.118914, 0.135006, 0.149333, 0.171662, 0.193403, 0.32636",  \
+            "0.094056, 0.09681, 0.099654, 0.103073, 0.106435, 0.112802, 0.118777, 0.134866, 0.149223, 0.171558, 0.193302, 0.32634",  \
+            "0.093847, 0.096674, 0.099504, 0.102962, 0.106256, 0.112685, 0.11866, 0.134741, 0.149041, 0.17145, 0.19323, 0.32628",  \
+            "0.093719, 0.096572, 0.099394, 0.102791, 0.106151, 0.112605, 0.118582, 0.134679, 0.148983, 0.171369, 0.193153, 0.32628",  \
+            "0.09373, 0.096479, 0.099239, 0.102785, 0.106139, 0.112544, 0.118511, 0.134496, 0.148875, 0.171347, 0.19308, 0.32624",  \
+            "0.093703, 0.096473, 0.099264, 0.102665, 0.106124, 0.112506, 0.118452, 0.134568, 0.148913, 0.1713, 0.19309, 0.32624",  \
+            "0.09365, 0.09646, 0.09931, 0.1027, 0.10614, 0.11251, 0.1185, 0.13456, 0.14907, 0.17147, 0.19334, 0.32643",  \
+            "0.0974, 0.10009, 0.10276, 0.10618, 0.1094, 0.11557, 0.12141, 0.13716, 0.15132, 0.17345, 0.19501, 0.32734",  \
+            "0.11583, 0.11818, 0.12069, 0.1237, 0.12665, 0.13238, 0.13775, 0.15222, 0.16524, 0.1857, 0.20586, 0.33298",  \
+            "0.1851, 0.18709, 0.18931, 0.19214, 0.19501, 0.20092, 0.2066, 0.22228, 0.23606, 0.25625, 0.2749, 0.38751" \
           );
         }
       }
@@ -369,34 +377,34 @@ library (opxtalk_typ_1p2V_3p3V_25C) {
         related_pg_pin : iovdd;
         rise_power (energy_IOPadIn_pad_p2c) {
           index_1 ("0.1, 0.2, 0.35, 0.5, 0.75, 1, 2, 3, 4, 8");
-          index_2 ("0.001, 0.003, 0.005, 0.0075, 0.01, 0.015, 0.02, 0.035, 0.05, 0.075, 0.1");
+          index_2 ("0.001, 0.003, 0.005, 0.0075, 0.01, 0.015, 0.02, 0.035, 0.05, 0.075, 0.1, 0.25");
           values ( \
-            "-0.502887, -0.502953, -0.503016, -0.503105, -0.503154, -0.50329, -0.503187, -0.503309, -0.503382, -0.503471, -0.503451",  \
-            "-0.503065, -0.503065, -0.503101, -0.503052, -0.503055, -0.503039, -0.503128, -0.503379, -0.503425, -0.503547, -0.503603",  \
-            "-0.503441, -0.503445, -0.503445, -0.503451, -0.503448, -0.503438, -0.503448, -0.503428, -0.503422, -0.503494, -0.503455",  \
-            "-0.503382, -0.503385, -0.503392, -0.503382, -0.503392, -0.503392, -0.503379, -0.503395, -0.503395, -0.503438, -0.503583",  \
-            "-0.503471, -0.503478, -0.503471, -0.503474, -0.503474, -0.503481, -0.503478, -0.503481, -0.503478, -0.503478, -0.503494",  \
-            "-0.50353, -0.503534, -0.503534, -0.503534, -0.503537, -0.503537, -0.503537, -0.503537, -0.503537, -0.503537, -0.503524",  \
-            "-0.503593, -0.503593, -0.503593, -0.503593, -0.503597, -0.503596, -0.503596, -0.5036, -0.503606, -0.50361, -0.503616",  \
-            "-0.503636, -0.503636, -0.503636, -0.503636, -0.503636, -0.503636, -0.503636, -0.503636, -0.503636, -0.503636, -0.503639",  \
-            "-0.503689, -0.503689, -0.503689, -0.503689, -0.503689, -0.503689, -0.503689, -0.503689, -0.503689, -0.503689, -0.503689",  \
-            "-0.503775, -0.503775, -0.503775, -0.503775, -0.503775, -0.503775, -0.503775, -0.503775, -0.503775, -0.503775, -0.503775" \
+            "-0.502887, -0.502953, -0.503016, -0.503105, -0.503154, -0.50329, -0.503187, -0.503309, -0.503382, -0.503471, -0.503451, -0.503016",  \
+            "-0.503065, -0.503065, -0.503101, -0.503052, -0.503055, -0.503039, -0.503128, -0.503379, -0.503425, -0.503547, -0.503603, -0.503474",  \
+            "-0.503441, -0.503445, -0.503445, -0.503451, -0.503448, -0.503438, -0.503448, -0.503428, -0.503422, -0.503494, -0.503455, -0.50357",  \
+            "-0.503382, -0.503385, -0.503392, -0.503382, -0.503392, -0.503392, -0.503379, -0.503395, -0.503395, -0.503438, -0.503583, -0.503263",  \
+            "-0.503471, -0.503478, -0.503471, -0.503474, -0.503474, -0.503481, -0.503478, -0.503481, -0.503478, -0.503478, -0.503494, -0.503191",  \
+            "-0.50353, -0.503534, -0.503534, -0.503534, -0.503537, -0.503537, -0.503537, -0.503537, -0.503537, -0.503537, -0.503524, -0.503385",  \
+            "-0.503593, -0.503593, -0.503593, -0.503593, -0.503597, -0.503596, -0.503596, -0.5036, -0.503606, -0.50361, -0.503616, -0.503603",  \
+            "-0.503636, -0.503636, -0.503636, -0.503636, -0.503636, -0.503636, -0.503636, -0.503636, -0.503636, -0.503636, -0.503639, -0.503659",  \
+            "-0.503689, -0.503689, -0.503689, -0.503689, -0.503689, -0.503689, -0.503689, -0.503689, -0.503689, -0.503689, -0.503689, -0.503695",  \
+            "-0.503775, -0.503775, -0.503775, -0.503775, -0.503775, -0.503775, -0.503775, -0.503775, -0.503775, -0.503775, -0.503775, -0.503775" \
           );
         }
         fall_power (energy_IOPadIn_pad_p2c) {
           index_1 ("0.1, 0.2, 0.35, 0.5, 0.75, 1, 2, 3, 4, 8");
-          index_2 ("0.001, 0.003, 0.005, 0.0075, 0.01, 0.015, 0.02, 0.035, 0.05, 0.075, 0.1");
+          index_2 ("0.001, 0.003, 0.005, 0.0075, 0.01, 0.015, 0.02, 0.035, 0.05, 0.075, 0.1, 0.25");
           values ( \
-            "0.503794, 0.503784, 0.503787, 0.503787, 0.503787, 0.503787, 0.503784, 0.503787, 0.503784, 0.503787, 0.503784",  \
-            "0.5039, 0.503903, 0.503906, 0.5039, 0.503893, 0.503893, 0.503896, 0.5039, 0.503896, 0.503896, 0.503899",  \
-            "0.503906, 0.503906, 0.50391, 0.503906, 0.503906, 0.503909, 0.503906, 0.503909, 0.503906, 0.503906, 0.503906",  \
-            "0.503999, 0.504005, 0.504002, 0.504002, 0.504002, 0.504002, 0.504002, 0.504002, 0.504002, 0.504002, 0.503998",  \
-            "0.504074, 0.504074, 0.504074, 0.504074, 0.504074, 0.504074, 0.504074, 0.504074, 0.504064, 0.504064, 0.504064",  \
-            "0.504107, 0.504107, 0.504101, 0.504101, 0.504101, 0.504101, 0.504101, 0.504101, 0.504101, 0.504094, 0.504094",  \
-            "0.504186, 0.504186, 0.504183, 0.504183, 0.504183, 0.50418, 0.50418, 0.50418, 0.504176, 0.504176, 0.504176",  \
-            "0.50414, 0.50414, 0.50414, 0.504137, 0.504137, 0.504137, 0.504137, 0.504137, 0.504136, 0.504136, 0.504136",  \
-            "0.504077, 0.504077, 0.50408, 0.50408, 0.50408, 0.50408, 0.50408, 0.504077, 0.504077, 0.504077, 0.504077",  \
-            "0.503977, 0.503977, 0.503977, 0.503977, 0.503977, 0.50398, 0.50398, 0.50398, 0.50398, 0.50398, 0.503977" \
+            "0.503794, 0.503784, 0.503787, 0.503787, 0.503787, 0.503787, 0.503784, 0.503787, 0.503784, 0.503787, 0.503784, 0.503784",  \
+            "0.5039, 0.503903, 0.503906, 0.5039, 0.503893, 0.503893, 0.503896, 0.5039, 0.503896, 0.503896, 0.503899, 0.503893",  \
+            "0.503906, 0.503906, 0.50391, 0.503906, 0.503906, 0.503909, 0.503906, 0.503909, 0.503906, 0.503906, 0.503906, 0.503906",  \
+            "0.503999, 0.504005, 0.504002, 0.504002, 0.504002, 0.504002, 0.504002, 0.504002, 0.504002, 0.504002, 0.503998, 0.504001",  \
+            "0.504074, 0.504074, 0.504074, 0.504074, 0.504074, 0.504074, 0.504074, 0.504074, 0.504064, 0.504064, 0.504064, 0.504064",  \
+            "0.504107, 0.504107, 0.504101, 0.504101, 0.504101, 0.504101, 0.504101, 0.504101, 0.504101, 0.504094, 0.504094, 0.504094",  \
+            "0.504186, 0.504186, 0.504183, 0.504183, 0.504183, 0.50418, 0.50418, 0.50418, 0.504176, 0.504176, 0.504176, 0.504176",  \
+            "0.50414, 0.50414, 0.50414, 0.504137, 0.504137, 0.504137, 0.504137, 0.504137, 0.504136, 0.504136, 0.504136, 0.504136",  \
+            "0.504077, 0.504077, 0.50408, 0.50408, 0.50408, 0.50408, 0.50408, 0.504077, 0.504077, 0.504077, 0.504077, 0.504076",  \
+            "0.503977, 0.503977, 0.503977, 0.503977, 0.503977, 0.50398, 0.50398, 0.50398, 0.50398, 0.50398, 0.503977, 0.50398" \
           );
         }
       }
@@ -405,34 +413,34 @@ library (opxtalk_typ_1p2V_3p3V_25C) {
         related_pg_pin : vdd;
         rise_power (energy_IOPadIn_pad_p2c) {
           index_1 ("0.1, 0.2, 0.35, 0.5, 0.75, 1, 2, 3, 4, 8");
-          index_2 ("0.001, 0.003, 0.005, 0.0075, 0.01, 0.015, 0.02, 0.035, 0.05, 0.075, 0.1");
+          index_2 ("0.001, 0.003, 0.005, 0.0075, 0.01, 0.015, 0.02, 0.035, 0.05, 0.075, 0.1, 0.25");
           values ( \
-            "-0.00488509, -0.00474994, -0.00462108, -0.00446886, -0.00432529, -0.00406701, -0.00384587, -0.00336221, -0.00300551, -0.00260241, -0.00235567",  \
-            "-0.00515786, -0.0050665, -0.00497633, -0.00485696, -0.00474463, -0.00453782, -0.00435952, -0.00395626, -0.00363388, -0.00327362, -0.00298693",  \
-            "-0.00542043, -0.00537947, -0.00532532, -0.0052498, -0.0051727, -0.00501861, -0.0048768, -0.00455538, -0.00428748, -0.00390778, -0.0036386",  \
-            "-0.00554788, -0.00554818, -0.00552485, -0.00548064, -0.00543333, -0.00532385, -0.00519967, -0.00493033, -0.00470839, -0.0043881, -0.00412708",  \
-            "-0.00561357, -0.00567947, -0.00570417, -0.00570462, -0.00569142, -0.00562986, -0.00556604, -0.0053279, -0.00516212, -0.0049041, -0.00467561",  \
-            "-0.00555294, -0.0056831, -0.00575158, -0.0057949, -0.0058103, -0.00580687, -0.00576981, -0.00560655, -0.00546621, -0.00525019, -0.00505613",  \
-            "-0.00467897, -0.00503564, -0.00528171, -0.0054959, -0.00563427, -0.00580042, -0.00588972, -0.00597246, -0.00598428, -0.00591202, -0.00581504",  \
-            "-0.00340956, -0.00393552, -0.00433552, -0.00471114, -0.00498534, -0.00534097, -0.00555843, -0.00586197, -0.00598731, -0.00604453, -0.00603155",  \
-            "-0.0020329, -0.00268317, -0.00320775, -0.00372436, -0.00411791, -0.00466804, -0.00501606, -0.00553656, -0.00578106, -0.0059596, -0.00602606",  \
-            "0.00355909, 0.00263739, 0.00182116, 0.00093242, 0.000172906, -0.00102855, -0.00190397, -0.0034038, -0.00413946, -0.00478864, -0.0051521" \
+            "-0.00488509, -0.00474994, -0.00462108, -0.00446886, -0.00432529, -0.00406701, -0.00384587, -0.00336221, -0.00300551, -0.00260241, -0.00235567, -0.00196509",  \
+            "-0.00515786, -0.0050665, -0.00497633, -0.00485696, -0.00474463, -0.00453782, -0.00435952, -0.00395626, -0.00363388, -0.00327362, -0.00298693, -0.00238034",  \
+            "-0.00542043, -0.00537947, -0.00532532, -0.0052498, -0.0051727, -0.00501861, -0.0048768, -0.00455538, -0.00428748, -0.00390778, -0.0036386, -0.00292041",  \
+            "-0.00554788, -0.00554818, -0.00552485, -0.00548064, -0.00543333, -0.00532385, -0.00519967, -0.00493033, -0.00470839, -0.0043881, -0.00412708, -0.00334529",  \
+            "-0.00561357, -0.00567947, -0.00570417, -0.00570462, -0.00569142, -0.00562986, -0.00556604, -0.0053279, -0.00516212, -0.0049041, -0.00467561, -0.00384342",  \
+            "-0.00555294, -0.0056831, -0.00575158, -0.0057949, -0.0058103, -0.00580687, -0.00576981, -0.00560655, -0.00546621, -0.00525019, -0.00505613, -0.00428874",  \
+            "-0.00467897, -0.00503564, -0.00528171, -0.0054959, -0.00563427, -0.00580042, -0.00588972, -0.00597246, -0.00598428, -0.00591202, -0.00581504, -0.00529245",  \
+            "-0.00340956, -0.00393552, -0.00433552, -0.00471114, -0.00498534, -0.00534097, -0.00555843, -0.00586197, -0.00598731, -0.00604453, -0.00603155, -0.00571896",  \
+            "-0.0020329, -0.00268317, -0.00320775, -0.00372436, -0.00411791, -0.00466804, -0.00501606, -0.00553656, -0.00578106, -0.0059596, -0.00602606, -0.00591147",  \
+            "0.00355909, 0.00263739, 0.00182116, 0.00093242, 0.000172906, -0.00102855, -0.00190397, -0.0034038, -0.00413946, -0.00478864, -0.0051521, -0.00581271" \
           );
         }
         fall_power (energy_IOPadIn_pad_p2c) {
           index_1 ("0.1, 0.2, 0.35, 0.5, 0.75, 1, 2, 3, 4, 8");
-          index_2 ("0.001, 0.003, 0.005, 0.0075, 0.01, 0.015, 0.02, 0.035, 0.05, 0.075, 0.1");
+          index_2 ("0.001, 0.003, 0.005, 0.0075, 0.01, 0.015, 0.02, 0.035, 0.05, 0.075, 0.1, 0.25");
           values ( \
-            "0.0556024, 0.0549538, 0.0544176, 0.0538687, 0.0534375, 0.0528214, 0.0524307, 0.0519171, 0.0517898, 0.0518097, 0.0519342",  \
-            "0.0544814, 0.0538316, 0.0532921, 0.0527459, 0.0523101, 0.0516958, 0.0513081, 0.0508012, 0.0506685, 0.0506916, 0.0508094",  \
-            "0.0538468, 0.0531973, 0.0526592, 0.0521126, 0.0516798, 0.0510679, 0.0506808, 0.0501761, 0.0500458, 0.0500686, 0.0501813",  \
-            "0.0535393, 0.0528902, 0.0523507, 0.0518061, 0.0513738, 0.0507623, 0.0503779, 0.0498739, 0.0497447, 0.0497669, 0.0498777",  \
-            "0.0532488, 0.0525994, 0.0520609, 0.0515166, 0.051086, 0.0504764, 0.0500909, 0.0495891, 0.0494591, 0.0494771, 0.0495808",  \
-            "0.0530779, 0.0524289, 0.0518906, 0.0513456, 0.0509157, 0.0503053, 0.0499208, 0.0494192, 0.0492879, 0.0492985, 0.0493939",  \
-            "0.0527878, 0.0521384, 0.0515991, 0.0510533, 0.0506218, 0.0500066, 0.0496174, 0.0490912, 0.048931, 0.0488924, 0.0489442",  \
-            "0.0533433, 0.0526667, 0.0521036, 0.051528, 0.0510645, 0.0503909, 0.0499457, 0.0492843, 0.0490242, 0.0488675, 0.0488391",  \
-            "0.0550237, 0.0542642, 0.0536128, 0.0529279, 0.0523619, 0.0515059, 0.0509139, 0.0499516, 0.0495178, 0.0491862, 0.0490464",  \
-            "0.0624793, 0.0614894, 0.060589, 0.0595717, 0.0586673, 0.0571451, 0.0559343, 0.0535776, 0.0523112, 0.0512033, 0.0506117" \
+            "0.0556024, 0.0549538, 0.0544176, 0.0538687, 0.0534375, 0.0528214, 0.0524307, 0.0519171, 0.0517898, 0.0518097, 0.0519342, 0.0526415",  \
+            "0.0544814, 0.0538316, 0.0532921, 0.0527459, 0.0523101, 0.0516958, 0.0513081, 0.0508012, 0.0506685, 0.0506916, 0.0508094, 0.0514722",  \
+            "0.0538468, 0.0531973, 0.0526592, 0.0521126, 0.0516798, 0.0510679, 0.0506808, 0.0501761, 0.0500458, 0.0500686, 0.0501813, 0.0508211",  \
+            "0.0535393, 0.0528902, 0.0523507, 0.0518061, 0.0513738, 0.0507623, 0.0503779, 0.0498739, 0.0497447, 0.0497669, 0.0498777, 0.0505013",  \
+            "0.0532488, 0.0525994, 0.0520609, 0.0515166, 0.051086, 0.0504764, 0.0500909, 0.0495891, 0.0494591, 0.0494771, 0.0495808, 0.0501812",  \
+            "0.0530779, 0.0524289, 0.0518906, 0.0513456, 0.0509157, 0.0503053, 0.0499208, 0.0494192, 0.0492879, 0.0492985, 0.0493939, 0.0499684",  \
+            "0.0527878, 0.0521384, 0.0515991, 0.0510533, 0.0506218, 0.0500066, 0.0496174, 0.0490912, 0.048931, 0.0488924, 0.0489442, 0.0494129",  \
+            "0.0533433, 0.0526667, 0.0521036, 0.051528, 0.0510645, 0.0503909, 0.0499457, 0.0492843, 0.0490242, 0.0488675, 0.0488391, 0.0491215",  \
+            "0.0550237, 0.0542642, 0.0536128, 0.0529279, 0.0523619, 0.0515059, 0.0509139, 0.0499516, 0.0495178, 0.0491862, 0.0490464, 0.0490602",  \
+            "0.0624793, 0.0614894, 0.060589, 0.0595717, 0.0586673, 0.0571451, 0.0559343, 0.0535776, 0.0523112, 0.0512033, 0.0506117, 0.0495399" \
           );
         }
       }
