@@ -1,7 +1,10 @@
 """ngspice runs that must fail, and fail loudly, with the folder that holds the evidence."""
 
+import os
 import re
 import shutil
+import subprocess
+import sys
 
 import pytest
 
@@ -96,3 +99,21 @@ def test_non_finite_result_is_refused(tmp_path):
 def test_template_placeholder_without_value_is_refused():
     with pytest.raises(spice.RunError, match="netlist_compare.sp"):
         spice.render("netlist_compare.sp", title="no values")
+
+
+# process pool
+
+def test_pool_takes_the_cores_that_the_process_may_run_on():
+    env = {key: value for key, value in os.environ.items() if key != "OPXTALK_WORKERS"}
+    done = subprocess.run(["taskset", "-c", "0,1", sys.executable, "-c", "from opxtalk import spice; print(spice.workers())"],
+                          env=env, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.strip() == "2"
+
+
+def test_pool_size_can_be_set(monkeypatch):
+    monkeypatch.setenv("OPXTALK_WORKERS", "3")
+    assert spice.workers() == 3
+    monkeypatch.delenv("OPXTALK_WORKERS")
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {4, 5, 6})
+    assert spice.workers() == 3

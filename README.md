@@ -29,8 +29,8 @@ itself.
 
 | cell | arc | grid, input slew (ns) by load (pF) |
 | --- | --- | --- |
-| sg13g2_IOPadOut16mA | c2p to pad | 0.02 to 1.6 by 0.1 to 20 |
-| sg13g2_IOPadIn | pad to p2c | 0.1 to 8 by 0.001 to 0.1 |
+| sg13g2_IOPadOut16mA | c2p to pad | 0.02 to 2.5 by 0.1 to 20 |
+| sg13g2_IOPadIn | pad to p2c | 0.1 to 8 by 0.001 to 0.25 |
 
 ## Sign-off
 
@@ -41,5 +41,13 @@ that every failure stands in `signoff/pending`, which also lists each part of th
 
     signoff run signoff/opxtalk.toml
 
+signoff compares no sg13g2_io cell with the kit's own Liberty, so the kitref bench of `signoff/opxtalk.toml` does
+it for the locked row kit_median. `python3 -m opxtalk.kitref --corner CORNER` interpolates our delay and slew tables
+at every grid point of the kit's tables of the same corner and prints the median relative error, the worst entry
+and a line for each table. A kit point outside our grid is an error. The kit's Liberty is read where it lies and is
+never copied.
+
 CI runs `.ci/run`, which installs the package, runs the tests, characterises the typical corner afresh, compares it
-with the committed Liberty and runs signoff whole.
+with the committed Liberty and runs signoff whole. It then reads signoff's report and fails when an accuracy row of
+the locked limits file is open for any reason other than a bench that is not built yet
+(`python3 -m opxtalk.accuracy build/signoff/opxtalk/report.json`).
