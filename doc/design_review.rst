@@ -1,7 +1,8 @@
 Design review
 =============
 
-The first review of the plan found eight cases, and a second review added three. Each row gives the failing case,
+The first review of the plan found eight cases, a second review six more, and a review of the changed plan five
+more. Each row gives the failing case,
 its severity, the fix or the reason for none, and the test or run that covers it. A part that does not exist yet is
 marked "not built yet", and its key in ``signoff/pending`` names the part that will cover the case.
 
@@ -63,19 +64,79 @@ marked "not built yet", and its key in ``signoff/pending`` names the part that w
    * - 9
      - Push-out has no bound of its own, so a zero, halved or reversed push-out passes the delay rows.
      - serious
-     - An xtalk row must compare the written push-out with playback, relative to the push-out with a floor in ps.
-     - not built yet (``opxtalk-spec:playback:push_out``)
+     - The locked row xtalk_push_out bounds the push-out at 5% of the push-out or 2 ps.
+     - not built yet (``opxtalk:spec:xtalk_push_out``, the xtalk bench)
    * - 10
-     - The crosstalk accuracy rows are not in the locked limits file, so a row in ``signoff/opxtalk.toml`` could
-       be widened or left out and still pass.
+     - The accuracy rows are not in the locked limits file, so a row in ``signoff/opxtalk.toml`` could be widened or
+       left out and still pass.
      - serious
-     - No bound is widened. The rows must be added to the locked file by its owner at the specification's figures.
-     - open (``opxtalk-spec:lock:accuracy_rows``)
+     - The nine accuracy rows stand in the locked limits file at the specification's figures. ``.ci/run`` fails when
+       one is open for a reason other than its missing bench.
+     - signoff's lock check; ``opxtalk.accuracy`` and ``tests/test_accuracy.py``; kit_median passes through the
+       kitref bench
    * - 11
      - R_hold of a victim held high is a chord from iovdd to V_IH, over 2.7 V where the pull-up is saturated. It is
        2.38 times the chord at a 0.4 V glitch for both the 4 mA and the 16 mA pad, while the held-low chords to V_IL
        and to 0.4 V differ by 9%.
      - serious
-     - R_hold held high must be the chord at the depth of the glitch.
-     - ``tests/test_hold_chord.py`` (a DC sweep at the typical corner); the driver model is not built yet
-       (``opxtalk-spec:drivers:hold_high``)
+     - R_hold is the chord at the depth of the glitch, found by solving again until the glitch moves by less than
+       1 mV.
+     - ``tests/test_hold_chord.py`` (a DC sweep at the typical corner). The locked row xtalk_glitch judges held-high
+       victims once the xtalk bench exists (``opxtalk:spec:xtalk_glitch``), and the depth loop is not built yet
+       (``opxtalk-spec:drivers:hold_high``).
+   * - 12
+     - At the smallest loads R_sw C is far below the Thevenin ramp, so the three crossings hardly determine R_sw,
+       yet R_sw sets how a switching victim on a local line resists the coupled current.
+     - serious
+     - The fit reports each point's sensitivity to R_sw, and where the crossings cannot resolve it, R_sw comes from
+       the pad's DC output characteristic.
+     - not built yet (``opxtalk-spec:drivers:model``, then the xtalk bench at CI points 1, 2 and 8)
+   * - 13
+     - A 100 ps playback step moved a delay by 4.3 ps, twice the 2 ps floor of the push-out row, and playback is
+       the reference that the rows judge against.
+     - serious
+     - The playback step is the largest at which the CI sample stays within a tenth of every bound of a run at half
+       that step.
+     - not built yet (``opxtalk-spec:playback:xtalk``)
+   * - 14
+     - A bench whose pads are all left out compares nothing and prints an error of zero, which passes every max row.
+     - moderate
+     - The locked rows driver_points, xtalk_points and path_count set a least number of points, and a dropped point
+       is never replaced.
+     - not built yet (``opxtalk:spec:driver_points``, ``opxtalk:spec:xtalk_points``, ``opxtalk:spec:path_count``).
+       The kitref bench fails when it compares no entry (``tests/test_kitref.py``).
+   * - 15
+     - Under the fault "coupling capacitance off by 1000" at CI point 6 the s^8 coefficient of T1 T4 - T2 T3
+       cancels to exactly zero in double precision, so the solver refuses the point and the fault is a crash, not
+       a catch.
+     - serious
+     - The denominator is formed per mode, which matched a 60-digit evaluation within 2e-15.
+     - not built yet (``opxtalk-spec:solver:xsim``, ``opxtalk-spec:fault:coupling_off_by_1000``)
+   * - 16
+     - A glitch time bound of a tenth of the width fails a correct design on short lines, because a ramp model
+       peaks at the ramp's end while a pad's edge peaks mid-edge (83 ps apart at point 2).
+     - serious
+     - Half-height crossings are compared at every sample point and the peak time only on the long lines. The
+       tables give the 1%-flat interval beside each peak time.
+     - not built yet (``opxtalk:spec:xtalk_glitch``, the xtalk bench)
+   * - 17
+     - A fallback for R_sw keyed on the raw move of the crossings never switches on, because t_0 and t_r absorb
+       most of the move (0.03 to 0.07 ps left of about 1 ps at 0.1 pF).
+     - serious
+     - The sensitivity is the residual after refitting, held against a measured resolution from runs at 5 ps and
+       2.5 ps.
+     - not built yet (``opxtalk-spec:drivers:model``)
+   * - 18
+     - The drivers and paths samples had no slack, so one pad that misses at one corner leaves the bench below its
+       least number of points.
+     - moderate
+     - The drivers bench spreads its midpoints over three pads, and the paths bench times two paths per workload
+       through different pad pairs.
+     - not built yet (``opxtalk:spec:driver_points``, ``opxtalk:spec:path_count``)
+   * - 19
+     - The CI budget undercounted signoff on five more cells and at a 5 ps playback step reaches about 59 minutes.
+       A step test whose reference equals the chosen step compares a cached run with itself.
+     - moderate
+     - The budget is restated from run counts and then from each landing's measured total. The step test's
+       reference is half the chosen step.
+     - the measured CI time in each closing note; the step test is not built yet (``opxtalk-spec:playback:xtalk``)
