@@ -1,0 +1,136 @@
+"""The AC small-signal pin capacitance, averaged over the swing, against hand figures and against the Liberty."""
+
+import dataclasses
+import math
+
+import pytest
+
+from opxtalk import capacitance, kit, liberty
+
+TYP = "typ_1p2V_3p3V_25C"
+CELL = "sg13g2_IOPadIn"
+
+
+# Every comparison of farads passes abs=0: pytest.approx's default absolute tolerance of 1e-12 would take any two
+# capacitances of a few hundred fF as equal.
+
+# averaging on synthetic data
+
+def test_constant_capacitance_is_its_own_average():
+    assert capacitance.average([0, 0.4, 1.1, 3.3], [80e-15] * 4) == pytest.approx(80e-15, rel=1e-12, abs=0)
+
+
+def test_linear_capacitance_averages_to_its_midpoint_value():
+    """C = 100 fF + 10 fF/V over 0 to 3.3 V, on uneven levels: the hand mean is 100 + 10 * 1.65 = 116.5 fF."""
+    biases = [0, 0.2, 0.25, 1.0, 2.7, 3.3]
+    values = [100e-15 + 10e-15 * v for v in biases]
+    assert capacitance.average(biases, values) == pytest.approx(116.5e-15, rel=1e-12, abs=0)
+
+
+def test_average_is_over_the_levels_span():
+    """Between 1 and 2 V the same line has the mean 100 + 10 * 1.5 = 115 fF."""
+    assert capacitance.average([1, 1.5, 2], [110e-15, 115e-15, 120e-15]) == pytest.approx(115e-15, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("biases", [[0, 2, 1, 3], [0, 1, 1, 2], [3, 2, 1, 0], [0, math.nan, 2, 3]])
+def test_levels_that_are_not_strictly_increasing_are_refused(biases):
+    with pytest.raises(capacitance.CapacitanceError):
+        capacitance.average(biases, [100e-15] * 4)
+
+
+@pytest.mark.parametrize("bad", [-1e-18, -100e-15, math.nan, math.inf])
+def test_negative_or_non_finite_capacitance_is_refused(bad):
+    with pytest.raises(capacitance.CapacitanceError, match="negative or not a number"):
+        capacitance.average([0, 1, 2], [100e-15, bad, 100e-15])
+
+
+@pytest.mark.parametrize("biases, values", [([1.0], [100e-15]), ([], []), ([0, 1], [100e-15])])
+def test_single_point_empty_or_unmatched_lists_are_refused(biases, values):
+    with pytest.raises(capacitance.CapacitanceError):
+        capacitance.average(biases, values)
+
+
+def test_levels_cover_the_swing_at_no_more_than_the_step():
+    found = capacitance.levels(3.3, 2e-3)
+    assert found[0] == 0 and found[-1] == pytest.approx(3.3, abs=1e-15) and len(found) == 1651
+    steps = [b - a for a, b in zip(found, found[1:])]
+    assert min(steps) > 0 and max(steps) <= 2e-3 * (1 + 1e-9)
+    assert len(capacitance.levels(3.6, 0.7)) == 7
+    for swing, step in ((0, 1e-3), (3.3, 0), (3.3, -1e-3), (math.nan, 1e-3)):
+        with pytest.raises(capacitance.CapacitanceError):
+            capacitance.levels(swing, step)
+
+
+# the ngspice measurement on known capacitors
+
+def capacitor_cell(tmp_path, body):
+    """An arc like the input pad's on a test subcircuit, and a header that includes only that subcircuit.
+
+    The resistor gives the output, loaded by the deck, a DC path.
+    """
+    arc = dataclasses.replace(liberty.arc_of(CELL), cell="testcap")
+    path = tmp_path / "testcap.spi"
+    path.write_text(f".subckt testcap {arc.ports}\n{body}\nrout p2c vss 1k\n.ends testcap\n")
+    return arc, f".include {path}"
+
+
+def test_plain_capacitor_is_measured_within_half_a_percent(tmp_path):
+    """60 fF to iovss and 40 fF to iovdd: 100 fF at every level, since every held supply is an AC ground.
+
+    A missing 2 pi, a wrong sign (which is refused as negative) or a supply left to swing would miss by far more.
+    """
+    arc, header = capacitor_cell(tmp_path, "c1 pad iovss 60f\nc2 pad iovdd 40f")
+    result = capacitance.measure(arc, kit.corner(TYP), tmp_path / "run", step=0.1, header=header)
+    assert len(result["levels"]) == 34 and result["levels"][-1] == pytest.approx(3.3)
+    for volts, farads in zip(result["levels"], result["capacitances"]):
+        assert farads == pytest.approx(100e-15, rel=0.005, abs=0), f"{farads * 1e15:.4g} fF at {volts:g} V"
+    assert result["average"] == pytest.approx(100e-15, rel=0.005, abs=0)
+
+
+def test_negative_capacitance_from_ngspice_is_an_error(tmp_path):
+    arc, header = capacitor_cell(tmp_path, "c1 pad iovss -100f")
+    with pytest.raises(capacitance.CapacitanceError, match="negative"):
+        capacitance.measure(arc, kit.corner(TYP), tmp_path / "run", step=0.5, header=header)
+
+
+def test_missing_result_is_an_error(tmp_path, monkeypatch):
+    arc, header = capacitor_cell(tmp_path, "c1 pad iovss 100f")
+
+    def short(folder, deck, expect=(), tstop=None):
+        return {name: 100e-15 for name in list(expect)[:-1]}
+
+    monkeypatch.setattr(capacitance.spice, "run", short)
+    with pytest.raises(capacitance.CapacitanceError, match="no result c_"):
+        capacitance.measure(arc, kit.corner(TYP), tmp_path / "run", step=0.5, header=header)
+
+
+# the real check: the Liberty's pad pin capacitance against the AC average, at every corner
+
+def liberty_pin_capacitance(corner):
+    """(capacitance, rise, fall) of pin pad of the input pad in lib/opxtalk_CORNER.lib, in farads."""
+    from liberty.parser import parse_liberty
+
+    library = parse_liberty((kit.ROOT / "lib" / f"opxtalk_{corner.name}.lib").read_text())
+    assert [list(unit) for unit in library.get_attributes("capacitive_load_unit")] == [[1, "pf"]]
+    cells = {str(cell.args[0]).strip('"'): cell for cell in library.get_groups("cell")}
+    pins = {str(pin.args[0]).strip('"'): pin for pin in cells[CELL].get_groups("pin")}
+    pad = pins["pad"]
+    return tuple(float(pad[name]) * 1e-12 for name in ("capacitance", "rise_capacitance", "fall_capacitance"))
+
+
+@pytest.mark.parametrize("name", [corner.name for corner in kit.corners()])
+def test_pad_pin_capacitance_matches_the_ac_average(tmp_path, name):
+    corner = kit.corner(name)
+    kit.write_netlist()
+    result = capacitance.measure(CELL, corner, tmp_path / "ac")
+
+    # the bias levels reach the input stage: C peaks at its switching point, near 0.59 V at the typical corner
+    levels, values = result["levels"], result["capacitances"]
+    peak = max(range(len(values)), key=values.__getitem__)
+    assert 0.5 < levels[peak] < 0.7 and values[peak] > 1.5 * result["average"]
+
+    pin, rise, fall = liberty_pin_capacitance(corner)
+    assert pin == pytest.approx((rise + fall) / 2, rel=1e-5, abs=0)
+    error = result["average"] / pin - 1
+    assert abs(error) < 0.05, (f"{CELL} pad at {name}: AC average {result['average'] * 1e15:.4g} fF, "
+                               f"Liberty {pin * 1e15:.4g} fF, {error * 100:+.2f}%")
