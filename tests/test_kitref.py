@@ -165,7 +165,8 @@ def test_missing_and_extra_tables_are_refused():
     (lambda text: text.replace('", ', '"; ', 1), "cannot read|inside an argument|expected"),
     (lambda text: text.replace("timing_type : combinational;", "timing_type : combinational"), "does not end"),
     (lambda text: text.rstrip().removesuffix("}"), "not closed"),
-    (lambda text: text.replace("variable_2 : total_output_net_capacitance;", "variable_2 : related_out_total_output_net_capacitance;"), "not input slew and load"),
+    (lambda text: text.replace("variable_2 : total_output_net_capacitance;",
+                               "variable_2 : related_out_total_output_net_capacitance;"), "not input slew and load"),
     (lambda text: text.replace('time_unit : "1ns";', 'time_unit : "1 parsec";'), "time_unit"),
 ])
 def test_garbled_table_is_refused(damage, message):

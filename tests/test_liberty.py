@@ -24,9 +24,9 @@ def centre(value):
 # midpoint check
 
 def test_bound_is_five_percent_or_two_ps():
-    assert liberty.bound(1e-9) == pytest.approx(50e-12)
-    assert liberty.bound(10e-12) == pytest.approx(2e-12)
-    assert liberty.bound(-1e-9) == pytest.approx(50e-12)
+    assert liberty.bound(1e-9) == pytest.approx(50e-12, rel=1e-9, abs=0)
+    assert liberty.bound(10e-12) == pytest.approx(2e-12, rel=1e-9, abs=0)
+    assert liberty.bound(-1e-9) == pytest.approx(50e-12, rel=1e-9, abs=0)
 
 
 def test_centre_just_inside_and_just_past_the_bound():
@@ -43,7 +43,7 @@ def test_centre_misses_on_either_side():
     low = liberty.misses(grid, centre(1.1e-9), slews, loads, 0, 0)
     high = liberty.misses(grid, centre(1.5e-9), slews, loads, 0, 0)
     assert low and high
-    assert low[0][1] == pytest.approx(1.3e-9) and high[0][1] == pytest.approx(1.3e-9)
+    assert low[0][1] == pytest.approx(1.3e-9, rel=1e-9, abs=0) and high[0][1] == pytest.approx(1.3e-9, rel=1e-9, abs=0)
 
 
 def test_centre_near_zero_uses_the_two_ps_floor():
@@ -191,7 +191,7 @@ def test_rising_pad_draws_the_load_charge_from_iovdd(tmp_path):
     assert 1e-9 < figures["delay_rise"] < 6e-9
     assert figures["cross10_rise"] < figures["cross50_rise"] < figures["cross90_rise"]
     assert figures["cross10_fall"] > figures["cross50_fall"] > figures["cross90_fall"]
-    assert figures["transition_rise"] == pytest.approx(figures["cross90_rise"] - figures["cross10_rise"])
+    assert figures["transition_rise"] == pytest.approx(figures["cross90_rise"] - figures["cross10_rise"], rel=1e-9, abs=0)
     assert math.isclose(figures["input_capacitance_rise"], figures["input_capacitance_fall"], rel_tol=0.2)
 
 

@@ -35,7 +35,7 @@ def test_transient_short_of_its_step_budget_is_refused(tmp_path):
     tstop, tmax = 10e-9, 10e-12
     measures = ["meas tran t50 when v(b)=0.5 rise=1"]
     values = spice.run(tmp_path / "full", rc_deck(spice.control(measures, tstop, tmax)), ["t50", "tend"], tstop)
-    assert values["tend"] == pytest.approx(tstop, rel=1e-9)
+    assert values["tend"] == pytest.approx(tstop, rel=1e-9, abs=0)
     assert 1e-9 < values["t50"] < tstop
 
     folder = tmp_path / "short"
