@@ -17,7 +17,7 @@ itself.
 | main job: characterise every cell at every corner and write `lib/` | `pip install -e . && opxtalk all` |
 | tests | `pip install -e ".[test]" && python3 -m pytest` |
 
-`opxtalk all` takes about 1,000 ngspice runs and uses every core. Its bulk results stay in `build/`.
+`opxtalk all` takes about 1,150 ngspice runs and uses every core that the process may run on. Its bulk results stay in `build/`.
 
 | command | what it does |
 | --- | --- |
