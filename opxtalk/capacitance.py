@@ -78,11 +78,7 @@ def measure(cell, corner, folder=None, step=STEP, header=None, frequency=FREQUEN
     text, names = deck(arc, corner, biases, header, frequency)
     folder = Path(folder or spice.RUNS / "capacitance" / corner.name / arc.cell)
     values = spice.run(folder, text, names)
-    capacitances = []
-    for name, volts in zip(names, biases):
-        if name not in values:
-            raise CapacitanceError(f"{folder}: no result {name} at {volts:g} V")
-        capacitances.append(values[name])
+    capacitances = [values[name] for name in names]
     try:
         mean = average(biases, capacitances)
     except CapacitanceError as error:

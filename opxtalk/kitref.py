@@ -233,9 +233,10 @@ def configured_cells(path=CONFIG):
 
 def report(entries, corner):
     """The bench's lines: the figure first, then text."""
+    largest = worst(entries)
     lines = [f"median_error_pct = {median(entries):.4g}",
              f"compared {len(entries)} entries of {len(by_table(entries))} tables at {corner}",
-             f"worst: {worst(entries).cell} {worst(entries).arc} {worst(entries).kind}, {describe(worst(entries))}"]
+             f"worst: {largest.cell} {largest.arc} {largest.kind}, {describe(largest)}"]
     for cell, arc, kind, found in by_table(entries):
         signed = float(np.median([entry.signed_pct for entry in found]))
         lines.append(f"table {cell} {arc} {kind}: median {median(found):.1f}%, median of ours less the kit's "

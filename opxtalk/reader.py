@@ -26,14 +26,6 @@ class Group:
     def children(self, kind):
         return [group for group in self.groups if group.kind == kind]
 
-    def child(self, kind, name=None):
-        """The one child group of a kind (and first argument); none or several is an error."""
-        found = [group for group in self.children(kind) if name is None or group.name == name]
-        if len(found) != 1:
-            where = f"{kind} ({name})" if name is not None else kind
-            raise LibertyError(f"line {self.line}: {self.kind} {self.name} has {len(found)} groups {where}")
-        return found[0]
-
     def value(self, name, default=None):
         """A simple or complex attribute given once; several values are an error."""
         values = self.attributes.get(name)
@@ -78,8 +70,8 @@ def parse(text):
     tokens = _tokens(text)
     at = 0
 
-    def peek(offset=0):
-        return tokens[at + offset] if at + offset < len(tokens) else (None, tokens[-1][1] if tokens else 0)
+    def peek():
+        return tokens[at] if at < len(tokens) else (None, tokens[-1][1] if tokens else 0)
 
     def take(expected=None):
         nonlocal at
@@ -96,7 +88,7 @@ def parse(text):
         args, current = [], []
         while peek()[0] != ")":
             token, line = take()
-            if token in "{};:" or token == "(":
+            if token in ("{", "}", ";", ":", "("):
                 raise LibertyError(f"line {line}: {token!r} inside an argument list")
             if token == ",":
                 args.append(" ".join(current))

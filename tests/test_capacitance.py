@@ -5,7 +5,7 @@ import math
 
 import pytest
 
-from opxtalk import capacitance, kit, liberty
+from opxtalk import capacitance, kit, liberty, spice
 
 TYP = "typ_1p2V_3p3V_25C"
 CELL = "sg13g2_IOPadIn"
@@ -94,13 +94,18 @@ def test_negative_capacitance_from_ngspice_is_an_error(tmp_path):
 
 
 def test_missing_result_is_an_error(tmp_path, monkeypatch):
+    """A deck that loses its last echo leaves a level without a result, which spice.run refuses."""
     arc, header = capacitor_cell(tmp_path, "c1 pad iovss 100f")
+    whole = capacitance.deck
 
-    def short(folder, deck, expect=(), tstop=None):
-        return {name: 100e-15 for name in list(expect)[:-1]}
+    def short(*args, **kwargs):
+        text, names = whole(*args, **kwargs)
+        last = f'echo "{names[-1]} = ${names[-1]}"'
+        assert last in text
+        return text.replace(last, ""), names
 
-    monkeypatch.setattr(capacitance.spice, "run", short)
-    with pytest.raises(capacitance.CapacitanceError, match="no result c_"):
+    monkeypatch.setattr(capacitance, "deck", short)
+    with pytest.raises(spice.RunError, match="no result for c_7"):
         capacitance.measure(arc, kit.corner(TYP), tmp_path / "run", step=0.5, header=header)
 
 
