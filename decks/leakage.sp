@@ -5,7 +5,7 @@ vvdd vdd 0 $vdd
 vvss vss 0 0
 viovdd iovdd 0 $iovdd
 viovss iovss 0 0
-vin $input 0 $level
+$sources
 xdut $ports $cell
 
 .control

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from . import kit, liberty, spice
 
-CELLS = list(liberty.ARCS)
+CELLS = list(liberty.CELLS)
 
 
 def _corners(names):
@@ -26,9 +26,11 @@ def characterise(args):
     for corner in _corners(args.corner):
         for cell in args.cell or CELLS:
             result = liberty.characterise(cell, corner, Path(args.out) / "runs", levels=args.levels)
-            share, figure, slew, load = liberty.worst_centre(result)
-            print(f"{cell} {corner.name}: grid {len(result['slews'])} by {len(result['loads'])}, worst interval centre "
-                  f"{100 * share:.0f}% of the arc bound ({figure} at {slew:.4g} ns, {load:.4g} pF)")
+            for arc in liberty.cell_of(cell).arcs:
+                table = result["arcs"][arc.name]
+                share, figure, slew, load = liberty.worst_centre(table, arc.timed)
+                print(f"{cell} {arc.name} {corner.name}: grid {len(table['slews'])} by {len(table['loads'])}, worst "
+                      f"interval centre {100 * share:.0f}% of the arc bound ({figure} at {slew:.4g} ns, {load:.4g} pF)")
             print(liberty.save(cell, corner, result, Path(args.out) / "lib"))
 
 
