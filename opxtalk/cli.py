@@ -28,7 +28,7 @@ def characterise(args):
             result = liberty.characterise(cell, corner, Path(args.out) / "runs", levels=args.levels)
             for arc in liberty.cell_of(cell).arcs:
                 table = result["arcs"][arc.name]
-                share, figure, slew, load = liberty.worst_centre(table, arc.timed)
+                share, figure, slew, load = liberty.worst_centre(table)
                 print(f"{cell} {arc.name} {corner.name}: grid {len(table['slews'])} by {len(table['loads'])}, worst "
                       f"interval centre {100 * share:.0f}% of the arc bound ({figure} at {slew:.4g} ns, {load:.4g} pF)")
             print(liberty.save(cell, corner, result, Path(args.out) / "lib"))

@@ -26,7 +26,8 @@ P2C_LOADS = (0.001, 0.005, 0.01, 0.02, 0.05, 0.1, 0.25)
 STRONG_LOADS = PAD_LOADS + (30,)
 
 # Three-state disable: the pad is terminated by PULL_OHMS to iovdd/2, and the delay runs from c2p_en crossing 50%
-# to the pad moving by RELEASE_SHARE of the swing from its level at the start of the edge.
+# to the pad moving by RELEASE_SHARE of the swing from its level at the start of the edge. The transition is the
+# 10 to 90% time of a ramp with the pad's slope at that point, since a released pad never crosses 90%.
 PULL_OHMS = 5e3
 RELEASE_SHARE = 0.1
 
@@ -60,11 +61,6 @@ class Arc:
     @property
     def output_supply(self):
         return PIN_SUPPLY[self.output]
-
-    @property
-    def timed(self):
-        """The figures that the arc's tables hold."""
-        return TIMED[:2] if self.timing_type == DISABLE else TIMED
 
     def window(self, slew_ns, load_pf):
         """Time (s) given to each edge to settle: the ramp, the pad's inner delay and ten RC constants."""
@@ -233,20 +229,24 @@ def measures_of(arc, corner, events):
             lines.append(f"let threshold_{e} = start_{e} {sign} {RELEASE_SHARE * vout:.6g}")
             measure(f"meas tran moved_{e} when v({arc.output})=$&threshold_{e} {event.output_cross}=1 "
                     f"td={event.begin:.6g}")
+            # ngspice 45 fails every deriv measure in a .control block, so the derivative is taken as a vector
+            lines.append(f"let slope_of_{arc.output} = deriv(v({arc.output}))")
+            measure(f"meas tran slope_{e} find slope_of_{arc.output} at=$&moved_{e}")
         for source in ("vvdd", "viovdd", "vin"):
             measure(f"meas tran q_{source}_{e} integ i({source}) from={event.begin:.6g} to={settle:.6g}")
             measure(f"meas tran i_{source}_{e} find i({source}) at={settle:.6g}")
     return lines, names
 
 
-def point_deck(cell, arc, corner, slew_ns, load_pf):
-    """[(run, deck, names, tstop, events)] of one grid point."""
+def point_deck(cell, arc, corner, slew_ns, load_pf, header=None):
+    """[(run, deck, names, tstop, events)] of one grid point; header replaces spice.header(corner)."""
+    header = spice.header(corner) if header is None else header
     decks = []
     for run, sources, fixture, events, tstop in schedule(arc, corner, slew_ns, load_pf):
         lines, names = measures_of(arc, corner, events)
         title = (f"{arc.input} to {arc.output} {arc.timing_type} {run} of {cell.name}, slew {slew_ns:g} ns, "
                  f"load {load_pf:g} pF, {corner.name}").replace("  ", " ")
-        deck = spice.render("edge_pair.sp", title=title, header=spice.header(corner), vdd=f"{corner.vdd:g}",
+        deck = spice.render("edge_pair.sp", title=title, header=header, vdd=f"{corner.vdd:g}",
                             iovdd=f"{corner.iovdd:g}", sources="\n".join(sources), ports=cell.ports, cell=cell.name,
                             output=arc.output, load=f"{load_pf:g}p", fixture="\n".join(fixture),
                             control=spice.control(lines, tstop, TIME_STEP))
@@ -254,10 +254,10 @@ def point_deck(cell, arc, corner, slew_ns, load_pf):
     return decks
 
 
-def measure_point(job):
+def measure_point(job, header=None):
     """One grid point: {figure: value} in seconds, farads and joules."""
     cell, arc, corner, slew_ns, load_pf, folder = job
-    decks = point_deck(cell, arc, corner, slew_ns, load_pf)
+    decks = point_deck(cell, arc, corner, slew_ns, load_pf, header)
     folder = Path(folder)
     saved = folder / "results.json"
     text = "".join(deck for _, deck, _, _, _ in decks)
@@ -301,6 +301,10 @@ def figures_of(arc, corner, load_pf, values, events, folder):
                 figures[f"cross{share}_{e}"] = values[f"out{share}_{e}"] - begin
         if event.kind == "release":
             figures[f"delay_{e}"] = values[f"moved_{e}"] - values[f"in50_{e}"]
+            slope = values[f"slope_{e}"]
+            if slope == 0 or (slope > 0) != (event.output_cross == "rise"):
+                raise spice.RunError(f"{folder}: the released {arc.output} moves at {slope:.4g} V/s on the {e}")
+            figures[f"transition_{e}"] = 0.8 * vout / abs(slope)
 
         # the input's charge, by the input's first edge of each direction
         name = f"input_capacitance_{event.input_cross}"
@@ -367,10 +371,10 @@ def interpolated(grid, slews, loads, i, j, name):
     return sum(grid[(slews[a], loads[b])][name] for a in (i, i + 1) for b in (j, j + 1)) / 4
 
 
-def misses(grid, centre, slews, loads, i, j, names=TIMED):
+def misses(grid, centre, slews, loads, i, j):
     """The figures at an interval's centre that bilinear interpolation misses by more than the arc bound."""
     found = []
-    for name in names:
+    for name in TIMED:
         guess = interpolated(grid, slews, loads, i, j, name)
         if abs(guess - centre[name]) > bound(centre[name]):
             found.append((name, guess, centre[name]))
@@ -387,12 +391,12 @@ def checked_centres(table):
     return found
 
 
-def worst_centre(table, names=TIMED):
+def worst_centre(table):
     """(share of the arc bound, figure, slew, load) of the worst centre interpolation of an arc's final grid."""
     slews, loads, grid = table["slews"], table["loads"], table["grid"]
     worst = None
     for i, j, point, entry in checked_centres(table):
-        for name in names:
+        for name in TIMED:
             value = entry["figures"][name]
             share = abs(interpolated(grid, slews, loads, i, j, name) - value) / bound(value)
             if worst is None or share > worst[0]:
@@ -436,7 +440,7 @@ def characterise(name, corner, root=None, levels=LEVELS):
         split = {arc.name: (set(), set()) for arc in open_arcs}
         for (arc, i, j, point), centre in zip(fresh, results):
             table = tables[arc.name]
-            missed = misses(table["grid"], centre, table["slews"], table["loads"], i, j, arc.timed)
+            missed = misses(table["grid"], centre, table["slews"], table["loads"], i, j)
             table["checked"][point] = {"missed": [figure for figure, _, _ in missed], "figures": centre}
             if missed:
                 split[arc.name][0].add(point[0])
@@ -563,9 +567,7 @@ def timing_text(cell, arc, table):
     kinds = [("cell_rise", "delay_rise"), ("rise_transition", "transition_rise"),
              ("cell_fall", "delay_fall"), ("fall_transition", "transition_fall")]
     for kind, figure in kinds:
-        if figure in arc.timed:
-            lines.append(table_text(kind, f"delay_{name}", table["slews"], table["loads"], rows_of(table, figure),
-                                    1e9, 8))
+        lines.append(table_text(kind, f"delay_{name}", table["slews"], table["loads"], rows_of(table, figure), 1e9, 8))
     lines.append("      }")
     return lines
 
