@@ -6,6 +6,7 @@ vvss vss 0 0
 viovdd iovdd 0 $iovdd
 viovss iovss 0 0
 vin $input 0 dc 0 ac 1
+$sources
 xdut $ports $cell
 cload $output 0 $load
 

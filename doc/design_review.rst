@@ -2,8 +2,7 @@ Design review
 =============
 
 The first review of the plan found eight cases, a second review six more, and a review of the changed plan five
-more. Each row gives the failing case,
-its severity, the fix or the reason for none, and the test or run that covers it. A part that does not exist yet is
+more. Characterising the in/out pads found the cases from row 20 on. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that does not exist yet is
 marked "not built yet", and its key in ``signoff/pending`` names the part that will cover the case.
 
 .. list-table::
@@ -140,3 +139,47 @@ marked "not built yet", and its key in ``signoff/pending`` names the part that w
      - The budget is restated from run counts and then from each landing's measured total. The step test's
        reference is half the chosen step.
      - the measured CI time in each closing note; the step test is not built yet (``opxtalk-spec:playback:xtalk``)
+   * - 20
+     - An in/out pad left floating between two enables of one run was kicked 85 mV past iovdd at 1 pF by its own
+       release, so the second enable did not start from a rail.
+     - moderate
+     - Each enable level has its own run, which starts the pad at the other rail by ``.ic``, and every measured
+       edge checks its start level within 1% of the swing.
+     - ``test_liberty.py``, the schedule tests and ``test_enabling_high_draws_the_load_charge_and_releasing_draws_little``
+   * - 21
+     - A disabled pad floats, so three_state_disable has no 50% crossing to measure, and OpenSTA warns on a
+       disable group without transition tables.
+     - serious
+     - The pad is terminated by 5 kOhm to iovdd/2. The delay runs to a move of 10% of the swing and the transition
+       is the 10 to 90% time of a ramp with the pad's slope there, as doc/results.md states.
+     - the hand calculation in ``test_liberty.py``; the inout bench (row ``inout_arcs``)
+   * - 22
+     - signoff simulates neither the three-state arcs nor the in/out pads' pad to p2c arcs, and its logic check
+       cannot pull an in/out pad's own capacitance to a rail.
+     - serious
+     - The inout bench runs each such arc afresh between grid points and checks the pad's eight states at DC. The
+       logic items stand in ``signoff/pending`` as ``tool:`` rows.
+     - ``test_inout.py``; the rows ``inout_arcs`` and ``inout_logic`` at every corner
+   * - 23
+     - signoff measures no pad pin capacitance of an in/out pad and leaves out every leakage state with c2p_en
+       low, without a note.
+     - moderate
+     - The pad pin is measured by an AC run with the driver off at every corner. The released leakage states are
+       the same DC measurement as the states that signoff checks.
+     - ``test_capacitance.py``
+   * - 24
+     - A 30 mA pad at the slow corner had not settled within a 4 ns base window at 0.1 pF.
+     - moderate
+     - The base window is 6 ns, and a run whose output has not settled stays a failed run.
+     - ``test_unsettled_output_is_a_failed_run``
+   * - 25
+     - The kit's three_state_disable tables do not vary with load and repeat each delay as its transition, so a
+       comparison with our disable tables would compare two definitions.
+     - minor
+     - kitref leaves out three_state_disable tables and says so in its output.
+     - ``test_disable_tables_are_left_out_and_enable_tables_compared``
+   * - 26
+     - ngspice 45 fails every ``deriv`` measure in a ``.control`` block.
+     - minor
+     - The slope is taken from a ``deriv()`` vector.
+     - the hand calculation in ``test_liberty.py``

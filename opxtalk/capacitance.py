@@ -1,4 +1,4 @@
-"""Small-signal capacitance of an input pin, averaged over the pin's swing.
+"""Small-signal capacitance of a pad pin, averaged over the pin's swing.
 
 This is a second simulation of the Liberty's pin capacitance, which liberty.py takes as charge over swing from a
 transient. One ngspice run steps the pin through DC bias levels and runs ac at a low frequency at each. In the
@@ -48,8 +48,15 @@ def average(biases, capacitances):
     return area / (biases[-1] - biases[0])
 
 
-def deck(arc, corner, biases, header=None, frequency=FREQUENCY):
-    """(deck, result names) of one run over all bias levels of arc's input pin."""
+def held_sources(arc, corner):
+    """DC sources of the pins that the arc holds, such as c2p_en low for an in/out pad's pad pin."""
+    return [f"v{pin} {pin} 0 {level * liberty.swing(corner, liberty.PIN_SUPPLY[pin]):.6g}" for pin, level in arc.held]
+
+
+def deck(cell, corner, biases, header=None, frequency=FREQUENCY):
+    """(deck, result names) of one run over all bias levels of the pad pin of cell, a liberty.Cell."""
+    arc = cell.arc("pad_p2c")
+
     # Each ac leaves a plot behind, and a run that keeps thousands of them slows quadratically, so each plot is
     # destroyed once its figure is kept in a variable (six digits). The figures are echoed only after the last
     # analysis: ngspice's stdout is block-buffered and its convergence notes on stderr would otherwise split a line.
@@ -60,23 +67,29 @@ def deck(arc, corner, biases, header=None, frequency=FREQUENCY):
                      "let c = -imag(i(vin)) / (2 * pi * real(frequency))", f'set c_{k} = "$&c"', "destroy all"]
         prints.append(f'echo "c_{k} = $c_{k}"')
     measures += prints
-    title = (f"small-signal capacitance of {arc.input} of {arc.cell} at {len(biases)} bias levels, "
+
+    held = "".join(f", {pin} {'high' if level else 'low'}" for pin, level in arc.held)
+    title = (f"small-signal capacitance of {arc.input} of {cell.name}{held} at {len(biases)} bias levels, "
              f"{frequency:g} Hz, {corner.name}")
     text = spice.render("ac_capacitance.sp", title=title, header=spice.header(corner) if header is None else header,
-                        vdd=f"{corner.vdd:g}", iovdd=f"{corner.iovdd:g}", input=arc.input, output=arc.output,
-                        ports=arc.ports, cell=arc.cell, load=f"{arc.loads[0]:g}p", measures="\n".join(measures))
+                        sources="\n".join(held_sources(arc, corner)), vdd=f"{corner.vdd:g}",
+                        iovdd=f"{corner.iovdd:g}", input=arc.input, output=arc.output, ports=cell.ports,
+                        cell=cell.name, load=f"{arc.loads[0]:g}p", measures="\n".join(measures))
     return text, [f"c_{k}" for k in range(len(biases))]
 
 
 def measure(cell, corner, folder=None, step=STEP, header=None, frequency=FREQUENCY):
-    """{'levels', 'capacitances', 'average'} of the input pin of cell (a name or a liberty.Arc), in V and F.
+    """{'levels', 'capacitances', 'average'} of the pad pin of cell (a name or a liberty.Cell), in V and F.
 
-    header replaces spice.header(corner), for a deck on a netlist other than the characterisation netlist.
+    The pins that the cell's pad to p2c arc holds are held at the same levels here, so an in/out pad is measured
+    with its driver off. header replaces spice.header(corner), for a deck on a netlist other than the
+    characterisation netlist.
     """
-    arc = cell if isinstance(cell, liberty.Arc) else liberty.arc_of(cell)
-    biases = levels(arc.swing(corner, arc.input_supply), step)
-    text, names = deck(arc, corner, biases, header, frequency)
-    folder = Path(folder or spice.RUNS / "capacitance" / corner.name / arc.cell)
+    cell = cell if isinstance(cell, liberty.Cell) else liberty.cell_of(cell)
+    arc = cell.arc("pad_p2c")
+    biases = levels(liberty.swing(corner, arc.input_supply), step)
+    text, names = deck(cell, corner, biases, header, frequency)
+    folder = Path(folder or spice.RUNS / "capacitance" / corner.name / cell.name)
     values = spice.run(folder, text, names)
     capacitances = [values[name] for name in names]
     try:

@@ -9,6 +9,10 @@ from . import kit, liberty, spice
 
 CELLS = list(liberty.CELLS)
 
+# CI characterises this sample afresh and compares it with its committed per-cell files in lib/sample/
+SAMPLE_CORNER = "typ_1p2V_3p3V_25C"
+SAMPLE_CELLS = ["sg13g2_IOPadOut16mA", "sg13g2_IOPadIn"]
+
 
 def _corners(names):
     every = kit.corners()
@@ -34,17 +38,48 @@ def characterise(args):
             print(liberty.save(cell, corner, result, Path(args.out) / "lib"))
 
 
+def sample(args):
+    args.corner, args.cell, args.levels = [SAMPLE_CORNER], SAMPLE_CELLS, liberty.LEVELS
+    characterise(args)
+
+
+def passing(corner, cells, source):
+    """The cells whose every arc meets the arc bound between grid points; the others are printed as left out."""
+    kept = []
+    for cell in cells:
+        _, result = liberty.load(Path(source) / corner.name / f"{cell}.json")
+        missed = [(arc, liberty.worst_centre(table)) for arc, table in result["arcs"].items()
+                  if liberty.unresolved(table)]
+        for arc, (share, figure, slew, load) in missed:
+            print(f"left out: {cell} at {corner.name}, {arc} {figure} misses the arc bound between grid points by "
+                  f"{100 * share:.0f}% of it at {slew:.4g} ns, {load:.4g} pF")
+        if not missed:
+            kept.append(cell)
+    return kept
+
+
 def merge(args):
     command = "opxtalk " + " ".join(map(shlex.quote, sys.argv[1:]))
     for corner in _corners(args.corner):
-        print(liberty.merge(corner, args.cell or CELLS, Path(args.source), Path(args.to), command))
+        cells = args.cell or CELLS
+        if args.leave_out:
+            cells = passing(corner, cells, args.source)
+        print(liberty.merge(corner, cells, Path(args.source), Path(args.to), command))
 
 
 def everything(args):
     args.levels = liberty.LEVELS
     characterise(args)
-    args.source, args.to = str(Path(args.out) / "lib"), args.lib
+    args.source, args.to, args.leave_out = str(Path(args.out) / "lib"), args.lib, True
     merge(args)
+
+    # per-cell files of the CI sample, for signoff's rebuilt check
+    folder = Path(args.lib) / "sample"
+    folder.mkdir(parents=True, exist_ok=True)
+    for cell in SAMPLE_CELLS:
+        text = (Path(args.out) / "lib" / SAMPLE_CORNER / f"{cell}.lib").read_text()
+        (folder / f"{cell}.lib").write_text(text)
+        print(folder / f"{cell}.lib")
 
 
 def main(argv=None):
@@ -64,7 +99,11 @@ def main(argv=None):
     one = with_selection(commands.add_parser("merge", help="merge characterised cells into one library a corner"))
     one.add_argument("--source", default="build/lib", help="the characterised cells (default: build/lib)")
     one.add_argument("--to", default="lib", help="where opxtalk_CORNER.lib goes (default: lib)")
+    one.add_argument("--leave-out", action="store_true", help="leave out cells that miss the arc bound")
     one.set_defaults(run=merge)
+    one = commands.add_parser("sample", help=f"characterise the CI sample, {', '.join(SAMPLE_CELLS)} at {SAMPLE_CORNER}")
+    one.add_argument("--out", default="build/ci", help="the build folder (default: build/ci)")
+    one.set_defaults(run=sample)
     one = with_selection(commands.add_parser("all", help="characterise every cell and corner and write lib/"))
     one.add_argument("--out", default="build", help="the build folder (default: build)")
     one.add_argument("--lib", default="lib", help="where the merged libraries go (default: lib)")

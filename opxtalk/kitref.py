@@ -24,6 +24,10 @@ CONFIG = kit.ROOT / "signoff" / "opxtalk.toml"
 # a kit index that equals our last index up to rounding is inside the grid
 EDGE = 1e-9
 
+# The kit's disable tables do not vary with load and repeat each delay as its transition, so they follow another
+# definition than our release of the pad through a termination. Comparing them would compare the definitions.
+NOT_COMPARED = ("three_state_disable",)
+
 TIME_UNITS = {"ps": 1e-3, "ns": 1.0, "us": 1e3}
 CAPACITANCE_UNITS = {"ff": 1e-3, "pf": 1.0, "nf": 1e3}
 
@@ -172,11 +176,17 @@ def tables(library, cell):
 
 # Comparison
 
+def compared(found):
+    """The tables of {(arc, kind): Table} that the comparison covers."""
+    return {(arc, kind): table for (arc, kind), table in found.items()
+            if not any(timing_type in arc.split(" when ")[0].split() for timing_type in NOT_COMPARED)}
+
+
 def compare(ours, kit_library, cells):
     """Every entry of the kit's tables of the given cells, with our table interpolated there."""
     entries = []
     for cell in cells:
-        kit_tables, our_tables = tables(kit_library, cell), tables(ours, cell)
+        kit_tables, our_tables = compared(tables(kit_library, cell)), compared(tables(ours, cell))
         if missing := sorted(set(kit_tables) - set(our_tables)):
             raise KitrefError(f"our {cell} has no {missing[0][1]} of {missing[0][0]}, which the kit has")
         if extra := sorted(set(our_tables) - set(kit_tables)):
@@ -236,7 +246,8 @@ def report(entries, corner):
     largest = worst(entries)
     lines = [f"median_error_pct = {median(entries):.4g}",
              f"compared {len(entries)} entries of {len(by_table(entries))} tables at {corner}",
-             f"worst: {largest.cell} {largest.arc} {largest.kind}, {describe(largest)}"]
+             f"worst: {largest.cell} {largest.arc} {largest.kind}, {describe(largest)}",
+             f"not compared: the {', '.join(NOT_COMPARED)} tables, whose definition differs from the kit's"]
     for cell, arc, kind, found in by_table(entries):
         signed = float(np.median([entry.signed_pct for entry in found]))
         lines.append(f"table {cell} {arc} {kind}: median {median(found):.1f}%, median of ours less the kit's "
@@ -244,18 +255,28 @@ def report(entries, corner):
     return lines
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="opxtalk kitref", description="Compare our Liberty with the kit's tables.")
+def bench_parser(prog, description):
+    """The arguments that every bench of ours takes: its corner and signoff's configuration."""
+    parser = argparse.ArgumentParser(prog=prog, description=description)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"),
                         help="a corner of the specification (default: $SIGNOFF_CORNER)")
+    parser.add_argument("--config", default=str(CONFIG), help="signoff's configuration, for its [library] cells")
+    return parser
+
+
+def bench_corner(args):
+    if not args.corner:
+        raise KitrefError("no corner given and SIGNOFF_CORNER is not set")
+    return kit.corner(args.corner)
+
+
+def main(argv=None):
+    parser = bench_parser("opxtalk kitref", "Compare our Liberty with the kit's tables.")
     parser.add_argument("--ours", help="our Liberty (default: lib/opxtalk_CORNER.lib)")
     parser.add_argument("--kit", help="the kit's Liberty (default: the kit's sg13g2_io library of the corner)")
-    parser.add_argument("--config", default=str(CONFIG), help="signoff's configuration, for its [library] cells")
     args = parser.parse_args(argv)
     try:
-        if not args.corner:
-            raise KitrefError("no corner given and SIGNOFF_CORNER is not set")
-        corner = kit.corner(args.corner)
+        corner = bench_corner(args)
         ours = Path(args.ours or kit.ROOT / "lib" / f"opxtalk_{corner.name}.lib")
         theirs = Path(args.kit or kit.kit_liberty(corner.name))
         entries = compare(reader.read(ours), reader.read(theirs), configured_cells(args.config))

@@ -702,6 +702,8 @@ def load(path):
         cell = cell_of(stored["cell"])
         result = {"arcs": {}, "leakage": [(tuple((pin, int(level)) for pin, level in state), watts)
                                           for state, watts in stored["leakage"]]}
+        if missing := [arc.name for arc in cell.arcs if arc.name not in stored["arcs"]]:
+            raise CharacterisationError(f"{path}: the result holds no {missing[0]} arc of {cell.name}")
         for arc in cell.arcs:
             table = stored["arcs"][arc.name]
             result["arcs"][arc.name] = {

@@ -5,7 +5,7 @@ import tomllib
 
 import pytest
 
-from opxtalk import kit, liberty, spice
+from opxtalk import capacitance, kit, liberty, spice
 
 import listed
 
@@ -231,13 +231,25 @@ def test_decks_load_exactly_the_sections_of_their_corner():
         expected = sorted([("cornerMOSlv.lib", f"mos_{entry['process']}"), ("cornerMOShv.lib", f"mos_{entry['process']}"),
                            ("cornerRES.lib", f"res_{entry['res']}"), ("cornerCAP.lib", f"cap_{entry['cap']}"),
                            ("cornerDIO.lib", f"dio_{entry['process']}")])
-        for cell, arc in liberty.ARCS.items():
-            deck, _, _, _ = liberty.point_deck(arc, corner, arc.slews[0], arc.loads[0])
+        decks, runs = [], {}
+        for cell in liberty.CELLS.values():
+            for arc in cell.arcs:
+                found = liberty.point_deck(cell, arc, corner, arc.slews[0], arc.loads[0])
+                runs[(cell.name, arc.name)] = [run for run, *_ in found]
+                decks += [(f"{cell.name} {arc.name} {run}", deck) for run, deck, *_ in found]
+            if any(arc.name == "pad_p2c" for arc in cell.arcs):
+                decks.append((f"{cell.name} capacitance", capacitance.deck(cell, corner, [0.0, 1.0])[0]))
+
+        # three output pads with one arc, three in/out pads with four and the input pad
+        assert len(runs) == 16
+        assert [runs[(name, "enable")] for name in liberty.CELLS if "InOut" in name] == [["fall", "rise"]] * 3
+        assert len(decks) == 16 + 3 + 4
+        for name, deck in decks:
             loaded = [line.split() for line in deck.splitlines() if line.strip().lower().startswith(".lib")]
             assert all(len(words) == 3 for words in loaded), loaded
             assert {words[1].rsplit("/", 1)[0] for words in loaded} == {str(kit.models_folder())}
             assert sorted((words[1].rsplit("/", 1)[1], words[2]) for words in loaded) == expected, \
-                f"{cell} at {corner.name}"
+                f"{name} at {corner.name}"
 
 
 def test_rppd_body_outside_a_subcircuit_is_refused():

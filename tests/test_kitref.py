@@ -1,6 +1,7 @@
 """The kit comparison: interpolation, the median and its refusals."""
 
 import os
+import re
 import subprocess
 import sys
 import tomllib
@@ -148,6 +149,36 @@ def test_kit_point_outside_our_grid_is_refused():
         compared(ours_text(slews=(0.2, 0.4)))
     with pytest.raises(kitref.KitrefError, match="outside our grid"):
         compared(ours_text(loads=(1.0, 3.0)))
+
+
+def with_timing(text, timing_type, factor):
+    """text with a c2p_en timing group of the given type on pad, whose tables are the c2p group's times factor."""
+    start = text.index("      timing () {")
+    end = text.index("\n      }\n", start) + len("\n      }\n")
+    group = text[start:end].replace('related_pin : "c2p";', 'related_pin : "c2p_en";')
+    group = group.replace("timing_type : combinational;", f"timing_type : {timing_type};")
+    # value rows stand on lines of their own, index lists after "index_N ("
+    group = re.sub(r'^(\s+)"([0-9., ]+)"', lambda m: m[1] + '"' + ", ".join(f"{factor * float(x):.9g}"
+                                                                         for x in m[2].split(",")) + '"',
+                   group, flags=re.M)
+    return text[:end] + group + text[end:]
+
+
+def test_disable_tables_are_left_out_and_enable_tables_compared(tmp_path):
+    kit_text = with_timing(with_timing(KIT_CASE.read_text(), "three_state_enable", 1), "three_state_disable", 1)
+    ours = with_timing(with_timing(ours_text(), "three_state_enable", 1), "three_state_disable", 3.0)
+    disable = ("c2p_en to pad three_state_disable", "cell_rise")
+    ours_tables, kit_tables = kitref.tables(reader.parse(ours), CELL), kitref.tables(reader.parse(kit_text), CELL)
+    assert kitref.interpolate(ours_tables[disable], 0.15, 1.5) == pytest.approx(
+        3 * kitref.interpolate(kit_tables[disable], 0.15, 1.5), rel=1e-6)
+    entries = kitref.compare(reader.parse(ours), reader.parse(kit_text), [CELL])
+    assert {entry.arc for entry in entries} == {"c2p to pad", "c2p_en to pad three_state_enable"}
+    assert kitref.median(entries) == pytest.approx(0, abs=1e-6)
+
+    # an enable table off by a factor of three moves the figure, so the filter is not wider than the disable arc
+    ours = with_timing(with_timing(ours_text(), "three_state_enable", 3.0), "three_state_disable", 1)
+    entries = kitref.compare(reader.parse(ours), reader.parse(kit_text), [CELL])
+    assert max(entry.error_pct for entry in entries) == pytest.approx(200, rel=1e-6)
 
 
 def test_missing_and_extra_tables_are_refused():

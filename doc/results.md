@@ -22,6 +22,31 @@ The output pad's grid needed no split at any corner. The input pad's rising dela
 slew grows, because the pad switches well below half of iovdd while the delay is measured from half of iovdd. Near
 zero the bound is the 2 ps floor, so its tables were split at every corner.
 
+## Three-state tables of the in/out pads
+
+An in/out pad drives its pad while c2p_en is high and receives while it is low. The c2p to pad tables are measured
+with c2p_en held high, and the pad to p2c tables with c2p_en and c2p held low, so the pad pin's capacitance in the
+Liberty is that of the receiver with the driver off. Following OpenSTA's reading of Liberty, the rise tables of a
+three-state arc hold the Z to 1 and 0 to Z transitions and the fall tables Z to 0 and 1 to Z.
+
+| arc | timing_type, sense | measurement |
+| --- | --- | --- |
+| c2p_en to pad, enable | three_state_enable, positive_unate | from c2p_en crossing vdd/2 to the pad crossing iovdd/2 into the grid load. Each level has its own run, which starts the pad at the other rail by `.ic` with c2p already at the level. The slew is the pad's 10 to 90% time. |
+| c2p_en to pad, disable | three_state_disable, negative_unate | the pad is terminated by 5 kOhm to iovdd/2 beside the grid load. The delay runs from c2p_en crossing vdd/2 to the pad moving by 10% of iovdd from its level when the edge began. The transition is 0.8 iovdd over the pad's slope at that point, the 10 to 90% time of a ramp that moves as fast. |
+
+A disabled pad floats, so it never crosses a threshold of its own accord, and some load must move it before a
+release can be seen. We chose a termination to the middle of the swing so that both releases, from 1 and from 0,
+are measured in one run against the same resistor. With the driver on, the termination moves the pad from its rail
+by less than 5% of the swing for the weakest pad, and each run checks that bound. A released pad then moves with the
+time constant of 5 kOhm and the pad's load, and it never crosses 90%, so the transition is taken from its slope. Note
+that both disable figures therefore grow with the load, and that the transition mostly describes the termination.
+STA should take them as the time at which the pad stops driving, not as a slew that the pad produces.
+
+The internal power of the enable arc is written so that a timer, which looks both events of a kind up by the
+output's rise or fall, gets the right energy over a whole enable and release. rise_power holds the mean of the
+energies of the Z to 1 and 0 to Z events and fall_power that of Z to 0 and 1 to Z, each from the enable runs,
+without the termination.
+
 ## Pad pin capacitance against an AC run
 
 signoff compares a pin capacitance with its own transient only within a factor of 1.35, so
