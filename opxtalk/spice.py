@@ -118,7 +118,9 @@ def check(folder, text, code, expect=(), tstop=None):
     if tstop is not None:
         if "tend" not in values:
             raise RunError(f"{folder}: the run printed no end time")
-        if values["tend"] < tstop * (1 - 1e-9):
+        # The deck gives the end time to six digits and ngspice prints it to seven, so a run that reached the
+        # end lies within 1e-6 of the deck's figure.
+        if values["tend"] < float(f"{tstop:.6g}") * (1 - 1e-6):
             raise RunError(f"{folder}: the transient stopped at {values['tend']:.4g} s of {tstop:.4g} s (step budget)")
     wanted = {name.lower() for name in expect}
     if bad := sorted(name for name in failed if name in wanted or "meas" in failed[name]):

@@ -31,6 +31,16 @@ def test_deck_error_names_the_run_folder(tmp_path):
     assert (folder / "ngspice.log").is_file()
 
 
+def test_end_time_of_many_digits_is_reached(tmp_path):
+    """The deck rounds the end time to six digits and ngspice prints seven, so a full run of such an end time
+    passes, and the same run cut at 99.9% of it is refused."""
+    tstop, tmax = 2.1376249e-07, 1e-10
+    values = spice.run(tmp_path / "full", rc_deck(spice.control([], tstop, tmax)), ["tend"], tstop)
+    assert values["tend"] < tstop
+    with pytest.raises(spice.RunError, match="stopped at"):
+        spice.check(tmp_path / "cut", f"tend = {0.999 * tstop:.6e}\n", 0, ["tend"], tstop)
+
+
 def test_transient_short_of_its_step_budget_is_refused(tmp_path):
     tstop, tmax = 10e-9, 10e-12
     measures = ["meas tran t50 when v(b)=0.5 rise=1"]
