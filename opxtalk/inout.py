@@ -20,9 +20,6 @@ SHARES = (0.4, 0.6)
 PULL_OHMS = 100e3
 LEVEL_SHARE = 0.1
 
-TABLES = {"delay_rise": "cell_rise", "delay_fall": "cell_fall",
-          "transition_rise": "rise_transition", "transition_fall": "fall_transition"}
-
 
 class ArcCheckError(RuntimeError):
     pass
@@ -73,7 +70,7 @@ def point_of(table):
 
 
 def table_of(name, arc, tables, figure):
-    key = (arc_label(arc), TABLES[figure])
+    key = (arc_label(arc), liberty.TABLES[figure])
     if key not in tables:
         raise ArcCheckError(f"{name} has no {key[1]} table of {key[0]}")
     return tables[key]
@@ -87,7 +84,7 @@ def compare(name, arc, tables, figures, point):
         if figure not in figures:
             raise ArcCheckError(f"the run of {name} {arc.name} gave no {figure}")
         written = kitref.interpolate(table, *point) * 1e-9
-        found.append(Comparison(name, arc.name, TABLES[figure], *point, written, figures[figure]))
+        found.append(Comparison(name, arc.name, liberty.TABLES[figure], *point, written, figures[figure]))
     return found
 
 

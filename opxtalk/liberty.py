@@ -41,6 +41,10 @@ EDGES = ("rise", "fall")
 COMBINATIONAL, ENABLE, DISABLE = "combinational", "three_state_enable", "three_state_disable"
 TIMED = tuple(f"{kind}_{edge}" for kind in ("delay", "transition") for edge in EDGES)
 
+# the Liberty table of each timed figure, in the order the tables are written
+TABLES = {"delay_rise": "cell_rise", "transition_rise": "rise_transition", "delay_fall": "cell_fall",
+          "transition_fall": "fall_transition"}
+
 
 @dataclass(frozen=True)
 class Arc:
@@ -78,7 +82,6 @@ class Cell:
     arcs: tuple
     # leakage states, each a tuple of (pin, level)
     states: tuple
-    drive: int = 0
     area: float = 14400.0
 
     def arc(self, name):
@@ -97,7 +100,7 @@ class Cell:
 def _out(drive, drive_ohms, loads=PAD_LOADS):
     return Cell(f"sg13g2_IOPadOut{drive}mA", "vss vdd iovss iovdd c2p pad",
                 (Arc("c2p_pad", "c2p", "pad", COMBINATIONAL, C2P_SLEWS, loads, drive_ohms),),
-                ((("c2p", 0),), (("c2p", 1),)), drive)
+                ((("c2p", 0),), (("c2p", 1),)))
 
 
 def _inout(drive, drive_ohms, loads=PAD_LOADS):
@@ -107,7 +110,7 @@ def _inout(drive, drive_ohms, loads=PAD_LOADS):
             Arc("pad_p2c", "pad", "p2c", COMBINATIONAL, PAD_SLEWS, P2C_LOADS, 2000.0, (("c2p_en", 0), ("c2p", 0))))
     states = tuple((("c2p_en", 1), ("c2p", c2p)) for c2p in (0, 1))
     states += tuple((("c2p_en", 0), ("c2p", c2p), ("pad", pad)) for c2p in (0, 1) for pad in (0, 1))
-    return Cell(f"sg13g2_IOPadInOut{drive}mA", "vss vdd iovss iovdd p2c c2p c2p_en pad", arcs, states, drive)
+    return Cell(f"sg13g2_IOPadInOut{drive}mA", "vss vdd iovss iovdd p2c c2p c2p_en pad", arcs, states)
 
 
 CELLS = {cell.name: cell for cell in (
@@ -564,9 +567,7 @@ def timing_text(cell, arc, table):
     name = template_name(cell, arc)
     lines = ["      timing () {", f'        related_pin : "{arc.input}";',
              f"        timing_sense : {SENSES[arc.timing_type]};", f"        timing_type : {arc.timing_type};"]
-    kinds = [("cell_rise", "delay_rise"), ("rise_transition", "transition_rise"),
-             ("cell_fall", "delay_fall"), ("fall_transition", "transition_fall")]
-    for kind, figure in kinds:
+    for figure, kind in TABLES.items():
         lines.append(table_text(kind, f"delay_{name}", table["slews"], table["loads"], rows_of(table, figure), 1e9, 8))
     lines.append("      }")
     return lines

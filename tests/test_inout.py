@@ -17,7 +17,7 @@ def surface(slew, load, scale):
 
 def tables_of(arc, scale=1.0):
     values = {kind: [[surface(s, l, scale * (1 + 0.1 * k)) for l in LOADS] for s in SLEWS]
-              for k, kind in enumerate(inout.TABLES.values())}
+              for k, kind in enumerate(liberty.TABLES.values())}
     return {(inout.arc_label(arc), kind): kitref.Table(SLEWS, LOADS, np.array(rows))
             for kind, rows in values.items()}
 
@@ -27,7 +27,7 @@ def figures_at(arc, point, factors=None):
     factors = factors or {}
     tables = tables_of(arc)
     return {figure: kitref.interpolate(tables[(inout.arc_label(arc), kind)], *point) * 1e-9 * factors.get(figure, 1.0)
-            for figure, kind in inout.TABLES.items()}
+            for figure, kind in liberty.TABLES.items()}
 
 
 def test_unsimulated_arcs_are_those_of_the_in_out_pads():
@@ -60,7 +60,7 @@ def test_table_just_inside_and_just_past_the_bound(arc_name):
     for factor, passes in ((1 / 1.0499, True), (1 / 1.0501, False), (1 / 0.9501, True), (1 / 0.9499, False)):
         figures = figures_at(arc, point, {"delay_fall": factor})
         found = inout.compare(INOUT, arc, tables, figures, point)
-        assert [one.table for one in found] == [inout.TABLES[figure] for figure in liberty.TIMED]
+        assert [one.table for one in found] == [liberty.TABLES[figure] for figure in liberty.TIMED]
         worst = max(found, key=lambda one: one.share)
         assert (worst.share <= 1) == passes, (factor, worst)
 

@@ -78,7 +78,6 @@ def test_every_cell_of_the_architecture_is_characterised():
     for name in expected:
         assert [arc.name for arc in liberty.cell_of(name).arcs] == \
                (["c2p_pad", "enable", "disable", "pad_p2c"] if "InOut" in name else ["c2p_pad"])
-        assert liberty.cell_of(name).drive == int(name.removesuffix("mA").rsplit("Out", 1)[1])
     assert [arc.name for arc in liberty.cell_of(IN).arcs] == ["pad_p2c"]
 
 
