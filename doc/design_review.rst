@@ -2,7 +2,8 @@ Design review
 =============
 
 The first review of the plan found eight cases, a second review six more, and a review of the changed plan five
-more. Characterising the in/out pads found the cases from row 20 on. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that does not exist yet is
+more. Characterising the in/out pads found rows 20 to 26, and fitting the driver and receiver models found the cases
+from row 27 on. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that does not exist yet is
 marked "not built yet", and its key in ``signoff/pending`` names the part that will cover the case.
 
 .. list-table::
@@ -26,13 +27,15 @@ marked "not built yet", and its key in ``signoff/pending`` names the part that w
      - serious
      - Thevenin parameters per slew and load, taken at the line's effective capacitance. The characterisation
        already records the 10%, 50% and 90% crossings of every grid point for that fit.
-     - ``build/lib/CORNER/CELL.crossings.csv``; the fit and the drivers bench are not built yet
-       (``opxtalk-spec:drivers:model``)
+     - ``tests/test_driver.py``; the drivers bench at every midpoint of every pad and corner in the full run
+       (doc/results.md) and on its CI sample (rows driver_delay and driver_points)
    * - 3
      - A quiet victim modelled with the switching resistance overstates the glitch of CI point 5 by 0.128 V.
      - serious
      - R_hold per pad, state and corner for every quiet line.
-     - not built yet (``opxtalk-spec:drivers:model``)
+     - ``opxtalk.characteristic.r_hold`` on ``models/characteristics_CORNER.csv``, with its bridge check in
+       ``tests/test_characteristic.py`` and ``opxtalk drivers``; the glitch rows need the xtalk bench
+       (``opxtalk:spec:xtalk_glitch``)
    * - 4
      - A mutual conductance of 1 mS/mm ties the lines together at DC, so critical k has no bracket.
      - serious
@@ -42,7 +45,9 @@ marked "not built yet", and its key in ``signoff/pending`` names the part that w
      - The pads' two edges are nearly balanced, so the wrong-edge fault cannot fail the xtalk delay row.
      - serious
      - One R_sw function, and the fault must fail the drivers row and a ten-to-one unit test.
-     - not built yet (``opxtalk-spec:fault:wrong_edge_resistance``)
+     - the [[fault]] wrong_edge_resistance against the row driver_delay (doc/results.md gives what it produced);
+       ``test_r_sw_reads_the_edge_asked_for``; the solver's ten-to-one test is not built yet
+       (``opxtalk-spec:fault:wrong_edge_resistance``)
    * - 6
      - The RC step bound from 0.1 RC fails on the fourth-order truncation, and the diffusion row is a
        semi-infinite line.
@@ -80,16 +85,18 @@ marked "not built yet", and its key in ``signoff/pending`` names the part that w
      - serious
      - R_hold is the chord at the depth of the glitch, found by solving again until the glitch moves by less than
        1 mV.
-     - ``tests/test_hold_chord.py`` (a DC sweep at the typical corner). The locked row xtalk_glitch judges held-high
-       victims once the xtalk bench exists (``opxtalk:spec:xtalk_glitch``), and the depth loop is not built yet
-       (``opxtalk-spec:drivers:hold_high``).
+     - ``tests/test_hold_chord.py`` with the receiver model's thresholds; ``opxtalk.characteristic.r_hold`` gives the
+       chord at any depth. The locked row xtalk_glitch judges held-high victims once the xtalk bench exists
+       (``opxtalk:spec:xtalk_glitch``), and the depth loop comes with the solver (``opxtalk-spec:solver:xsim``).
    * - 12
      - At the smallest loads R_sw C is far below the Thevenin ramp, so the three crossings hardly determine R_sw,
        yet R_sw sets how a switching victim on a local line resists the coupled current.
      - serious
      - The fit reports each point's sensitivity to R_sw, and where the crossings cannot resolve it, R_sw comes from
        the pad's DC output characteristic.
-     - not built yet (``opxtalk-spec:drivers:model``, then the xtalk bench at CI points 1, 2 and 8)
+     - ``test_a_ramp_led_edge_has_two_fits_and_takes_the_chord`` and the sensitivity tests of ``tests/test_driver.py``.
+       The step of R_sw at the switch-over is a listed miss (row 28), which the xtalk bench at CI points 1, 2 and 8
+       will judge (``opxtalk:spec:xtalk_delay``).
    * - 13
      - A 100 ps playback step moved a delay by 4.3 ps, twice the 2 ps floor of the push-out row, and playback is
        the reference that the rows judge against.
@@ -102,8 +109,9 @@ marked "not built yet", and its key in ``signoff/pending`` names the part that w
      - moderate
      - The locked rows driver_points, xtalk_points and path_count set a least number of points, and a dropped point
        is never replaced.
-     - not built yet (``opxtalk:spec:driver_points``, ``opxtalk:spec:xtalk_points``, ``opxtalk:spec:path_count``).
-       The kitref bench fails when it compares no entry (``tests/test_kitref.py``).
+     - the row driver_points and ``test_report_gives_the_worst_in_either_order_and_counts_midpoints``; not built yet
+       for xtalk and paths (``opxtalk:spec:xtalk_points``, ``opxtalk:spec:path_count``). The kitref bench fails
+       when it compares no entry (``tests/test_kitref.py``).
    * - 15
      - Under the fault "coupling capacitance off by 1000" at CI point 6 the s^8 coefficient of T1 T4 - T2 T3
        cancels to exactly zero in double precision, so the solver refuses the point and the fault is a crash, not
@@ -124,14 +132,17 @@ marked "not built yet", and its key in ``signoff/pending`` names the part that w
      - serious
      - The sensitivity is the residual after refitting, held against a measured resolution from runs at 5 ps and
        2.5 ps.
-     - not built yet (``opxtalk-spec:drivers:model``)
+     - ``test_resolved_r_is_kept_just_above_the_resolution``, ``test_chord_stands_in_just_below_the_resolution`` and
+       ``test_fit_of_a_sampled_waveform``; the resolution and the least residual of each corner in doc/results.md
    * - 18
      - The drivers and paths samples had no slack, so one pad that misses at one corner leaves the bench below its
        least number of points.
      - moderate
      - The drivers bench spreads its midpoints over three pads, and the paths bench times two paths per workload
        through different pad pairs.
-     - not built yet (``opxtalk:spec:driver_points``, ``opxtalk:spec:path_count``)
+     - ``test_ci_sample_spreads_over_three_strengths_with_the_16ma_pad_largest_loads``,
+       ``test_left_out_pad_drops_its_points_without_replacement`` and the row driver_points; the paths bench is
+       not built yet (``opxtalk:spec:path_count``)
    * - 19
      - The CI budget undercounted signoff on five more cells and at a 5 ps playback step reaches about 59 minutes.
        A step test whose reference equals the chosen step compares a cached run with itself.
@@ -183,3 +194,48 @@ marked "not built yet", and its key in ``signoff/pending`` names the part that w
      - minor
      - The slope is taken from a ``deriv()`` vector.
      - the hand calculation in ``test_liberty.py``
+   * - 27
+     - The 16 and 30 mA pads' edges have a shape ratio (t90 - t50) / (t50 - t10) below 1 at middle loads, 0.86 for
+       the 16 mA pad falling into 1 pF at the typical corner. A ramp through a resistor gives no ratio below 0.950,
+       and two resistances give each ratio between 0.950 and 1, so the crossings cannot tell R_sw there.
+     - serious
+     - Where the ratio is below 1, R_sw is the DC chord, and t_0 and t_r are fitted with it held so that the model
+       keeps the run's 50% crossing and 10 to 90% time. The miss at 10% and 90% is written as the fit's error.
+     - ``test_a_ramp_led_edge_has_two_fits_and_takes_the_chord``, ``test_shape_no_resistor_can_give_fails``; the
+       drivers bench
+   * - 28
+     - At 0.1 pF the crossings give the 16 mA pad a rising R_sw of 528 ohm at the typical corner, where its DC
+       chord is 117 ohm, because the edge into a small load follows the pre-driver and the fit reads that rounding
+       as R C. The residual after a 10% move is 1.7 ps against a resolution of 0.12 ps, so row 17's rule keeps the
+       fit, and R_sw steps by up to STEP_FIGURE where the chord takes over at the next load.
+     - serious
+     - None yet. The delay meets its bound at every midpoint, but the resistance that a switching victim on a local
+       line presents is in doubt.
+     - listed miss ``opxtalk-spec:drivers:switch_over`` (``test_r_sw_does_not_jump_at_a_switch_over``); the xtalk
+       bench at CI points 1, 2 and 8 will judge its effect
+   * - 29
+     - Once the Thevenin ramp is shorter than R C / 4.66 it ends before the 10% crossing, and the three crossings
+       lie on one exponential whatever t_r is.
+     - minor
+     - The fit refuses a shape ratio at the exponential's, and a held fit refuses an R_sw too slow for the edge's
+       10 to 90% time.
+     - ``test_shape_no_resistor_can_give_fails``, ``test_held_r_too_slow_for_the_edge_fails_just_past_the_limit``
+   * - 30
+     - ``kit.write_netlist`` wrote the characterisation netlist in place, so a second opxtalk process or a signoff
+       bench could truncate it under another process's running ngspice.
+     - moderate
+     - An unchanged netlist is left alone and a changed one replaces the old file in one rename.
+     - ``test_netlist_is_left_alone_when_unchanged_and_replaced_whole_when_not``
+   * - 31
+     - The probe's V_IL of 0.580 V and V_IH of 0.600 V came from a 10 mV sweep. The input pad switches within
+       9.1 mV (0.5842 to 0.5934 V at the typical corner), so a 10 mV step reads either threshold up to 10 mV off.
+     - minor
+     - The receiver's sweep is refined to 0.1 mV around the switching point, and ``tests/test_hold_chord.py`` reads
+       the thresholds from the receiver model.
+     - ``tests/test_receiver.py`` (half the step moves no threshold by more than 10 uV)
+   * - 32
+     - p2c lags a moving pad by about 23 ns, so a ramp of 1 V/us reads V_M 23 mV off the DC figure, over the 10 mV
+       bound of the second simulation.
+     - minor
+     - The ramp runs at 100 V/s, where the lag adds at most 33 uV.
+     - ``tests/test_receiver.py``, the ramp check at every corner in ``opxtalk receivers``

@@ -5,9 +5,10 @@ import shlex
 import sys
 from pathlib import Path
 
-from . import kit, liberty, spice
+from . import characteristic, driver, kit, liberty, receiver, spice
 
 CELLS = list(liberty.CELLS)
+ARCS = sorted({arc.name for cell in liberty.CELLS.values() for arc in cell.arcs})
 
 # CI characterises this sample afresh and compares it with its committed per-cell files in lib/sample/
 SAMPLE_CORNER = "typ_1p2V_3p3V_25C"
@@ -29,18 +30,54 @@ def characterise(args):
     kit.write_netlist()
     for corner in _corners(args.corner):
         for cell in args.cell or CELLS:
-            result = liberty.characterise(cell, corner, Path(args.out) / "runs", levels=args.levels)
-            for arc in liberty.cell_of(cell).arcs:
-                table = result["arcs"][arc.name]
+            arcs = [arc.name for arc in liberty.cell_of(cell).arcs if not args.arc or arc.name in args.arc]
+            if not arcs:
+                continue
+            result = liberty.characterise(cell, corner, Path(args.out) / "runs", levels=args.levels,
+                                          only=arcs if args.arc else None)
+            for arc, table in result["arcs"].items():
                 share, figure, slew, load = liberty.worst_centre(table)
-                print(f"{cell} {arc.name} {corner.name}: grid {len(table['slews'])} by {len(table['loads'])}, worst "
+                print(f"{cell} {arc} {corner.name}: grid {len(table['slews'])} by {len(table['loads'])}, worst "
                       f"interval centre {100 * share:.0f}% of the arc bound ({figure} at {slew:.4g} ns, {load:.4g} pF)")
-            print(liberty.save(cell, corner, result, Path(args.out) / "lib"))
+            if not args.arc:
+                print(liberty.save(cell, corner, result, Path(args.out) / "lib"))
+            elif "c2p_pad" in arcs:
+                # some arcs of a cell are no Liberty, but the driver fit reads the crossings of this one
+                path = Path(args.out) / "lib" / corner.name / f"{cell}.crossings.csv"
+                print(liberty.write_crossings(cell, corner, result, path))
 
 
 def sample(args):
-    args.corner, args.cell, args.levels = [SAMPLE_CORNER], SAMPLE_CELLS, liberty.LEVELS
+    args.corner, args.cell, args.levels, args.arc = [SAMPLE_CORNER], SAMPLE_CELLS, liberty.LEVELS, None
     characterise(args)
+
+
+def drivers(args):
+    """Output characteristics, the driver fit and its playback at every midpoint, into models/."""
+    command = "opxtalk " + " ".join(map(shlex.quote, sys.argv[1:]))
+    kit.write_netlist()
+    cells = [cell for cell in args.cell or CELLS if cell in characteristic.CELLS]
+    if not cells:
+        raise driver.DriverError("no driver pad among the cells chosen")
+    for corner in _corners(args.corner):
+        curves, bridges = characteristic.characterise(corner, command, characteristic.path_of(corner.name, args.models),
+                                                      cells=cells)
+        for one in bridges:
+            print(f"{one.cell} held {one.state} at {corner.name}: bridge depth {one.predicted:.4g} V predicted, "
+                  f"{one.simulated:.6g} V simulated, {100 * one.error:.3f}% off")
+        chords = {(cell, edge): characteristic.r_switch(curves[cell, state])
+                  for cell in cells for edge, state in (("rise", "high"), ("fall", "low"))}
+        lines, _ = driver.build(corner, cells, chords, Path(args.out) / "lib", args.models, Path(args.out) / "runs",
+                                command)
+        print("\n".join(lines))
+
+
+def receivers(args):
+    """The receiver model of the input pad and the in/out pads into models/."""
+    command = "opxtalk " + " ".join(map(shlex.quote, sys.argv[1:]))
+    kit.write_netlist()
+    for corner in _corners(args.corner):
+        print(receiver.write(corner, args.models, command))
 
 
 def passing(corner, cells, source):
@@ -68,7 +105,7 @@ def merge(args):
 
 
 def everything(args):
-    args.levels = liberty.LEVELS
+    args.levels, args.arc = liberty.LEVELS, None
     characterise(args)
     args.source, args.to, args.leave_out = str(Path(args.out) / "lib"), args.lib, True
     merge(args)
@@ -80,6 +117,14 @@ def everything(args):
         text = (Path(args.out) / "lib" / SAMPLE_CORNER / f"{cell}.lib").read_text()
         (folder / f"{cell}.lib").write_text(text)
         print(folder / f"{cell}.lib")
+
+    # the driver and receiver models of the same cells
+    chosen = args.cell or CELLS
+    args.cell = [cell for cell in chosen if cell in characteristic.CELLS]
+    if args.cell:
+        drivers(args)
+    if any(cell in receiver.RECEIVERS for cell in chosen):
+        receivers(args)
 
 
 def main(argv=None):
@@ -95,24 +140,36 @@ def main(argv=None):
     one = with_selection(commands.add_parser("characterise", help="characterise cells into OUT/lib/CORNER/CELL.*"))
     one.add_argument("--out", default="build", help="the build folder (default: build)")
     one.add_argument("--levels", type=int, default=liberty.LEVELS, help="interval splits at most (default: 2)")
+    one.add_argument("--arc", action="append", choices=ARCS,
+                     help="run only this arc of each cell that has it; writes no Liberty (default: every arc)")
     one.set_defaults(run=characterise)
     one = with_selection(commands.add_parser("merge", help="merge characterised cells into one library a corner"))
     one.add_argument("--source", default="build/lib", help="the characterised cells (default: build/lib)")
     one.add_argument("--to", default="lib", help="where opxtalk_CORNER.lib goes (default: lib)")
     one.add_argument("--leave-out", action="store_true", help="leave out cells that miss the arc bound")
     one.set_defaults(run=merge)
+    one = with_selection(commands.add_parser("drivers", help="fit the driver model of each driver pad into models/"))
+    one.add_argument("--out", default="build", help="the build folder with the crossings (default: build)")
+    one.add_argument("--models", default="models", help="where the model files go (default: models)")
+    one.set_defaults(run=drivers)
+    one = commands.add_parser("receivers", help="measure the receiver model of the receiving pads into models/")
+    one.add_argument("--corner", action="append", help="a corner of the specification (default: every corner)")
+    one.add_argument("--models", default="models", help="where receivers_CORNER.csv goes (default: models)")
+    one.set_defaults(run=receivers)
     one = commands.add_parser("sample", help=f"characterise the CI sample, {', '.join(SAMPLE_CELLS)} at {SAMPLE_CORNER}")
     one.add_argument("--out", default="build/ci", help="the build folder (default: build/ci)")
     one.set_defaults(run=sample)
-    one = with_selection(commands.add_parser("all", help="characterise every cell and corner and write lib/"))
+    one = with_selection(commands.add_parser("all", help="characterise every cell and corner, write lib/ and models/"))
     one.add_argument("--out", default="build", help="the build folder (default: build)")
     one.add_argument("--lib", default="lib", help="where the merged libraries go (default: lib)")
+    one.add_argument("--models", default="models", help="where the driver and receiver models go (default: models)")
     one.set_defaults(run=everything)
 
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except (kit.KitError, liberty.CharacterisationError, spice.RunError) as error:
+    except (kit.KitError, liberty.CharacterisationError, spice.RunError, driver.DriverError,
+            characteristic.CharacteristicError, receiver.ReceiverError) as error:
         print(f"opxtalk: {error}", file=sys.stderr)
         return 1
     return 0

@@ -180,7 +180,15 @@ def write_netlist(path=NETLIST):
         raise KitError(f"{source}: nothing to repair; is this the kit's sg13g2_io netlist?")
     head = [f"* written by opxtalk.kit.write_netlist from {source}",
             f"* {len(changed)} lines repaired: antenna diodes with tt = 0 (suffix {SUFFIX}), rppd bodies on iovss", ""]
+    text = "\n".join(head) + text.rstrip("\n") + "\n\n* antenna diodes with tt = 0\n" + "\n".join(_antenna_copies()) + "\n"
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(head) + text.rstrip("\n") + "\n\n* antenna diodes with tt = 0\n" + "\n".join(_antenna_copies()) + "\n")
+
+    # Runs of another process may be reading the netlist, so an unchanged file is left alone and a changed one is
+    # replaced in one step rather than truncated and written.
+    if path.is_file() and path.read_text() == text:
+        return path
+    spare = path.with_name(f".{path.name}.{os.getpid()}")
+    spare.write_text(text)
+    os.replace(spare, path)
     return path

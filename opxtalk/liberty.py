@@ -241,8 +241,9 @@ def measures_of(arc, corner, events):
     return lines, names
 
 
-def point_deck(cell, arc, corner, slew_ns, load_pf, header=None):
-    """[(run, deck, names, tstop, events)] of one grid point; header replaces spice.header(corner)."""
+def point_deck(cell, arc, corner, slew_ns, load_pf, header=None, step=TIME_STEP):
+    """[(run, deck, names, tstop, events)] of one grid point; header replaces spice.header(corner), and step is the
+    largest time step."""
     header = spice.header(corner) if header is None else header
     decks = []
     for run, sources, fixture, events, tstop in schedule(arc, corner, slew_ns, load_pf):
@@ -252,15 +253,15 @@ def point_deck(cell, arc, corner, slew_ns, load_pf, header=None):
         deck = spice.render("edge_pair.sp", title=title, header=header, vdd=f"{corner.vdd:g}",
                             iovdd=f"{corner.iovdd:g}", sources="\n".join(sources), ports=cell.ports, cell=cell.name,
                             output=arc.output, load=f"{load_pf:g}p", fixture="\n".join(fixture),
-                            control=spice.control(lines, tstop, TIME_STEP))
+                            control=spice.control(lines, tstop, step))
         decks.append((run, deck, names, tstop, events))
     return decks
 
 
-def measure_point(job, header=None):
+def measure_point(job, header=None, step=TIME_STEP):
     """One grid point: {figure: value} in seconds, farads and joules."""
     cell, arc, corner, slew_ns, load_pf, folder = job
-    decks = point_deck(cell, arc, corner, slew_ns, load_pf, header)
+    decks = point_deck(cell, arc, corner, slew_ns, load_pf, header, step)
     folder = Path(folder)
     saved = folder / "results.json"
     text = "".join(deck for _, deck, _, _, _ in decks)
@@ -414,16 +415,18 @@ def unresolved(table):
     return [(*point, entry["missed"]) for _, _, point, entry in checked_centres(table) if entry["missed"]]
 
 
-def characterise(name, corner, root=None, levels=LEVELS):
+def characterise(name, corner, root=None, levels=LEVELS, only=None):
     """{'arcs': {arc: {'slews', 'loads', 'grid', 'checked'}}, 'leakage'} of one cell at one corner.
 
-    The arcs of a cell are run together, level by level, so that the pool stays full.
+    The arcs of a cell are run together, level by level, so that the pool stays full. With only, a list of arc
+    names, just those arcs are run and the result has no leakage.
     """
     cell = cell_of(name)
     root = Path(root or spice.RUNS / "liberty") / corner.name / cell.name
+    chosen = [cell.arc(arc) for arc in only] if only else list(cell.arcs)
     tables = {arc.name: {"slews": list(arc.slews), "loads": list(arc.loads), "grid": {}, "checked": {}}
-              for arc in cell.arcs}
-    open_arcs = list(cell.arcs)
+              for arc in chosen}
+    open_arcs = list(chosen)
 
     def job(arc, slew, load):
         return (cell, arc, corner, slew, load, root / arc.name / f"s{slew:g}_l{load:g}")
@@ -456,7 +459,7 @@ def characterise(name, corner, root=None, levels=LEVELS):
             table = tables[arc.name]
             table["slews"] = sorted(set(table["slews"]) | {round(s, 6) for s in split[arc.name][0]})
             table["loads"] = sorted(set(table["loads"]) | {round(l, 6) for l in split[arc.name][1]})
-    return {"arcs": tables, "leakage": leakage(cell, corner, root)}
+    return {"arcs": tables, "leakage": None if only else leakage(cell, corner, root)}
 
 
 def write_crossings(name, corner, result, path):

@@ -5,7 +5,7 @@ import tomllib
 
 import pytest
 
-from opxtalk import capacitance, kit, liberty, spice
+from opxtalk import capacitance, characteristic, kit, liberty, receiver, spice
 
 import listed
 
@@ -239,11 +239,16 @@ def test_decks_load_exactly_the_sections_of_their_corner():
                 decks += [(f"{cell.name} {arc.name} {run}", deck) for run, deck, *_ in found]
             if any(arc.name == "pad_p2c" for arc in cell.arcs):
                 decks.append((f"{cell.name} capacitance", capacitance.deck(cell, corner, [0.0, 1.0])[0]))
+                decks.append((f"{cell.name} transfer", receiver.sweep_deck(cell, corner)))
+                decks.append((f"{cell.name} ramp", receiver.ramp_deck(cell, corner)[0]))
+            if cell.name in characteristic.CELLS:
+                decks.append((f"{cell.name} characteristic", characteristic.sweep_deck(cell.name, corner, "low")))
+                decks.append((f"{cell.name} bridge", characteristic.bridge_deck(cell.name, corner, "high", 1e3)))
 
         # three output pads with one arc, three in/out pads with four and the input pad
         assert len(runs) == 16
         assert [runs[(name, "enable")] for name in liberty.CELLS if "InOut" in name] == [["fall", "rise"]] * 3
-        assert len(decks) == 16 + 3 + 4
+        assert len(decks) == 16 + 3 + 4 + 2 * 4 + 2 * 6
         for name, deck in decks:
             loaded = [line.split() for line in deck.splitlines() if line.strip().lower().startswith(".lib")]
             assert all(len(words) == 3 for words in loaded), loaded
@@ -261,3 +266,17 @@ def test_upper_case_subcircuit_cards_are_repaired():
     text, changed = kit.repair(".SUBCKT holder a b\nXR a b sub! rppd l=1u w=1u\n.ENDS holder\n")
     assert "iovss" in text.split("\n")[0] and "sub!" not in text
     assert [number for number, _, _ in changed] == [1, 2]
+
+
+def test_netlist_is_left_alone_when_unchanged_and_replaced_whole_when_not(tmp_path):
+    path = kit.write_netlist(tmp_path / "sg13g2_io.spi")
+    first = path.stat().st_ino
+    assert kit.write_netlist(path).stat().st_ino == first
+
+    # a stale file is replaced by a new one, never written over, and no spare file is left behind
+    path.write_text("* stale\n")
+    stale = path.stat().st_ino
+    kit.write_netlist(path)
+    assert path.read_text().startswith("* written by opxtalk.kit.write_netlist")
+    assert path.stat().st_ino != stale
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["sg13g2_io.spi"]

@@ -1,0 +1,7 @@
+* opxtalk: $title
+.include $library
+
+$instances
+
+$control
+.end

@@ -1,0 +1,744 @@
+"""Linear RC driver model of the output pads: a Thevenin ramp through R_sw, per cell, corner, edge and grid point.
+
+At each Liberty grid point t_0, t_r and R_sw are solved from the pad's 10, 50 and 90% crossings into the lumped
+load. Where the crossings cannot resolve R_sw, because moving it by 10% leaves a residual below the crossings'
+measured resolution once t_0 and t_r are fitted again, R_sw is the DC chord of the switching device instead.
+"""
+
+import csv
+import functools
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq, minimize_scalar
+
+from . import liberty
+
+EDGES = ("rise", "fall")
+SHARES = (0.1, 0.5, 0.9)
+SENSITIVITY_MOVE = 0.1
+
+# the shape ratio (t90 - t50) / (t50 - t10) of an RC response to a ramp tends to this without a ramp
+EXPONENTIAL_RATIO = (math.log(10) - math.log(2)) / (math.log(2) - math.log(10 / 9))
+
+# iteration limits of the fit's searches
+ROOT_ITERATIONS = 200
+
+
+class DriverError(RuntimeError):
+    pass
+
+
+# Response of R and C to a saturated ramp, time in units of the ramp
+
+def _ramp_integral(u, shape):
+    """The response to an unbounded ramp of unit slope, u - x (1 - exp(-u/x)), zero before the ramp."""
+    if u <= 0:
+        return 0.0
+    if shape == 0:
+        return u
+    return u + shape * math.expm1(-u / shape)
+
+
+def response(u, shape):
+    """Normalised output at u = (t - t_0) / t_r of a ramp of duration t_r through R into C, shape = RC / t_r."""
+    return _ramp_integral(u, shape) - _ramp_integral(u - 1, shape)
+
+
+def progress_time(share, shape):
+    """u at which the response reaches share of the swing."""
+    if not 0 < share < 1:
+        raise DriverError(f"a crossing at {share!r} of the swing is not inside the edge")
+    if shape == 0:
+        return share
+    if response(1.0, shape) >= share:
+        return brentq(lambda u: response(u, shape) - share, 0.0, 1.0, xtol=1e-15, rtol=1e-15,
+                      maxiter=ROOT_ITERATIONS)
+
+    # after the ramp the output relaxes as 1 - x (exp(1/x) - 1) exp(-u/x), written here without overflow
+    return 1 + shape * (math.log(shape) + math.log1p(-math.exp(-1 / shape)) - math.log(1 - share))
+
+
+def progress_times(shape):
+    return np.array([progress_time(share, shape) for share in SHARES])
+
+
+def shape_ratio(shape):
+    u10, u50, u90 = progress_times(shape)
+    return (u90 - u50) / (u50 - u10)
+
+
+@functools.cache
+def largest_shape():
+    """The shape beyond which the ramp ends before the 10% crossing.
+
+    From there on the three crossings lie on one exponential, whose ratio is EXPONENTIAL_RATIO whatever t_r is, so
+    they no longer tell t_r from R C.
+    """
+    return brentq(lambda shape: response(1.0, shape) - SHARES[0], 0.5, 100.0, xtol=1e-14, maxiter=ROOT_ITERATIONS)
+
+
+@functools.cache
+def branch_start():
+    """The shape at which the shape ratio is least, about 0.138, where it is 0.950.
+
+    The ratio falls below 1 from no R to this shape and rises to EXPONENTIAL_RATIO beyond it, so a ratio between
+    0.950 and 1 has two shapes. The fit keeps to the rising branch, and there the crossings hardly tell the shape
+    near its start, which the sensitivity then shows.
+    """
+    found = minimize_scalar(lambda z: shape_ratio(math.exp(z)), bounds=(math.log(0.01), math.log(1.0)),
+                            method="bounded", options={"xatol": 1e-10, "maxiter": ROOT_ITERATIONS})
+    return math.exp(found.x)
+
+
+# Fit of one grid point
+
+@dataclass(frozen=True)
+class Fit:
+    t0: float
+    tr: float
+    rsw: float
+    # largest crossing error of the fit itself, and after R_sw is moved by 10% and t_0, t_r fitted again
+    error: float = 0.0
+    sensitivity: float = math.nan
+
+
+def progress_crossings(edge, crossings):
+    """The 10, 50 and 90% crossings of an edge in the order the edge passes them.
+
+    Liberty runs record crossings by voltage, so a falling edge passes 90% of iovdd first.
+    """
+    if edge not in EDGES:
+        raise DriverError(f"no edge {edge!r}; the edges are rise and fall")
+    values = [float(value) for value in crossings]
+    if len(values) != 3 or not all(math.isfinite(value) for value in values):
+        raise DriverError(f"three finite crossings are needed, not {crossings!r}")
+    times = np.array(values if edge == "rise" else values[::-1])
+    if not times[0] < times[1] < times[2]:
+        raise DriverError(f"the {edge} crossings {values} are not in the order of the edge")
+    return times
+
+
+def _times(t0, tr, rc):
+    return t0 + tr * progress_times(rc / tr)
+
+
+def solve(times, load):
+    """Fit of t_0, t_r and R_sw through three crossings (s) into load (F), exactly."""
+    if not (math.isfinite(load) and load > 0):
+        raise DriverError(f"the load {load!r} F is not positive")
+    ratio = (times[2] - times[1]) / (times[1] - times[0])
+    low, high = shape_ratio(branch_start()), shape_ratio(largest_shape())
+    if not low <= ratio < high:
+        raise DriverError(f"the edge's shape ratio {ratio:.4g} lies outside what R and C can give "
+                          f"({low:.4g} to {high:.4g}), so no ramp through a resistor has these crossings")
+    if ratio == low:
+        return _fit_at(times, load, branch_start())
+    log_shape = brentq(lambda z: shape_ratio(math.exp(z)) - ratio, math.log(branch_start()),
+                       math.log(largest_shape()), xtol=1e-13, maxiter=ROOT_ITERATIONS)
+    return _fit_at(times, load, math.exp(log_shape))
+
+
+def _fit_at(times, load, shape):
+    u = progress_times(shape)
+    tr = (times[2] - times[0]) / (u[2] - u[0])
+    t0 = times[1] - tr * u[1]
+    rsw = shape * tr / load
+    error = float(np.max(np.abs(_times(t0, tr, rsw * load) - times)))
+    return Fit(t0, tr, rsw, error)
+
+
+def fit_held(times, load, rsw):
+    """t_0 and t_r with R_sw held, so that the model meets the 50% crossing and the 10 to 90% time exactly.
+
+    Delay and transition are what a timer reads, so the held fit keeps both and leaves its error at the 10% and
+    90% crossings, where it is reported.
+    """
+    if not (math.isfinite(rsw) and rsw > 0):
+        raise DriverError(f"R_sw {rsw!r} ohm is not positive")
+    rc = rsw * load
+    span = times[2] - times[0]
+
+    # a ramp shorter than R C / largest_shape() gives the exponential's 10 to 90% time, R C ln 9, whatever it is
+    shortest = rc / largest_shape()
+    if span <= rc * math.log(9) * (1 + 1e-12):
+        raise DriverError(f"R_sw of {rsw:.4g} ohm into {load * 1e12:.4g} pF is too slow for a 10 to 90% time of "
+                          f"{span * 1e12:.4g} ps")
+
+    def miss(tr):
+        u = progress_times(rc / tr)
+        return tr * (u[2] - u[0]) - span
+
+    tr = brentq(miss, shortest, span / 0.8, xtol=1e-18, rtol=1e-14, maxiter=ROOT_ITERATIONS)
+    t0 = times[1] - tr * progress_time(SHARES[1], rc / tr)
+    error = float(np.max(np.abs(_times(t0, tr, rc) - times)))
+    return Fit(t0, tr, rsw, error)
+
+
+def sensitivity(times, load, fit, move=SENSITIVITY_MOVE):
+    """The largest crossing residual after R_sw is moved by move either way and t_0, t_r fitted again.
+
+    The smaller of the two directions is kept, so that R_sw counts as resolved only when both moves show. A move
+    that no t_r can follow shows without limit.
+    """
+    left = []
+    for sign in (1, -1):
+        try:
+            left.append(fit_held(times, load, fit.rsw * (1 + sign * move)).error)
+        except DriverError:
+            left.append(math.inf)
+    return min(left)
+
+
+def two_shapes(times):
+    """True where the crossings' shape ratio is below 1.
+
+    Between 0.950 and 1 a shape on each side of branch_start() meets the crossings, and below 0.950 none does, so
+    that the crossings cannot tell R_sw whatever the sensitivity says.
+    """
+    return (times[2] - times[1]) / (times[1] - times[0]) < 1
+
+
+def fit_point(edge, crossings, load, resolution, chord):
+    """Fit of one grid point: crossings (s) by voltage level, load (F), resolution (s), chord (ohm) of the DC
+    output characteristic from the switching device's rail to half swing. Returns (Fit, source); the sensitivity
+    is NaN where the shape alone sent R_sw to the chord."""
+    if not (math.isfinite(resolution) and resolution > 0):
+        raise DriverError(f"the crossings' resolution {resolution!r} s is not positive")
+    times = progress_crossings(edge, crossings)
+    moved = math.nan
+    if not two_shapes(times):
+        exact = solve(times, load)
+        moved = sensitivity(times, load, exact)
+        if moved >= resolution:
+            return Fit(exact.t0, exact.tr, exact.rsw, exact.error, moved), "crossings"
+    if not (math.isfinite(chord) and chord > 0):
+        raise DriverError(f"the DC chord {chord!r} ohm is not positive")
+    held = fit_held(times, load, chord)
+    return Fit(held.t0, held.tr, held.rsw, held.error, moved), "dc_chord"
+
+
+# Tables of one corner
+
+@dataclass
+class Table:
+    """The fitted parameters of one cell and edge over the grid, in s, ohm and pF."""
+    cell: str
+    edge: str
+    slews: list
+    loads: list
+    t0: dict
+    tr: dict
+    rsw: dict
+    source: dict
+    sensitivity: dict
+    error: dict
+    resolution: float
+
+
+COLUMNS = ("cell", "edge", "input_slew_ns", "load_pf", "t0_ns", "tr_ns", "rsw_ohm", "rsw_from", "sensitivity_ps",
+           "resolution_ps", "fit_error_ps")
+SOURCES = ("crossings", "dc_chord")
+
+
+def read_crossings(path):
+    """{(edge, slew_ns, load_pf): (t10, t50, t90) in s} of a .crossings.csv that liberty.write_crossings wrote."""
+    path = Path(path)
+    try:
+        with path.open(newline="") as handle:
+            rows = list(csv.DictReader(handle))
+    except OSError as error:
+        raise DriverError(f"cannot read the crossings {path}: {error}") from error
+    if not rows:
+        raise DriverError(f"{path} holds no crossings")
+    found, cells = {}, set()
+    for number, row in enumerate(rows, 2):
+        try:
+            key = (row["edge"], float(row["input_slew_ns"]), float(row["load_pf"]))
+            times = tuple(float(row[f"t{share}_ns"]) * 1e-9 for share in (10, 50, 90))
+            cells.add((row["cell"], row["corner"]))
+        except (KeyError, TypeError, ValueError) as error:
+            raise DriverError(f"{path} line {number}: cannot read {row}: {error}") from error
+        if key[0] not in EDGES or not all(math.isfinite(value) for value in (*key[1:], *times)):
+            raise DriverError(f"{path} line {number}: garbled row {row}")
+        if key in found:
+            raise DriverError(f"{path} line {number}: a second row for {key}")
+        found[key] = times
+    if len(cells) != 1:
+        raise DriverError(f"{path} holds crossings of {sorted(cells)}, not of one cell and corner")
+    return found
+
+
+def grid_of(crossings, edge):
+    """(slews, loads) of the full grid that the crossings of an edge cover; a hole in the grid is an error."""
+    keys = [(slew, load) for e, slew, load in crossings if e == edge]
+    slews, loads = sorted({slew for slew, _ in keys}), sorted({load for _, load in keys})
+    if len(slews) < 2 or len(loads) < 2:
+        raise DriverError(f"the {edge} crossings span no table interval")
+    if missing := [(s, l) for s in slews for l in loads if (s, l) not in keys]:
+        raise DriverError(f"the {edge} crossings have no point at slew {missing[0][0]:g} ns, load {missing[0][1]:g} pF")
+    return slews, loads
+
+
+def fit_table(cell, edge, crossings, resolution, chord):
+    """Table of one cell and edge from read_crossings' result, a resolution (s) and the DC chord (ohm)."""
+    slews, loads = grid_of(crossings, edge)
+    table = Table(cell, edge, slews, loads, {}, {}, {}, {}, {}, {}, resolution)
+    for slew in slews:
+        for load in loads:
+            try:
+                fit, source = fit_point(edge, crossings[edge, slew, load], load * 1e-12, resolution, chord)
+            except DriverError as error:
+                raise DriverError(f"{cell} {edge} at slew {slew:g} ns, load {load:g} pF: {error}") from error
+            point = (slew, load)
+            table.t0[point], table.tr[point], table.rsw[point] = fit.t0, fit.tr, fit.rsw
+            table.source[point], table.sensitivity[point], table.error[point] = source, fit.sensitivity, fit.error
+    return table
+
+
+def sensitivity_text(value):
+    """The sensitivity in ps, empty where the shape alone sent R_sw to the chord."""
+    return "" if math.isnan(value) else f"{value * 1e12:.6g}"
+
+
+def write(tables, corner, path, command):
+    """models/drivers_CORNER.csv of the given tables."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        handle.write(f"# written by `{command}` (opxtalk.driver.write); driver model of {corner.name}\n")
+        out = csv.writer(handle)
+        out.writerow(COLUMNS)
+        for table in tables:
+            for slew in table.slews:
+                for load in table.loads:
+                    point = (slew, load)
+                    out.writerow([table.cell, table.edge, f"{slew:g}", f"{load:g}", f"{table.t0[point] * 1e9:.6f}",
+                                  f"{table.tr[point] * 1e9:.6f}", f"{table.rsw[point]:.6g}", table.source[point],
+                                  sensitivity_text(table.sensitivity[point]), f"{table.resolution * 1e12:.6g}",
+                                  f"{table.error[point] * 1e12:.6g}"])
+    return path
+
+
+def read(path, corner=None):
+    """{(cell, edge): Table} of a models/drivers_CORNER.csv; corner, when given, must be the file's."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise DriverError(f"cannot read the driver model {path}: {error}") from error
+    if not lines or not lines[0].startswith("# written by"):
+        raise DriverError(f"{path} does not begin with the line naming its command")
+    if corner is not None and not lines[0].rstrip().endswith(f"driver model of {corner}"):
+        raise DriverError(f"{path} is not the driver model of {corner}")
+    rows = list(csv.DictReader(lines[1:]))
+    if not rows or tuple(rows[0].keys()) != COLUMNS:
+        raise DriverError(f"{path}: the columns are not {', '.join(COLUMNS)}")
+    tables = {}
+    for number, row in enumerate(rows, 3):
+        try:
+            cell, edge = row["cell"], row["edge"]
+            point = (float(row["input_slew_ns"]), float(row["load_pf"]))
+            values = [float(row[name]) for name in ("t0_ns", "tr_ns", "rsw_ohm", "resolution_ps", "fit_error_ps")]
+            moved = math.nan if row["sensitivity_ps"] == "" and row["rsw_from"] == "dc_chord" else \
+                float(row["sensitivity_ps"])
+        except (TypeError, ValueError) as error:
+            raise DriverError(f"{path} line {number}: garbled row {row}: {error}") from error
+        liberty.cell_of(cell)
+        if edge not in EDGES or row["rsw_from"] not in SOURCES or not all(map(math.isfinite, (*point, *values))):
+            raise DriverError(f"{path} line {number}: garbled row {row}")
+        if not (values[1] > 0 and values[2] > 0 and point[1] > 0):
+            raise DriverError(f"{path} line {number}: t_r, R_sw and the load must be positive in {row}")
+        table = tables.setdefault((cell, edge), Table(cell, edge, [], [], {}, {}, {}, {}, {}, {}, values[3] * 1e-12))
+        if point in table.t0:
+            raise DriverError(f"{path} line {number}: a second row for {cell} {edge} at {point}")
+        table.t0[point], table.tr[point], table.rsw[point] = values[0] * 1e-9, values[1] * 1e-9, values[2]
+        table.source[point], table.sensitivity[point] = row["rsw_from"], moved * 1e-12
+        table.error[point] = values[4] * 1e-12
+    for (cell, edge), table in tables.items():
+        keys = list(table.t0)
+        table.slews, table.loads = sorted({s for s, _ in keys}), sorted({l for _, l in keys})
+        if missing := [(s, l) for s in table.slews for l in table.loads if (s, l) not in table.t0]:
+            raise DriverError(f"{path}: {cell} {edge} has no row at slew {missing[0][0]:g} ns, load {missing[0][1]:g} pF")
+        if len(table.slews) < 2 or len(table.loads) < 2:
+            raise DriverError(f"{path}: {cell} {edge} spans no table interval")
+    return tables
+
+
+# Parameters between grid points
+
+def interval(index, value, axis):
+    """(i, share) with index[i] <= value <= index[i + 1]; a value outside the index is an error."""
+    if not math.isfinite(value):
+        raise DriverError(f"the {axis} {value!r} is not a number")
+    low, high = index[0], index[-1]
+    if value < low * (1 - 1e-9) or value > high * (1 + 1e-9):
+        raise DriverError(f"the {axis} {value:g} lies outside the table's {low:g} to {high:g}")
+    value = min(max(value, low), high)
+    i = min(int(np.searchsorted(index, value, side="right")) - 1, len(index) - 2)
+    return i, (value - index[i]) / (index[i + 1] - index[i])
+
+
+def bilinear(values, slews, loads, slew, load):
+    """A figure of {(slew, load): value} interpolated bilinearly in input slew (ns) and load (pF)."""
+    i, u = interval(slews, slew, "input slew")
+    j, v = interval(loads, load, "load")
+    corners = [values[slews[a], loads[b]] for a in (i, i + 1) for b in (j, j + 1)]
+    return (1 - u) * (1 - v) * corners[0] + (1 - u) * v * corners[1] + u * (1 - v) * corners[2] + u * v * corners[3]
+
+
+def table_of(tables, cell, edge):
+    if (cell, edge) not in tables:
+        raise DriverError(f"the driver model has no {edge} edge of {cell}")
+    return tables[cell, edge]
+
+
+def r_sw(tables, cell, edge, slew, load):
+    """R_sw (ohm) of a cell's edge at input slew (ns) and load (pF); every user of R_sw reads it here."""
+    table = table_of(tables, cell, edge)
+    return bilinear(table.rsw, table.slews, table.loads, slew, load)
+
+
+def parameters(tables, cell, edge, slew, load):
+    """(t_0, t_r in s, R_sw in ohm) of a cell's edge at input slew (ns) and load (pF)."""
+    table = table_of(tables, cell, edge)
+    return (bilinear(table.t0, table.slews, table.loads, slew, load),
+            bilinear(table.tr, table.slews, table.loads, slew, load), r_sw(tables, cell, edge, slew, load))
+
+
+# SPICE library
+
+THEVENIN = """\
+.subckt opxtalk_thevenin pad params: at=0 t0=0 tr=1n rsw=100 v0=0 v1=1
+vth th 0 pwl(0 {v0} {at+t0} {v0} {at+t0+tr} {v1})
+rsw th pad {rsw}
+.ends opxtalk_thevenin
+"""
+
+
+def subcircuit_name(cell, edge, slew, load):
+    return f"{cell}_{edge}_s{slew:g}_l{load:g}".replace(".", "p")
+
+
+def levels(edge, corner):
+    """(v0, v1) of the Thevenin source of an edge."""
+    return (0.0, corner.iovdd) if edge == "rise" else (corner.iovdd, 0.0)
+
+
+def thevenin_line(name, node, edge, corner, t0, tr, rsw, at="{at}"):
+    v0, v1 = levels(edge, corner)
+    return f"x{name} {node} opxtalk_thevenin at={at} t0={t0:.6g} tr={tr:.6g} rsw={rsw:.6g} v0={v0:g} v1={v1:g}"
+
+
+def library(tables, corner, command):
+    """models/drivers_CORNER.sp: the Thevenin subcircuit, and one subcircuit a cell, edge and grid point.
+
+    A grid point's subcircuit takes at, the time at which c2p crosses vdd/2, which must exceed -t_0, because the
+    ramp of a slow edge begins before that crossing.
+    """
+    lines = [f"* written by `{command}` (opxtalk.driver.library); driver model of {corner.name}", "", THEVENIN]
+    for table in tables:
+        for slew in table.slews:
+            for load in table.loads:
+                name = subcircuit_name(table.cell, table.edge, slew, load)
+                t0, tr, rsw = parameters({(table.cell, table.edge): table}, table.cell, table.edge, slew, load)
+                lines += [f".subckt {name} pad params: at={max(1e-9, 1e-9 - t0):.6g}",
+                          thevenin_line("thevenin", "pad", table.edge, corner, t0, tr, rsw),
+                          f".ends {name}"]
+    return "\n".join(lines) + "\n"
+
+
+def write_library(tables, corner, path, command):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(library(tables, corner, command))
+    return path
+
+
+def crossing_of(t0, tr, rsw, load_pf, share=0.5):
+    """Time (s) after the c2p crossing at which the model's pad passes share of its edge, into a lumped load."""
+    rc = rsw * load_pf * 1e-12
+    return t0 + tr * progress_time(share, rc / tr)
+
+
+# Resolution of the crossings
+
+RESOLUTION_STEP = liberty.TIME_STEP / 2
+
+
+def resolution_points(arc):
+    """The grid points at which the crossings' resolution is measured: the smallest load, where R_sw is hardest to
+    resolve, at the first, middle and last input slew."""
+    slews = arc.slews
+    return [(slews[0], arc.loads[0]), (slews[len(slews) // 2], arc.loads[0]), (slews[-1], arc.loads[0])]
+
+
+def change_of_crossings(coarse, fine):
+    """The largest change (s) of any 10, 50 or 90% crossing of either edge between two runs of one point."""
+    names = [f"cross{share}_{edge}" for share in (10, 50, 90) for edge in EDGES]
+    if missing := [name for name in names if name not in coarse or name not in fine]:
+        raise DriverError(f"a run of the resolution gave no {missing[0]}")
+    return max(abs(coarse[name] - fine[name]) for name in names)
+
+
+def _fine_point(job):
+    return liberty.measure_point(job, step=RESOLUTION_STEP)
+
+
+def resolution(cell_name, corner, root=None):
+    """The crossings' resolution of a cell at a corner: the largest change of a crossing between runs at the
+    Liberty step (5 ps) and at half of it on the same points."""
+    cell = liberty.cell_of(cell_name)
+    arc = cell.arc("c2p_pad")
+    root = Path(root or liberty.spice.RUNS) / corner.name / cell.name
+    points = resolution_points(arc)
+    coarse = liberty.spice.each(liberty.measure_point,
+                                [(cell, arc, corner, s, l, root / arc.name / f"s{s:g}_l{l:g}") for s, l in points],
+                                f"{cell.name} {corner.name} resolution at 5 ps")
+    fine = liberty.spice.each(_fine_point,
+                              [(cell, arc, corner, s, l, root / "resolution" / f"s{s:g}_l{l:g}") for s, l in points],
+                              f"{cell.name} {corner.name} resolution at 2.5 ps")
+    return max(change_of_crossings(a, b) for a, b in zip(coarse, fine))
+
+
+# Playback of the model against the transistor pad
+
+# midpoints of the CI bench as (cell, slew interval, load interval); three strengths, and the 16 mA pad's largest
+# loads, where R_sw alone sets the delay and an edge's R taken from the other edge shows
+CI_SAMPLE = (
+    ("sg13g2_IOPadOut4mA", 0, 0), ("sg13g2_IOPadOut4mA", 2, 3), ("sg13g2_IOPadOut4mA", 5, 5),
+    ("sg13g2_IOPadOut4mA", 6, 1),
+    ("sg13g2_IOPadOut16mA", 0, 6), ("sg13g2_IOPadOut16mA", 3, 6), ("sg13g2_IOPadOut16mA", 6, 6),
+    ("sg13g2_IOPadOut16mA", 1, 0), ("sg13g2_IOPadOut16mA", 4, 2),
+    ("sg13g2_IOPadInOut30mA", 0, 0), ("sg13g2_IOPadInOut30mA", 2, 5), ("sg13g2_IOPadInOut30mA", 3, 4),
+    ("sg13g2_IOPadInOut30mA", 6, 7),
+)
+
+
+@dataclass(frozen=True)
+class Comparison:
+    cell: str
+    edge: str
+    slew: float
+    load: float
+    model: float
+    transistor: float
+
+    @property
+    def share(self):
+        """The model's 50% delay error as a share of the bound, 5% or 2 ps, whichever is larger."""
+        return abs(self.model - self.transistor) / liberty.bound(self.transistor)
+
+
+def midpoint(table, i, j):
+    """(slew, load) at the centre of a table interval, as liberty.centres gives it."""
+    if not (0 <= i < len(table.slews) - 1 and 0 <= j < len(table.loads) - 1):
+        raise DriverError(f"{table.cell} has no table interval ({i}, {j})")
+    return (table.slews[i] + table.slews[i + 1]) / 2, (table.loads[j] + table.loads[j + 1]) / 2
+
+
+def edges_of(tables, cell):
+    return [edge for edge in EDGES if (cell, edge) in tables]
+
+
+def playback_deck(tables, cell, corner, slew, load, library_path):
+    """(deck, names, tstop, at) of one run of the model's edges at input slew (ns) and load (pF)."""
+    found = {edge: parameters(tables, cell, edge, slew, load) for edge in edges_of(tables, cell)}
+    if not found:
+        raise DriverError(f"the driver model has no edge of {cell}")
+    at = liberty.START + max(0.0, -min(t0 for t0, _, _ in found.values()))
+    instances, measures, ends = [], [], []
+    for edge, (t0, tr, rsw) in found.items():
+        instances += [thevenin_line(edge, f"pad_{edge}", edge, corner, t0, tr, rsw, at=f"{at:.6g}"),
+                      f"c{edge} pad_{edge} 0 {load:g}p"]
+        measures.append(f"meas tran p50_{edge} when v(pad_{edge})={corner.iovdd / 2:.6g} {edge}=1")
+        ends.append(at + t0 + tr + 10 * rsw * load * 1e-12)
+    tstop = max(ends)
+    title = f"driver model of {cell}, slew {slew:g} ns, load {load:g} pF, {corner.name}"
+    deck = liberty.spice.render("driver_playback.sp", title=title, library=str(library_path),
+                                instances="\n".join(instances),
+                                control=liberty.spice.control(measures, tstop, liberty.TIME_STEP))
+    return deck, [f"p50_{edge}" for edge in found], tstop, at
+
+
+def _play(job):
+    tables, cell, corner, slew, load, library_path, folder = job
+    deck, names, tstop, at = playback_deck(tables, cell, corner, slew, load, library_path)
+    values = liberty.spice.run(folder, deck, names, tstop)
+    return {name.removeprefix("p50_"): values[name] - at for name in names}
+
+
+def compare(tables, corner, points, library_path, root=None):
+    """[Comparison] of the model played back against the transistor pad at (cell, slew, load) points."""
+    root = Path(root or liberty.spice.RUNS)
+    transistor_jobs, model_jobs = [], []
+    for cell, slew, load in points:
+        arc = liberty.cell_of(cell).arc("c2p_pad")
+        transistor_jobs.append((liberty.cell_of(cell), arc, corner, slew, load,
+                                root / corner.name / cell / arc.name / f"s{slew:g}_l{load:g}"))
+        model_jobs.append((tables, cell, corner, slew, load, Path(library_path).resolve(),
+                           root / "drivers" / corner.name / cell / f"s{slew:g}_l{load:g}"))
+    transistors = liberty.spice.each(liberty.measure_point, transistor_jobs, f"driver pads {corner.name}")
+    models = liberty.spice.each(_play, model_jobs, f"driver models {corner.name}")
+    found = []
+    for (cell, slew, load), transistor, model in zip(points, transistors, models):
+        for edge in model:
+            found.append(Comparison(cell, edge, slew, load, model[edge], transistor[f"delay_{edge}"]))
+    return found
+
+
+def sample_points(tables, sample=CI_SAMPLE):
+    """[(cell, slew, load)] of the sample's midpoints whose cell the model holds; a left-out cell's are dropped."""
+    points = []
+    for cell, i, j in sample:
+        if edges := edges_of(tables, cell):
+            points.append((cell, *midpoint(tables[cell, edges[0]], i, j)))
+    return points
+
+
+def every_midpoint(tables):
+    points = []
+    for cell in dict.fromkeys(cell for cell, _ in tables):
+        table = tables[cell, edges_of(tables, cell)[0]]
+        points += [(cell, *midpoint(table, i, j)) for i in range(len(table.slews) - 1)
+                   for j in range(len(table.loads) - 1)]
+    return points
+
+
+def report(comparisons, corner):
+    """The bench's lines: the figures first, then a line a comparison."""
+    if not comparisons:
+        raise DriverError(f"no midpoint was compared at {corner}")
+    worst = max(comparisons, key=lambda one: one.share)
+    points = len({(one.cell, one.slew, one.load) for one in comparisons})
+    lines = [f"delay_error_of_bound_pct = {100 * worst.share:.4g}", f"points = {points}",
+             f"worst {worst.cell} {worst.edge} at {worst.slew:g} ns, {worst.load:g} pF, {corner}"]
+    for one in comparisons:
+        lines.append(f"{one.cell} {one.edge} at {one.slew:g} ns, {one.load:g} pF: model {one.model * 1e9:.5g} ns, "
+                     f"transistor pad {one.transistor * 1e9:.5g} ns, {100 * one.share:.1f}% of the bound")
+    return lines
+
+
+# The full run of one corner
+
+def index(tables):
+    return {(table.cell, table.edge): table for table in tables}
+
+
+def chord_places(table):
+    """Where the DC chord stood in: whole load columns, then single points."""
+    chords = {point for point in table.rsw if table.source[point] == "dc_chord"}
+    columns = [load for load in table.loads if all((slew, load) in chords for slew in table.slews)]
+    single = sorted(point for point in chords if point[1] not in columns)
+    words = []
+    if columns:
+        words.append(f"every slew at {', '.join(f'{load:g}' for load in columns)} pF")
+    words += [f"{slew:g} ns and {load:g} pF" for slew, load in single]
+    return "; ".join(words) or "nowhere"
+
+
+def switch_overs(table):
+    """[(step, point, neighbour)] of neighbouring grid points whose R_sw comes from different sources, where step
+    is the change of R_sw over the smaller of the two."""
+    found = []
+    for i, slew in enumerate(table.slews):
+        for j, load in enumerate(table.loads):
+            for a, b in ((i + 1, j), (i, j + 1)):
+                if a < len(table.slews) and b < len(table.loads):
+                    point, neighbour = (slew, load), (table.slews[a], table.loads[b])
+                    if table.source[point] != table.source[neighbour]:
+                        low, high = sorted((table.rsw[point], table.rsw[neighbour]))
+                        found.append(((high - low) / low, point, neighbour))
+    return found
+
+
+def summary(table, share):
+    """One line of a fitted table: ranges of its parameters, where the chord stood in, and its worst midpoint."""
+    def span(values, scale):
+        return f"{min(values.values()) * scale:.4g} to {max(values.values()) * scale:.4g}"
+
+    steps = switch_overs(table)
+    step = f"{100 * max(steps)[0]:.0f}%" if steps else "none"
+    return (f"{table.cell} {table.edge}: t_0 {span(table.t0, 1e9)} ns, t_r {span(table.tr, 1e9)} ns, R_sw "
+            f"{span(table.rsw, 1)} ohm, resolution {table.resolution * 1e12:.3g} ps, DC chord at "
+            f"{chord_places(table)}, largest step at a switch-over {step}, worst midpoint {100 * share:.1f}% "
+            "of the bound")
+
+
+def worst_by_edge(comparisons):
+    """{(cell, edge): the largest share of the bound among its comparisons}."""
+    worst = {}
+    for one in comparisons:
+        worst[one.cell, one.edge] = max(worst.get((one.cell, one.edge), 0.0), one.share)
+    return worst
+
+
+def build(corner, cells, chords, source, models, runs, command):
+    """Fits every cell's edges at one corner, plays back every midpoint and writes the model files of the
+    cells and edges that meet the bound there. chords is {(cell, edge): ohm}. Returns (lines, left out)."""
+    tables = []
+    for cell in cells:
+        crossings = read_crossings(Path(source) / corner.name / f"{cell}.crossings.csv")
+        found = resolution(cell, corner, runs)
+        tables += [fit_table(cell, edge, crossings, found, chords[cell, edge]) for edge in EDGES]
+
+    # Every midpoint is played against trial files before anything is written to models/. The tables are those
+    # read back from the trial file, so that the playback and the committed files give the same figures.
+    trial_table, trial = model_paths(corner, Path(runs) / "drivers" / corner.name)
+    write(tables, corner, trial_table, command)
+    tables = list(read(trial_table, corner.name).values())
+    write_library(tables, corner, trial, command)
+    comparisons = compare(index(tables), corner, every_midpoint(index(tables)), trial, runs)
+    worst = worst_by_edge(comparisons)
+    if missing := [(table.cell, table.edge) for table in tables if (table.cell, table.edge) not in worst]:
+        raise DriverError(f"no midpoint of {missing[0][0]} {missing[0][1]} was compared")
+    kept = [table for table in tables if worst[table.cell, table.edge] <= 1]
+    left = [(table.cell, table.edge, worst[table.cell, table.edge]) for table in tables if table not in kept]
+
+    table_path, library_path = model_paths(corner, models)
+    if kept:
+        write(kept, corner, table_path, command)
+        write_library(kept, corner, library_path, command)
+    else:
+        # no file rather than an old one, so that the bench of this corner fails
+        table_path.unlink(missing_ok=True)
+        library_path.unlink(missing_ok=True)
+    lines = [summary(table, worst[table.cell, table.edge]) for table in tables]
+    lines += [f"left out: {cell} {edge} at {corner.name}, worst midpoint {100 * share:.1f}% of the bound"
+              for cell, edge, share in left]
+    return lines, left
+
+
+def model_paths(corner, folder=None):
+    folder = Path(folder or liberty.kit.ROOT / "models")
+    return folder / f"drivers_{corner.name}.csv", folder / f"drivers_{corner.name}.sp"
+
+
+def main(argv=None):
+    from . import kitref
+
+    parser = kitref.bench_parser("python3 -m opxtalk.driver",
+                                 "Play the driver model back against the transistor pads at midpoints.")
+    parser.add_argument("--models", help="the folder of drivers_CORNER.csv and .sp (default: models)")
+    parser.add_argument("--every", action="store_true", help="every midpoint of every cell, not the CI sample")
+    args = parser.parse_args(argv)
+    try:
+        corner = kitref.bench_corner(args)
+        table_path, library_path = model_paths(corner, args.models)
+        tables = read(table_path, corner.name)
+        points = every_midpoint(tables) if args.every else sample_points(tables)
+        liberty.kit.write_netlist()
+        for line in report(compare(tables, corner, points, library_path), corner.name):
+            print(line)
+    except (DriverError, kitref.KitrefError, liberty.kit.KitError, liberty.CharacterisationError,
+            liberty.spice.RunError) as error:
+        print(f"drivers: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,482 @@
+"""The driver fit, its sensitivity to R_sw, the tables' interpolation, files and the playback bench."""
+
+import math
+import re
+
+import numpy as np
+import pytest
+
+import listed
+from opxtalk import characteristic, driver, kit, liberty, spice
+
+CORNER = kit.corner("typ_1p2V_3p3V_25C")
+CELL = "sg13g2_IOPadOut16mA"
+
+
+def crossings_of(t0, tr, rsw, load, edge="rise"):
+    """Voltage-level crossings (s) of the model's edge, as a Liberty run records them."""
+    times = [t0 + tr * driver.progress_time(share, rsw * load / tr) for share in driver.SHARES]
+    return times if edge == "rise" else times[::-1]
+
+
+def sampled_crossings(t0, tr, rsw, load, step=1e-12):
+    """Crossings read off a waveform sampled every step, by linear interpolation as a .meas does."""
+    times = np.arange(0.0, t0 + tr + 12 * rsw * load, step)
+    volts = np.array([driver.response((t - t0) / tr, rsw * load / tr) for t in times])
+    return [float(np.interp(share, volts, times)) for share in driver.SHARES]
+
+
+# Response and shape
+
+@pytest.mark.parametrize("shape", [0.0, 0.01, 0.138, 0.5, 3.0, 400.0])
+@pytest.mark.parametrize("share", driver.SHARES)
+def test_progress_time_lands_on_its_share(shape, share):
+    assert driver.response(driver.progress_time(share, shape), shape) == pytest.approx(share, abs=1e-12)
+
+
+def test_shape_ratio_runs_from_its_least_to_the_exponential():
+    start = driver.branch_start()
+    assert start == pytest.approx(0.1383, abs=1e-3)
+    assert driver.shape_ratio(start) == pytest.approx(0.9496, abs=1e-4)
+    ratios = [driver.shape_ratio(shape) for shape in np.geomspace(start, driver.largest_shape(), 200)]
+    assert all(b > a for a, b in zip(ratios, ratios[1:]))
+
+    # beyond the largest shape the ramp is over before 10%, and the ratio is the exponential's whatever t_r is
+    assert driver.response(1.0, driver.largest_shape()) == pytest.approx(0.1)
+    for shape in (driver.largest_shape() * 1.01, 50.0):
+        assert driver.shape_ratio(shape) == pytest.approx(driver.EXPONENTIAL_RATIO, rel=1e-12)
+
+
+@pytest.mark.parametrize("share", [0.0, 1.0, -0.1, math.nan])
+def test_progress_time_outside_the_edge_fails(share):
+    with pytest.raises(driver.DriverError):
+        driver.progress_time(share, 0.5)
+
+
+# Fit of one point
+
+@pytest.mark.parametrize("edge", driver.EDGES)
+@pytest.mark.parametrize("t0, tr, rsw, load", [(0.8e-9, 0.3e-9, 160.0, 1e-12), (-1.9e-9, 11.8e-9, 340.0, 20e-12),
+                                               (0.75e-9, 0.18e-9, 1000.0, 0.1e-12)])
+def test_solve_returns_the_parameters_that_made_the_crossings(edge, t0, tr, rsw, load):
+    times = driver.progress_crossings(edge, crossings_of(t0, tr, rsw, load, edge))
+    fit = driver.solve(times, load)
+    assert fit.t0 == pytest.approx(t0, abs=1e-16)
+    assert fit.tr == pytest.approx(tr, rel=1e-9)
+    assert fit.rsw == pytest.approx(rsw, rel=1e-8)
+    assert fit.error < 1e-16
+
+
+def test_fit_of_a_sampled_waveform():
+    load = 2e-12
+    times = driver.progress_crossings("rise", sampled_crossings(0.5e-9, 1.2e-9, 250.0, load))
+    fit = driver.solve(times, load)
+    assert fit.rsw == pytest.approx(250.0, rel=5e-3)
+    assert fit.tr == pytest.approx(1.2e-9, rel=5e-3)
+
+
+def test_falling_crossings_are_taken_in_the_order_of_the_edge():
+    assert list(driver.progress_crossings("fall", [3e-9, 2e-9, 1e-9])) == [1e-9, 2e-9, 3e-9]
+    with pytest.raises(driver.DriverError, match="order"):
+        driver.progress_crossings("rise", [3e-9, 2e-9, 1e-9])
+
+
+@pytest.mark.parametrize("crossings", [[1e-9, 2e-9], [1e-9, math.nan, 3e-9], [1e-9, 1e-9, 2e-9], ["x", 1, 2]])
+def test_garbled_crossings_fail(crossings):
+    with pytest.raises((driver.DriverError, ValueError)):
+        driver.progress_crossings("rise", crossings)
+
+
+def test_unknown_edge_fails():
+    with pytest.raises(driver.DriverError, match="edge"):
+        driver.progress_crossings("up", [1e-9, 2e-9, 3e-9])
+
+
+def test_shape_no_resistor_can_give_fails():
+    # just below the least ratio, and just at the exponential's, which needs an infinite R C
+    least = driver.shape_ratio(driver.branch_start())
+    for ratio in (least - 1e-4, driver.EXPONENTIAL_RATIO):
+        with pytest.raises(driver.DriverError, match="shape ratio"):
+            driver.solve(np.array([0.0, 1e-9, 1e-9 + ratio * 1e-9]), 1e-12)
+    assert driver.solve(np.array([0.0, 1e-9, 1e-9 + (least + 1e-4) * 1e-9]), 1e-12).rsw > 0
+
+
+@pytest.mark.parametrize("load", [0.0, -1e-12, math.nan])
+def test_load_must_be_positive(load):
+    with pytest.raises(driver.DriverError, match="load"):
+        driver.solve(np.array([1e-9, 2e-9, 3.5e-9]), load)
+
+
+# Sensitivity against the resolution
+
+# a 4 mA pad's rising edge into 0.1 pF as the fit found it, and a 16 mA pad's of design review row 12, whose R C
+# lies far below t_r
+SMALL = (0.745e-9, 0.183e-9, 1009.0, 0.1e-12)
+RAMP_LED = (0.75e-9, 0.3e-9, 160.0, 0.1e-12)
+
+
+def test_sensitivity_is_what_is_left_after_refitting():
+    t0, tr, rsw, load = SMALL
+    times = driver.progress_crossings("rise", crossings_of(*SMALL))
+    fit = driver.solve(times, load)
+    left = driver.sensitivity(times, load, fit)
+
+    # t_0 and t_r absorb part of the raw move, and the held fit keeps the 50% crossing and 10 to 90% time
+    raw = np.max(np.abs(driver.progress_crossings("rise", crossings_of(t0, tr, 1.1 * rsw, load)) - times))
+    assert 0 < left < raw
+    held = driver.fit_held(times, load, 0.9 * rsw)
+    assert driver.crossing_of(held.t0, held.tr, held.rsw, load * 1e12) == pytest.approx(times[1], abs=1e-17)
+    spans = [driver.crossing_of(held.t0, held.tr, held.rsw, load * 1e12, share) for share in (0.1, 0.9)]
+    assert spans[1] - spans[0] == pytest.approx(times[2] - times[0], abs=1e-17)
+
+
+def test_a_ramp_led_edge_has_two_fits_and_takes_the_chord():
+    t0, tr, rsw, load = RAMP_LED
+    times = crossings_of(*RAMP_LED)
+    ordered = driver.progress_crossings("rise", times)
+    assert driver.two_shapes(ordered)
+
+    # the branch the fit keeps meets the crossings exactly with another R
+    other = driver.solve(ordered, load)
+    assert other.error < 1e-16 and other.rsw > 3 * rsw
+
+    # a raw move of about 1 ps at 0.1 pF leaves far less once t_0 and t_r are fitted again
+    raw = np.max(np.abs(driver.progress_crossings("rise", crossings_of(t0, tr, 1.1 * rsw, load)) - ordered))
+    held = driver.fit_held(ordered, load, 1.1 * rsw)
+    assert held.error < raw / 10
+
+    fit, source = driver.fit_point("rise", times, load, 1e-18, chord=rsw)
+    assert source == "dc_chord"
+    assert fit.rsw == rsw and fit.error < 1e-15
+    assert (fit.t0, fit.tr) == (pytest.approx(t0, abs=1e-16), pytest.approx(tr, rel=1e-9))
+
+
+def small_sensitivity():
+    """(crossings, load, sensitivity) of the small-load case."""
+    times, load = crossings_of(*SMALL), SMALL[3]
+    ordered = driver.progress_crossings("rise", times)
+    return times, load, driver.sensitivity(ordered, load, driver.solve(ordered, load))
+
+
+def test_resolved_r_is_kept_just_above_the_resolution():
+    times, load, left = small_sensitivity()
+    fit, source = driver.fit_point("rise", times, load, left * 0.99, chord=400.0)
+    assert source == "crossings"
+    assert fit.rsw == pytest.approx(SMALL[2], rel=1e-8)
+    assert fit.sensitivity == pytest.approx(left)
+
+
+def test_chord_stands_in_just_below_the_resolution():
+    times, load, left = small_sensitivity()
+    fit, source = driver.fit_point("rise", times, load, left * 1.01, chord=400.0)
+    assert source == "dc_chord"
+    assert fit.rsw == 400.0
+
+    # the fit's error is its largest miss of the three crossings with R held
+    misses = [abs(driver.crossing_of(fit.t0, fit.tr, fit.rsw, load * 1e12, share) - time)
+              for share, time in zip(driver.SHARES, times)]
+    assert fit.error == pytest.approx(max(misses), rel=1e-9) and fit.error > 1e-12
+
+
+@pytest.mark.parametrize("resolution", [0.0, -1e-12, math.nan])
+def test_resolution_must_be_positive(resolution):
+    with pytest.raises(driver.DriverError, match="resolution"):
+        driver.fit_point("rise", crossings_of(*SMALL), SMALL[3], resolution, chord=400.0)
+
+
+@pytest.mark.parametrize("chord", [0.0, -5.0, math.nan])
+def test_chord_must_be_positive_where_it_stands_in(chord):
+    with pytest.raises(driver.DriverError, match="chord"):
+        driver.fit_point("rise", crossings_of(*SMALL), SMALL[3], 1.0, chord=chord)
+
+
+def test_the_smaller_move_decides_in_either_order(monkeypatch):
+    times = driver.progress_crossings("rise", crossings_of(*SMALL))
+    fit = driver.solve(times, SMALL[3])
+    for errors in ((3e-12, 1e-12), (1e-12, 3e-12)):
+        found = iter(errors)
+        monkeypatch.setattr(driver, "fit_held", lambda *args: driver.Fit(0, 1, 1, next(found)))
+        assert driver.sensitivity(times, SMALL[3], fit) == 1e-12
+
+
+def test_change_of_crossings_is_the_largest_in_either_order():
+    names = [f"cross{share}_{edge}" for share in (10, 50, 90) for edge in driver.EDGES]
+    coarse = {name: 1e-9 for name in names}
+    for name in (names[0], names[-1]):
+        fine = dict(coarse) | {name: 1e-9 + 3e-14}
+        fine[names[2]] = 1e-9 - 1e-14
+        assert driver.change_of_crossings(coarse, fine) == pytest.approx(3e-14)
+        assert driver.change_of_crossings(fine, coarse) == pytest.approx(3e-14)
+    with pytest.raises(driver.DriverError, match="cross90_fall"):
+        driver.change_of_crossings(coarse, {name: 1e-9 for name in names[:-1]})
+
+
+# Tables and their interpolation
+
+SLEWS, LOADS = [0.1, 0.4, 1.0], [0.5, 2.0, 10.0]
+
+
+def surface(slew, load):
+    """A figure whose four corners differ in every interval and which is not bilinear."""
+    return 100 + 7 * slew + 3 * load + 2 * slew * load + slew ** 2
+
+
+def table_of(values, edge="rise", cell=CELL):
+    grid = {(s, l): values(s, l) for s in SLEWS for l in LOADS}
+    return driver.Table(cell, edge, SLEWS, LOADS, {p: v * 1e-12 for p, v in grid.items()},
+                        {p: v * 2e-12 for p, v in grid.items()}, dict(grid), {p: "crossings" for p in grid},
+                        {p: 1e-12 for p in grid}, {p: 0.0 for p in grid}, 1e-13)
+
+
+def by_hand(slew, load):
+    i = 0 if slew <= SLEWS[1] else 1
+    j = 0 if load <= LOADS[1] else 1
+    u = (slew - SLEWS[i]) / (SLEWS[i + 1] - SLEWS[i])
+    v = (load - LOADS[j]) / (LOADS[j + 1] - LOADS[j])
+    f = [[surface(SLEWS[i + a], LOADS[j + b]) for b in (0, 1)] for a in (0, 1)]
+    return (1 - u) * (1 - v) * f[0][0] + (1 - u) * v * f[0][1] + u * (1 - v) * f[1][0] + u * v * f[1][1]
+
+
+@pytest.mark.parametrize("slew, load", [(0.25, 1.1), (0.7, 6.0), (0.1, 7.0), (0.33, 10.0), (1.0, 2.0),
+                                        (0.4, 2.0)])
+def test_bilinear_off_the_grid_in_both_axes_and_the_last_interval(slew, load):
+    tables = {(CELL, "rise"): table_of(surface)}
+    assert driver.r_sw(tables, CELL, "rise", slew, load) == pytest.approx(by_hand(slew, load), rel=1e-12)
+    t0, tr, rsw = driver.parameters(tables, CELL, "rise", slew, load)
+    assert (t0, tr) == (pytest.approx(by_hand(slew, load) * 1e-12), pytest.approx(by_hand(slew, load) * 2e-12))
+
+
+@pytest.mark.parametrize("slew, load", [(0.0999, 1.0), (1.001, 1.0), (0.5, 0.499), (0.5, 10.01), (math.nan, 1.0)])
+def test_outside_the_grid_is_an_error(slew, load):
+    with pytest.raises(driver.DriverError):
+        driver.r_sw({(CELL, "rise"): table_of(surface)}, CELL, "rise", slew, load)
+
+
+def test_r_sw_reads_the_edge_asked_for():
+    tables = {(CELL, "rise"): table_of(lambda s, l: 1000.0, "rise"),
+              (CELL, "fall"): table_of(lambda s, l: 100.0, "fall")}
+    assert driver.r_sw(tables, CELL, "rise", 0.3, 3.0) == pytest.approx(1000.0)
+    assert driver.r_sw(tables, CELL, "fall", 0.3, 3.0) == pytest.approx(100.0)
+    assert driver.parameters(tables, CELL, "fall", 0.3, 3.0)[2] == pytest.approx(100.0)
+    with pytest.raises(driver.DriverError, match="no rise edge"):
+        driver.r_sw({(CELL, "fall"): tables[CELL, "fall"]}, CELL, "rise", 0.3, 3.0)
+
+
+# Files
+
+def test_model_file_round_trip(tmp_path):
+    tables = [table_of(surface, "rise"), table_of(lambda s, l: surface(s, l) / 2, "fall")]
+    path = driver.write(tables, CORNER, tmp_path / "drivers.csv", "opxtalk drivers")
+    assert path.read_text().splitlines()[0].startswith("# written by `opxtalk drivers`")
+    found = driver.read(path, CORNER.name)
+    for table in tables:
+        again = found[CELL, table.edge]
+        assert (again.slews, again.loads) == (SLEWS, LOADS)
+        for point in table.rsw:
+            assert again.rsw[point] == pytest.approx(table.rsw[point], rel=1e-6)
+            assert again.t0[point] == pytest.approx(table.t0[point], rel=1e-6)
+
+
+def garble(text, old, new):
+    assert old in text
+    return text.replace(old, new, 1)
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: garble(text, "# written by", "# made by"),
+    lambda text: garble(text, "rsw_ohm", "r_ohm"),
+    lambda text: garble(text, ",crossings,", ",guess,"),
+    lambda text: garble(text, f"{CELL},rise,0.1,0.5,", f"{CELL},rise,0.1,0.5x,"),
+    lambda text: garble(text, f"{CELL},rise,0.1,0.5,", "nokit_pad,rise,0.1,0.5,"),
+    lambda text: "\n".join(line for line in text.splitlines() if not line.startswith(f"{CELL},fall,1,10,")),
+    lambda text: text + text.splitlines()[-1] + "\n",
+    lambda text: "",
+])
+def test_garbled_model_file_fails(tmp_path, change):
+    path = driver.write([table_of(surface, "rise"), table_of(surface, "fall")], CORNER, tmp_path / "d.csv", "x")
+    path.write_text(change(path.read_text()))
+    with pytest.raises((driver.DriverError, Exception)) as caught:
+        driver.read(path, CORNER.name)
+    assert caught.type is not AssertionError
+
+
+def test_model_file_of_another_corner_or_none_fails(tmp_path):
+    path = driver.write([table_of(surface)], CORNER, tmp_path / "d.csv", "x")
+    with pytest.raises(driver.DriverError, match="not the driver model"):
+        driver.read(path, "slow_1p08V_3p0V_125C")
+    with pytest.raises(driver.DriverError, match="cannot read"):
+        driver.read(tmp_path / "none.csv")
+
+
+def test_crossings_file_is_read_and_checked(tmp_path):
+    head = "cell,corner,edge,input_slew_ns,load_pf,t10_ns,t50_ns,t90_ns\n"
+    row = f"{CELL},{CORNER.name},rise,0.1,0.5,1.0,1.2,1.5\n"
+    path = tmp_path / "c.csv"
+    path.write_text(head + row)
+    assert driver.read_crossings(path) == {("rise", 0.1, 0.5): pytest.approx((1.0e-9, 1.2e-9, 1.5e-9), rel=1e-15)}
+    for text in (head + row + row, head + row.replace("1.2,", "x,"), head + row.replace(CELL, "other"), head,
+                 head + row.replace("rise", "up"), head.replace("t50_ns", "t55_ns") + row):
+        if "other" in text:
+            text = head + row + text.splitlines()[1].replace("0.5,", "1,") + "\n"
+        path.write_text(text)
+        with pytest.raises(driver.DriverError):
+            driver.read_crossings(path)
+    with pytest.raises(driver.DriverError, match="cannot read"):
+        driver.read_crossings(tmp_path / "none.csv")
+
+
+def test_hole_in_the_crossing_grid_fails():
+    crossings = {("rise", s, l): (1e-9, 2e-9, 3e-9) for s in SLEWS for l in LOADS if (s, l) != (0.4, 2.0)}
+    with pytest.raises(driver.DriverError, match="no point at slew 0.4"):
+        driver.grid_of(crossings, "rise")
+
+
+# The bench
+
+def test_bound_is_five_percent_or_two_picoseconds_just_past_each():
+    long, short = 1e-9, 20e-12
+    assert driver.Comparison(CELL, "rise", 0.3, 1.0, long + 49.9e-12, long).share < 1
+    assert driver.Comparison(CELL, "rise", 0.3, 1.0, long - 50.1e-12, long).share > 1
+    assert driver.Comparison(CELL, "fall", 0.3, 1.0, short + 1.99e-12, short).share < 1
+    assert driver.Comparison(CELL, "fall", 0.3, 1.0, short - 2.01e-12, short).share > 1
+
+
+def test_report_gives_the_worst_in_either_order_and_counts_midpoints():
+    small = driver.Comparison(CELL, "rise", 0.3, 1.0, 1.00e-9, 1.0e-9)
+    large = driver.Comparison("sg13g2_IOPadOut4mA", "fall", 0.6, 3.0, 1.03e-9, 1.0e-9)
+    same_point = driver.Comparison(CELL, "fall", 0.3, 1.0, 1.01e-9, 1.0e-9)
+    for order in ([small, large, same_point], [same_point, large, small]):
+        lines = driver.report(order, CORNER.name)
+        assert lines[0] == "delay_error_of_bound_pct = 60"
+        assert lines[1] == "points = 2"
+    with pytest.raises(driver.DriverError, match="no midpoint"):
+        driver.report([], CORNER.name)
+
+
+def empty_tables(cells):
+    return {(cell, edge): driver.Table(cell, edge, list(driver.liberty.C2P_SLEWS),
+                                       list(driver.liberty.cell_of(cell).arc("c2p_pad").loads),
+                                       {}, {}, {}, {}, {}, {}, 1e-13)
+            for cell in cells for edge in driver.EDGES}
+
+
+def test_ci_sample_spreads_over_three_strengths_with_the_16ma_pad_largest_loads():
+    cells = {cell for cell, _, _ in driver.CI_SAMPLE}
+    assert {cell.rsplit("Out", 1)[1] for cell in cells} == {"4mA", "16mA", "30mA"}
+    points = driver.sample_points(empty_tables(cells))
+    assert len(points) == len(driver.CI_SAMPLE)
+    for cell in cells:
+        assert sum(point[0] == cell for point in points) >= 4
+    assert (CELL, 0.035, 15.0) in [(cell, round(slew, 9), load) for cell, slew, load in points]
+
+
+def test_left_out_pad_drops_its_points_without_replacement():
+    cells = {cell for cell, _, _ in driver.CI_SAMPLE} - {CELL}
+    points = driver.sample_points(empty_tables(cells))
+    assert len(points) == sum(cell != CELL for cell, _, _ in driver.CI_SAMPLE)
+    assert all(cell != CELL for cell, _, _ in points)
+    with pytest.raises(driver.DriverError, match="interval"):
+        driver.midpoint(table_of(surface), 2, 0)
+
+
+def test_subcircuit_played_in_ngspice_meets_the_closed_form(tmp_path):
+    """A second simulation of the model file: ngspice's 50% crossing against the closed form."""
+    rise = table_of(lambda s, l: 300.0 + 10 * s + 5 * l, "rise")
+    fall = table_of(lambda s, l: 250.0 + 20 * s + 4 * l, "fall")
+    for table, offset in ((rise, -2.0), (fall, 0.9)):
+        table.t0 = {p: (offset + 0.1 * p[0]) * 1e-9 for p in table.t0}
+        table.tr = {p: (0.2 + 0.3 * p[1]) * 1e-9 for p in table.tr}
+    tables = {(CELL, "rise"): rise, (CELL, "fall"): fall}
+    path = driver.write_library([rise, fall], CORNER, tmp_path / "drivers.sp", "opxtalk drivers")
+    assert path.read_text().count(".subckt ") == 1 + 2 * len(SLEWS) * len(LOADS)
+
+    # off the grid, where the deck's at must cover the rise's negative t_0
+    slew, load = 0.55, 4.0
+    deck, names, tstop, at = driver.playback_deck(tables, CELL, CORNER, slew, load, path)
+    values = spice.run(tmp_path / "run", deck, names, tstop)
+    for edge in driver.EDGES:
+        expected = driver.crossing_of(*driver.parameters(tables, CELL, edge, slew, load), load)
+        assert values[f"p50_{edge}"] - at == pytest.approx(expected, abs=0.1e-12)
+
+
+def test_held_r_too_slow_for_the_edge_fails_just_past_the_limit():
+    load, span = 1e-12, 500e-12
+    times = np.array([1e-9, 1.2e-9, 1e-9 + span])
+    limit = span / (load * math.log(9))
+    assert driver.fit_held(times, load, limit * 0.999).tr > 0
+    with pytest.raises(driver.DriverError, match="too slow"):
+        driver.fit_held(times, load, limit * 1.001)
+    for rsw in (0.0, math.nan):
+        with pytest.raises(driver.DriverError, match="not positive"):
+            driver.fit_held(times, load, rsw)
+
+
+def test_a_move_that_no_ramp_can_follow_counts_as_resolved():
+    # R C near the largest shape: 10% more R is slower than the edge, 10% less leaves a residual
+    times = driver.progress_crossings("rise", crossings_of(0.5e-9, 0.2e-9, 4000.0, 0.2e-12))
+    fit = driver.solve(times, 0.2e-12)
+    with pytest.raises(driver.DriverError):
+        driver.fit_held(times, 0.2e-12, fit.rsw * 1.1)
+    assert 0 < driver.sensitivity(times, 0.2e-12, fit) < math.inf
+
+
+def test_worst_by_edge_in_either_order():
+    low = driver.Comparison(CELL, "rise", 0.3, 1.0, 1.00e-9, 1.0e-9)
+    high = driver.Comparison(CELL, "rise", 0.6, 3.0, 1.06e-9, 1.0e-9)
+    other = driver.Comparison(CELL, "fall", 0.6, 3.0, 1.02e-9, 1.0e-9)
+    for order in ([low, high, other], [other, high, low]):
+        worst = driver.worst_by_edge(order)
+        assert worst[CELL, "rise"] == pytest.approx(1.2) and worst[CELL, "fall"] == pytest.approx(0.4)
+
+
+def test_switch_overs_are_found_along_both_axes_in_either_order():
+    table = table_of(lambda s, l: 100.0)
+    table.rsw[0.4, 2.0], table.source[0.4, 2.0] = 150.0, "dc_chord"
+    table.rsw[1.0, 10.0], table.source[1.0, 10.0] = 80.0, "dc_chord"
+    steps = sorted((round(step, 9), point, neighbour) for step, point, neighbour in driver.switch_overs(table))
+    assert [step for step, _, _ in steps] == [0.25, 0.25, 0.5, 0.5, 0.5, 0.5]
+    assert ((0.1, 2.0), (0.4, 2.0)) in [(p, n) for _, p, n in steps]
+    assert driver.chord_places(table) == "0.4 ns and 2 pF; 1 ns and 10 pF"
+    for slew in SLEWS:
+        table.source[slew, 0.5] = "dc_chord"
+    assert driver.chord_places(table).startswith("every slew at 0.5 pF; ")
+
+
+# The committed model
+
+CORNERS = kit.corners()
+
+
+def committed(corner):
+    table_path, library_path = driver.model_paths(corner)
+    return driver.read(table_path, corner.name), library_path.read_text()
+
+
+@pytest.mark.parametrize("corner", CORNERS, ids=lambda corner: corner.name)
+def test_committed_library_is_the_one_its_table_gives(corner):
+    tables, text = committed(corner)
+    command = re.match(r"\* written by `(.+?)`", text)[1]
+    assert driver.library(tables.values(), corner, command) == text
+
+
+@pytest.mark.parametrize("corner", CORNERS, ids=lambda corner: corner.name)
+def test_every_driver_pad_and_edge_is_in_the_model_or_pending(corner):
+    tables, _ = committed(corner)
+    for cell in characteristic.CELLS:
+        for edge in driver.EDGES:
+            key = f"opxtalk-spec:drivers:{cell}/{edge}/{corner.name}"
+            assert ((cell, edge) in tables) != bool(listed.row(key)), key
+            if (cell, edge) in tables:
+                assert tables[cell, edge].loads == list(liberty.cell_of(cell).arc("c2p_pad").loads)
+
+
+def test_r_sw_does_not_jump_at_a_switch_over():
+    """A step of R_sw where its source changes must stay within the move that the sensitivity makes."""
+    steps = []
+    for corner in CORNERS:
+        for (cell, edge), table in committed(corner)[0].items():
+            steps += [(step, cell, edge, corner.name, point, neighbour)
+                      for step, point, neighbour in driver.switch_overs(table)]
+    step, cell, edge, corner, point, neighbour = max(steps)
+    listed.judge("opxtalk-spec:drivers:switch_over", step <= driver.SENSITIVITY_MOVE,
+                 f"R_sw of {cell} {edge} at {corner} steps by {100 * step:.0f}% from {point} to {neighbour}")

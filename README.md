@@ -1,10 +1,11 @@
 # opxtalk
 
 opxtalk characterises the output, in/out and input pads of the IHP sg13g2_io library with ngspice, for crosstalk
-sign-off of an I/O ring. It repairs the kit's pad netlist so that ngspice 45 can run it, measures each pad at the three kit
-corners on the grids of the architecture, and writes Liberty that OpenSTA and Yosys read. The linear driver models,
-the XSIM crosstalk solver, the crosstalk tables, SPEF and the transistor playback follow in later parts; what is not
-built yet stands in `signoff/pending`.
+sign-off of an I/O ring. It repairs the kit's pad netlist so that ngspice 45 can run it, measures each pad at the three
+kit corners on the grids of the architecture, and writes Liberty that OpenSTA and Yosys read. From the same runs it
+fits a linear driver model to each driver pad and measures the receiver model of each receiving pad. The XSIM
+crosstalk solver, the crosstalk tables, SPEF and the transistor playback follow in later parts; what is not built yet
+stands in `signoff/pending`.
 
 ## Set-up
 
@@ -14,16 +15,18 @@ itself.
 
 | purpose | command |
 | --- | --- |
-| main job: characterise every cell at every corner and write `lib/` | `pip install -e . && opxtalk all` |
+| main job: characterise every cell at every corner and write `lib/` and `models/` | `pip install -e . && opxtalk all` |
 | tests | `pip install -e ".[test]" && python3 -m pytest` |
 
 `opxtalk all` uses every core that the process may run on, and its bulk results stay in `build/`. doc/results.md
-gives the run count and time of the run that wrote `lib/`.
+gives the run count and time of the runs that wrote `lib/` and `models/`.
 
 | command | what it does |
 | --- | --- |
 | `opxtalk netlist` | writes the characterisation netlist, `build/netlist/sg13g2_io.spi` |
-| `opxtalk characterise` | characterises cells into `build/lib/CORNER/CELL.json`, `.lib` and `.crossings.csv` |
+| `opxtalk characterise` | characterises cells into `build/lib/CORNER/CELL.json`, `.lib` and `.crossings.csv`; with `--arc c2p_pad` it runs that arc alone and writes only the crossings |
+| `opxtalk drivers` | fits the driver model from the crossings, plays it back at every midpoint and writes `models/drivers_CORNER.csv`, `.sp` and `models/characteristics_CORNER.csv` |
+| `opxtalk receivers` | measures the receiver model into `models/receivers_CORNER.csv` |
 | `opxtalk merge` | merges the characterised cells of a corner into `lib/opxtalk_CORNER.lib` |
 | `opxtalk sample` | characterises the CI sample (sg13g2_IOPadOut16mA and sg13g2_IOPadIn at the typical corner) into `build/ci` |
 
@@ -44,6 +47,23 @@ compares with the sample written afresh.
 An in/out pad drives its pad with c2p_en high and receives with c2p_en low. Its pad pin's capacitance is measured
 with the driver off. The three-state tables are defined in doc/results.md.
 
+## Driver and receiver models
+
+Each driver pad, edge and corner has a Thevenin model at every grid point of its c2p to pad arc: a ramp from rail to
+rail that starts t_0 after c2p crosses vdd/2 and lasts t_r, through a resistance R_sw into the load. The three
+parameters are solved from the 10%, 50% and 90% crossings of the Liberty run at that point, so no run is made for
+the fit alone. Where the crossings cannot resolve R_sw, it is the chord of the switching device's DC output
+characteristic from its rail to half swing, and t_0 and t_r then keep the run's 50% crossing and 10 to 90% time.
+Between grid points the parameters are interpolated bilinearly, and every user of R_sw reads it through
+`opxtalk.driver.r_sw`. doc/results.md gives the fitted ranges and where the chord stood in.
+
+| file | holds |
+| --- | --- |
+| `models/drivers_CORNER.csv` | t_0, t_r and R_sw of each cell, edge and grid point, with the source of R_sw, the fit's sensitivity to it and the crossings' resolution |
+| `models/drivers_CORNER.sp` | the subcircuit `opxtalk_thevenin` and one subcircuit a cell, edge and grid point, for ngspice |
+| `models/characteristics_CORNER.csv` | each driver pad's output characteristic held low and held high, from which `opxtalk.characteristic.r_hold` gives the chord at a glitch's depth |
+| `models/receivers_CORNER.csv` | C_L, V_IL, V_M and V_IH of the input pad and of each in/out pad with c2p_en low |
+
 ## Sign-off
 
 The project is signed off by the `signoff` command, a tool that the project needs on the machine. It reads
@@ -63,6 +83,12 @@ signoff simulates neither the in/out pads' three-state and pad to p2c arcs nor t
 `python3 -m opxtalk.inout --corner CORNER`, runs each such arc afresh at one point between grid points and compares
 every table there within 5% or 2 ps, and checks the pad's eight states of c2p_en, c2p and a weak pull at DC. Two
 rows of `signoff/opxtalk.toml`, which are the project's own, judge its figures.
+
+The drivers bench, `python3 -m opxtalk.driver --corner CORNER`, plays the driver subcircuit with interpolated
+parameters against the transistor pad at midpoints between grid points, which the fit never saw. It prints the
+worst 50% delay error as a share of max(5%, 2 ps) and the number of midpoints, for the locked rows driver_delay and
+driver_points. In CI it runs a fixed sample of midpoints on three pads of different strength, and with `--every` it
+runs every midpoint of every pad in the model.
 
 CI runs `.ci/run`, which installs the package, runs the tests, characterises the CI sample afresh, compares it
 with its committed per-cell files and runs signoff whole. It then reads signoff's report and fails when an accuracy
