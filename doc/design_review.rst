@@ -207,12 +207,14 @@ marked "not built yet", and its key in ``signoff/pending`` names the part that w
      - At 0.1 pF the crossings give the 16 mA pad a rising R_sw of 528 ohm at the typical corner, where its DC
        chord is 117 ohm, because the edge into a small load follows the pre-driver and the fit reads that rounding
        as R C. The residual after a 10% move is 1.7 ps against a resolution of 0.12 ps, so row 17's rule keeps the
-       fit, and R_sw steps by up to STEP_FIGURE where the chord takes over at the next load.
+       fit. R_sw steps by up to 971% where the chord takes over (the 16 mA in/out pad falling at the slow corner),
+       and the 30 mA output pad falling at the fast corner misses the delay bound by 104.2% of it at 0.75 pF.
      - serious
-     - None yet. The delay meets its bound at every midpoint, but the resistance that a switching victim on a local
-       line presents is in doubt.
-     - listed miss ``opxtalk-spec:drivers:switch_over`` (``test_r_sw_does_not_jump_at_a_switch_over``); the xtalk
-       bench at CI points 1, 2 and 8 will judge its effect
+     - None yet. That pad and edge is left out of the fast corner's model. Every other delay meets its bound at
+       every midpoint, but the resistance that a switching victim on a local line presents is in doubt.
+     - listed misses ``opxtalk-spec:drivers:switch_over`` (``test_r_sw_does_not_jump_at_a_switch_over``) and
+       ``opxtalk-spec:drivers:sg13g2_IOPadOut30mA/fall/fast_1p32V_3p6V_m40C``; the xtalk bench at CI points 1, 2
+       and 8 will judge the effect on crosstalk
    * - 29
      - Once the Thevenin ramp is shorter than R C / 4.66 it ends before the 10% crossing, and the three crossings
        lie on one exponential whatever t_r is.

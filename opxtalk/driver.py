@@ -506,8 +506,8 @@ def resolution(cell_name, corner, root=None):
 
 # Playback of the model against the transistor pad
 
-# midpoints of the CI bench as (cell, slew interval, load interval); three strengths, and the 16 mA pad's largest
-# loads, where R_sw alone sets the delay and an edge's R taken from the other edge shows
+# midpoints of the CI bench as (cell, slew interval, load interval): three strengths, small loads, where the two
+# edges' R_sw differ most, and the 16 mA pad's largest loads, where R_sw alone sets the delay
 CI_SAMPLE = (
     ("sg13g2_IOPadOut4mA", 0, 0), ("sg13g2_IOPadOut4mA", 2, 3), ("sg13g2_IOPadOut4mA", 5, 5),
     ("sg13g2_IOPadOut4mA", 6, 1),

@@ -480,3 +480,12 @@ def test_r_sw_does_not_jump_at_a_switch_over():
     step, cell, edge, corner, point, neighbour = max(steps)
     listed.judge("opxtalk-spec:drivers:switch_over", step <= driver.SENSITIVITY_MOVE,
                  f"R_sw of {cell} {edge} at {corner} steps by {100 * step:.0f}% from {point} to {neighbour}")
+
+
+def test_library_and_playback_read_r_sw_through_its_one_function(monkeypatch, tmp_path):
+    tables = {(CELL, "rise"): table_of(surface, "rise"), (CELL, "fall"): table_of(surface, "fall")}
+    monkeypatch.setattr(driver, "r_sw", lambda tables, cell, edge, slew, load: 4321.0 if edge == "rise" else 1234.0)
+    text = driver.library(tables.values(), CORNER, "opxtalk drivers")
+    assert text.count("rsw=4321 ") == text.count("rsw=1234 ") == len(SLEWS) * len(LOADS)
+    deck, _, _, _ = driver.playback_deck(tables, CELL, CORNER, 0.3, 3.0, tmp_path / "drivers.sp")
+    assert "rsw=4321 " in deck and "rsw=1234 " in deck

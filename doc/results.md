@@ -164,3 +164,186 @@ ramp on a pad that switches at 0.61 V. Liberty allows a negative delay, so our t
 signoff's arcs check simulates them again. This table of the input pad and the same table of the three in/out
 pads, which receive through the same stage, hold the worst entry at every corner and 168 of the 2,184 entries of a
 corner. Without them the medians would be 5.7%, 6.1% and 5.8% at the typical, fast and slow corners.
+
+## Driver model
+
+The driver tables in `models/` were written at commit 23957a0. `opxtalk characterise --arc c2p_pad` first ran the c2p
+to pad arc of the six driver pads at the three corners again, because the build folder of the run above was gone.
+Its decks are those of that run, so its 2,124 transients (the grids and interval centres) reproduced the committed
+Liberty's grids and worst centre errors. They took 65 minutes of wall time on 6 to 8 cores, while other runs shared
+the machine. `opxtalk drivers --corner CORNER` then measured the crossings' resolution (54 runs at a 2.5 ps step),
+swept the output characteristics, fitted the tables and played every midpoint back. That took 1.5 to 4 minutes a
+corner.
+
+Each table point is fitted exactly from the three crossings where their shape allows it. The shape ratio
+(t90 - t50) / (t50 - t10) of a ramp through R into C is 0.950 at least and 2.74 at most, and between 0.950 and 1 two
+resistances give the same ratio. The 16 and 30 mA pads have ratios from 0.83 to 1 at middle loads, and the 4 mA
+pad falling into 0.1 pF at the fast corner has one below 1 too. At those points the crossings cannot tell R_sw, and
+the DC chord of the switching device stands in. t_0 and t_r are then
+fitted with R_sw held so that the model keeps the run's 50% crossing and its 10 to 90% time. The residual after a
+10% move of R_sw was nowhere below the resolution, so the shape alone decided where the chord stood in.
+
+| corner | resolution, 5 ps against 2.5 ps | least residual of a fitted point after a 10% move | points with the DC chord | worst miss of a held fit at 10% or 90% |
+| --- | --- | --- | --- | --- |
+| typ_1p2V_3p3V_25C | 0.10 to 0.16 ps | 1.7 ps | 247 of 800 | 215 ps, 27% of the 10 to 90% time |
+| fast_1p32V_3p6V_m40C | 0.10 to 0.20 ps | 1.3 ps | 232 of 728 | 159 ps, 27% of the 10 to 90% time |
+| slow_1p08V_3p0V_125C | 0.16 to 0.28 ps | 4.8 ps | 254 of 800 | 322 ps, 28% of the 10 to 90% time |
+
+The worst held fits are those of the 30 mA pads falling into 10 pF. Their 50% crossing and slew are exact, but the
+shape of their edge is not that of a ramp through R.
+
+| pad | edge | corner | t_0 (ns) | t_r (ns) | R_sw (ohm) | DC chord at |
+| --- | --- | --- | --- | --- | --- | --- |
+| Out4mA | rise | typ | -1.93 to 1.92 | 0.183 to 11.8 | 342 to 1009 | nowhere |
+| Out4mA | fall | typ | -1.96 to 0.719 | 0.248 to 12.2 | 299 to 652 | nowhere |
+| Out16mA | rise | typ | 0.562 to 2.17 | 0.223 to 3.01 | 86.8 to 528 | every slew at 0.2, 0.5 and 1 pF |
+| Out16mA | fall | typ | 0.23 to 0.854 | 0.46 to 3.15 | 71.4 to 1464 | every slew at 0.5, 1 and 2 pF |
+| Out30mA | rise | typ | 1.04 to 2.44 | 0.278 to 2.66 | 46.9 to 62.2 | every slew from 0.1 to 5 pF |
+| Out30mA | fall | typ | 0.507 to 1.11 | 0.761 to 2.98 | 37.9 to 3047 | every slew at 2, 5 and 10 pF |
+| InOut4mA | rise | typ | -1.88 to 0.929 | 0.19 to 11.8 | 342 to 1087 | nowhere |
+| InOut4mA | fall | typ | -1.86 to 1.03 | 0.197 to 12.2 | 300 to 761 | nowhere |
+| InOut16mA | rise | typ | 0.62 to 1.18 | 0.233 to 3.01 | 86.9 to 568 | every slew at 0.2, 0.5 and 1 pF |
+| InOut16mA | fall | typ | 0.328 to 1.17 | 0.427 to 3.14 | 72.9 to 1352 | every slew at 0.5, 1 and 2 pF |
+| InOut30mA | rise | typ | 1.1 to 1.45 | 0.289 to 2.66 | 46.9 to 62.2 | every slew from 0.1 to 5 pF |
+| InOut30mA | fall | typ | 0.611 to 1.44 | 0.723 to 2.95 | 38.2 to 2934 | every slew at 2, 5 and 10 pF, and at 1 pF but for 0.8 ns |
+| Out4mA | rise | fast | -1.36 to 1.4 | 0.13 to 8.18 | 239 to 681 | nowhere |
+| Out4mA | fall | fast | -1.5 to 0.415 | 0.19 to 8.86 | 209 to 322 | every slew at 0.1 pF |
+| Out16mA | rise | fast | 0.406 to 1.58 | 0.154 to 2.1 | 60.8 to 374 | every slew at 0.2, 0.5 and 1 pF |
+| Out16mA | fall | fast | 0.0463 to 0.5 | 0.35 to 2.29 | 47 to 1088 | every slew at 0.5, 1 and 2 pF |
+| Out30mA | rise | fast | 0.764 to 1.78 | 0.199 to 1.89 | 32.8 to 43.4 | every slew from 0.1 to 5 pF |
+| Out30mA | fall | fast | left out | | | every slew at 1, 2, 5 and 10 pF |
+| InOut4mA | rise | fast | -1.32 to 0.606 | 0.135 to 8.18 | 239 to 740 | nowhere |
+| InOut4mA | fall | fast | -1.44 to 0.658 | 0.13 to 8.87 | 209 to 490 | nowhere |
+| InOut16mA | rise | fast | 0.444 to 0.793 | 0.16 to 2.1 | 60.8 to 412 | every slew at 0.2, 0.5 and 1 pF |
+| InOut16mA | fall | fast | 0.107 to 0.747 | 0.317 to 2.28 | 48.3 to 1021 | every slew at 0.5, 1 and 2 pF |
+| InOut30mA | rise | fast | 0.802 to 0.992 | 0.206 to 1.9 | 32.8 to 43.4 | every slew from 0.1 to 5 pF |
+| InOut30mA | fall | fast | 0.3 to 0.932 | 0.546 to 2.18 | 25.6 to 2186 | every slew at 1, 2, 5 and 10 pF |
+| Out4mA | rise | slow | -2.71 to 2.68 | 0.297 to 18.1 | 530 to 1593 | nowhere |
+| Out4mA | fall | slow | -2.58 to 1.53 | 0.403 to 18.7 | 479 to 1119 | nowhere |
+| Out16mA | rise | slow | 1.1 to 3.05 | 0.413 to 4.61 | 134 to 180 | every slew from 0.1 to 1 pF |
+| Out16mA | fall | slow | 0.868 to 1.77 | 0.691 to 4.79 | 119 to 2073 | every slew at 0.5, 1 and 2 pF |
+| Out30mA | rise | slow | 1.8 to 3.38 | 0.435 to 4.04 | 72.5 to 95.9 | every slew from 0.1 to 2 pF |
+| Out30mA | fall | slow | 1.31 to 2.17 | 1.11 to 4.45 | 62.8 to 4455 | every slew at 2, 5 and 10 pF |
+| InOut4mA | rise | slow | -2.62 to 1.7 | 0.307 to 18.1 | 530 to 1703 | nowhere |
+| InOut4mA | fall | slow | -2.43 to 1.99 | 0.331 to 18.7 | 479 to 1284 | nowhere |
+| InOut16mA | rise | slow | 1.19 to 2.07 | 0.435 to 4.62 | 135 to 180 | every slew from 0.1 to 1 pF |
+| InOut16mA | fall | slow | 1.02 to 2.23 | 0.643 to 4.78 | 121 to 1901 | every slew at 0.5, 1 and 2 pF, and at 0.2 pF but for 0.8 and 1.6 ns |
+| InOut30mA | rise | slow | 1.9 to 2.39 | 0.452 to 4.04 | 72.5 to 95.9 | every slew from 0.1 to 2 pF |
+| InOut30mA | fall | slow | 1.47 to 2.65 | 1.05 to 4.41 | 63.1 to 4279 | every slew at 1, 2, 5 and 10 pF |
+
+t_0 is negative at the large loads of the 4 mA pads, because the slow Thevenin ramp of a current-limited edge must
+start before c2p crosses vdd/2 to meet the crossings. The largest R_sw of each table lies at 0.1 pF. There the edge
+into a small load follows the pad's pre-driver, and the fit reads its rounding as R C, so a 30 mA pad falls with a
+fitted 3 kOhm where its chord is 60 ohm. Where the chord takes over at the next load, R_sw steps by up to 971%
+(sg13g2_IOPadInOut16mA falling at the slow corner, 1884 ohm at 0.1 pF against 176 ohm at 0.2 pF).
+`test_r_sw_does_not_jump_at_a_switch_over` holds every step to the 10% that the sensitivity moves R_sw by, and it
+stands as a listed miss in `signoff/pending` (opxtalk-spec:drivers:switch_over). The delays meet their bound across
+the step, as the table below shows, but the resistance that a switching victim on a local line presents there is
+in doubt until the xtalk bench judges it.
+
+### Playback at the midpoints
+
+`opxtalk drivers` played the subcircuit with interpolated parameters against the transistor pad at the centre of
+every grid interval, 308 midpoints a corner with both edges, and wrote only the pads and edges that met the bound.
+The figures are the worst 50% delay error of each pad and edge as a share of max(5%, 2 ps).
+
+| pad | edge | typ | fast | slow |
+| --- | --- | --- | --- | --- |
+| Out4mA | rise | 13.5% | 12.6% | 12.5% |
+| Out4mA | fall | 12.6% | 10.4% | 10.1% |
+| Out16mA | rise | 17.3% | 18.2% | 5.1% |
+| Out16mA | fall | 71.7% | 87.3% | 47.9% |
+| Out30mA | rise | 12.7% | 13.7% | 6.6% |
+| Out30mA | fall | 75.9% | 104.2%, left out | 57.7% |
+| InOut4mA | rise | 13.9% | 12.9% | 12.5% |
+| InOut4mA | fall | 13.1% | 13.3% | 11.1% |
+| InOut16mA | rise | 17.2% | 18.6% | 7.9% |
+| InOut16mA | fall | 56.0% | 71.3% | 38.8% |
+| InOut30mA | rise | 14.6% | 15.9% | 8.2% |
+| InOut30mA | fall | 79.4% | 93.8% | 60.1% |
+
+sg13g2_IOPadOut30mA falling at the fast corner misses at 0.035 ns and 0.75 pF, 916.1 ps against 870.8 ps, between
+the R_sw of 403 ohm fitted at 0.5 pF and the 43 ohm chord at 1 pF. It is left out of the fast corner's model files
+and stands in `signoff/pending` with that figure. Every miss of more than half the bound is on a falling edge of a
+16 or 30 mA pad between 0.2 and 2 pF, either at a switch-over to the chord or between fitted points whose R_sw
+changes by up to a factor of 2.7.
+
+The drivers bench of `signoff/opxtalk.toml` runs 13 of these midpoints at each corner: four of sg13g2_IOPadOut4mA,
+five of sg13g2_IOPadOut16mA including three at 15 pF, and four of sg13g2_IOPadInOut30mA. On two cores it took 70 s
+at the typical corner with fresh transistor runs. The fault "driver resistance taken from the wrong edge" reads
+R_sw from the other edge's table, and on the same sample at the same commit it produced these figures.
+
+| corner | clean, share of the bound | with the fault | where the fault is worst |
+| --- | --- | --- | --- |
+| typ_1p2V_3p3V_25C | 37.7% | 350.9% | sg13g2_IOPadInOut30mA fall at 0.035 ns, 0.15 pF |
+| fast_1p32V_3p6V_m40C | 45.2% | 419.2% | sg13g2_IOPadInOut30mA fall at 0.035 ns, 0.15 pF |
+| slow_1p08V_3p0V_125C | 28.8% | 277.4% | sg13g2_IOPadInOut30mA rise at 0.035 ns, 0.15 pF |
+
+At the 16 mA pad's 15 pF points alone the fault reaches 97%, 107% and 65% of the bound at the three corners, a
+shift of about 5% of the delay, so it is the small loads, where the two edges' fitted R_sw differ most, that catch
+it everywhere.
+
+## Output characteristic and R_hold
+
+`opxtalk drivers` sweeps the pad pin of each driver pad from 0 to iovdd in 10 mV steps, held low and held high, and
+writes every fifth point to `models/characteristics_CORNER.csv`. The drive current counts positive toward the held
+rail. R_hold at a depth is the chord from the held rail to that depth, read from the committed 50 mV curve, and
+R_switch is the chord to half swing that stands in for R_sw. All 36 curves rise strictly with depth over the whole
+swing. The in/out pad and the output pad of the same drive agree within 0.05 ohm, so one row stands for both.
+
+| drive | held | corner | R_hold at 0.2 V (ohm) | at 0.4 V | at 0.58 V | R_switch |
+| --- | --- | --- | --- | --- | --- | --- |
+| 4 mA | low | typ | 222.5 | 238.8 | 259.3 | 451.1 |
+| 4 mA | high | typ | 275.1 | 289.6 | 305.8 | 466.8 |
+| 16 mA | low | typ | 55.6 | 59.7 | 64.8 | 112.8 |
+| 16 mA | high | typ | 68.8 | 72.4 | 76.4 | 116.7 |
+| 30 mA | low | typ | 29.7 | 31.8 | 34.6 | 60.2 |
+| 30 mA | high | typ | 36.7 | 38.6 | 40.8 | 62.2 |
+| 4 mA | low | fast | 152.8 | 162.8 | 175.7 | 321.6 |
+| 4 mA | high | fast | 191.7 | 200.9 | 210.8 | 325.4 |
+| 16 mA | low | fast | 38.2 | 40.7 | 43.9 | 80.4 |
+| 16 mA | high | fast | 47.9 | 50.2 | 52.7 | 81.3 |
+| 30 mA | low | fast | 20.4 | 21.7 | 23.4 | 42.9 |
+| 30 mA | high | fast | 25.6 | 26.8 | 28.1 | 43.4 |
+| 4 mA | low | slow | 362.5 | 392.6 | 428.8 | 703.8 |
+| 4 mA | high | slow | 433.4 | 456.7 | 484.0 | 719.4 |
+| 16 mA | low | slow | 90.6 | 98.1 | 107.2 | 175.9 |
+| 16 mA | high | slow | 108.4 | 114.2 | 121.0 | 179.8 |
+| 30 mA | low | slow | 48.3 | 52.3 | 57.2 | 93.8 |
+| 30 mA | high | slow | 57.8 | 60.9 | 64.5 | 95.9 |
+
+The second simulation holds each pad against a resistor to the other rail, sized so that R_hold at 0.4 V predicts a
+depth of exactly 0.4 V. The operating point of the transistor pad lay within 0.013% of that depth for every pad,
+state and corner, against the 2% allowed. Held high, the chord to V_IH is still 2.39 times the chord at 0.4 V for
+the 4 and 16 mA pads (`tests/test_hold_chord.py`), which is why R_hold follows the glitch's depth.
+
+The fitted R_sw and R_switch differ. At 20 pF the 4 mA pad's fitted R_sw is 342 ohm rising at the typical corner,
+against an R_switch of 467 ohm, because the fit describes the whole edge while the chord ends at half swing.
+
+## Receiver model
+
+`opxtalk receivers` at commit 23957a0 measured the receiver model of the input pad and of the in/out pads with
+c2p_en and c2p low. C_L is the Liberty's own charge over swing at the pad pin, from the first grid point of the pad
+to p2c arc. The thresholds come from a DC sweep of the pad, 10 mV steps to find the switching point and 0.1 mV
+steps within 0.1 V of it, up and then down. The four receivers share one input stage, and their thresholds agree
+within 1 uV at each corner. The transfer has no hysteresis, since the two directions agree within 0.01 uV.
+
+| corner | V_IL (V) | V_M (V) | V_IH (V) | V_M of a 100 V/s ramp, rising and falling (V) |
+| --- | --- | --- | --- | --- |
+| typ_1p2V_3p3V_25C | 0.584229 | 0.588714 | 0.593352 | 0.588734, 0.588694 |
+| fast_1p32V_3p6V_m40C | 0.607672 | 0.613668 | 0.619829 | 0.613673, 0.613664 |
+| slow_1p08V_3p0V_125C | 0.556229 | 0.560555 | 0.564984 | 0.560588, 0.560523 |
+
+The slow ramp is the second simulation of V_M, within 33 uV against the 10 mV allowed. C_L below is the mean of rise
+and fall, which differ by at most 0.06 fF.
+
+| cell | typ (fF) | fast (fF) | slow (fF) |
+| --- | --- | --- | --- |
+| sg13g2_IOPadIn | 111.46 | 107.54 | 115.50 |
+| sg13g2_IOPadInOut4mA | 128.07 | 123.36 | 133.13 |
+| sg13g2_IOPadInOut16mA | 177.89 | 170.84 | 186.02 |
+| sg13g2_IOPadInOut30mA | 236.02 | 226.24 | 247.73 |
+
+The idle driver of an in/out pad adds its junctions to the pad pin, so the in/out pads load the line with 15%, 60%
+and 112% more than the input pad. The architecture quotes V_IL = 0.580 V and V_IH = 0.600 V from a probe with
+10 mV steps. The resolved band is 9.1 mV wide at the typical corner, and the glitch criterion uses the model's V_IL.
