@@ -1,8 +1,9 @@
 """Linear RC driver model of the output pads: a Thevenin ramp through R_sw, per cell, corner, edge and grid point.
 
 At each Liberty grid point t_0, t_r and R_sw are solved from the pad's 10, 50 and 90% crossings into the lumped
-load. Where the crossings cannot resolve R_sw, because moving it by 10% leaves a residual below the crossings'
-measured resolution once t_0 and t_r are fitted again, R_sw is the DC chord of the switching device instead.
+load. Where the crossings cannot resolve R_sw, R_sw is the DC chord of the switching device instead. That is where
+moving R_sw by 10% leaves a residual below the crossings' measured resolution once t_0 and t_r are fitted again, and
+where the edge's shape is one that two resistances give, or none.
 """
 
 import csv

@@ -489,3 +489,29 @@ def test_library_and_playback_read_r_sw_through_its_one_function(monkeypatch, tm
     assert text.count("rsw=4321 ") == text.count("rsw=1234 ") == len(SLEWS) * len(LOADS)
     deck, _, _, _ = driver.playback_deck(tables, CELL, CORNER, 0.3, 3.0, tmp_path / "drivers.sp")
     assert "rsw=4321 " in deck and "rsw=1234 " in deck
+
+
+def test_characterise_of_one_arc_writes_only_its_crossings(monkeypatch, tmp_path):
+    from opxtalk import cli
+
+    figures = {f"cross{share}_{edge}": share * 1e-11 if edge == "rise" else (100 - share) * 1e-11
+               for share in (10, 50, 90) for edge in driver.EDGES}
+    asked = []
+
+    def characterise(cell, corner, root, levels, only):
+        asked.append((cell, only))
+        return {"arcs": {"c2p_pad": {"slews": [0.1], "loads": [1.0], "grid": {(0.1, 1.0): figures}, "checked": {}}},
+                "leakage": None}
+
+    monkeypatch.setattr(kit, "write_netlist", lambda: None)
+    monkeypatch.setattr(liberty, "characterise", characterise)
+    monkeypatch.setattr(liberty, "worst_centre", lambda table: (0.1, "delay_rise", 0.1, 1.0))
+    assert cli.main(["characterise", "--arc", "c2p_pad", "--cell", CELL, "--cell", "sg13g2_IOPadIn",
+                     "--corner", CORNER.name, "--out", str(tmp_path)]) == 0
+
+    # the input pad has no such arc and is not run
+    assert asked == [(CELL, ["c2p_pad"])]
+    written = sorted(path.name for path in (tmp_path / "lib" / CORNER.name).iterdir())
+    assert written == [f"{CELL}.crossings.csv"]
+    crossings = driver.read_crossings(tmp_path / "lib" / CORNER.name / f"{CELL}.crossings.csv")
+    assert crossings["fall", 0.1, 1.0] == pytest.approx((0.9e-9, 0.5e-9, 0.1e-9))
