@@ -271,7 +271,9 @@ changes by up to a factor of 2.7.
 The drivers bench of `signoff/opxtalk.toml` runs 13 of these midpoints at each corner: four of sg13g2_IOPadOut4mA,
 five of sg13g2_IOPadOut16mA including three at 15 pF, and four of sg13g2_IOPadInOut30mA. On two cores it took 70 s
 at the typical corner with fresh transistor runs. The fault "driver resistance taken from the wrong edge" reads
-R_sw from the other edge's table, and on the same sample at the same commit it produced these figures.
+R_sw from the other edge's table. `.ci/run` on a clean clone at commit 23957a0 printed the figures below, the clean
+ones from signoff's spec check and the others from its fault run. That CI run took 1,703 s on two cores, of which
+the spec check with its three benches took 424 s and the fault 234 s.
 
 | corner | clean, share of the bound | with the fault | where the fault is worst |
 | --- | --- | --- | --- |
