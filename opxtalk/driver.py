@@ -16,7 +16,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq, minimize_scalar
 
-from . import liberty
+from . import kitref, liberty
 
 EDGES = ("rise", "fall")
 SHARES = (0.1, 0.5, 0.9)
@@ -494,14 +494,15 @@ def resolution(cell_name, corner, root=None):
     Liberty step (5 ps) and at half of it on the same points."""
     cell = liberty.cell_of(cell_name)
     arc = cell.arc("c2p_pad")
-    root = Path(root or liberty.spice.RUNS) / corner.name / cell.name
     points = resolution_points(arc)
-    coarse = liberty.spice.each(liberty.measure_point,
-                                [(cell, arc, corner, s, l, root / arc.name / f"s{s:g}_l{l:g}") for s, l in points],
-                                f"{cell.name} {corner.name} resolution at 5 ps")
-    fine = liberty.spice.each(_fine_point,
-                              [(cell, arc, corner, s, l, root / "resolution" / f"s{s:g}_l{l:g}") for s, l in points],
-                              f"{cell.name} {corner.name} resolution at 2.5 ps")
+    coarse = liberty.spice.each(
+        liberty.measure_point,
+        [(cell, arc, corner, s, l, liberty.run_folder(root, corner, cell.name, arc.name, s, l)) for s, l in points],
+        f"{cell.name} {corner.name} resolution at 5 ps")
+    fine = liberty.spice.each(
+        _fine_point,
+        [(cell, arc, corner, s, l, liberty.run_folder(root, corner, cell.name, "resolution", s, l)) for s, l in points],
+        f"{cell.name} {corner.name} resolution at 2.5 ps")
     return max(change_of_crossings(a, b) for a, b in zip(coarse, fine))
 
 
@@ -579,9 +580,9 @@ def compare(tables, corner, points, library_path, root=None):
     for cell, slew, load in points:
         arc = liberty.cell_of(cell).arc("c2p_pad")
         transistor_jobs.append((liberty.cell_of(cell), arc, corner, slew, load,
-                                root / corner.name / cell / arc.name / f"s{slew:g}_l{load:g}"))
+                                liberty.run_folder(root, corner, cell, arc.name, slew, load)))
         model_jobs.append((tables, cell, corner, slew, load, Path(library_path).resolve(),
-                           root / "drivers" / corner.name / cell / f"s{slew:g}_l{load:g}"))
+                           liberty.run_folder(root / "drivers", corner, cell, "model", slew, load)))
     transistors = liberty.spice.each(liberty.measure_point, transistor_jobs, f"driver pads {corner.name}")
     models = liberty.spice.each(_play, model_jobs, f"driver models {corner.name}")
     found = []
@@ -719,8 +720,6 @@ def model_paths(corner, folder=None):
 
 
 def main(argv=None):
-    from . import kitref
-
     parser = kitref.bench_parser("python3 -m opxtalk.driver",
                                  "Play the driver model back against the transistor pads at midpoints.")
     parser.add_argument("--models", help="the folder of drivers_CORNER.csv and .sp (default: models)")

@@ -415,6 +415,12 @@ def unresolved(table):
     return [(*point, entry["missed"]) for _, _, point, entry in checked_centres(table) if entry["missed"]]
 
 
+def run_folder(root, corner, cell_name, arc_name, slew_ns, load_pf):
+    """The run folder of one point of an arc under root (default spice.RUNS), where characterise keeps it, so that
+    the driver fit, its bench and the receiver model reuse the Liberty's own runs."""
+    return Path(root or spice.RUNS) / corner.name / cell_name / arc_name / f"s{slew_ns:g}_l{load_pf:g}"
+
+
 def characterise(name, corner, root=None, levels=LEVELS, only=None):
     """{'arcs': {arc: {'slews', 'loads', 'grid', 'checked'}}, 'leakage'} of one cell at one corner.
 
@@ -422,14 +428,13 @@ def characterise(name, corner, root=None, levels=LEVELS, only=None):
     names, just those arcs are run and the result has no leakage.
     """
     cell = cell_of(name)
-    root = Path(root or spice.RUNS / "liberty") / corner.name / cell.name
     chosen = [cell.arc(arc) for arc in only] if only else list(cell.arcs)
     tables = {arc.name: {"slews": list(arc.slews), "loads": list(arc.loads), "grid": {}, "checked": {}}
               for arc in chosen}
     open_arcs = list(chosen)
 
     def job(arc, slew, load):
-        return (cell, arc, corner, slew, load, root / arc.name / f"s{slew:g}_l{load:g}")
+        return (cell, arc, corner, slew, load, run_folder(root, corner, cell.name, arc.name, slew, load))
 
     for level in range(levels + 1):
         wanted = [(arc, s, l) for arc in open_arcs for s in tables[arc.name]["slews"]

@@ -173,7 +173,7 @@ def liberty_folder(cell, corner, root=None):
     """The run folder of the arc's first grid point, the one that `opxtalk characterise` fills."""
     cell = cell_of(cell)
     arc = cell.arc(ARC)
-    return Path(root or spice.RUNS) / corner.name / cell.name / arc.name / f"s{arc.slews[0]:g}_l{arc.loads[0]:g}"
+    return liberty.run_folder(root, corner, cell.name, arc.name, arc.slews[0], arc.loads[0])
 
 
 def load_capacitance(cell, corner, root=None):

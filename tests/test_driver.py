@@ -515,3 +515,21 @@ def test_characterise_of_one_arc_writes_only_its_crossings(monkeypatch, tmp_path
     assert written == [f"{CELL}.crossings.csv"]
     crossings = driver.read_crossings(tmp_path / "lib" / CORNER.name / f"{CELL}.crossings.csv")
     assert crossings["fall", 0.1, 1.0] == pytest.approx((0.9e-9, 0.5e-9, 0.1e-9))
+
+
+def test_bench_and_resolution_reuse_the_characterisers_run_folders(monkeypatch, tmp_path):
+    seen = []
+
+    def first_batch(function, jobs, what=""):
+        seen.append([job[-1] for job in jobs])
+        raise StopIteration
+
+    monkeypatch.setattr(spice, "each", first_batch)
+    with pytest.raises(StopIteration):
+        liberty.characterise(CELL, CORNER, tmp_path, only=["c2p_pad"])
+    with pytest.raises(StopIteration):
+        driver.resolution(CELL, CORNER, tmp_path)
+    with pytest.raises(StopIteration):
+        driver.compare({}, CORNER, [(CELL, 0.02, 0.1)], tmp_path / "drivers.sp", tmp_path)
+    grid, resolution, bench = seen
+    assert set(resolution) <= set(grid) and bench[0] in grid
