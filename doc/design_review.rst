@@ -2,9 +2,11 @@ Design review
 =============
 
 The first review of the plan found eight cases, a second review six more, and a review of the changed plan five
-more. Characterising the in/out pads found rows 20 to 26, and fitting the driver and receiver models found the cases
-from row 27 on. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that does not exist yet is
-marked "not built yet", and its key in ``signoff/pending`` names the part that will cover the case.
+more. Characterising the in/out pads found rows 20 to 26, and fitting the driver and receiver models found rows 27
+to 32. Rows 34 and 35 come from the review of the plan's third change and bear on the solver. Its other rows come
+with the parts that they change. Each row gives the failing case, its severity, the fix or the reason for none, and
+the test or run that covers it. A part that does not exist yet is marked "not built yet", and its key in
+``signoff/pending`` names the part that will cover the case.
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +22,8 @@ marked "not built yet", and its key in ``signoff/pending`` names the part that w
        k = 1 and a victim held high reports its own start-up as a glitch.
      - serious
      - The network starts at its DC point, and only the ramp term is transformed.
-     - not built yet (``opxtalk-spec:solver:xsim``)
+     - ``test_falling_aggressor_on_10_mm_against_a_ladder_started_at_dc`` (within 1% of a 128-segment ngspice
+       ladder), ``test_held_high_victim_with_a_quiet_aggressor_stays_at_iovdd``
    * - 2
      - One RC driver model over 0.1 to 20 pF misses the 50% crossing by up to 21% and can give right-half-plane
        poles.
@@ -40,7 +43,9 @@ marked "not built yet", and its key in ``signoff/pending`` names the part that w
      - A mutual conductance of 1 mS/mm ties the lines together at DC, so critical k has no bracket.
      - serious
      - g_m,ref = 1 uS/mm, static offset reported, critical k evaluated at k = 0 first.
-     - not built yet (``opxtalk-spec:sweep:critical_k``)
+     - ``data/workloads.toml`` through ``opxtalk.workloads.G_M_REF``; ``test_static_offset_of_a_mutual_conductance_divider``
+       and ``test_victim_that_settles_below_half_swing_has_no_transition``. Critical k is not built yet
+       (``opxtalk-spec:sweep:critical_k``).
    * - 5
      - The pads' two edges are nearly balanced, so the wrong-edge fault cannot fail the xtalk delay row.
      - serious
@@ -53,7 +58,9 @@ marked "not built yet", and its key in ``signoff/pending`` names the part that w
        semi-infinite line.
      - moderate
      - Bound from 0.2 RC plus the 50% point, and missed rows listed with their figures.
-     - not built yet (``opxtalk-spec:solver:rc_step``)
+     - ``tests/test_rc_step.py``. The series solution and Sakurai's row agree within 0.0012 V_0 from 0.2 RC and the
+       50% point lies at 0.37867 RC. The lumped, two-port and diffusion rows are listed misses
+       (``opxtalk-spec:solver:rc_step:*``).
    * - 7
      - Playback at a 5 ps step takes 27 s a run, which puts the faults far over the CI budget.
      - serious
@@ -87,7 +94,8 @@ marked "not built yet", and its key in ``signoff/pending`` names the part that w
        1 mV.
      - ``tests/test_hold_chord.py`` with the receiver model's thresholds; ``opxtalk.characteristic.r_hold`` gives the
        chord at any depth. The locked row xtalk_glitch judges held-high victims once the xtalk bench exists
-       (``opxtalk:spec:xtalk_glitch``), and the depth loop comes with the solver (``opxtalk-spec:solver:xsim``).
+       (``opxtalk:spec:xtalk_glitch``). ``test_depth_loop_settles_on_a_saturating_pull_up`` and
+       ``test_depth_loop_that_never_settles_is_an_error`` cover the solver's depth loop.
    * - 12
      - At the smallest loads R_sw C is far below the Thevenin ramp, so the three crossings hardly determine R_sw,
        yet R_sw sets how a switching victim on a local line resists the coupled current.
@@ -118,7 +126,9 @@ marked "not built yet", and its key in ``signoff/pending`` names the part that w
        a catch.
      - serious
      - The denominator is formed per mode, which matched a 60-digit evaluation within 2e-15.
-     - not built yet (``opxtalk-spec:solver:xsim``, ``opxtalk-spec:fault:coupling_off_by_1000``)
+     - ``tests/test_denominator.py`` against rational arithmetic on the eight CI points with and without the
+       factor (worst 1.1e-15 relative), a finite glitch with it at every point, and the phase-domain form refused
+       at point 6. The fault entry ``coupling_off_by_1000`` fails ``test_glitch_reaches_the_charge_sharing_limit``.
    * - 16
      - A glitch time bound of a tenth of the width fails a correct design on short lines, because a ramp model
        peaks at the ramp's end while a pad's edge peaks mid-edge (83 ps apart at point 2).
@@ -241,3 +251,21 @@ marked "not built yet", and its key in ``signoff/pending`` names the part that w
      - minor
      - The ramp runs at 100 V/s, where the lag adds at most 33 uV.
      - ``tests/test_receiver.py``, the ramp check at every corner in ``opxtalk receivers``
+   * - 34
+     - The pad pin's capacitance is about 110 fF to 100 MHz but 71 to 82 fF at 1 GHz, so a lumped C_L makes the far
+       end of a 1 mm line 12 to 34 ps late against the transistor receiving pad.
+     - serious
+     - The solver closes each line with the receiver's pi, C_near at the pin and C_far behind R_in. The pi's fit
+       and its second simulation are not built yet (``opxtalk-spec:receivers:pi``).
+     - ``test_pi_behind_a_1_um_line_against_its_two_pole_closed_form`` (within 1e-4 of the two-pole closed form,
+       which a factor of two in R_in or a swap of C_near and C_far misses by over 1%),
+       ``test_lumped_receiver_is_the_pi_without_r_in``
+   * - 35
+     - Y_rx of the pi expanded as a power series and truncated at fourth order turns the denominator's s^2
+       coefficient negative, with poles in the right half plane on the 1 mm line and on 7 of the 8 CI points.
+     - serious
+     - The receiver's pole is cleared. q = 1 + s R_in C_far multiplies M, Y_rx q = s C_L + s^2 R_in C_near C_far is
+       exact, and q joins the numerator.
+     - ``tests/test_denominator.py``: the expanded form refused on the 1 mm line and the cleared one stable there,
+       every pole stable on the table grid and the CI points with R_in up to 2 kohm and C_far up to C_L (6,696
+       cases)

@@ -25,7 +25,7 @@ STEP_BUDGET = 200_000
 # the transient options that signoff's own runs use; without chgtol=1e-16 the pad decks end on "timestep too small"
 OPTIONS = ".option method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
 
-RESULT = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(?:\s+(?:from|targ|trig)=.*)?\s*$")
+RESULT = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(?:\s+(?:from|targ|trig|at|with)=.*)?\s*$")
 FAILED_MEASURE = re.compile(r"^\s*meas\s+\w+\s+(\w+)\b.*\bfailed!", re.I)
 OSDI_FAILURE = re.compile(r"(?i)error opening osdi lib|library .*osdi.* couldn't be loaded|unknown model type psp103")
 FAILURES = re.compile(r"(?i)timestep too small|simulation\(s\) aborted|singular matrix|no such file|"

@@ -94,6 +94,12 @@ def test_failed_measure_is_refused(tmp_path):
         spice.check(tmp_path, text, 0, ["tr10"])
 
 
+def test_extreme_and_its_time_are_read():
+    # ngspice prints the time of a max measure after "at=" and the value of a max_at measure after "with="
+    text = "pk                  =  3.288939e+00 at=  1.000000e-08\npkat                =  1.000000e-08 with=  3.2e+00\n"
+    assert spice.parse(text) == ({"pk": 3.288939, "pkat": 1e-8}, {})
+
+
 def test_missing_result_is_refused(tmp_path):
     assert spice.check(tmp_path, "a = 1\n", 0, ["a"]) == {"a": 1.0}
     with pytest.raises(spice.RunError, match="no result for b"):

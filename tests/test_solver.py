@@ -1,0 +1,269 @@
+"""The XSIM solver: series, poles, the DC start, the receiver's pi, Newton-Raphson and the two loops."""
+
+import math
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from opxtalk import characteristic, ladder, spice
+from opxtalk.solver import Receiver, Source, SolverError, abcd, cases, laplace, lumped, newton, solve
+
+from solver_cases import IOVDD, LOCAL, LONG, MM, PI, UM, V_IL, line, pad
+
+
+# Series of the line
+
+def test_series_sums_cosh_and_sinh_over_theta():
+    even, odd = abcd.series([0.3, 0.2, 0, 0, 0])
+    assert even[0] == pytest.approx(math.cosh(math.sqrt(0.3)), rel=1e-15, abs=0)
+    assert odd[0] == pytest.approx(math.sinh(math.sqrt(0.3)) / math.sqrt(0.3), rel=1e-15, abs=0)
+
+    # d/ds cosh(sqrt(p0 + p1 s)) at s = 0 is p1 sinh(x) / (2 x)
+    x = math.sqrt(0.3)
+    assert even[1] == pytest.approx(0.2 * math.sinh(x) / (2 * x), rel=1e-14, abs=0)
+
+
+def test_series_that_does_not_converge_is_an_error():
+    with pytest.raises(SolverError, match="did not converge"):
+        abcd.series([1e6, 0, 0, 0, 0])
+
+
+# Poles
+
+def test_pole_in_the_right_half_plane_is_refused():
+    with pytest.raises(SolverError, match="real part of zero or above"):
+        laplace.poles([2.0, -3.0, 1.0], [2.0, 3.0, 1.0])
+
+
+def test_pole_on_the_axis_is_refused():
+    with pytest.raises(SolverError, match="real part of zero or above"):
+        laplace.poles([0.0, 1.0, 1.0], [0.0, 1.0, 1.0])
+
+
+def test_nearly_repeated_poles_are_refused():
+    with pytest.raises(SolverError, match="nearly repeated"):
+        laplace.poles([1.0, 2.0, 1.0], [1.0, 2.0, 1.0])
+    assert len(laplace.poles([1.0, 2.0 + 1e-3, 1.0], [1.0, 2.0, 1.0])) == 2
+
+
+def test_lost_leading_coefficient_is_refused():
+    with pytest.raises(SolverError, match="vanishes"):
+        laplace.poles([1.0, 3.0, 1e-14], [1.0, 3.0, 1.0])
+
+
+def test_absent_orders_are_dropped():
+    assert sorted(laplace.poles([2.0, 3.0, 1.0, 0.0], [2.0, 3.0, 1.0, 0.0]).real) == pytest.approx([-2, -1])
+
+
+def test_single_line_without_coupling_has_double_poles():
+    quiet = Source(0, 0, 0, 0, 80.0)
+    with pytest.raises(SolverError, match="nearly repeated"):
+        solve(line(LOCAL, MM), 0, 0, quiet, Source(0, IOVDD, 0, 0.4e-9, 80.0), PI)
+
+
+# The DC start
+
+def ladder_delay(folder, pair_line, sources, receiver, tstop, segments=128):
+    deck = ladder.deck("DC start reference", pair_line, 1, 0, sources, receiver,
+                       [f"meas tran cross when v(v{segments})={IOVDD / 2} cross=LAST"], tstop, 2e-12, segments)
+    return spice.run(folder, deck, ["cross"], tstop)["cross"]
+
+
+def test_falling_aggressor_on_10_mm_against_a_ladder_started_at_dc(tmp_path):
+    pair_line = line(LONG, 10 * MM)
+    sources = {"aggressor": Source(IOVDD, 0, 0.6e-9, 0.4e-9, 80.0), "victim": Source(0, IOVDD, 0.6e-9, 0.4e-9, 80.0)}
+    solution = solve(pair_line, 1, 0, sources["aggressor"], sources["victim"], PI)
+    solved = newton.last_crossing(solution.far["victim"], IOVDD / 2)
+    reference = ladder_delay(tmp_path / "ladder", pair_line, sources, PI, 20e-9)
+
+    # starting the aggressor's line uncharged put this delay 20% short
+    assert solved == pytest.approx(reference, rel=0.01, abs=0)
+
+
+def test_held_high_victim_with_a_quiet_aggressor_stays_at_iovdd():
+    pair_line = line(LONG, 10 * MM)
+    for aggressor_level in (0.0, IOVDD):
+        solution = solve(pair_line, 2, 0, Source(aggressor_level, aggressor_level, 0, 0, 65.0),
+                         Source(IOVDD, IOVDD, 0, 0, 75.0), PI)
+        wave = solution.far["victim"]
+        times = np.linspace(-1e-9, 50e-9, 2001)
+        assert np.max(np.abs(wave(times) - IOVDD)) < 1e-12
+        assert wave.initial == pytest.approx(IOVDD, abs=1e-12)
+
+
+# The receiver's pi
+
+def two_pole_half_time(r_driver, receiver):
+    """The pin's 50% time of an ideal 1 V step through r_driver into the pi, from the closed form."""
+    c_near, r_in, c_far = receiver.c_near, receiver.r_in, receiver.c_far
+    a2, a1 = r_driver * r_in * c_near * c_far, r_driver * (c_near + c_far) + r_in * c_far
+    p = np.roots([a2, a1, 1.0])
+
+    def pin(t):
+        return 1.0 + sum(((1 + pk * r_in * c_far) / (a2 * pk * (pk - other)) * np.exp(pk * t)).real
+                         for pk, other in ((p[0], p[1]), (p[1], p[0])))
+    return brentq(lambda t: pin(t) - 0.5, 1e-16, 1e-9, xtol=1e-20, rtol=1e-14)
+
+
+def pi_half_time(r_driver, receiver):
+    step = Source(0, 1.0, 0, 0, r_driver)
+    solution = solve(line(LOCAL, UM), 1, 0, step, step, receiver)
+    return newton.last_crossing(solution.far["victim"], 0.5)
+
+
+def test_pi_behind_a_1_um_line_against_its_two_pole_closed_form():
+    # the line's 0.49 ohm and 0.025 fF move the 50% time by 0.15%, so the closed form lumps them in
+    series, ground = LOCAL["r"] * UM, LOCAL["c_s"] * UM
+    lumped_in = Receiver(PI.c_near + ground, PI.r_in, PI.c_far)
+    expected = two_pole_half_time(1000.0 + series, lumped_in)
+    assert pi_half_time(1000.0, PI) == pytest.approx(expected, rel=1e-4, abs=0)
+
+    # the comparison must tell a factor of two in R_in and a swap of C_near and C_far
+    for wrong in (Receiver(lumped_in.c_near, 2 * PI.r_in, PI.c_far), Receiver(PI.c_far + ground, PI.r_in, PI.c_near)):
+        assert abs(two_pole_half_time(1000.0 + series, wrong) / expected - 1) > 1e-2
+
+
+def test_lumped_receiver_is_the_pi_without_r_in():
+    assert pi_half_time(1000.0, Receiver(PI.c_near, 0.0, PI.c_far)) == \
+        pytest.approx(pi_half_time(1000.0, lumped(PI.c_l)), rel=1e-9, abs=0)
+
+
+# Newton-Raphson
+
+class Ringing:
+    """1 - exp(-t/tau) (cos w t + sin w t / (w tau)) and its derivatives, a waveform with several crossings."""
+    tau, w = 2e-9, 2 * math.pi / 1.5e-9
+    initial, final, start, settled = 0.0, 1.0, 0.0, 0.0
+
+    def __call__(self, t, order=0):
+        t = np.asarray(t, dtype=float)
+        tau, w = self.tau, self.w
+        decay = np.exp(-t / tau)
+        if order == 0:
+            return 1 - decay * (np.cos(w * t) + np.sin(w * t) / (w * tau))
+        if order == 1:
+            return decay * (w + 1 / (w * tau ** 2)) * np.sin(w * t)
+        return decay * (w + 1 / (w * tau ** 2)) * (w * np.cos(w * t) - np.sin(w * t) / tau)
+
+    def slowest(self):
+        return self.tau
+
+
+def test_last_crossing_is_the_last_of_several():
+    wave = Ringing()
+    found = newton.crossings(wave, 0.9)
+    assert len(found) >= 3
+    last = brentq(lambda t: float(wave(t)) - 0.9, found[-1] - 1e-10, found[-1] + 1e-10, xtol=1e-20, rtol=1e-15)
+    assert newton.last_crossing(wave, 0.9) == pytest.approx(last, abs=1e-16, rel=0)
+
+
+def test_peak_is_where_the_slope_is_zero():
+    wave = Ringing()
+    time, value = newton.extreme(wave, +1)
+    half_period = math.pi / wave.w
+    assert time == pytest.approx(half_period, abs=1e-16, rel=0)
+    assert value == pytest.approx(1 + math.exp(-half_period / wave.tau), abs=1e-12)
+
+
+def test_settled_level_on_the_same_side_is_no_transition():
+    class Weak(Ringing):
+        final = 0.4
+    assert newton.last_crossing(Weak(), 0.5) is None
+
+
+def test_newton_that_does_not_converge_is_an_error():
+    wave = Ringing()
+    with pytest.raises(SolverError, match="did not converge"):
+        newton.last_crossing(wave, 0.9, iterations=2)
+
+
+def test_victim_that_settles_below_half_swing_has_no_transition():
+    # a strong bridge to a held aggressor: the far end settles at 0.85 V
+    bridged = line(LOCAL, MM, g_m=1.0)
+    drives = {"aggressor": cases.Drive("low"), "victim": cases.Drive("rise")}
+    pads = {"aggressor": pad(hold=45.0), "victim": pad(rise=3000.0)}
+    result = cases.run(bridged, 1, 1, PI, IOVDD, V_IL, pads, drives)
+    assert result.solution.far["victim"].final < IOVDD / 2
+    assert result.stuck == {"victim"}
+    assert cases.delay(result) is None
+
+
+# Effective capacitance
+
+def test_effective_capacitance_of_a_lumped_load_is_the_load():
+    # both lines switch alike on a line without resistance, so the coupling carries no current
+    lumped_line = line(LOCAL, MM, r=0.0, l=0.0)
+    drives = {"aggressor": cases.Drive("rise"), "victim": cases.Drive("rise")}
+    result = cases.run(lumped_line, 1, 0, lumped(PI.c_l), IOVDD, V_IL, {"aggressor": pad(), "victim": pad()}, drives)
+    expected = LOCAL["c_s"] * MM + PI.c_l
+    assert result.c_eff["victim"] == pytest.approx(expected, rel=1e-3, abs=0)
+
+
+def test_effective_capacitance_of_the_pi_is_below_its_total():
+    # C_far lies behind R_in, so the pad's edge charges only part of it by its 50%
+    lumped_line = line(LOCAL, MM, r=0.0, l=0.0)
+    drives = {"aggressor": cases.Drive("rise"), "victim": cases.Drive("rise")}
+    result = cases.run(lumped_line, 1, 0, PI, IOVDD, V_IL, {"aggressor": pad(), "victim": pad()}, drives)
+    ground = LOCAL["c_s"] * MM
+    assert ground + PI.c_near < result.c_eff["victim"] < ground + PI.c_l
+
+
+def test_effective_capacitance_of_a_long_line_is_below_its_total():
+    drives = {"aggressor": cases.Drive("low"), "victim": cases.Drive("rise")}
+    result = cases.run(line(LONG, 10 * MM), 1, 0, PI, IOVDD, V_IL, {"aggressor": pad(), "victim": pad()}, drives)
+    total = (LONG["c_s"] + LONG["c_c"]) * 10 * MM + PI.c_l
+    assert 0 < result.c_eff["victim"] < 0.5 * total
+
+
+def test_effective_capacitance_that_does_not_settle_is_an_error(monkeypatch):
+    monkeypatch.setattr(cases, "CEFF_ITERATIONS", 1)
+    drives = {"aggressor": cases.Drive("low"), "victim": cases.Drive("rise")}
+    with pytest.raises(SolverError, match="effective capacitance did not settle"):
+        cases.run(line(LONG, 10 * MM), 1, 0, PI, IOVDD, V_IL, {"aggressor": pad(), "victim": pad()}, drives)
+
+
+# R_hold at the glitch's depth
+
+def saturating_curve(state, saturation=8e-3, knee=0.4):
+    volts = np.linspace(0.0, IOVDD, 67)
+    if state == "high":
+        volts = volts[::-1]
+    depths = np.abs(volts - (0.0 if state == "low" else IOVDD))
+    return characteristic.Curve("sg13g2_IOPadOut4mA", "typ_1p2V_3p3V_25C", state, IOVDD, tuple(volts),
+                                tuple(saturation * np.tanh(depths / knee)))
+
+
+def test_depth_loop_settles_on_a_saturating_pull_up():
+    curves = {state: saturating_curve(state) for state in ("low", "high")}
+    hold = cases.hold_from(curves)
+    drives = {"aggressor": cases.Drive("fall"), "victim": cases.Drive("high")}
+    result = cases.run(line(LONG, 10 * MM), 2, 0, PI, IOVDD, V_IL, {"aggressor": pad(), "victim": pad(hold=hold)},
+                       drives)
+    depth = cases.glitch(result).height
+    assert 2 <= result.depth_rounds <= cases.DEPTH_ROUNDS
+
+    # the chord in use is that of the solved depth, to within the last round's move
+    assert result.r_hold["victim"] == pytest.approx(characteristic.r_hold(curves["high"], depth), rel=0.02)
+    assert result.r_hold["victim"] > characteristic.r_hold(curves["high"], 0.05)
+
+
+def test_depth_loop_that_never_settles_is_an_error():
+    # a chord that jumps between two values on either side of the glitch it causes
+    def hold(state, depth):
+        return 20.0 if depth > 1.4 else 2000.0
+    drives = {"aggressor": cases.Drive("rise"), "victim": cases.Drive("low")}
+    with pytest.raises(SolverError, match="R_hold did not settle"):
+        cases.run(line(LONG, 10 * MM), 2, 0, PI, IOVDD, V_IL, {"aggressor": pad(), "victim": pad(hold=hold)},
+                  drives)
+
+
+def test_neither_pad_switching_is_an_error():
+    drives = {"aggressor": cases.Drive("low"), "victim": cases.Drive("high")}
+    with pytest.raises(SolverError, match="neither pad switches"):
+        cases.run(line(LOCAL, MM), 1, 0, PI, IOVDD, V_IL, {"aggressor": pad(), "victim": pad()}, drives)
+
+
+def test_unknown_action_is_an_error():
+    with pytest.raises(SolverError, match="must rise or fall or low or high"):
+        cases.Drive("toggle")

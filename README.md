@@ -4,8 +4,9 @@ opxtalk characterises the output, in/out and input pads of the IHP sg13g2_io lib
 sign-off of an I/O ring. It repairs the kit's pad netlist so that ngspice 45 can run it, measures each pad at the three
 kit corners on the grids of the architecture, and writes Liberty that OpenSTA and Yosys read. From the same runs it
 fits a linear driver model to each driver pad and measures the receiver model of each receiving pad. The XSIM
-crosstalk solver, the crosstalk tables, SPEF and the transistor playback follow in later parts; what is not built yet
-stands in `signoff/pending`.
+crosstalk solver solves the coupled aggressor and victim lines between those models in closed form. The crosstalk
+tables, SPEF and the transistor playback follow in later parts, and what is not built yet stands in
+`signoff/pending`.
 
 ## Set-up
 
@@ -63,6 +64,29 @@ Between grid points the parameters are interpolated bilinearly, and every user o
 | `models/drivers_CORNER.sp` | the subcircuit `opxtalk_thevenin` and one subcircuit a cell, edge and grid point, for ngspice |
 | `models/characteristics_CORNER.csv` | each driver pad's output characteristic held low and held high, from which `opxtalk.characteristic.r_hold` gives the chord at a glitch's depth |
 | `models/receivers_CORNER.csv` | C_L, V_IL, V_M and V_IH of the input pad and of each in/out pad with c2p_en low |
+
+## Crosstalk solver
+
+The package `opxtalk.solver` implements the method of the XSIM paper (XSIM: An Efficient Simulator for Crosstalk
+Analysis between On-Chip Interconnects, Section 2). The two identical lines are split into an even and an odd mode,
+each mode's chain matrix is summed as a power series in s and truncated at fourth order, and the Thevenin drivers
+and the receivers' pis close the chain. The far-end voltages then follow in closed form from the poles of an
+eighth-order denominator, for sources that start at their DC point and ramp with any skew. Newton-Raphson finds the
+last 50% crossing of a victim and the peak of a glitch on that closed form.
+
+| module | holds |
+| --- | --- |
+| `opxtalk/solver/abcd.py` | the line pair `Line`, the receiver's pi `Receiver`, the modal series, the terminations and the per-mode determinant |
+| `opxtalk/solver/laplace.py` | the Thevenin `Source`, poles, partial fractions and the closed-form waveform with its derivatives |
+| `opxtalk/solver/newton.py` | crossings and extremes, bracketed on a 4,000-point grid and refined by Newton-Raphson |
+| `opxtalk/solver/cases.py` | a pad pair's case: each switching pad's parameters at its effective capacitance and each quiet pad's R_hold at its glitch's depth |
+| `opxtalk/workloads.py`, `data/workloads.toml` | the two lines of the second paper's Table 1 and the CI sample |
+| `opxtalk/ladder.py` | the same pair as a ladder of segments for ngspice |
+
+`data/workloads.toml` is written by `python3 data/extract_workloads.py` from the text copy of Modeling and Analysis
+of Crosstalk for Distributed RLC Interconnects using Difference Model Approach, which only that script reads.
+`python3 -m opxtalk.benchmark` solves the CI sample's cases and runs the same linear network in ngspice side by
+side, and doc/results.md gives its figures.
 
 ## Sign-off
 

@@ -349,3 +349,40 @@ and fall, which differ by at most 0.06 fF.
 The idle driver of an in/out pad adds its junctions to the pad pin, so the in/out pads load the line with 15%, 60%
 and 112% more than the input pad. The architecture quotes V_IL = 0.580 V and V_IH = 0.600 V from a probe with
 10 mV steps. The resolved band is 9.1 mV wide at the typical corner, and the glitch criterion uses the model's V_IL.
+
+## Crosstalk solver
+
+The figures below come from the solver's tests, `python3 -m pytest tests/test_rc_step.py tests/test_denominator.py
+tests/test_solver.py tests/test_hand.py`, on the branch that added the solver. They use driver and receiver
+parameters of the tests' own, not the pad models, so they judge the method alone.
+
+### RC step response against the second paper's Table 2
+
+The single line is solved as the even mode of the pair, both lines stepped alike at k = 1, on the local line of
+1 mm without inductance, driver resistance or load. Its far end is compared with each row of Table 2 at t/RC from
+0.05 to 3. The bound is 0.002 of V_0 from 0.2 RC on.
+
+| row of Table 2 | worst difference from 0.2 RC (V_0) | at t/RC | verdict |
+| --- | --- | --- | --- |
+| series solution over the line's modes | 0.00120 | 0.26 | within the bound |
+| Sakurai's model | 0.00114 | 0.26 | within the bound |
+| Brown's two-port model | 0.0594 | 0.20 | listed miss |
+| simple lumped model | 0.273 | 0.78 | listed miss |
+| diffusion model | 0.416 | 1.15 | listed miss |
+
+The solver's 50% point lies at 0.37867 RC, 0.035% below the bound's 0.3788 RC, and the series solution's lies at
+0.37875 RC. Before 0.2 RC the fourth-order truncation is worst, 0.0033 V_0 off the series at 0.14 RC. Sakurai's
+model is the first two terms of the series, so it agrees with the solver as closely as the series does. Brown's
+coefficients are not the series', the lumped model has one pole where the line has many, and the diffusion row is
+the response of a semi-infinite line, so these three rows stay in `signoff/pending` with their figures.
+
+### Denominator and poles
+
+The per-mode determinant agrees with an exact evaluation in rational arithmetic on all eight CI points, with and
+without the coupling capacitance times 1000, within 1.1e-15 relative on every coefficient. Formed as T1 T4 - T2 T3
+in double precision, its s^8 coefficient at point 6 with the factor came out 5.1e-21 against the exact 3.4e-21,
+beside terms of 2.2e-5, and the solver refuses such a coefficient. With the factor every CI point still gives a
+finite glitch, 1.55 to 1.64 V. Every pole lies in the left half plane on the 54 lines of the table grid and the
+eight CI points, for nine driver pairs and twelve receivers from a lumped one to R_in = 2 kohm with C_far the whole
+of C_L, 6,696 cases in all. With the receiver's admittance expanded as a series instead, the 1 mm line at k = 1
+with 80 ohm drivers has poles at +1.54e10 and +1.34e10 1/s.
