@@ -6,10 +6,10 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from opxtalk import characteristic, ladder, spice
+from opxtalk import characteristic, driver, ladder, spice
 from opxtalk.solver import Receiver, Source, SolverError, abcd, cases, laplace, lumped, newton, solve
 
-from solver_cases import IOVDD, LOCAL, LONG, MM, PI, UM, V_IL, line, pad
+from solver_cases import IOVDD, LOCAL, LONG, MM, PI, UM, V_IL, line, pad, table
 
 
 # Series of the line
@@ -146,8 +146,8 @@ class Ringing:
             return decay * (w + 1 / (w * tau ** 2)) * np.sin(w * t)
         return decay * (w + 1 / (w * tau ** 2)) * (w * np.cos(w * t) - np.sin(w * t) / tau)
 
-    def slowest(self):
-        return self.tau
+    def end(self, share):
+        return self.tau * math.log(2 / share)
 
 
 def test_last_crossing_is_the_last_of_several():
@@ -267,3 +267,67 @@ def test_neither_pad_switching_is_an_error():
 def test_unknown_action_is_an_error():
     with pytest.raises(SolverError, match="must rise or fall or low or high"):
         cases.Drive("toggle")
+
+
+def test_poles_just_inside_and_past_the_spacing():
+    for share, refused in ((0.9e-6, True), (1.1e-6, False)):
+        a, b = -1.0, -1.0 - share
+        det = [a * b, -(a + b), 1.0]
+        if refused:
+            with pytest.raises(SolverError, match="nearly repeated"):
+                laplace.poles(det, np.abs(det))
+        else:
+            assert len(laplace.poles(det, np.abs(det))) == 2
+
+
+def test_leading_coefficient_just_inside_and_past_its_bound():
+    for share, refused in ((0.9 * laplace.LOST, True), (1.1 * laplace.LOST, False)):
+        det, bound = [1.0, 3.0, share], [1.0, 3.0, 1.0]
+        if refused:
+            with pytest.raises(SolverError, match="vanishes"):
+                laplace.poles(det, bound)
+        else:
+            assert np.all(laplace.poles(det, bound).real < 0)
+
+
+@pytest.mark.parametrize("build", [
+    lambda: Source(0, math.nan, 0, 0.4e-9, 80.0),
+    lambda: Source(0, IOVDD, 0, -1e-12, 80.0),
+    lambda: Source(0, IOVDD, 0, 0.4e-9, -1.0),
+    lambda: Receiver(30e-15, -1.0, 80e-15),
+    lambda: Receiver(30e-15, 1500.0, math.inf),
+    lambda: line(LOCAL, 0.0),
+    lambda: line(LOCAL, MM, r=math.nan),
+    lambda: line(LOCAL, MM, c_c=-1e-12),
+])
+def test_garbled_parameters_are_refused(build):
+    with pytest.raises(SolverError):
+        build()
+
+
+def test_defect_factors_must_be_finite_and_not_negative():
+    step = Source(0, IOVDD, 0, 0.4e-9, 80.0)
+    for k, w in ((-1.0, 0.0), (1.0, math.nan)):
+        with pytest.raises(SolverError, match="defect factors"):
+            solve(line(LOCAL, MM), k, w, step, step, PI)
+
+
+def test_delay_of_a_held_victim_and_glitch_of_a_switching_one_are_errors():
+    drives = {"aggressor": cases.Drive("rise"), "victim": cases.Drive("low")}
+    held = cases.run(line(LOCAL, MM), 1, 0, PI, IOVDD, V_IL, {"aggressor": pad(), "victim": pad()}, drives)
+    with pytest.raises(SolverError, match="has no delay"):
+        cases.delay(held)
+    drives = {"aggressor": cases.Drive("low"), "victim": cases.Drive("rise")}
+    switching = cases.run(line(LOCAL, MM), 1, 0, PI, IOVDD, V_IL, {"aggressor": pad(), "victim": pad()}, drives)
+    with pytest.raises(SolverError, match="has no glitch"):
+        cases.glitch(switching)
+
+
+def test_parameters_outside_the_driver_table_are_an_error():
+    # a 20 mm line at k = 4 loads the pad far past a table that ends at 0.5 pF
+    cell = "sg13g2_IOPadOut16mA"
+    tables = {(cell, edge): table(cell, edge, 0.6e-9, 0.4e-9, 80.0, loads=(0.05, 0.5)) for edge in ("rise", "fall")}
+    small = cases.Pad(tables, cell, 0.2, lambda state, depth: 65.0)
+    drives = {"aggressor": cases.Drive("low"), "victim": cases.Drive("rise")}
+    with pytest.raises(driver.DriverError, match="outside the table"):
+        cases.run(line(LONG, 20 * MM), 4, 0, PI, IOVDD, V_IL, {"aggressor": pad(), "victim": small}, drives)

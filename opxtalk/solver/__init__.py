@@ -44,8 +44,8 @@ class NearEnd:
     def settled(self):
         return self.current.settled
 
-    def slowest(self):
-        return self.current.slowest()
+    def end(self, share):
+        return self.current.end(share)
 
 
 @dataclass

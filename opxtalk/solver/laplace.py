@@ -84,16 +84,17 @@ class Transfer:
 
         Every term is zero before x = 0.
         """
+        # the terms are summed elementwise, because a matrix product would hand them to numpy's BLAS threads
         x = np.asarray(x, dtype=float)
         after = x >= 0
         xs = np.where(after, x, 0.0)
         exponential = np.exp(np.multiply.outer(xs, self.poles))
         if order == -1:
-            value = self.dc * xs ** 2 / 2 + self.slope * xs + (exponential - 1) @ (self.residues / self.poles)
+            value = self.dc * xs ** 2 / 2 + self.slope * xs + ((exponential - 1) * (self.residues / self.poles)).sum(-1)
         elif order == 0:
-            value = self.dc * xs + self.slope + exponential @ self.residues
+            value = self.dc * xs + self.slope + (exponential * self.residues).sum(-1)
         elif order in (1, 2, 3):
-            value = (self.dc if order == 1 else 0.0) + exponential @ (self.residues * self.poles ** order)
+            value = (self.dc if order == 1 else 0.0) + (exponential * (self.residues * self.poles ** order)).sum(-1)
         else:
             raise SolverError(f"no response of order {order}")
         return np.where(after, value.real, 0.0)
@@ -158,15 +159,20 @@ class Waveform:
                 total += source.swing / width * (part.ramp(x, order) - part.ramp(x - width, order))
         return total * self.tau ** -order
 
-    def slowest(self, floor=1e-9):
-        """The slowest time constant (s) among the poles that carry more than floor of a source's swing."""
-        rates = []
-        for part, source in self.terms:
-            if source.swing == 0:
-                continue
-            weight = np.abs(part.residues * part.poles) * abs(source.swing)
-            scale = max(abs(source.swing), np.max(weight)) if len(weight) else 0.0
-            rates += [abs(p.real) for p, carried in zip(part.poles, weight) if carried > floor * scale]
-        if not rates:
-            return 0.0
-        return self.tau / min(rates)
+    def end(self, share):
+        """The time (s) after which the poles' terms, summed, stay below share of the waveform's scale.
+
+        A pole's term in the response to a source is at most |r p| times the swing once the source has settled.
+        The scale is the larger of the waveform's own change and its largest such term.
+        """
+        moving = [(part, source) for part, source in self.terms if source.swing != 0]
+        if not moving:
+            return self.settled
+        weight = sum(np.abs(part.residues * part.poles) * abs(source.swing) for part, source in moving)
+        left = share * max(np.max(weight), abs(self.final - self.initial))
+        if not left > 0:
+            return self.settled
+        count = len(weight)
+        spans = [math.log(count * carried / left) / abs(p.real) for p, carried in zip(moving[0][0].poles, weight)
+                 if carried * count > left]
+        return self.settled + self.tau * max(spans, default=0.0)

@@ -8,13 +8,13 @@ GRID_POINTS = 4000
 NEWTON_ITERATIONS = 30
 TIME_TOLERANCE = 1e-16
 
-# the window runs this many of the slowest carried time constants past the last source's ramp
-SETTLING = 20
+# the window ends where what is left of the poles' terms is below this share of the largest swing
+SETTLED = 1e-4
 
 
 def window(wave):
     """(start, end) in s of the grid on which a waveform is searched."""
-    start, end = wave.start, wave.settled + SETTLING * wave.slowest()
+    start, end = wave.start, wave.end(SETTLED)
     if not end > start:
         raise SolverError("the waveform has no moving source, so it has no window to search")
     return start, end
