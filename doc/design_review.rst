@@ -4,7 +4,7 @@ Design review
 The first review of the plan found eight cases, a second review six more, and a review of the changed plan five
 more. Characterising the in/out pads found rows 20 to 26, and fitting the driver and receiver models found rows 27
 to 32. Rows 34 and 35 come from the review of the plan's third change and bear on the solver. Its other rows come
-with the parts that they change. Each row gives the failing case, its severity, the fix or the reason for none, and
+with the parts that they change. Running the solver on the committed models found rows 42 and 43. Each row gives the failing case, its severity, the fix or the reason for none, and
 the test or run that covers it. A part that does not exist yet is marked "not built yet", and its key in
 ``signoff/pending`` names the part that will cover the case.
 
@@ -269,3 +269,22 @@ the test or run that covers it. A part that does not exist yet is marked "not bu
      - ``tests/test_denominator.py``: the expanded form refused on the 1 mm line and the cleared one stable there,
        every pole stable on the table grid and the CI points with R_in up to 2 kohm and C_far up to C_L (6,696
        cases)
+   * - 42
+     - With both pads switching the same way the coupling carries almost no current, so a pad's C_eff is the line's
+       ground capacitance and the receiver, partly hidden behind the line's resistance. On the committed models it
+       falls to 0.080 pF at the typical corner and 0.069 pF at the fast one, below the 0.1 pF at which the driver
+       tables begin, and the solver refuses 10 and 20 cases of the CI sample.
+     - serious
+     - None in the solver, which must not extrapolate the tables. The driver tables need loads below 0.1 pF, and the
+       receiver's pi will lower C_eff further.
+     - listed misses ``opxtalk-spec:solver:c_eff_below_table/*`` (``tests/test_models_on_lines.py``)
+   * - 43
+     - Crossing-fitted R_sw falls steeply with load (957 ohm at 0.37 pF to 418 ohm at 0.70 pF for the 30 mA pad
+       falling at the typical corner), so the plain C_eff iteration swung between two loads on CI points 3 and 4 and
+       never settled. Where the pad's edge is not monotonic near 50% the charge-matched C_eff can also jump.
+     - moderate
+     - Each line steps by the secant through its last two loads, within a factor of two, which settled every case
+       of points 3 and 4 in five to nine iterations. The jump remains at point 5 at the fast corner with a 2.5 ns
+       slew.
+     - ``test_effective_capacitance_settles_where_the_plain_iteration_swings``; listed miss
+       ``opxtalk-spec:solver:c_eff_unsettled/fast_1p32V_3p6V_m40C``

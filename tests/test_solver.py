@@ -81,6 +81,19 @@ def test_falling_aggressor_on_10_mm_against_a_ladder_started_at_dc(tmp_path):
     assert solved == pytest.approx(reference, rel=0.01, abs=0)
 
 
+def test_glitch_on_10_mm_against_the_ladder(tmp_path):
+    # the height and time of a held-low victim's peak, a second simulation of both figures
+    pair_line = line(LONG, 10 * MM)
+    sources = {"aggressor": Source(0, IOVDD, 0.6e-9, 0.4e-9, 80.0), "victim": Source(0, 0, 0, 0, 65.0)}
+    solution = solve(pair_line, 2, 0, sources["aggressor"], sources["victim"], PI)
+    time, peak = newton.extreme(solution.far["victim"], +1)
+    deck = ladder.deck("glitch reference", pair_line, 2, 0, sources, PI,
+                       ["meas tran peak max v(v128)", "meas tran peak_time max_at v(v128)"], 20e-9, 2e-12, 128)
+    reference = spice.run(tmp_path / "ladder", deck, ["peak", "peak_time"], 20e-9)
+    assert peak == pytest.approx(reference["peak"], abs=10e-3)
+    assert time == pytest.approx(reference["peak_time"], rel=0.01, abs=0)
+
+
 def test_held_high_victim_with_a_quiet_aggressor_stays_at_iovdd():
     pair_line = line(LONG, 10 * MM)
     for aggressor_level in (0.0, IOVDD):
@@ -214,6 +227,36 @@ def test_effective_capacitance_of_a_long_line_is_below_its_total():
     result = cases.run(line(LONG, 10 * MM), 1, 0, PI, IOVDD, V_IL, {"aggressor": pad(), "victim": pad()}, drives)
     total = (LONG["c_s"] + LONG["c_c"]) * 10 * MM + PI.c_l
     assert 0 < result.c_eff["victim"] < 0.5 * total
+
+
+def steep_pad():
+    # R_sw that falls steeply with load, as the crossing-fitted tables do at small loads
+    cell, loads = "sg13g2_IOPadOut30mA", (0.05, 0.1, 0.2, 0.35, 0.5, 0.7, 1.0, 2.0, 50.0)
+    tables = {(cell, "fall"): table(cell, "fall", 0.69e-9, 0.85e-9, lambda slew, load: 420 * (0.7 / load) ** 1.3,
+                                    loads),
+              (cell, "rise"): table(cell, "rise", 1.25e-9, 0.38e-9, 62.0, loads)}
+    return cases.Pad(tables, cell, 0.2, lambda state, depth: 38.0)
+
+
+def test_effective_capacitance_settles_where_the_plain_iteration_swings():
+    pads, drives = {"aggressor": steep_pad(), "victim": steep_pad()}, \
+        {"aggressor": cases.Drive("fall"), "victim": cases.Drive("rise")}
+    pair_line, receiver = line(LONG, 5 * MM), lumped(111.5e-15)
+
+    # the plain iteration's steps turn back each time
+    load = {name: cases.total_capacitance(pair_line, 1, receiver) for name in cases.LINES}
+    steps = []
+    for _ in range(4):
+        sources = {name: cases.switching_source(pads[name], drives[name], IOVDD, load[name]) for name in load}
+        solution = solve(pair_line, 1, 0, sources["aggressor"], sources["victim"], receiver)
+        following = cases.charge_capacitance(solution, "aggressor", IOVDD)
+        steps.append(following - load["aggressor"])
+        load = {name: cases.charge_capacitance(solution, name, IOVDD) for name in load}
+    assert all(a * b < 0 for a, b in zip(steps, steps[1:]))
+
+    result = cases.run(pair_line, 1, 0, receiver, IOVDD, V_IL, pads, drives)
+    for name, value in result.c_eff.items():
+        assert cases.charge_capacitance(result.solution, name, IOVDD) == pytest.approx(value, rel=1e-3, abs=0)
 
 
 def test_effective_capacitance_that_does_not_settle_is_an_error(monkeypatch):

@@ -93,13 +93,14 @@ def total_capacitance(line, k, receiver):
 def charge_capacitance(solution, name, iovdd):
     """The lumped capacitance that takes the charge which the line's driver delivers up to its pad's 50%, or
     None where the pad settles short of 50%."""
-    near = solution.near(name)
-    crossing = newton.last_crossing(near, iovdd / 2)
-    if crossing is None:
+    near, level = solution.near(name), iovdd / 2
+    if (near.initial - level) * (near.final - level) >= 0:
         return None
-    first = newton.crossings(near, iovdd / 2)[0]
-    charge = float(solution.current[name](first, -1))
-    return charge / (iovdd / 2 - near.initial)
+    found = newton.crossings(near, level)
+    if not found:
+        raise SolverError(f"the {name} pad passes half of iovdd, but no crossing lies on its grid")
+    charge = float(solution.current[name](found[0], -1))
+    return charge / (level - near.initial)
 
 
 def settle_capacitance(line, k, w, receiver, pads, drives, iovdd, holds, tau=None):
@@ -110,6 +111,7 @@ def settle_capacitance(line, k, w, receiver, pads, drives, iovdd, holds, tau=Non
     """
     moving = [name for name in LINES if drives[name].switching]
     load = {name: total_capacitance(line, k, receiver) for name in moving}
+    previous = {}
     for _ in range(CEFF_ITERATIONS):
         sources = dict(holds)
         sources.update({name: switching_source(pads[name], drives[name], iovdd, load[name]) for name in moving})
@@ -119,7 +121,17 @@ def settle_capacitance(line, k, w, receiver, pads, drives, iovdd, holds, tau=Non
         if all(name in stuck or abs(following[name] - load[name]) <= CEFF_TOLERANCE * load[name]
                for name in moving):
             return solution, load, stuck
-        load = {name: load[name] if name in stuck else following[name] for name in moving}
+
+        # Parameters that fall steeply with load make the plain iteration swing between two loads, so each line
+        # steps by the secant through its last two loads once it has them, kept within a factor of two.
+        for name in set(moving) - stuck:
+            miss = following[name] - load[name]
+            step = miss
+            if name in previous and miss != previous[name][1]:
+                before, missed = previous[name]
+                step = -miss * (load[name] - before) / (miss - missed)
+            previous[name] = (load[name], miss)
+            load[name] = min(max(load[name] + step, load[name] / 2), 2 * load[name])
     raise SolverError(f"the effective capacitance did not settle to {CEFF_TOLERANCE:.1%} in {CEFF_ITERATIONS} "
                       f"iterations: {', '.join(f'{name} {value * 1e12:.6g} pF' for name, value in load.items())}")
 

@@ -386,3 +386,45 @@ finite glitch, 1.55 to 1.64 V. Every pole lies in the left half plane on the 54 
 eight CI points, for nine driver pairs and twelve receivers from a lumped one to R_in = 2 kohm with C_far the whole
 of C_L, 6,696 cases in all. With the receiver's admittance expanded as a series instead, the 1 mm line at k = 1
 with 80 ohm drivers has poles at +1.54e10 and +1.34e10 1/s.
+
+### Solver against ngspice on the same linear network
+
+`python3 -m opxtalk.benchmark` at commit b4bb6ea solves the five cases of each CI point and runs the same network in
+ngspice, a 64-segment ladder of each line with the same Thevenin drivers and receiver pis, one run at a time on one
+core of this 8-core machine. The drivers are the benchmark's own (R_sw and R_hold of 300 and 260 ohm for the 4 mA
+pads, 80 and 65 ohm for 16 mA, 45 and 38 ohm for 30 mA, t_0 = 0.6 ns, t_r = 0.4 ns), and the receiver pi is
+30 fF, 1.5 kohm and 81.5 fF. ngspice runs to the end of the solver's search window at a largest step of 4 ps.
+
+| point | line | largest delay difference (ps) | push-out difference (ps) | largest glitch difference (mV) |
+| --- | --- | --- | --- | --- |
+| 1 | local, 0.5 mm | -0.001 | +0.001 | -0.025 |
+| 2 | local, 1 mm | -0.033 | -0.012 | -0.650 |
+| 3 | local, 2 mm | +0.291 | +0.314 | +0.275 |
+| 4 | long, 5 mm | -3.038 | -3.684 | +7.922 |
+| 5 | long, 10 mm | +12.346 (+0.535%) | -15.186 | +7.707 |
+| 6 | long, 20 mm | -35.895 (-0.180%) | -70.696 | +2.959 |
+| 7 | long, 10 mm, skew 0.5 | -7.175 | -12.013 | +6.154 |
+| 8 | local, 1 mm, skew -0.5 | +0.038 | +0.001 | -0.107 |
+
+Differences are the solver's figure less ngspice's. On the local lines the two agree within 0.3 ps. On the long lines
+the solver's quiet delay comes out late and its opposite delay early, so the push-out takes both errors, at most
+1.8% of the push-out (point 4) and within its bound at every point. The ladder itself accounts for little of this,
+because 128 segments on point 6 moved ngspice's delays by at most 0.75 ps, its push-out by 0.42 ps and its glitch
+by 0.07 mV. Halving the step to 2 ps, in a run at commit ed680a3, moved no ngspice delay by more than 0.005 ps and
+no glitch by more than 0.17 mV. The glitch is ngspice's largest sample, so on the short lines its difference is of
+the size of the step's own effect.
+
+The solver took 73 to 104 ms for the five cases of a point, most of it on the 4,000-point search grid. At the 4 ps
+step ngspice took 0.59 s (point 1) to 44 s (point 6), 6 to 603 times as long. At a 40 ps step, which moved ngspice's
+delays by at most 0.55 ps and its glitches by at most 1.5 mV, it took 0.20 to 3.8 s, 2 to 39 times as long.
+
+### The solver on the committed models
+
+`tests/test_models_on_lines.py` runs the five cases of every CI point at input slews of 0.2 and 2.5 ns on the
+committed driver, characteristic and receiver models of each corner, with the receiver's lumped C_L. Every case
+solves at the slow corner. At the typical and fast corners the same-direction case puts the switching pads' C_eff
+below 0.1 pF, where the driver tables begin, because the coupling then carries almost no current and the line's
+resistance hides part of its ground capacitance. The least C_eff was 0.080 pF at the typical corner and 0.069 pF at
+the fast one, over 10 and 20 cases. One opposite case at the fast corner did not settle (point 5 at 2.5 ns), because
+the victim pad's first 50% crossing jumps from an early to a late one as its load moves. These cases stand in
+`signoff/pending`.
