@@ -10,7 +10,7 @@ than 1 mV.
 from dataclasses import dataclass, field
 from typing import Callable
 
-from .. import driver
+from .. import characteristic, driver
 from . import newton, solve
 from .abcd import SolverError
 from .laplace import Source
@@ -137,12 +137,11 @@ def settle_capacitance(line, k, w, receiver, pads, drives, iovdd, holds, tau=Non
 
 
 def excursion(solution, name, drives, iovdd):
-    """Signed far-end excursion (V) of a quiet line from its rail, in the direction the other line moves."""
+    """(time in s or None, signed excursion in V) of a quiet line's far end from its rail, in the direction the
+    other line moves."""
     other = drives["victim" if name == "aggressor" else "aggressor"]
-    sense = 1.0 if other.action == "rise" else -1.0
-    wave = solution.far[name]
-    _, value = newton.extreme(wave, sense)
-    return value - rail(drives[name].action, iovdd)
+    time, value = newton.extreme(solution.far[name], 1.0 if other.action == "rise" else -1.0)
+    return time, value - rail(drives[name].action, iovdd)
 
 
 def run(line, k, w, receiver, iovdd, v_il, pads, drives, tau=None):
@@ -155,7 +154,7 @@ def run(line, k, w, receiver, iovdd, v_il, pads, drives, tau=None):
     for round_number in range(1, DEPTH_ROUNDS + 1):
         holds = {name: held_source(pads[name], drives[name], iovdd, depth[name]) for name in quiet}
         solution, c_eff, stuck = settle_capacitance(line, k, w, receiver, pads, drives, iovdd, holds, tau)
-        glitch = {name: excursion(solution, name, drives, iovdd) for name in quiet}
+        glitch = {name: excursion(solution, name, drives, iovdd)[1] for name in quiet}
         result = Result(solution, drives, iovdd, c_eff, {name: holds[name].r for name in quiet}, round_number,
                         stuck)
         if not quiet or previous is not None and all(abs(glitch[name] - previous[name]) < DEPTH_TOLERANCE
@@ -202,17 +201,12 @@ def glitch(result):
     drives, iovdd = result.drives, result.iovdd
     if drives["victim"].switching:
         raise SolverError("the victim switches, so it has no glitch")
-    wave = result.solution.far["victim"]
-    sense = 1.0 if drives["aggressor"].action == "rise" else -1.0
-    time, value = newton.extreme(wave, sense)
-    level = rail(drives["victim"].action, iovdd)
-    return Glitch(value - level, time, wave.final - level)
+    time, value = excursion(result.solution, "victim", drives, iovdd)
+    return Glitch(value, time, result.solution.far["victim"].final - rail(drives["victim"].action, iovdd))
 
 
 def hold_from(curves):
     """hold(state, depth) from {state: characteristic.Curve} of one pad."""
-    from .. import characteristic
-
     def hold(state, depth):
         return characteristic.r_hold(curves[state], min(depth, curves[state].iovdd))
     return hold

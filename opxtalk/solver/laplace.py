@@ -109,10 +109,9 @@ def transfer(numerator, det, roots):
     if len(numerator) == 0:
         return Transfer(0.0, 0.0, roots, np.zeros_like(roots))
     slope_det = polynomial.polyder(det)
-    d0, n0 = det[0], numerator[0]
-    n1 = numerator[1] if len(numerator) > 1 else 0.0
+    (d0, d1), (n0, n1) = (np.append(polynomial_of, 0.0)[:2] for polynomial_of in (det, numerator))
     residues = polynomial.polyval(roots, numerator) / (roots ** 2 * polynomial.polyval(roots, slope_det))
-    return Transfer(n0 / d0, (n1 * d0 - n0 * det[1]) / d0 ** 2, roots, residues)
+    return Transfer(n0 / d0, (n1 * d0 - n0 * d1) / d0 ** 2, roots, residues)
 
 
 class Waveform:

@@ -8,7 +8,7 @@ GRID_POINTS = 4000
 NEWTON_ITERATIONS = 30
 TIME_TOLERANCE = 1e-16
 
-# the window ends where what is left of the poles' terms is below this share of the largest swing
+# the window ends where what is left of the poles' terms is below this share of the waveform's scale
 SETTLED = 1e-4
 
 
