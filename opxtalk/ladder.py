@@ -39,16 +39,19 @@ def segments(line, k, w, count=SEGMENTS):
 
 
 def driver(line, source):
-    """A Thevenin source on the line's near end: a saturated ramp behind its resistance."""
+    """A Thevenin source on the line's near end: a saturated ramp behind its resistance.
+
+    ngspice starts from the DC point of its sources at time zero, so a ramp must start at zero or later.
+    """
     name, start = LINES[line], node(line, 0)
-    if source.t_r > 0:
-        points = [(min(0.0, source.t_a) - 1e-9, source.v0), (source.t_a, source.v0),
-                  (source.t_a + source.t_r, source.v1)]
-        wave = "pwl(" + " ".join(f"{t:.9g} {v:.9g}" for t, v in points) + ")"
+    if source.swing == 0:
+        wave = f"dc {source.v0:.9g}"
     else:
-        wave = f"dc {source.v0:.9g}" if source.swing == 0 else \
-            f"pwl({min(0.0, source.t_a) - 1e-9:.9g} {source.v0:.9g} {source.t_a:.9g} {source.v0:.9g} " \
-            f"{source.t_a + 1e-15:.9g} {source.v1:.9g})"
+        if source.t_a < 0:
+            raise ValueError(f"the {line}'s ramp starts at {source.t_a:g} s, before ngspice's DC point at zero")
+        end = source.t_a + (source.t_r if source.t_r > 0 else 1e-15)
+        points = [(0.0, source.v0)] + ([(source.t_a, source.v0)] if source.t_a > 0 else []) + [(end, source.v1)]
+        wave = "pwl(" + " ".join(f"{t:.9g} {v:.9g}" for t, v in points) + ")"
     if source.r > 0:
         return f"vth{name} th{name} 0 {wave}\nrth{name} th{name} {start} {source.r:.9g}"
     return f"vth{name} {start} 0 {wave}"
@@ -66,11 +69,7 @@ def receiver(line, pin, model):
 
 
 def deck(title, line, k, w, sources, model, measures, tstop, tmax, count=SEGMENTS):
-    """A linear_pair deck: the ladder, a Thevenin source on each near end and the receiver on each far end.
-
-    A source that starts before zero is started at its first level from before its ramp, so the DC point of the
-    deck is that of the sources' first levels.
-    """
+    """A linear_pair deck: the ladder, a Thevenin source on each near end and the receiver on each far end."""
     return spice.render("linear_pair.sp", title=title, ladder=segments(line, k, w, count),
                         drivers="\n".join(driver(name, sources[name]) for name in LINES),
                         receivers="\n".join(receiver(name, node(name, count), model) for name in LINES),

@@ -39,10 +39,16 @@ def test_ladder_without_inductance_or_bridge():
 def test_deck_drives_the_near_ends_and_loads_the_far_ends():
     sources = {"aggressor": Source(3.3, 0, 0.6e-9, 0.4e-9, 80.0), "victim": Source(0, 0, 0, 0, 65.0)}
     deck = ladder.deck("pair", line(LONG, 10 * MM), 1, 0, sources, PI, [], 20e-9, 5e-12, 4)
-    assert "vtha tha 0 pwl(-1e-09 3.3 6e-10 3.3 1e-09 0)" in deck
+    assert "vtha tha 0 pwl(0 3.3 6e-10 3.3 1e-09 0)" in deck
     assert "rtha tha a0 80" in deck
     assert "vthv thv 0 dc 0" in deck
     assert "cnearv v4 0 3e-14" in deck and "rinv v4 farv 1500" in deck
+
+
+def test_ramp_before_the_dc_point_is_refused():
+    with pytest.raises(ValueError, match="before ngspice's DC point"):
+        ladder.driver("victim", Source(0, 3.3, -1e-12, 0.4e-9, 80.0))
+    assert ladder.driver("victim", Source(0, 3.3, 0.0, 0.0, 0.0)) == "vthv v0 0 pwl(0 0 1e-15 3.3)"
 
 
 def test_lumped_receiver_has_no_inner_node():
