@@ -62,3 +62,16 @@ def test_each_edge_is_driven_by_its_own_resistance():
         expected = driver.crossing_of(t0, tr, driver.r_sw(tables, cell, edge, 0.2, load), load)
         assert driver.r_sw(tables, cell, edge, 0.2, load) == resistance[edge]
         assert cases.delay(result) == pytest.approx(expected, rel=2e-3, abs=0)
+
+
+def test_skew_moves_the_aggressor_alone():
+    # a held victim is linear and time-invariant, so skewing the aggressor moves its glitch by the skew exactly
+    found = []
+    for skew in (0.0, 0.3e-9):
+        drives = {"aggressor": cases.Drive("rise", skew), "victim": cases.Drive("low")}
+        result = cases.run(line(LONG, 10 * MM), 2, 0, PI, IOVDD, V_IL, {"aggressor": pad(), "victim": pad()}, drives)
+        assert result.solution.sources["aggressor"].t_a == pytest.approx(0.6e-9 + skew, abs=1e-18)
+        assert result.solution.sources["victim"].t_a == 0.0
+        found.append(cases.glitch(result))
+    assert found[1].time - found[0].time == pytest.approx(0.3e-9, abs=1e-15)
+    assert found[1].excursion == pytest.approx(found[0].excursion, abs=1e-9)
