@@ -352,9 +352,9 @@ and 112% more than the input pad. The architecture quotes V_IL = 0.580 V and V_I
 
 ## Crosstalk solver
 
-The figures below come from the solver's tests, `python3 -m pytest tests/test_rc_step.py tests/test_denominator.py
-tests/test_solver.py tests/test_hand.py`, on the branch that added the solver. They use driver and receiver
-parameters of the tests' own, not the pad models, so they judge the method alone.
+The figures of the first two parts below come from the solver's tests, `tests/test_rc_step.py` and
+`tests/test_denominator.py`, at commit d8d70e2. They use driver and receiver parameters of the tests' own, not the
+pad models, so they judge the method alone.
 
 ### RC step response against the second paper's Table 2
 
