@@ -273,11 +273,14 @@ the test or run that covers it. A part that does not exist yet is marked "not bu
      - With both pads switching the same way the coupling carries almost no current, so a pad's C_eff is the line's
        ground capacitance and the receiver, partly hidden behind the line's resistance. On the committed models it
        falls to 0.080 pF at the typical corner and 0.069 pF at the fast one, below the 0.1 pF at which the driver
-       tables begin, and the solver refuses 10 and 20 cases of the CI sample.
+       tables begin, and the solver refuses 10 and 20 cases of the CI sample. With a skew of half the victim's
+       ramp either way, the lagging line of the pair is pulled past 50% by its neighbour before its own source
+       has delivered much charge, and its C_eff falls to about 0.5 fF.
      - serious
      - None in the solver, which must not extrapolate the tables. The driver tables need loads below 0.1 pF, and the
        receiver's pi will lower C_eff further.
-     - listed misses ``opxtalk-spec:solver:c_eff_below_table/*`` (``tests/test_models_on_lines.py``)
+     - listed misses ``opxtalk-spec:solver:c_eff_below_table/*`` (``tests/test_models_on_lines.py``),
+       ``test_skew_lags_the_aggressor_by_the_victims_ramp``
    * - 43
      - Crossing-fitted R_sw falls steeply with load (957 ohm at 0.37 pF to 418 ohm at 0.70 pF for the 30 mA pad
        falling at the typical corner), so the plain C_eff iteration swung between two loads on CI points 3 and 4 and

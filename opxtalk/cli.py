@@ -5,7 +5,8 @@ import shlex
 import sys
 from pathlib import Path
 
-from . import characteristic, driver, kit, liberty, receiver, spice
+from . import characteristic, driver, kit, liberty, receiver, spice, sweep, workloads
+from .solver import SolverError
 
 CELLS = list(liberty.CELLS)
 ARCS = sorted({arc.name for cell in liberty.CELLS.values() for arc in cell.arcs})
@@ -127,6 +128,20 @@ def everything(args):
         receivers(args)
 
 
+def solve(args):
+    """The five crosstalk cases of one point on the committed models."""
+    found = sweep.models(kit.corner(args.corner), Path(args.models))
+    line = workloads.read()[args.workload].line(args.scale)
+    print(f"{args.pad} pair on the {args.workload} line at {line.length * 1e3:g} mm, k = {args.k:g}, w = {args.w:g}, "
+          f"c2p slew {args.slew:g} ns, skew {args.skew:g} t_r, {args.corner}; receiver "
+          f"{sweep.receiving_pad(args.pad)} as its lumped C_L")
+    figures = sweep.point(found, args.pad, line, args.k, args.w, args.slew, args.skew)
+    for text in sweep.lines(figures):
+        print(text)
+    if refused := [figure.name for figure in figures if figure.error]:
+        sys.exit(f"opxtalk solve: the solver refused {', '.join(refused)}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="opxtalk", description="Crosstalk sign-off of the sg13g2_io pads.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -164,12 +179,24 @@ def main(argv=None):
     one.add_argument("--lib", default="lib", help="where the merged libraries go (default: lib)")
     one.add_argument("--models", default="models", help="where the driver and receiver models go (default: models)")
     one.set_defaults(run=everything)
+    one = commands.add_parser("solve", help="solve the five crosstalk cases of one point on the committed models")
+    one.add_argument("--corner", default=SAMPLE_CORNER, choices=list(kit.IOVDD),
+                     help=f"a corner of the specification (default: {SAMPLE_CORNER})")
+    one.add_argument("--pad", required=True, choices=workloads.PADS, help="the driver pad of both lines")
+    one.add_argument("--workload", required=True, choices=workloads.NAMES, help="a line of the second paper")
+    one.add_argument("--scale", type=float, default=1.0, help="the line's length in units of the workload's")
+    one.add_argument("--k", type=float, default=1.0, help="defect factor of the coupling capacitance")
+    one.add_argument("--w", type=float, default=0.0, help="defect factor of the mutual conductance")
+    one.add_argument("--slew", type=float, required=True, help="c2p input slew in ns")
+    one.add_argument("--skew", type=float, default=0.0, help="the aggressor's lag in units of the victim's t_r")
+    one.add_argument("--models", default="models", help="the model files (default: models)")
+    one.set_defaults(run=solve)
 
     args = parser.parse_args(argv)
     try:
         args.run(args)
     except (kit.KitError, liberty.CharacterisationError, spice.RunError, driver.DriverError,
-            characteristic.CharacteristicError, receiver.ReceiverError) as error:
+            characteristic.CharacteristicError, receiver.ReceiverError, SolverError) as error:
         print(f"opxtalk: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,0 +1,97 @@
+"""The five cases of one point, and the solve command."""
+
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from opxtalk import characteristic, kit, receiver, sweep, workloads
+from opxtalk.solver import cases
+
+import listed
+from solver_cases import IOVDD, table
+
+CORNER = kit.corner("typ_1p2V_3p3V_25C")
+PAD = "sg13g2_IOPadOut16mA"
+
+
+def curve(state, saturation=20e-3, knee=0.5):
+    volts = np.linspace(0.0, IOVDD, 67)
+    volts = volts if state == "low" else volts[::-1]
+    depths = np.abs(volts - (0.0 if state == "low" else IOVDD))
+    return characteristic.Curve(PAD, CORNER.name, state, IOVDD, tuple(volts), tuple(saturation * np.tanh(depths / knee)))
+
+
+def own_models(loads=(0.05, 0.5, 5.0, 50.0)):
+    tables = {(PAD, edge): table(PAD, edge, 0.6e-9, 0.4e-9, 80.0, loads) for edge in ("rise", "fall")}
+    curves = {(PAD, state): curve(state) for state in ("low", "high")}
+    listening = receiver.Receiver("sg13g2_IOPadIn", CORNER.name, 111.5, 111.5, 0.584, 0.589, 0.593)
+    return sweep.Models(CORNER, tables, curves, {"sg13g2_IOPadIn": listening})
+
+
+def test_point_solves_the_five_cases():
+    figures = sweep.point(own_models(), PAD, workloads.read()["long"].line(), 2, 0, 0.2)
+    assert [figure.name for figure in figures] == [name for name, _, _ in sweep.CASES]
+    assert not [figure.error for figure in figures if figure.error]
+    delays = {figure.name: figure.delay for figure in figures if figure.glitch is None}
+    assert delays["same"] < delays["quiet"] < delays["opposite"]
+    assert figures[3].glitch.excursion > 0 > figures[4].glitch.excursion
+
+
+def test_push_out_is_opposite_less_quiet():
+    for quiet, opposite in ((1.0e-9, 1.3e-9), (1.3e-9, 1.0e-9)):
+        figures = [sweep.Figure("quiet", delay=quiet), sweep.Figure("opposite", delay=opposite)]
+        assert sweep.push_out(figures) == pytest.approx(opposite - quiet, abs=1e-18)
+    assert sweep.push_out([sweep.Figure("quiet", delay=1e-9), sweep.Figure("opposite", delay=None)]) is None
+    assert sweep.push_out([sweep.Figure("quiet", error="refused"), sweep.Figure("opposite", delay=1e-9)]) is None
+
+
+def test_skew_lags_the_aggressor_by_the_victims_ramp(monkeypatch):
+    seen, run = [], cases.run
+
+    def recording(*args, **kwargs):
+        result = run(*args, **kwargs)
+        seen.append((args[7]["aggressor"].action, args[7]["victim"].action, args[7]["aggressor"].time,
+                     result.solution.sources["victim"].t_r))
+        return result
+    monkeypatch.setattr(cases, "run", recording)
+    figures = sweep.point(own_models(), PAD, workloads.read()["long"].line(), 1, 0, 0.2, skew=0.5)
+    ramp = seen[0][3]
+    assert [(aggressor, victim, lag) for aggressor, victim, lag, _ in seen] == \
+        [("low", "rise", 0.0), ("fall", "rise", 0.5 * ramp), ("rise", "low", 0.0), ("fall", "high", 0.0)]
+
+    # the lagging line of two switching alike is pulled past 50% by its neighbour, so it takes almost no charge
+    # of its own and its C_eff falls off the table (design review row 42)
+    listed.judge("opxtalk-spec:solver:c_eff_skew", figures[1].error is None, f"same, skew 0.5: {figures[1].error}")
+
+
+def test_refused_case_keeps_its_error():
+    # the driver table ends at 0.5 pF, below the 20 mm line's load
+    figures = sweep.point(own_models(loads=(0.05, 0.5)), PAD, workloads.read()["long"].line(2.0), 4, 0, 0.2)
+    assert all("outside the table" in figure.error for figure in figures)
+    assert sweep.lines(figures)[0].startswith("quiet      refused: the load")
+    assert sweep.lines(figures)[-1] == "push-out   none, a delay is missing"
+
+
+def solve_command(*extra):
+    return subprocess.run([sys.executable, "-m", "opxtalk.cli", "solve", "--pad", PAD, "--workload", "long",
+                           "--slew", "0.2", *extra], cwd=kit.ROOT, capture_output=True, text=True)
+
+
+def test_solve_command_on_the_slow_corner():
+    done = solve_command("--corner", "slow_1p08V_3p0V_125C", "--k", "2")
+    assert done.returncode == 0, done.stderr
+    assert [line.split()[0] for line in done.stdout.splitlines()[1:]] == \
+        ["quiet", "same", "opposite", "held", "held", "push-out"]
+
+
+def test_solve_command_on_a_damaged_model_fails(tmp_path):
+    folder = tmp_path / "models"
+    shutil.copytree(kit.ROOT / "models", folder)
+    path = folder / f"drivers_{CORNER.name}.csv"
+    path.write_text("\n".join(path.read_text().splitlines()[:2] + ["sg13g2_IOPadOut16mA,rise,0.02,garbled"]) + "\n")
+    done = solve_command("--models", str(folder))
+    assert done.returncode == 1
+    assert "garbled" in done.stderr

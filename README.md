@@ -29,6 +29,7 @@ gives the run count and time of the runs that wrote `lib/` and `models/`.
 | `opxtalk drivers` | fits the driver model from the crossings, plays it back at every midpoint and writes `models/drivers_CORNER.csv`, `.sp` and `models/characteristics_CORNER.csv` |
 | `opxtalk receivers` | measures the receiver model into `models/receivers_CORNER.csv` |
 | `opxtalk merge` | merges the characterised cells of a corner into `lib/opxtalk_CORNER.lib` |
+| `opxtalk solve` | solves the five crosstalk cases of one pad pair on a workload's line with the committed models, and prints each case's delay or glitch with its C_eff and R_hold |
 | `opxtalk sample` | characterises the CI sample (sg13g2_IOPadOut16mA and sg13g2_IOPadIn at the typical corner) into `build/ci` |
 
 `opxtalk all` leaves out of `lib/` a cell whose tables still miss the arc bound between grid points after the
