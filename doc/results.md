@@ -420,7 +420,7 @@ delays by at most 0.55 ps and its glitches by at most 1.5 mV, it took 0.20 to 3.
 
 ### The solver on the committed models
 
-`tests/test_models_on_lines.py` runs the five cases of every CI point at input slews of 0.2 and 2.5 ns on the
+`tests/test_models_on_lines.py` at commit 557ed86 runs the five cases of every CI point at input slews of 0.2 and 2.5 ns on the
 committed driver, characteristic and receiver models of each corner, with the receiver's lumped C_L. Every case
 solves at the slow corner. At the typical and fast corners the same-direction case puts the switching pads' C_eff
 below 0.1 pF, where the driver tables begin, because the coupling then carries almost no current and the line's
