@@ -81,7 +81,8 @@ last 50% crossing of a victim and the peak of a glitch on that closed form.
 | `opxtalk/solver/laplace.py` | the Thevenin `Source`, poles, partial fractions and the closed-form waveform with its derivatives |
 | `opxtalk/solver/newton.py` | crossings and extremes, bracketed on a 4,000-point grid and refined by Newton-Raphson |
 | `opxtalk/solver/cases.py` | a pad pair's case: each switching pad's parameters at its effective capacitance and each quiet pad's R_hold at its glitch's depth |
-| `opxtalk/workloads.py`, `data/workloads.toml` | the two lines of the second paper's Table 1 and the CI sample |
+| `opxtalk/workloads.py`, `data/workloads.toml` | the long and local workload lines and the CI sample |
+| `opxtalk/sweep.py` | the five cases of one point on the committed models, which `opxtalk solve` prints |
 | `opxtalk/ladder.py` | the same pair as a ladder of segments for ngspice |
 
 `data/workloads.toml` is written by `python3 data/extract_workloads.py` from the text copy of Modeling and Analysis
