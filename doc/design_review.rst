@@ -135,7 +135,8 @@ the test or run that covers it. A part that does not exist yet is marked "not bu
      - serious
      - Half-height crossings are compared at every sample point and the peak time only on the long lines. The
        tables give the 1%-flat interval beside each peak time.
-     - not built yet (``opxtalk:spec:xtalk_glitch``, the xtalk bench)
+     - The solver gives both intervals (``test_glitch_half_height_and_flat_spans_of_a_decaying_step``). Their
+       comparison with playback is not built yet (``opxtalk:spec:xtalk_glitch``, the xtalk bench).
    * - 17
      - A fallback for R_sw keyed on the raw move of the crossings never switches on, because t_0 and t_r absorb
        most of the move (0.03 to 0.07 ps left of about 1 ps at 0.1 pF).

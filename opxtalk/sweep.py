@@ -82,6 +82,10 @@ def push_out(figures):
     return delays["opposite"] - delays["quiet"]
 
 
+def span(times):
+    return " to ".join("the window's edge" if time is None else f"{time * 1e12:.2f} ps" for time in times)
+
+
 def lines(figures):
     """The report of one point, a line a case."""
     out = []
@@ -94,8 +98,11 @@ def lines(figures):
         if figure.glitch is None:
             text = "no transition" if figure.delay is None else f"delay {figure.delay * 1e12:.2f} ps"
         else:
-            when = "settles" if figure.glitch.time is None else f"at {figure.glitch.time * 1e12:.2f} ps"
-            text = f"glitch {figure.glitch.excursion * 1e3:+.1f} mV {when}, offset {figure.glitch.offset * 1e3:+.2f} mV"
+            glitch = figure.glitch
+            when = "settles" if glitch.time is None else \
+                f"at {glitch.time * 1e12:.2f} ps, within 1% of it from {span(glitch.flat)}, above half from " \
+                f"{span(glitch.half)}"
+            text = f"glitch {glitch.excursion * 1e3:+.1f} mV {when}, offset {glitch.offset * 1e3:+.2f} mV"
         out.append(f"{figure.name:<10} {text}; {'; '.join(part for part in (loads, holds) if part)}")
     moved = push_out(figures)
     out.append("push-out   " + ("none, a delay is missing" if moved is None else f"{moved * 1e12:.2f} ps"))

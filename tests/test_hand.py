@@ -1,5 +1,7 @@
 """Hand calculations that the solver must meet tightly enough to catch a factor of two or a swapped sense."""
 
+import math
+
 import pytest
 
 from opxtalk import driver
@@ -75,3 +77,19 @@ def test_skew_moves_the_aggressor_alone():
         found.append(cases.glitch(result))
     assert found[1].time - found[0].time == pytest.approx(0.3e-9, abs=1e-15)
     assert found[1].excursion == pytest.approx(found[0].excursion, abs=1e-9)
+
+
+def test_glitch_half_height_and_flat_spans_of_a_decaying_step():
+    # behind 100 kohm the charge-shared step decays with R C, so it falls to half and to 99% of its peak
+    # R C ln 2 and R C ln(1/0.99) after the peak
+    c_l, held = 111.5e-15, 1e5
+    pair_line = line(LOCAL, MM, r=0.0, l=0.0)
+    drives = {"aggressor": cases.Drive("rise"), "victim": cases.Drive("low")}
+    aggressor = pad(t0=1e-9, tr=1e-12, rise=1.0)
+    result = cases.run(pair_line, 1, 0, lumped(c_l), IOVDD, V_IL, {"aggressor": aggressor, "victim": pad(hold=held)},
+                       drives)
+    glitch = cases.glitch(result)
+    decay = held * (LOCAL["c_s"] * MM + LOCAL["c_c"] * MM + c_l)
+    assert glitch.half[1] - glitch.time == pytest.approx(decay * math.log(2), rel=2e-3)
+    assert glitch.flat[1] - glitch.time == pytest.approx(decay * math.log(1 / 0.99), rel=2e-2)
+    assert 1e-9 < glitch.half[0] < glitch.flat[0] < glitch.time < glitch.flat[1] < glitch.half[1]

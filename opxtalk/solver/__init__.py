@@ -20,6 +20,8 @@ class NearEnd:
         self.final = source.v1 - source.r * current.final
 
     def thevenin(self, t, order=0):
+        if order not in (0, 1, 2):
+            raise SolverError(f"no pad voltage of order {order}")
         t = np.asarray(t, dtype=float)
         source = self.source
         if source.t_r == 0:

@@ -168,13 +168,20 @@ def run(line, k, w, receiver, iovdd, v_il, pads, drives, tau=None):
 
 # Figures of a solved case
 
+# the share of the peak within which the tables call a glitch flat
+FLAT = 0.99
+
+
 @dataclass(frozen=True)
 class Glitch:
     """A quiet victim's far-end excursion from its rail (V, signed) and its time (s), None where it only settles;
-    offset is the settled level's distance from the rail."""
+    offset is the settled level's distance from the rail. half and flat are the (before, after) times at which the
+    excursion passes half of its peak and FLAT of it, None where the glitch only settles."""
     excursion: float
     time: float
     offset: float
+    half: tuple = None
+    flat: tuple = None
 
     @property
     def height(self):
@@ -202,7 +209,11 @@ def glitch(result):
     if drives["victim"].switching:
         raise SolverError("the victim switches, so it has no glitch")
     time, value = excursion(result.solution, "victim", drives, iovdd)
-    return Glitch(value, time, result.solution.far["victim"].final - rail(drives["victim"].action, iovdd))
+    wave, level = result.solution.far["victim"], rail(drives["victim"].action, iovdd)
+    if time is None:
+        return Glitch(value, None, wave.final - level)
+    return Glitch(value, time, wave.final - level, newton.span(wave, level + value / 2, time),
+                  newton.span(wave, level + FLAT * value, time))
 
 
 def hold_from(curves):

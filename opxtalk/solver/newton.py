@@ -109,3 +109,12 @@ def extreme(wave, sense, iterations=NEWTON_ITERATIONS):
         low += (high - low) * 1e-6
     peak = refine(slope, lambda t: sense * float(wave(t, 2)), low, high, iterations)
     return peak, float(wave(peak))
+
+
+def span(wave, level, time, iterations=NEWTON_ITERATIONS):
+    """(before, after): the crossings of level nearest to time on either side, in s, or None on a side that has
+    none in the window."""
+    found = crossings(wave, level, iterations)
+    before = [t for t in found if t <= time]
+    after = [t for t in found if t > time]
+    return (before[-1] if before else None), (after[0] if after else None)
