@@ -6,50 +6,37 @@ the committed models cannot serve yet stand in signoff/pending with their figure
 
 import pytest
 
-from opxtalk import characteristic, driver, kit, receiver, workloads
-from opxtalk.solver import SolverError, cases, lumped
+from opxtalk import kit, sweep, workloads
 
 import listed
 
-CASES = (("low", "rise"), ("rise", "rise"), ("fall", "rise"), ("rise", "low"), ("fall", "high"))
 SLEWS = (0.2, 2.5)
 
 # pads that the driver model leaves out, each standing in signoff/pending by name
 LEFT_OUT = {("sg13g2_IOPadOut30mA", "fall", "fast_1p32V_3p6V_m40C")}
 
 
-def models(corner):
-    folder = kit.ROOT / "models"
-    tables = driver.read(folder / f"drivers_{corner}.csv", corner)
-    curves = characteristic.read(folder / f"characteristics_{corner}.csv", corner)
-    receivers = {one.cell: one for one in receiver.read(folder / f"receivers_{corner}.csv")}
-    return tables, curves, receivers
+def kind_of(error, pad, corner):
+    if "outside the table's" in error:
+        return "below"
+    if "effective capacitance did not settle" in error:
+        return "unsettled"
+    if any(f"has no {edge} edge of {pad}" in error for cell, edge, at in LEFT_OUT if (cell, at) == (pad, corner)):
+        return "left out"
+    return "other"
 
 
 def solve_sample(corner):
     """{kind: [text]} of the cases that failed, by the kind of failure."""
-    tables, curves, receivers = models(corner)
-    iovdd = kit.IOVDD[corner]
+    found = sweep.models(kit.corner(corner))
     lines = workloads.read()
-    failed = {"below": [], "unsettled": [], "other": []}
+    failed = {"below": [], "unsettled": [], "left out": [], "other": []}
     for point in workloads.CI_SAMPLE:
-        listening = receivers[point.pad if "InOut" in point.pad else "sg13g2_IOPadIn"]
-        hold = cases.hold_from({state: curves[point.pad, state] for state in ("low", "high")})
         for slew in SLEWS:
-            pad = cases.Pad(tables, point.pad, slew, hold)
-            for aggressor, victim in CASES:
-                if {(point.pad, edge, corner) for edge in (aggressor, victim)} & LEFT_OUT:
-                    continue
-                where = f"point {point.number} {aggressor}/{victim} at {slew:g} ns"
-                try:
-                    cases.run(point.line(lines), point.k, point.w, lumped(listening.c_l_ff * 1e-15), iovdd,
-                              listening.v_il_v, {"aggressor": pad, "victim": pad},
-                              {"aggressor": cases.Drive(aggressor), "victim": cases.Drive(victim)})
-                except driver.DriverError as error:
-                    failed["below" if "outside the table's" in str(error) else "other"].append(f"{where}: {error}")
-                except SolverError as error:
-                    kind = "unsettled" if "effective capacitance did not settle" in str(error) else "other"
-                    failed[kind].append(f"{where}: {error}")
+            for figure in sweep.point(found, point.pad, point.line(lines), point.k, point.w, slew):
+                if figure.error:
+                    failed[kind_of(figure.error, point.pad, corner)].append(
+                        f"point {point.number} {figure.name} at {slew:g} ns: {figure.error}")
     return failed
 
 
