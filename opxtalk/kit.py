@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 PDK = "ihp-sg13g2"
 LIMITS = ROOT / "signoff" / "opxtalk.limits.toml"
 NETLIST = ROOT / "build" / "netlist" / "sg13g2_io.spi"
+PENDING = ROOT / "signoff" / "pending"
 
 # iovdd of each kit corner, as the corner's name states it
 IOVDD = {"typ_1p2V_3p3V_25C": 3.3, "fast_1p32V_3p6V_m40C": 3.6, "slow_1p08V_3p0V_125C": 3.0}
@@ -72,6 +73,19 @@ class Corner:
     def model_lines(self):
         folder = models_folder()
         return "\n".join(f".lib {folder / library} {section}" for library, section in self.sections)
+
+
+def pending_row(key, path=PENDING):
+    """The reason of the row of signoff/pending under key, or None where no row has that key."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise KitError(f"cannot read the pending list {path}: {error}") from error
+    for line in lines:
+        words = line.split(None, 1)
+        if words and not line.lstrip().startswith("#") and words[0] == key:
+            return words[1].strip() if len(words) > 1 else ""
+    return None
 
 
 def corners(path=LIMITS):

@@ -2,16 +2,11 @@
 
 from opxtalk import kit
 
-PENDING = kit.ROOT / "signoff" / "pending"
 
 
 def row(key):
     """The reason of the pending row under key, or None."""
-    for line in PENDING.read_text().splitlines():
-        words = line.split(None, 1)
-        if words and not line.lstrip().startswith("#") and words[0] == key:
-            return words[1].strip() if len(words) > 1 else ""
-    return None
+    return kit.pending_row(key)
 
 
 def judge(key, ok, text):
