@@ -147,9 +147,9 @@ def r_hold(curve, depth):
     return depth / drive_at(curve, depth)
 
 
-def r_switch(curve):
-    """Chord (ohm) from the curve's rail to half swing, the switching device's R_sw where crossings cannot tell."""
-    return r_hold(curve, curve.iovdd / 2)
+def r_switch(curve, v_il):
+    """R_sw of the switching device: the chord from its rail to a depth of V_IL of the receiving pads (V)."""
+    return r_hold(curve, v_il)
 
 
 def thin(curve, pitch=PITCH):

@@ -14,6 +14,7 @@ ARCS = sorted({arc.name for cell in liberty.CELLS.values() for arc in cell.arcs}
 # CI characterises this sample afresh and compares it with its committed per-cell files in lib/sample/
 SAMPLE_CORNER = "typ_1p2V_3p3V_25C"
 SAMPLE_CELLS = ["sg13g2_IOPadOut16mA", "sg13g2_IOPadIn"]
+SAMPLE_DRIVER, SAMPLE_RECEIVER = SAMPLE_CELLS
 
 
 def _corners(names):
@@ -49,8 +50,35 @@ def characterise(args):
 
 
 def sample(args):
+    """The Liberty of the sample's cells, then the driver rows of its driver pad and the receiver row of its input
+    pad, fitted afresh from those runs into OUT/models/sample/."""
+    command = "opxtalk " + " ".join(map(shlex.quote, sys.argv[1:]))
     args.corner, args.cell, args.levels, args.arc = [SAMPLE_CORNER], SAMPLE_CELLS, liberty.LEVELS, None
     characterise(args)
+
+    corner, out = kit.corner(SAMPLE_CORNER), Path(args.out)
+    runs, folder = out / "runs", out / "models" / "sample"
+    listening = receiver.measure((SAMPLE_RECEIVER, corner, runs))
+    print(receiver.describe(listening))
+    print(receiver.save(folder / sample_file("receivers", SAMPLE_RECEIVER), [listening.receiver], command))
+
+    # V_IL comes from the committed receiver model, as `opxtalk drivers` reads it, and the row just written is
+    # compared with that model's by [[rebuilt]]
+    committed = {one.cell: one for one in receiver.read(receiver.path_of(corner.name, args.models))}
+    v_il = committed[sweep.receiving_pad(SAMPLE_DRIVER)].v_il_v
+    curves, _ = characteristic.characterise(corner, command, out / "models" / f"characteristics_{corner.name}.csv",
+                                            runs / "characteristic", cells=[SAMPLE_DRIVER])
+    crossings = driver.read_crossings(out / "lib" / corner.name / f"{SAMPLE_DRIVER}.crossings.csv")
+    tables = []
+    for edge, state in (("rise", "high"), ("fall", "low")):
+        chord = characteristic.r_switch(curves[SAMPLE_DRIVER, state], v_il)
+        tables.append(driver.fit_table(SAMPLE_DRIVER, edge, crossings, chord))
+    print(driver.write(tables, corner, folder / sample_file("drivers", SAMPLE_DRIVER), command))
+
+
+def sample_file(model, cell):
+    """The per-cell file of the CI sample that [[rebuilt]] compares, under OUT/models/sample/ and models/sample/."""
+    return f"{model}_{SAMPLE_CORNER}_{cell}.csv"
 
 
 def drivers(args):
@@ -66,7 +94,9 @@ def drivers(args):
         for one in bridges:
             print(f"{one.cell} held {one.state} at {corner.name}: bridge depth {one.predicted:.4g} V predicted, "
                   f"{one.simulated:.6g} V simulated, {100 * one.error:.3f}% off")
-        chords = {(cell, edge): characteristic.r_switch(curves[cell, state])
+        listening = {one.cell: one for one in receiver.read(receiver.path_of(corner.name, args.models))}
+        chords = {(cell, edge): characteristic.r_switch(curves[cell, state],
+                                                        listening[sweep.receiving_pad(cell)].v_il_v)
                   for cell in cells for edge, state in (("rise", "high"), ("fall", "low"))}
         lines, _ = driver.build(corner, cells, chords, Path(args.out) / "lib", args.models, Path(args.out) / "runs",
                                 command)
@@ -119,13 +149,13 @@ def everything(args):
         (folder / f"{cell}.lib").write_text(text)
         print(folder / f"{cell}.lib")
 
-    # the driver and receiver models of the same cells
+    # the receiver model first, because R_sw of the driver model is the chord to the receivers' V_IL
     chosen = args.cell or CELLS
+    if any(cell in receiver.RECEIVERS for cell in chosen):
+        receivers(args)
     args.cell = [cell for cell in chosen if cell in characteristic.CELLS]
     if args.cell:
         drivers(args)
-    if any(cell in receiver.RECEIVERS for cell in chosen):
-        receivers(args)
 
 
 def solve(args):
@@ -134,7 +164,7 @@ def solve(args):
     line = workloads.read()[args.workload].line(args.scale)
     print(f"{args.pad} pair on the {args.workload} line at {line.length * 1e3:g} mm, k = {args.k:g}, w = {args.w:g}, "
           f"c2p slew {args.slew:g} ns, skew {args.skew:g} t_r, {args.corner}; receiver "
-          f"{sweep.receiving_pad(args.pad)} as its lumped C_L")
+          f"{sweep.receiving_pad(args.pad)} as its pi")
     figures = sweep.point(found, args.pad, line, args.k, args.w, args.slew, args.skew)
     for text in sweep.lines(figures):
         print(text)
@@ -173,6 +203,7 @@ def main(argv=None):
     one.set_defaults(run=receivers)
     one = commands.add_parser("sample", help=f"characterise the CI sample, {', '.join(SAMPLE_CELLS)} at {SAMPLE_CORNER}")
     one.add_argument("--out", default="build/ci", help="the build folder (default: build/ci)")
+    one.add_argument("--models", default="models", help="the committed receiver model (default: models)")
     one.set_defaults(run=sample)
     one = with_selection(commands.add_parser("all", help="characterise every cell and corner, write lib/ and models/"))
     one.add_argument("--out", default="build", help="the build folder (default: build)")

@@ -1,14 +1,15 @@
 """Linear RC driver model of the output pads: a Thevenin ramp through R_sw, per cell, corner, edge and grid point.
 
-At each Liberty grid point t_0, t_r and R_sw are solved from the pad's 10, 50 and 90% crossings into the lumped
-load. Where the crossings cannot resolve R_sw, R_sw is the DC chord of the switching device instead. That is where
-moving R_sw by 10% leaves a residual below the crossings' measured resolution once t_0 and t_r are fitted again, and
-where the edge's shape is one that two resistances give, or none.
+R_sw is the chord of the switching device's DC output characteristic from its rail to a depth of V_IL of the
+receiving pads, and t_0 and t_r are fitted with it held, so that the model keeps the pad's 50% crossing and its
+10 to 90% time into the lumped load. Where the chord is too slow for the edge, all three come from the pad's 10, 50
+and 90% crossings instead.
 """
 
 import csv
 import functools
 import math
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -20,7 +21,6 @@ from . import kitref, liberty
 
 EDGES = ("rise", "fall")
 SHARES = (0.1, 0.5, 0.9)
-SENSITIVITY_MOVE = 0.1
 
 # the shape ratio (t90 - t50) / (t50 - t10) of an RC response to a ramp tends to this without a ramp
 EXPONENTIAL_RATIO = (math.log(10) - math.log(2)) / (math.log(2) - math.log(10 / 9))
@@ -87,8 +87,8 @@ def branch_start():
     """The shape at which the shape ratio is least, about 0.138, where it is 0.950.
 
     The ratio falls below 1 from no R to this shape and rises to EXPONENTIAL_RATIO beyond it, so a ratio between
-    0.950 and 1 has two shapes. The fit keeps to the rising branch, and there the crossings hardly tell the shape
-    near its start, which the sensitivity then shows.
+    0.950 and 1 has two shapes. The fit from the crossings keeps to the rising branch, which holds the slow edges
+    that it stands in for.
     """
     found = minimize_scalar(lambda z: shape_ratio(math.exp(z)), bounds=(math.log(0.01), math.log(1.0)),
                             method="bounded", options={"xatol": 1e-10, "maxiter": ROOT_ITERATIONS})
@@ -102,9 +102,8 @@ class Fit:
     t0: float
     tr: float
     rsw: float
-    # largest crossing error of the fit itself, and after R_sw is moved by 10% and t_0, t_r fitted again
+    # largest miss of the fit at the 10, 50 and 90% crossings
     error: float = 0.0
-    sensitivity: float = math.nan
 
 
 def progress_crossings(edge, crossings):
@@ -152,6 +151,15 @@ def _fit_at(times, load, shape):
     return Fit(t0, tr, rsw, error)
 
 
+def too_slow(times, load, rsw):
+    """True where R_sw into the load alone gives a 10 to 90% time at least as long as the edge's.
+
+    A ramp shorter than R C / largest_shape() gives the exponential's 10 to 90% time, R C ln 9, whatever its
+    duration, so no t_r can then meet the edge.
+    """
+    return times[2] - times[0] <= rsw * load * math.log(9) * (1 + 1e-12)
+
+
 def fit_held(times, load, rsw):
     """t_0 and t_r with R_sw held, so that the model meets the 50% crossing and the 10 to 90% time exactly.
 
@@ -160,12 +168,11 @@ def fit_held(times, load, rsw):
     """
     if not (math.isfinite(rsw) and rsw > 0):
         raise DriverError(f"R_sw {rsw!r} ohm is not positive")
+    if not (math.isfinite(load) and load > 0):
+        raise DriverError(f"the load {load!r} F is not positive")
     rc = rsw * load
     span = times[2] - times[0]
-
-    # a ramp shorter than R C / largest_shape() gives the exponential's 10 to 90% time, R C ln 9, whatever it is
-    shortest = rc / largest_shape()
-    if span <= rc * math.log(9) * (1 + 1e-12):
+    if too_slow(times, load, rsw):
         raise DriverError(f"R_sw of {rsw:.4g} ohm into {load * 1e12:.4g} pF is too slow for a 10 to 90% time of "
                           f"{span * 1e12:.4g} ps")
 
@@ -173,53 +180,27 @@ def fit_held(times, load, rsw):
         u = progress_times(rc / tr)
         return tr * (u[2] - u[0]) - span
 
-    tr = brentq(miss, shortest, span / 0.8, xtol=1e-18, rtol=1e-14, maxiter=ROOT_ITERATIONS)
+    # R C only widens the ramp's own 0.8 t_r, so t_r lies at or below span / 0.8. The bracket ends just above it,
+    # because where R C is a few ps the miss there rounds to just below zero.
+    tr = brentq(miss, rc / largest_shape(), span / 0.8 * (1 + 1e-6), xtol=1e-18, rtol=1e-14,
+                maxiter=ROOT_ITERATIONS)
     t0 = times[1] - tr * progress_time(SHARES[1], rc / tr)
     error = float(np.max(np.abs(_times(t0, tr, rc) - times)))
     return Fit(t0, tr, rsw, error)
 
 
-def sensitivity(times, load, fit, move=SENSITIVITY_MOVE):
-    """The largest crossing residual after R_sw is moved by move either way and t_0, t_r fitted again.
+def fit_point(edge, crossings, load, chord):
+    """(Fit, source) of one grid point from its crossings (s) by voltage level, the load (F) and the chord (ohm).
 
-    The smaller of the two directions is kept, so that R_sw counts as resolved only when both moves show. A move
-    that no t_r can follow shows without limit.
+    The chord is held wherever it is fast enough for the edge, and the crossings give all three parameters
+    elsewhere.
     """
-    left = []
-    for sign in (1, -1):
-        try:
-            left.append(fit_held(times, load, fit.rsw * (1 + sign * move)).error)
-        except DriverError:
-            left.append(math.inf)
-    return min(left)
-
-
-def two_shapes(times):
-    """True where the crossings' shape ratio is below 1.
-
-    Between 0.950 and 1 a shape on each side of branch_start() meets the crossings, and below 0.950 none does, so
-    that the crossings cannot tell R_sw whatever the sensitivity says.
-    """
-    return (times[2] - times[1]) / (times[1] - times[0]) < 1
-
-
-def fit_point(edge, crossings, load, resolution, chord):
-    """Fit of one grid point: crossings (s) by voltage level, load (F), resolution (s), chord (ohm) of the DC
-    output characteristic from the switching device's rail to half swing. Returns (Fit, source); the sensitivity
-    is NaN where the shape alone sent R_sw to the chord."""
-    if not (math.isfinite(resolution) and resolution > 0):
-        raise DriverError(f"the crossings' resolution {resolution!r} s is not positive")
-    times = progress_crossings(edge, crossings)
-    moved = math.nan
-    if not two_shapes(times):
-        exact = solve(times, load)
-        moved = sensitivity(times, load, exact)
-        if moved >= resolution:
-            return Fit(exact.t0, exact.tr, exact.rsw, exact.error, moved), "crossings"
     if not (math.isfinite(chord) and chord > 0):
-        raise DriverError(f"the DC chord {chord!r} ohm is not positive")
-    held = fit_held(times, load, chord)
-    return Fit(held.t0, held.tr, held.rsw, held.error, moved), "dc_chord"
+        raise DriverError(f"the chord {chord!r} ohm is not positive")
+    times = progress_crossings(edge, crossings)
+    if too_slow(times, load, chord):
+        return solve(times, load), "crossings"
+    return fit_held(times, load, chord), "chord"
 
 
 # Tables of one corner
@@ -235,14 +216,11 @@ class Table:
     tr: dict
     rsw: dict
     source: dict
-    sensitivity: dict
     error: dict
-    resolution: float
 
 
-COLUMNS = ("cell", "edge", "input_slew_ns", "load_pf", "t0_ns", "tr_ns", "rsw_ohm", "rsw_from", "sensitivity_ps",
-           "resolution_ps", "fit_error_ps")
-SOURCES = ("crossings", "dc_chord")
+COLUMNS = ("cell", "edge", "input_slew_ns", "load_pf", "t0_ns", "tr_ns", "rsw_ohm", "rsw_from", "fit_error_ps")
+SOURCES = ("chord", "crossings")
 
 
 def read_crossings(path):
@@ -284,43 +262,50 @@ def grid_of(crossings, edge):
     return slews, loads
 
 
-def fit_table(cell, edge, crossings, resolution, chord):
-    """Table of one cell and edge from read_crossings' result, a resolution (s) and the DC chord (ohm)."""
+def fit_table(cell, edge, crossings, chord):
+    """Table of one cell and edge from read_crossings' result and the chord (ohm) of the switching device."""
     slews, loads = grid_of(crossings, edge)
-    table = Table(cell, edge, slews, loads, {}, {}, {}, {}, {}, {}, resolution)
+    table = Table(cell, edge, slews, loads, {}, {}, {}, {}, {})
     for slew in slews:
         for load in loads:
             try:
-                fit, source = fit_point(edge, crossings[edge, slew, load], load * 1e-12, resolution, chord)
+                fit, source = fit_point(edge, crossings[edge, slew, load], load * 1e-12, chord)
             except DriverError as error:
                 raise DriverError(f"{cell} {edge} at slew {slew:g} ns, load {load:g} pF: {error}") from error
             point = (slew, load)
             table.t0[point], table.tr[point], table.rsw[point] = fit.t0, fit.tr, fit.rsw
-            table.source[point], table.sensitivity[point], table.error[point] = source, fit.sensitivity, fit.error
+            table.source[point], table.error[point] = source, fit.error
     return table
 
 
-def sensitivity_text(value):
-    """The sensitivity in ps, empty where the shape alone sent R_sw to the chord."""
-    return "" if math.isnan(value) else f"{value * 1e12:.6g}"
+def rows(tables):
+    """The rows of models/drivers_CORNER.csv of the given tables, as written."""
+    found = []
+    for table in tables:
+        for slew in table.slews:
+            for load in table.loads:
+                point = (slew, load)
+                found.append([table.cell, table.edge, f"{slew:g}", f"{load:g}", f"{table.t0[point] * 1e9:.6f}",
+                              f"{table.tr[point] * 1e9:.6f}", f"{table.rsw[point]:.6g}", table.source[point],
+                              f"{table.error[point] * 1e12:.6g}"])
+    return found
+
+
+def first_line(command, corner_name):
+    return f"# written by `{command}` (opxtalk.driver.write); driver model of {corner_name}"
 
 
 def write(tables, corner, path, command):
-    """models/drivers_CORNER.csv of the given tables."""
+    """models/drivers_CORNER.csv of the given tables, written whole under a temporary name and renamed."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w", newline="") as handle:
-        handle.write(f"# written by `{command}` (opxtalk.driver.write); driver model of {corner.name}\n")
+    partial = path.with_name(path.name + ".partial")
+    with partial.open("w", newline="") as handle:
+        handle.write(first_line(command, corner.name) + "\n")
         out = csv.writer(handle)
         out.writerow(COLUMNS)
-        for table in tables:
-            for slew in table.slews:
-                for load in table.loads:
-                    point = (slew, load)
-                    out.writerow([table.cell, table.edge, f"{slew:g}", f"{load:g}", f"{table.t0[point] * 1e9:.6f}",
-                                  f"{table.tr[point] * 1e9:.6f}", f"{table.rsw[point]:.6g}", table.source[point],
-                                  sensitivity_text(table.sensitivity[point]), f"{table.resolution * 1e12:.6g}",
-                                  f"{table.error[point] * 1e12:.6g}"])
+        out.writerows(rows(tables))
+    partial.replace(path)
     return path
 
 
@@ -335,17 +320,17 @@ def read(path, corner=None):
         raise DriverError(f"{path} does not begin with the line naming its command")
     if corner is not None and not lines[0].rstrip().endswith(f"driver model of {corner}"):
         raise DriverError(f"{path} is not the driver model of {corner}")
-    rows = list(csv.DictReader(lines[1:]))
-    if not rows or tuple(rows[0].keys()) != COLUMNS:
+    records = list(csv.DictReader(lines[1:]))
+    if not records or tuple(records[0].keys()) != COLUMNS:
         raise DriverError(f"{path}: the columns are not {', '.join(COLUMNS)}")
     tables = {}
-    for number, row in enumerate(rows, 3):
+    for number, row in enumerate(records, 3):
+        if None in row or None in row.values():
+            raise DriverError(f"{path} line {number}: the row does not have the {len(COLUMNS)} fields of the header")
         try:
             cell, edge = row["cell"], row["edge"]
             point = (float(row["input_slew_ns"]), float(row["load_pf"]))
-            values = [float(row[name]) for name in ("t0_ns", "tr_ns", "rsw_ohm", "resolution_ps", "fit_error_ps")]
-            moved = math.nan if row["sensitivity_ps"] == "" and row["rsw_from"] == "dc_chord" else \
-                float(row["sensitivity_ps"])
+            values = [float(row[name]) for name in ("t0_ns", "tr_ns", "rsw_ohm", "fit_error_ps")]
         except (TypeError, ValueError) as error:
             raise DriverError(f"{path} line {number}: garbled row {row}: {error}") from error
         liberty.cell_of(cell)
@@ -353,12 +338,11 @@ def read(path, corner=None):
             raise DriverError(f"{path} line {number}: garbled row {row}")
         if not (values[1] > 0 and values[2] > 0 and point[1] > 0):
             raise DriverError(f"{path} line {number}: t_r, R_sw and the load must be positive in {row}")
-        table = tables.setdefault((cell, edge), Table(cell, edge, [], [], {}, {}, {}, {}, {}, {}, values[3] * 1e-12))
+        table = tables.setdefault((cell, edge), Table(cell, edge, [], [], {}, {}, {}, {}, {}))
         if point in table.t0:
             raise DriverError(f"{path} line {number}: a second row for {cell} {edge} at {point}")
         table.t0[point], table.tr[point], table.rsw[point] = values[0] * 1e-9, values[1] * 1e-9, values[2]
-        table.source[point], table.sensitivity[point] = row["rsw_from"], moved * 1e-12
-        table.error[point] = values[4] * 1e-12
+        table.source[point], table.error[point] = row["rsw_from"], values[3] * 1e-12
     for (cell, edge), table in tables.items():
         keys = list(table.t0)
         table.slews, table.loads = sorted({s for s, _ in keys}), sorted({l for _, l in keys})
@@ -455,8 +439,28 @@ def library(tables, corner, command):
 def write_library(tables, corner, path, command):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(library(tables, corner, command))
+    partial = path.with_name(path.name + ".partial")
+    partial.write_text(library(tables, corner, command))
+    partial.replace(path)
     return path
+
+
+def check_library(tables, corner, path):
+    """The .sp must be the library that its table gives, under its own command, or DriverError names the line."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise DriverError(f"cannot read the driver library {path}: {error}") from error
+    match = re.match(r"\* written by `(.+?)`", text)
+    if not match:
+        raise DriverError(f"{path} does not begin with the line naming its command")
+    given, expected = text.splitlines(), library(tables.values(), corner, match[1]).splitlines()
+    for number, (line, wanted) in enumerate(zip(given, expected), 1):
+        if line != wanted:
+            raise DriverError(f"{path} line {number} is {line[:80]!r} where the table gives {wanted[:80]!r}")
+    if len(given) != len(expected):
+        raise DriverError(f"{path} has {len(given)} lines where the table gives {len(expected)}")
 
 
 def crossing_of(t0, tr, rsw, load_pf, share=0.5):
@@ -465,59 +469,20 @@ def crossing_of(t0, tr, rsw, load_pf, share=0.5):
     return t0 + tr * progress_time(share, rc / tr)
 
 
-# Resolution of the crossings
-
-RESOLUTION_STEP = liberty.TIME_STEP / 2
-
-
-def resolution_points(arc):
-    """The grid points at which the crossings' resolution is measured: the smallest load, where R_sw is hardest to
-    resolve, at the first, middle and last input slew."""
-    slews = arc.slews
-    return [(slews[0], arc.loads[0]), (slews[len(slews) // 2], arc.loads[0]), (slews[-1], arc.loads[0])]
-
-
-def change_of_crossings(coarse, fine):
-    """The largest change (s) of any 10, 50 or 90% crossing of either edge between two runs of one point."""
-    names = [f"cross{share}_{edge}" for share in (10, 50, 90) for edge in EDGES]
-    if missing := [name for name in names if name not in coarse or name not in fine]:
-        raise DriverError(f"a run of the resolution gave no {missing[0]}")
-    return max(abs(coarse[name] - fine[name]) for name in names)
-
-
-def _fine_point(job):
-    return liberty.measure_point(job, step=RESOLUTION_STEP)
-
-
-def resolution(cell_name, corner, root=None):
-    """The crossings' resolution of a cell at a corner: the largest change of a crossing between runs at the
-    Liberty step (5 ps) and at half of it on the same points."""
-    cell = liberty.cell_of(cell_name)
-    arc = cell.arc("c2p_pad")
-    points = resolution_points(arc)
-    coarse = liberty.spice.each(
-        liberty.measure_point,
-        [(cell, arc, corner, s, l, liberty.run_folder(root, corner, cell.name, arc.name, s, l)) for s, l in points],
-        f"{cell.name} {corner.name} resolution at 5 ps")
-    fine = liberty.spice.each(
-        _fine_point,
-        [(cell, arc, corner, s, l, liberty.run_folder(root, corner, cell.name, "resolution", s, l)) for s, l in points],
-        f"{cell.name} {corner.name} resolution at 2.5 ps")
-    return max(change_of_crossings(a, b) for a, b in zip(coarse, fine))
-
-
 # Playback of the model against the transistor pad
 
-# midpoints of the CI bench as (cell, slew interval, load interval): three strengths, small loads, where the two
-# edges' R_sw differ most, and the 16 mA pad's largest loads, where R_sw alone sets the delay
+# The bench's midpoints as (cell, slew interval, load interval), where -1 is the last interval: three strengths,
+# each at its largest loads, where R_sw C sets the delay and R_sw of the wrong edge shows, and once at a small load.
 CI_SAMPLE = (
-    ("sg13g2_IOPadOut4mA", 0, 0), ("sg13g2_IOPadOut4mA", 2, 3), ("sg13g2_IOPadOut4mA", 5, 5),
-    ("sg13g2_IOPadOut4mA", 6, 1),
-    ("sg13g2_IOPadOut16mA", 0, 6), ("sg13g2_IOPadOut16mA", 3, 6), ("sg13g2_IOPadOut16mA", 6, 6),
-    ("sg13g2_IOPadOut16mA", 1, 0), ("sg13g2_IOPadOut16mA", 4, 2),
-    ("sg13g2_IOPadInOut30mA", 0, 0), ("sg13g2_IOPadInOut30mA", 2, 5), ("sg13g2_IOPadInOut30mA", 3, 4),
-    ("sg13g2_IOPadInOut30mA", 6, 7),
+    ("sg13g2_IOPadOut4mA", 0, -1), ("sg13g2_IOPadOut4mA", 3, -1), ("sg13g2_IOPadOut4mA", 6, -1),
+    ("sg13g2_IOPadOut4mA", 2, 1),
+    ("sg13g2_IOPadOut16mA", 0, -1), ("sg13g2_IOPadOut16mA", 3, -1), ("sg13g2_IOPadOut16mA", 6, -1),
+    ("sg13g2_IOPadOut16mA", 4, 2),
+    ("sg13g2_IOPadInOut30mA", 0, -1), ("sg13g2_IOPadInOut30mA", 3, -1), ("sg13g2_IOPadInOut30mA", 6, -1),
+    ("sg13g2_IOPadInOut30mA", 1, 3),
 )
+
+MIDPOINT, GRID = "midpoint", "grid point"
 
 
 @dataclass(frozen=True)
@@ -528,6 +493,7 @@ class Comparison:
     load: float
     model: float
     transistor: float
+    kind: str = MIDPOINT
 
     @property
     def share(self):
@@ -536,8 +502,10 @@ class Comparison:
 
 
 def midpoint(table, i, j):
-    """(slew, load) at the centre of a table interval, as liberty.centres gives it."""
-    if not (0 <= i < len(table.slews) - 1 and 0 <= j < len(table.loads) - 1):
+    """(slew, load) at the centre of a table interval, as liberty.centres gives it; -1 is the last interval."""
+    count_i, count_j = len(table.slews) - 1, len(table.loads) - 1
+    i, j = (i + count_i if i < 0 else i), (j + count_j if j < 0 else j)
+    if not (0 <= i < count_i and 0 <= j < count_j):
         raise DriverError(f"{table.cell} has no table interval ({i}, {j})")
     return (table.slews[i] + table.slews[i + 1]) / 2, (table.loads[j] + table.loads[j + 1]) / 2
 
@@ -546,20 +514,29 @@ def edges_of(tables, cell):
     return [edge for edge in EDGES if (cell, edge) in tables]
 
 
-def playback_deck(tables, cell, corner, slew, load, library_path):
-    """(deck, names, tstop, at) of one run of the model's edges at input slew (ns) and load (pF)."""
+def playback_deck(tables, cell, corner, slew, load, library_path, kind=MIDPOINT):
+    """(deck, names, tstop, at) of one run of the model's edges at input slew (ns) and load (pF).
+
+    At a midpoint the library's opxtalk_thevenin takes the interpolated parameters, and at a grid point the
+    library's own subcircuit of that point is played, so that the run reads what the .sp holds.
+    """
     found = {edge: parameters(tables, cell, edge, slew, load) for edge in edges_of(tables, cell)}
     if not found:
         raise DriverError(f"the driver model has no edge of {cell}")
+    if kind not in (MIDPOINT, GRID):
+        raise DriverError(f"no playback of a {kind!r}")
     at = liberty.START + max(0.0, -min(t0 for t0, _, _ in found.values()))
     instances, measures, ends = [], [], []
     for edge, (t0, tr, rsw) in found.items():
-        instances += [thevenin_line(edge, f"pad_{edge}", edge, corner, t0, tr, rsw, at=f"{at:.6g}"),
-                      f"c{edge} pad_{edge} 0 {load:g}p"]
+        if kind == GRID:
+            instances.append(f"x{edge} pad_{edge} {subcircuit_name(cell, edge, slew, load)} at={at:.6g}")
+        else:
+            instances.append(thevenin_line(edge, f"pad_{edge}", edge, corner, t0, tr, rsw, at=f"{at:.6g}"))
+        instances.append(f"c{edge} pad_{edge} 0 {load:g}p")
         measures.append(f"meas tran p50_{edge} when v(pad_{edge})={corner.iovdd / 2:.6g} {edge}=1")
         ends.append(at + t0 + tr + 10 * rsw * load * 1e-12)
     tstop = max(ends)
-    title = f"driver model of {cell}, slew {slew:g} ns, load {load:g} pF, {corner.name}"
+    title = f"driver model of {cell} at the {kind} of slew {slew:g} ns and load {load:g} pF, {corner.name}"
     deck = liberty.spice.render("driver_playback.sp", title=title, library=str(library_path),
                                 instances="\n".join(instances),
                                 control=liberty.spice.control(measures, tstop, liberty.TIME_STEP))
@@ -567,60 +544,77 @@ def playback_deck(tables, cell, corner, slew, load, library_path):
 
 
 def _play(job):
-    tables, cell, corner, slew, load, library_path, folder = job
-    deck, names, tstop, at = playback_deck(tables, cell, corner, slew, load, library_path)
+    tables, cell, corner, slew, load, kind, library_path, folder = job
+    deck, names, tstop, at = playback_deck(tables, cell, corner, slew, load, library_path, kind)
     values = liberty.spice.run(folder, deck, names, tstop)
     return {name.removeprefix("p50_"): values[name] - at for name in names}
 
 
 def compare(tables, corner, points, library_path, root=None):
-    """[Comparison] of the model played back against the transistor pad at (cell, slew, load) points."""
+    """[Comparison] of the model played back against the transistor pad at (cell, slew, load, kind) points."""
     root = Path(root or liberty.spice.RUNS)
     transistor_jobs, model_jobs = [], []
-    for cell, slew, load in points:
+    for cell, slew, load, kind in points:
         arc = liberty.cell_of(cell).arc("c2p_pad")
         transistor_jobs.append((liberty.cell_of(cell), arc, corner, slew, load,
                                 liberty.run_folder(root, corner, cell, arc.name, slew, load)))
-        model_jobs.append((tables, cell, corner, slew, load, Path(library_path).resolve(),
-                           liberty.run_folder(root / "drivers", corner, cell, "model", slew, load)))
+        folder = liberty.run_folder(root / "drivers", corner, cell, "model" if kind == MIDPOINT else "grid", slew,
+                                    load)
+        model_jobs.append((tables, cell, corner, slew, load, kind, Path(library_path).resolve(), folder))
     transistors = liberty.spice.each(liberty.measure_point, transistor_jobs, f"driver pads {corner.name}")
     models = liberty.spice.each(_play, model_jobs, f"driver models {corner.name}")
     found = []
-    for (cell, slew, load), transistor, model in zip(points, transistors, models):
+    for (cell, slew, load, kind), transistor, model in zip(points, transistors, models):
         for edge in model:
-            found.append(Comparison(cell, edge, slew, load, model[edge], transistor[f"delay_{edge}"]))
+            found.append(Comparison(cell, edge, slew, load, model[edge], transistor[f"delay_{edge}"], kind))
     return found
 
 
+def missing_pads(tables, corner_name, sample=CI_SAMPLE, pending=None):
+    """[(cell, edge)] of the sample's pads whose edge the model lacks and no row of signoff/pending names."""
+    missing = []
+    for cell in dict.fromkeys(cell for cell, _, _ in sample):
+        for edge in EDGES:
+            key = f"opxtalk-spec:drivers:{cell}/{edge}/{corner_name}"
+            if (cell, edge) not in tables and not liberty.kit.pending_row(key, pending or liberty.kit.PENDING):
+                missing.append((cell, edge))
+    return missing
+
+
 def sample_points(tables, sample=CI_SAMPLE):
-    """[(cell, slew, load)] of the sample's midpoints whose cell the model holds; a left-out cell's are dropped."""
-    points = []
+    """[(cell, slew, load, kind)] of the sample's midpoints, and the first grid point of each of its pads, whose
+    cell the model holds; a left-out cell's points are dropped."""
+    points, grid = [], []
     for cell, i, j in sample:
         if edges := edges_of(tables, cell):
-            points.append((cell, *midpoint(tables[cell, edges[0]], i, j)))
-    return points
+            table = tables[cell, edges[0]]
+            points.append((cell, *midpoint(table, i, j), MIDPOINT))
+            if (cell, table.slews[0], table.loads[0], GRID) not in grid:
+                grid.append((cell, table.slews[0], table.loads[0], GRID))
+    return points + grid
 
 
 def every_midpoint(tables):
     points = []
     for cell in dict.fromkeys(cell for cell, _ in tables):
         table = tables[cell, edges_of(tables, cell)[0]]
-        points += [(cell, *midpoint(table, i, j)) for i in range(len(table.slews) - 1)
+        points += [(cell, *midpoint(table, i, j), MIDPOINT) for i in range(len(table.slews) - 1)
                    for j in range(len(table.loads) - 1)]
     return points
 
 
 def report(comparisons, corner):
     """The bench's lines: the figures first, then a line a comparison."""
-    if not comparisons:
+    if not [one for one in comparisons if one.kind == MIDPOINT]:
         raise DriverError(f"no midpoint was compared at {corner}")
     worst = max(comparisons, key=lambda one: one.share)
-    points = len({(one.cell, one.slew, one.load) for one in comparisons})
+    points = len({(one.cell, one.slew, one.load) for one in comparisons if one.kind == MIDPOINT})
     lines = [f"delay_error_of_bound_pct = {100 * worst.share:.4g}", f"points = {points}",
-             f"worst {worst.cell} {worst.edge} at {worst.slew:g} ns, {worst.load:g} pF, {corner}"]
+             f"worst {worst.cell} {worst.edge} at the {worst.kind} {worst.slew:g} ns, {worst.load:g} pF, {corner}"]
     for one in comparisons:
-        lines.append(f"{one.cell} {one.edge} at {one.slew:g} ns, {one.load:g} pF: model {one.model * 1e9:.5g} ns, "
-                     f"transistor pad {one.transistor * 1e9:.5g} ns, {100 * one.share:.1f}% of the bound")
+        lines.append(f"{one.cell} {one.edge} at the {one.kind} {one.slew:g} ns, {one.load:g} pF: model "
+                     f"{one.model * 1e9:.5g} ns, transistor pad {one.transistor * 1e9:.5g} ns, "
+                     f"{100 * one.share:.1f}% of the bound")
     return lines
 
 
@@ -630,11 +624,11 @@ def index(tables):
     return {(table.cell, table.edge): table for table in tables}
 
 
-def chord_places(table):
-    """Where the DC chord stood in: whole load columns, then single points."""
-    chords = {point for point in table.rsw if table.source[point] == "dc_chord"}
-    columns = [load for load in table.loads if all((slew, load) in chords for slew in table.slews)]
-    single = sorted(point for point in chords if point[1] not in columns)
+def crossing_places(table):
+    """Where the crossings stood in for the chord: whole load columns, then single points."""
+    found = {point for point in table.rsw if table.source[point] == "crossings"}
+    columns = [load for load in table.loads if all((slew, load) in found for slew in table.slews)]
+    single = sorted(point for point in found if point[1] not in columns)
     words = []
     if columns:
         words.append(f"every slew at {', '.join(f'{load:g}' for load in columns)} pF")
@@ -642,32 +636,35 @@ def chord_places(table):
     return "; ".join(words) or "nowhere"
 
 
-def switch_overs(table):
-    """[(step, point, neighbour)] of neighbouring grid points whose R_sw comes from different sources, where step
-    is the change of R_sw over the smaller of the two."""
-    found = []
-    for i, slew in enumerate(table.slews):
-        for j, load in enumerate(table.loads):
-            for a, b in ((i + 1, j), (i, j + 1)):
-                if a < len(table.slews) and b < len(table.loads):
-                    point, neighbour = (slew, load), (table.slews[a], table.loads[b])
-                    if table.source[point] != table.source[neighbour]:
-                        low, high = sorted((table.rsw[point], table.rsw[neighbour]))
-                        found.append(((high - low) / low, point, neighbour))
-    return found
+def mixed(table, slew, load):
+    """True where the corners of the table interval centred on (slew, load) take R_sw from different sources."""
+    i, _ = interval(table.slews, slew, "input slew")
+    j, _ = interval(table.loads, load, "load")
+    return len({table.source[table.slews[a], table.loads[b]] for a in (i, i + 1) for b in (j, j + 1)}) > 1
 
 
-def summary(table, share):
-    """One line of a fitted table: ranges of its parameters, where the chord stood in, and its worst midpoint."""
+def switch_over(comparisons, tables):
+    """{(cell, edge): worst Comparison} among the midpoints whose interval mixes the two sources of R_sw."""
+    worst = {}
+    for one in comparisons:
+        key = (one.cell, one.edge)
+        if one.kind == MIDPOINT and mixed(tables[key], one.slew, one.load):
+            if key not in worst or one.share > worst[key].share:
+                worst[key] = one
+    return worst
+
+
+def summary(table, share, chord, across):
+    """One line of a fitted table: its parameters' ranges, where the crossings stood in, its worst midpoint and
+    its worst midpoint across a change of source (a Comparison or None)."""
     def span(values, scale):
         return f"{min(values.values()) * scale:.4g} to {max(values.values()) * scale:.4g}"
 
-    steps = switch_overs(table)
-    step = f"{100 * max(steps)[0]:.0f}%" if steps else "none"
-    return (f"{table.cell} {table.edge}: t_0 {span(table.t0, 1e9)} ns, t_r {span(table.tr, 1e9)} ns, R_sw "
-            f"{span(table.rsw, 1)} ohm, resolution {table.resolution * 1e12:.3g} ps, DC chord at "
-            f"{chord_places(table)}, largest step at a switch-over {step}, worst midpoint {100 * share:.1f}% "
-            "of the bound")
+    change = (f"{100 * across.share:.1f}% of the bound at {across.slew:g} ns, {across.load:g} pF" if across
+              else "no such midpoint")
+    return (f"{table.cell} {table.edge}: chord {chord:.4g} ohm, t_0 {span(table.t0, 1e9)} ns, t_r "
+            f"{span(table.tr, 1e9)} ns, R_sw {span(table.rsw, 1)} ohm, crossings at {crossing_places(table)}, "
+            f"worst midpoint {100 * share:.1f}% of the bound, across a change of source {change}")
 
 
 def worst_by_edge(comparisons):
@@ -684,8 +681,7 @@ def build(corner, cells, chords, source, models, runs, command):
     tables = []
     for cell in cells:
         crossings = read_crossings(Path(source) / corner.name / f"{cell}.crossings.csv")
-        found = resolution(cell, corner, runs)
-        tables += [fit_table(cell, edge, crossings, found, chords[cell, edge]) for edge in EDGES]
+        tables += [fit_table(cell, edge, crossings, chords[cell, edge]) for edge in EDGES]
 
     # Every midpoint is played against trial files before anything is written to models/. The tables are those
     # read back from the trial file, so that the playback and the committed files give the same figures.
@@ -708,7 +704,9 @@ def build(corner, cells, chords, source, models, runs, command):
         # no file rather than an old one, so that the bench of this corner fails
         table_path.unlink(missing_ok=True)
         library_path.unlink(missing_ok=True)
-    lines = [summary(table, worst[table.cell, table.edge]) for table in tables]
+    across = switch_over(comparisons, index(tables))
+    lines = [summary(table, worst[key], chords[key], across.get(key))
+             for table in tables for key in [(table.cell, table.edge)]]
     lines += [f"left out: {cell} {edge} at {corner.name}, worst midpoint {100 * share:.1f}% of the bound"
               for cell, edge, share in left]
     return lines, left
@@ -729,7 +727,13 @@ def main(argv=None):
         corner = kitref.bench_corner(args)
         table_path, library_path = model_paths(corner, args.models)
         tables = read(table_path, corner.name)
-        points = every_midpoint(tables) if args.every else sample_points(tables)
+        check_library(tables, corner, library_path)
+        if missing := missing_pads(tables, corner.name):
+            raise DriverError(f"the model files of {corner.name} lack {', '.join(' '.join(pair) for pair in missing)} "
+                              "of the bench's sample, and no row of signoff/pending names them")
+        points = sample_points(tables)
+        if args.every:
+            points = every_midpoint(tables) + [point for point in points if point[3] == GRID]
         liberty.kit.write_netlist()
         for line in report(compare(tables, corner, points, library_path), corner.name):
             print(line)

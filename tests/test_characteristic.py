@@ -68,10 +68,10 @@ def test_chord_is_depth_over_current_and_not_the_slope():
     assert abs(slope / chord_of_pulled(0.58) - 1) > 0.09
 
 
-def test_r_switch_is_the_chord_to_half_swing():
+def test_r_switch_is_the_chord_to_v_il():
     for state in ch.STATES:
-        assert ch.r_switch(synthetic(state)) == pytest.approx(chord_of_pulled(1.65), rel=1e-12)
-    assert ch.r_switch(synthetic(iovdd=3.6, corner=FAST)) == pytest.approx(chord_of_pulled(1.8), rel=1e-12)
+        assert ch.r_switch(synthetic(state), 0.6) == pytest.approx(chord_of_pulled(0.6), rel=1e-12)
+    assert ch.r_switch(synthetic(iovdd=3.6, corner=FAST), 0.65) == pytest.approx(chord_of_pulled(0.65), rel=1e-12)
 
 
 @pytest.mark.parametrize("depth", [0, 0.0, -1e-9, -0.4, IOVDD + 1e-9, 4.0, math.nan, math.inf, -math.inf])
@@ -101,7 +101,7 @@ def test_curve_that_falls_is_refused_from_the_point_that_falls():
         with pytest.raises(ch.CharacteristicError, match="does not increase"):
             ch.r_hold(curve, depth)
     with pytest.raises(ch.CharacteristicError, match="does not increase"):
-        ch.r_switch(curve)
+        ch.r_switch(curve, 1.65)
 
 
 def test_flat_curve_is_refused():
@@ -111,9 +111,9 @@ def test_flat_curve_is_refused():
         ch.r_hold(curve, 0.45)
 
 
-def test_curve_that_falls_beyond_half_swing_still_gives_r_switch():
-    curve = synthetic(changes={40: pulled(1.95) * 0.9})
-    assert ch.r_switch(curve) == pytest.approx(chord_of_pulled(1.65), rel=1e-12)
+def test_curve_that_falls_beyond_v_il_still_gives_r_switch():
+    curve = synthetic(changes={13: pulled(0.65) * 0.9})
+    assert ch.r_switch(curve, 0.6) == pytest.approx(chord_of_pulled(0.6), rel=1e-12)
 
 
 @pytest.mark.parametrize("value", [0.0, -1e-6, -1e-3])

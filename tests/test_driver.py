@@ -1,4 +1,4 @@
-"""The driver fit, its sensitivity to R_sw, the tables' interpolation, files and the playback bench."""
+"""The driver fit with R_sw held at the chord, the tables' interpolation, files and the playback bench."""
 
 import math
 import re
@@ -107,108 +107,70 @@ def test_load_must_be_positive(load):
         driver.solve(np.array([1e-9, 2e-9, 3.5e-9]), load)
 
 
-# Sensitivity against the resolution
+# The chord held, and the crossings where it is too slow
 
-# a 4 mA pad's rising edge into 0.1 pF as the fit found it, and a 16 mA pad's of design review row 12, whose R C
-# lies far below t_r
-SMALL = (0.745e-9, 0.183e-9, 1009.0, 0.1e-12)
+# a 16 mA pad's edge of design review row 12, whose R C lies far below t_r, and a current-limited edge into a
+# large load, which is faster than its chord and the load give
 RAMP_LED = (0.75e-9, 0.3e-9, 160.0, 0.1e-12)
+LIMITED = (0.5e-9, 9e-9, 120.0, 20e-12)
 
 
-def test_sensitivity_is_what_is_left_after_refitting():
-    t0, tr, rsw, load = SMALL
-    times = driver.progress_crossings("rise", crossings_of(*SMALL))
-    fit = driver.solve(times, load)
-    left = driver.sensitivity(times, load, fit)
+def test_held_fit_keeps_the_50_percent_crossing_and_the_10_to_90_time():
+    t0, tr, rsw, load = RAMP_LED
+    times = driver.progress_crossings("rise", crossings_of(*RAMP_LED))
+    for held_at in (0.5 * rsw, rsw, 2 * rsw):
+        held = driver.fit_held(times, load, held_at)
+        assert driver.crossing_of(held.t0, held.tr, held.rsw, load * 1e12) == pytest.approx(times[1], abs=1e-17)
+        spans = [driver.crossing_of(held.t0, held.tr, held.rsw, load * 1e12, share) for share in (0.1, 0.9)]
+        assert spans[1] - spans[0] == pytest.approx(times[2] - times[0], abs=1e-17)
 
-    # t_0 and t_r absorb part of the raw move, and the held fit keeps the 50% crossing and 10 to 90% time
-    raw = np.max(np.abs(driver.progress_crossings("rise", crossings_of(t0, tr, 1.1 * rsw, load)) - times))
-    assert 0 < left < raw
-    held = driver.fit_held(times, load, 0.9 * rsw)
-    assert driver.crossing_of(held.t0, held.tr, held.rsw, load * 1e12) == pytest.approx(times[1], abs=1e-17)
-    spans = [driver.crossing_of(held.t0, held.tr, held.rsw, load * 1e12, share) for share in (0.1, 0.9)]
-    assert spans[1] - spans[0] == pytest.approx(times[2] - times[0], abs=1e-17)
+    # the fit's error is its largest miss of the three crossings with R held
+    held = driver.fit_held(times, load, 2 * rsw)
+    misses = [abs(driver.crossing_of(held.t0, held.tr, held.rsw, load * 1e12, share) - time)
+              for share, time in zip(driver.SHARES, times)]
+    assert held.error == pytest.approx(max(misses), rel=1e-9) and held.error > 1e-13
 
 
-def test_a_ramp_led_edge_has_two_fits_and_takes_the_chord():
+def test_held_fit_of_an_edge_far_slower_than_its_r_c():
+    """A 30 mA pad falling into 0.1 pF, where R C is 3.4 ps under a 1.14 ns ramp."""
+    times = driver.progress_crossings("fall", crossings_of(1e-9, 1.14e-9, 34.0, 0.1e-12, "fall"))
+    held = driver.fit_held(times, 0.1e-12, 34.0)
+    assert (held.t0, held.tr) == (pytest.approx(1e-9, abs=1e-16), pytest.approx(1.14e-9, rel=1e-9))
+
+
+def test_a_ramp_led_edge_holds_its_chord_where_the_crossings_would_give_another_r():
     t0, tr, rsw, load = RAMP_LED
     times = crossings_of(*RAMP_LED)
-    ordered = driver.progress_crossings("rise", times)
-    assert driver.two_shapes(ordered)
 
-    # the branch the fit keeps meets the crossings exactly with another R
-    other = driver.solve(ordered, load)
+    # the branch that the crossings fit keeps meets them exactly with another R
+    other = driver.solve(driver.progress_crossings("rise", times), load)
     assert other.error < 1e-16 and other.rsw > 3 * rsw
 
-    # a raw move of about 1 ps at 0.1 pF leaves far less once t_0 and t_r are fitted again
-    raw = np.max(np.abs(driver.progress_crossings("rise", crossings_of(t0, tr, 1.1 * rsw, load)) - ordered))
-    held = driver.fit_held(ordered, load, 1.1 * rsw)
-    assert held.error < raw / 10
-
-    fit, source = driver.fit_point("rise", times, load, 1e-18, chord=rsw)
-    assert source == "dc_chord"
+    fit, source = driver.fit_point("rise", times, load, chord=rsw)
+    assert source == "chord"
     assert fit.rsw == rsw and fit.error < 1e-15
     assert (fit.t0, fit.tr) == (pytest.approx(t0, abs=1e-16), pytest.approx(tr, rel=1e-9))
 
 
-def small_sensitivity():
-    """(crossings, load, sensitivity) of the small-load case."""
-    times, load = crossings_of(*SMALL), SMALL[3]
-    ordered = driver.progress_crossings("rise", times)
-    return times, load, driver.sensitivity(ordered, load, driver.solve(ordered, load))
+@pytest.mark.parametrize("edge", driver.EDGES)
+def test_crossings_stand_in_just_past_the_chord_that_is_too_slow(edge):
+    t0, tr, rsw, load = LIMITED
+    times = crossings_of(*LIMITED, edge=edge)
+    span = max(times) - min(times)
+    limit = span / (load * math.log(9))
 
-
-def test_resolved_r_is_kept_just_above_the_resolution():
-    times, load, left = small_sensitivity()
-    fit, source = driver.fit_point("rise", times, load, left * 0.99, chord=400.0)
+    held, source = driver.fit_point(edge, times, load, chord=limit * 0.999)
+    assert source == "chord" and held.rsw == limit * 0.999
+    exact, source = driver.fit_point(edge, times, load, chord=limit * 1.001)
     assert source == "crossings"
-    assert fit.rsw == pytest.approx(SMALL[2], rel=1e-8)
-    assert fit.sensitivity == pytest.approx(left)
-
-
-def test_chord_stands_in_just_below_the_resolution():
-    times, load, left = small_sensitivity()
-    fit, source = driver.fit_point("rise", times, load, left * 1.01, chord=400.0)
-    assert source == "dc_chord"
-    assert fit.rsw == 400.0
-
-    # the fit's error is its largest miss of the three crossings with R held
-    misses = [abs(driver.crossing_of(fit.t0, fit.tr, fit.rsw, load * 1e12, share) - time)
-              for share, time in zip(driver.SHARES, times)]
-    assert fit.error == pytest.approx(max(misses), rel=1e-9) and fit.error > 1e-12
-
-
-@pytest.mark.parametrize("resolution", [0.0, -1e-12, math.nan])
-def test_resolution_must_be_positive(resolution):
-    with pytest.raises(driver.DriverError, match="resolution"):
-        driver.fit_point("rise", crossings_of(*SMALL), SMALL[3], resolution, chord=400.0)
+    assert (exact.t0, exact.tr, exact.rsw) == (pytest.approx(t0, abs=1e-16), pytest.approx(tr, rel=1e-8),
+                                               pytest.approx(rsw, rel=1e-8))
 
 
 @pytest.mark.parametrize("chord", [0.0, -5.0, math.nan])
-def test_chord_must_be_positive_where_it_stands_in(chord):
+def test_chord_must_be_positive(chord):
     with pytest.raises(driver.DriverError, match="chord"):
-        driver.fit_point("rise", crossings_of(*SMALL), SMALL[3], 1.0, chord=chord)
-
-
-def test_the_smaller_move_decides_in_either_order(monkeypatch):
-    times = driver.progress_crossings("rise", crossings_of(*SMALL))
-    fit = driver.solve(times, SMALL[3])
-    for errors in ((3e-12, 1e-12), (1e-12, 3e-12)):
-        found = iter(errors)
-        monkeypatch.setattr(driver, "fit_held", lambda *args: driver.Fit(0, 1, 1, next(found)))
-        assert driver.sensitivity(times, SMALL[3], fit) == 1e-12
-
-
-def test_change_of_crossings_is_the_largest_in_either_order():
-    names = [f"cross{share}_{edge}" for share in (10, 50, 90) for edge in driver.EDGES]
-    coarse = {name: 1e-9 for name in names}
-    for name in (names[0], names[-1]):
-        fine = dict(coarse) | {name: 1e-9 + 3e-14}
-        fine[names[2]] = 1e-9 - 1e-14
-        assert driver.change_of_crossings(coarse, fine) == pytest.approx(3e-14)
-        assert driver.change_of_crossings(fine, coarse) == pytest.approx(3e-14)
-    with pytest.raises(driver.DriverError, match="cross90_fall"):
-        driver.change_of_crossings(coarse, {name: 1e-9 for name in names[:-1]})
+        driver.fit_point("rise", crossings_of(*RAMP_LED), RAMP_LED[3], chord=chord)
 
 
 # Tables and their interpolation
@@ -224,8 +186,8 @@ def surface(slew, load):
 def table_of(values, edge="rise", cell=CELL):
     grid = {(s, l): values(s, l) for s in SLEWS for l in LOADS}
     return driver.Table(cell, edge, SLEWS, LOADS, {p: v * 1e-12 for p, v in grid.items()},
-                        {p: v * 2e-12 for p, v in grid.items()}, dict(grid), {p: "crossings" for p in grid},
-                        {p: 1e-12 for p in grid}, {p: 0.0 for p in grid}, 1e-13)
+                        {p: v * 2e-12 for p, v in grid.items()}, dict(grid), {p: "chord" for p in grid},
+                        {p: 0.0 for p in grid})
 
 
 def by_hand(slew, load):
@@ -285,7 +247,8 @@ def garble(text, old, new):
 @pytest.mark.parametrize("change", [
     lambda text: garble(text, "# written by", "# made by"),
     lambda text: garble(text, "rsw_ohm", "r_ohm"),
-    lambda text: garble(text, ",crossings,", ",guess,"),
+    lambda text: garble(text, ",chord,", ",guess,"),
+    lambda text: garble(text, ",chord,", ",chord"),
     lambda text: garble(text, f"{CELL},rise,0.1,0.5,", f"{CELL},rise,0.1,0.5x,"),
     lambda text: garble(text, f"{CELL},rise,0.1,0.5,", "nokit_pad,rise,0.1,0.5,"),
     lambda text: "\n".join(line for line in text.splitlines() if not line.startswith(f"{CELL},fall,1,10,")),
@@ -355,28 +318,138 @@ def test_report_gives_the_worst_in_either_order_and_counts_midpoints():
 
 def empty_tables(cells):
     return {(cell, edge): driver.Table(cell, edge, list(driver.liberty.C2P_SLEWS),
-                                       list(driver.liberty.cell_of(cell).arc("c2p_pad").loads),
-                                       {}, {}, {}, {}, {}, {}, 1e-13)
+                                       list(driver.liberty.cell_of(cell).arc("c2p_pad").loads), {}, {}, {}, {}, {})
             for cell in cells for edge in driver.EDGES}
 
 
-def test_ci_sample_spreads_over_three_strengths_with_the_16ma_pad_largest_loads():
+def test_ci_sample_spreads_over_three_strengths_at_their_largest_loads():
     cells = {cell for cell, _, _ in driver.CI_SAMPLE}
     assert {cell.rsplit("Out", 1)[1] for cell in cells} == {"4mA", "16mA", "30mA"}
     points = driver.sample_points(empty_tables(cells))
-    assert len(points) == len(driver.CI_SAMPLE)
+    midpoints = [point for point in points if point[3] == driver.MIDPOINT]
+    assert len(midpoints) == len(driver.CI_SAMPLE)
     for cell in cells:
-        assert sum(point[0] == cell for point in points) >= 4
-    assert (CELL, 0.035, 15.0) in [(cell, round(slew, 9), load) for cell, slew, load in points]
+        largest = liberty.cell_of(cell).arc("c2p_pad").loads[-2:]
+        mine = [load for name, _, load, _ in midpoints if name == cell]
+        assert len(mine) >= 4 and mine.count(sum(largest) / 2) >= 3
+
+    # one grid point of each pad plays the library's own subcircuit of that point
+    grid = [(cell, slew, load) for cell, slew, load, kind in points if kind == driver.GRID]
+    assert sorted(grid) == sorted((cell, 0.02, 0.1) for cell in cells)
 
 
 def test_left_out_pad_drops_its_points_without_replacement():
     cells = {cell for cell, _, _ in driver.CI_SAMPLE} - {CELL}
     points = driver.sample_points(empty_tables(cells))
-    assert len(points) == sum(cell != CELL for cell, _, _ in driver.CI_SAMPLE)
-    assert all(cell != CELL for cell, _, _ in points)
+    midpoints = [point for point in points if point[3] == driver.MIDPOINT]
+    assert len(midpoints) == sum(cell != CELL for cell, _, _ in driver.CI_SAMPLE)
+    assert all(cell != CELL for cell, _, _, _ in points)
     with pytest.raises(driver.DriverError, match="interval"):
         driver.midpoint(table_of(surface), 2, 0)
+
+
+def test_last_interval_is_minus_one_on_both_axes():
+    assert driver.midpoint(table_of(surface), -1, -1) == (0.7, 6.0)
+    assert driver.midpoint(table_of(surface), 0, -1) == (0.25, 6.0)
+    with pytest.raises(driver.DriverError, match="interval"):
+        driver.midpoint(table_of(surface), -3, 0)
+
+
+def test_missing_sample_pad_fails_unless_a_pending_row_names_it(tmp_path):
+    cells = [cell for cell, _, _ in driver.CI_SAMPLE]
+    tables = empty_tables(dict.fromkeys(cells))
+    pending = tmp_path / "pending"
+    pending.write_text("# open items\n")
+    assert driver.missing_pads(tables, CORNER.name, pending=pending) == []
+
+    del tables[cells[-1], "fall"]
+    assert driver.missing_pads(tables, CORNER.name, pending=pending) == [(cells[-1], "fall")]
+    pending.write_text(f"opxtalk-spec:drivers:{cells[-1]}/fall/slow_1p08V_3p0V_125C  another corner\n")
+    assert driver.missing_pads(tables, CORNER.name, pending=pending) == [(cells[-1], "fall")]
+    pending.write_text(f"opxtalk-spec:drivers:{cells[-1]}/fall/{CORNER.name}  misses by 120% of the bound\n")
+    assert driver.missing_pads(tables, CORNER.name, pending=pending) == []
+    with pytest.raises(kit.KitError, match="pending"):
+        driver.missing_pads(tables, CORNER.name, pending=tmp_path / "none")
+
+
+def model_files(tmp_path, tables):
+    table_path = driver.write(tables, CORNER, tmp_path / f"drivers_{CORNER.name}.csv", "opxtalk drivers")
+    library_path = driver.write_library(tables, CORNER, tmp_path / f"drivers_{CORNER.name}.sp", "opxtalk drivers")
+    return table_path, library_path
+
+
+def test_library_must_be_the_one_its_table_gives(tmp_path):
+    tables = [table_of(surface, "rise"), table_of(lambda s, l: surface(s, l) / 2, "fall")]
+    table_path, library_path = model_files(tmp_path, tables)
+    found = driver.read(table_path, CORNER.name)
+    driver.check_library(found, CORNER, library_path)
+
+    text = library_path.read_text()
+    lines = text.splitlines(keepends=True)
+    for damaged, match in (("".join(lines[:len(lines) // 2]), "lines where"), (text[:len(text) // 2], "where the table"),
+                           (text.replace("rsw=", "rsw=1", 1), "where the table"), ("", "naming its command")):
+        library_path.write_text(damaged)
+        with pytest.raises(driver.DriverError, match=match):
+            driver.check_library(found, CORNER, library_path)
+    with pytest.raises(driver.DriverError, match="cannot read"):
+        driver.check_library(found, CORNER, tmp_path / "none.sp")
+
+
+def bench_files(tmp_path, cut=None):
+    """Model files of the bench's three pads in tmp_path; cut keeps only the rows before the second pad."""
+    tables = []
+    for cell in dict.fromkeys(cell for cell, _, _ in driver.CI_SAMPLE):
+        for edge in driver.EDGES:
+            table = table_of(surface, edge, cell)
+            table.slews = list(driver.liberty.C2P_SLEWS)
+            table.loads = list(liberty.cell_of(cell).arc("c2p_pad").loads)
+            points = [(s, l) for s in table.slews for l in table.loads]
+            table.t0, table.tr = {p: 1e-9 for p in points}, {p: 0.5e-9 for p in points}
+            table.rsw, table.source = {p: 100.0 for p in points}, {p: "chord" for p in points}
+            table.error = {p: 0.0 for p in points}
+            tables.append(table)
+    table_path, library_path = model_files(tmp_path, tables)
+    if cut == "csv":
+        lines = table_path.read_text().splitlines(keepends=True)
+        second = next(n for n, line in enumerate(lines) if line.startswith(driver.CI_SAMPLE[4][0]))
+        table_path.write_text("".join(lines[:second]))
+    elif cut == "sp":
+        lines = library_path.read_text().splitlines(keepends=True)
+        library_path.write_text("".join(lines[:len(lines) * 2 // 3]))
+    return table_path, library_path
+
+
+@pytest.mark.parametrize("cut", ["csv", "sp", "csv and sp"])
+def test_bench_fails_on_model_files_cut_short(tmp_path, monkeypatch, capsys, cut):
+    table_path, library_path = bench_files(tmp_path, cut="csv" if cut.startswith("csv") else "sp")
+    if cut == "csv and sp":
+        # the library written again from the cut table, so that only the missing pads are left to fail
+        driver.write_library(driver.read(table_path, CORNER.name).values(), CORNER, library_path, "opxtalk drivers")
+    played = []
+    monkeypatch.setattr(driver, "compare", lambda *args, **kwargs: played.append(args) or [])
+    monkeypatch.setattr(kit, "write_netlist", lambda: None)
+    assert driver.main(["--corner", CORNER.name, "--models", str(tmp_path)]) == 1
+    assert played == []
+    error = capsys.readouterr().err
+    # a table cut short no longer gives the whole library, and once the library follows it, the pads are missing
+    expected = {"csv": "where the table gives", "sp": "lines where", "csv and sp": "no row of signoff/pending"}
+    assert expected[cut] in error
+
+
+def test_bench_runs_whole_model_files(tmp_path, monkeypatch, capsys):
+    bench_files(tmp_path)
+    played = []
+
+    def compare(tables, corner, points, library_path, root=None):
+        played.extend(points)
+        return [driver.Comparison(cell, "rise", slew, load, 1.01e-9, 1e-9, kind) for cell, slew, load, kind in points]
+
+    monkeypatch.setattr(driver, "compare", compare)
+    monkeypatch.setattr(kit, "write_netlist", lambda: None)
+    assert driver.main(["--corner", CORNER.name, "--models", str(tmp_path)]) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert out[:2] == ["delay_error_of_bound_pct = 20", f"points = {len(driver.CI_SAMPLE)}"]
+    assert len(played) == len(driver.CI_SAMPLE) + 3
 
 
 def test_subcircuit_played_in_ngspice_meets_the_closed_form(tmp_path):
@@ -398,6 +471,15 @@ def test_subcircuit_played_in_ngspice_meets_the_closed_form(tmp_path):
         expected = driver.crossing_of(*driver.parameters(tables, CELL, edge, slew, load), load)
         assert values[f"p50_{edge}"] - at == pytest.approx(expected, abs=0.1e-12)
 
+    # at a grid point, the library's own subcircuit of that point
+    slew, load = SLEWS[1], LOADS[2]
+    deck, names, tstop, at = driver.playback_deck(tables, CELL, CORNER, slew, load, path, driver.GRID)
+    assert "opxtalk_thevenin" not in deck.split(".include", 1)[1]
+    values = spice.run(tmp_path / "grid", deck, names, tstop)
+    for edge in driver.EDGES:
+        expected = driver.crossing_of(*driver.parameters(tables, CELL, edge, slew, load), load)
+        assert values[f"p50_{edge}"] - at == pytest.approx(expected, abs=0.1e-12)
+
 
 def test_held_r_too_slow_for_the_edge_fails_just_past_the_limit():
     load, span = 1e-12, 500e-12
@@ -411,15 +493,6 @@ def test_held_r_too_slow_for_the_edge_fails_just_past_the_limit():
             driver.fit_held(times, load, rsw)
 
 
-def test_a_move_that_no_ramp_can_follow_counts_as_resolved():
-    # R C near the largest shape: 10% more R is slower than the edge, 10% less leaves a residual
-    times = driver.progress_crossings("rise", crossings_of(0.5e-9, 0.2e-9, 4000.0, 0.2e-12))
-    fit = driver.solve(times, 0.2e-12)
-    with pytest.raises(driver.DriverError):
-        driver.fit_held(times, 0.2e-12, fit.rsw * 1.1)
-    assert 0 < driver.sensitivity(times, 0.2e-12, fit) < math.inf
-
-
 def test_worst_by_edge_in_either_order():
     low = driver.Comparison(CELL, "rise", 0.3, 1.0, 1.00e-9, 1.0e-9)
     high = driver.Comparison(CELL, "rise", 0.6, 3.0, 1.06e-9, 1.0e-9)
@@ -429,17 +502,20 @@ def test_worst_by_edge_in_either_order():
         assert worst[CELL, "rise"] == pytest.approx(1.2) and worst[CELL, "fall"] == pytest.approx(0.4)
 
 
-def test_switch_overs_are_found_along_both_axes_in_either_order():
+def test_switch_over_takes_the_worst_midpoint_whose_corners_mix_sources_in_either_order():
     table = table_of(lambda s, l: 100.0)
-    table.rsw[0.4, 2.0], table.source[0.4, 2.0] = 150.0, "dc_chord"
-    table.rsw[1.0, 10.0], table.source[1.0, 10.0] = 80.0, "dc_chord"
-    steps = sorted((round(step, 9), point, neighbour) for step, point, neighbour in driver.switch_overs(table))
-    assert [step for step, _, _ in steps] == [0.25, 0.25, 0.5, 0.5, 0.5, 0.5]
-    assert ((0.1, 2.0), (0.4, 2.0)) in [(p, n) for _, p, n in steps]
-    assert driver.chord_places(table) == "0.4 ns and 2 pF; 1 ns and 10 pF"
+    table.source[1.0, 10.0] = "crossings"
+    tables = {(CELL, "rise"): table}
+    assert driver.mixed(table, 0.7, 6.0) and not driver.mixed(table, 0.25, 1.25) and not driver.mixed(table, 0.7, 1.25)
+    across = driver.Comparison(CELL, "rise", 0.7, 6.0, 1.03e-9, 1e-9)
+    worse_elsewhere = driver.Comparison(CELL, "rise", 0.25, 1.25, 1.04e-9, 1e-9)
+    grid = driver.Comparison(CELL, "rise", 1.0, 10.0, 1.2e-9, 1e-9, driver.GRID)
+    for order in ([across, worse_elsewhere, grid], [grid, worse_elsewhere, across]):
+        assert driver.switch_over(order, tables) == {(CELL, "rise"): across}
+    assert driver.crossing_places(table) == "1 ns and 10 pF"
     for slew in SLEWS:
-        table.source[slew, 0.5] = "dc_chord"
-    assert driver.chord_places(table).startswith("every slew at 0.5 pF; ")
+        table.source[slew, 0.5] = "crossings"
+    assert driver.crossing_places(table).startswith("every slew at 0.5 pF; ")
 
 
 # The committed model
@@ -468,18 +544,6 @@ def test_every_driver_pad_and_edge_is_in_the_model_or_pending(corner):
             assert ((cell, edge) in tables) != bool(listed.row(key)), key
             if (cell, edge) in tables:
                 assert tables[cell, edge].loads == list(liberty.cell_of(cell).arc("c2p_pad").loads)
-
-
-def test_r_sw_does_not_jump_at_a_switch_over():
-    """A step of R_sw where its source changes must stay within the move that the sensitivity makes."""
-    steps = []
-    for corner in CORNERS:
-        for (cell, edge), table in committed(corner)[0].items():
-            steps += [(step, cell, edge, corner.name, point, neighbour)
-                      for step, point, neighbour in driver.switch_overs(table)]
-    step, cell, edge, corner, point, neighbour = max(steps)
-    listed.judge("opxtalk-spec:drivers:switch_over", step <= driver.SENSITIVITY_MOVE,
-                 f"R_sw of {cell} {edge} at {corner} steps by {100 * step:.0f}% from {point} to {neighbour}")
 
 
 def test_library_and_playback_read_r_sw_through_its_one_function(monkeypatch, tmp_path):
@@ -517,7 +581,7 @@ def test_characterise_of_one_arc_writes_only_its_crossings(monkeypatch, tmp_path
     assert crossings["fall", 0.1, 1.0] == pytest.approx((0.9e-9, 0.5e-9, 0.1e-9))
 
 
-def test_bench_and_resolution_reuse_the_characterisers_run_folders(monkeypatch, tmp_path):
+def test_bench_reuses_the_characterisers_run_folders(monkeypatch, tmp_path):
     seen = []
 
     def first_batch(function, jobs, what=""):
@@ -528,8 +592,6 @@ def test_bench_and_resolution_reuse_the_characterisers_run_folders(monkeypatch, 
     with pytest.raises(StopIteration):
         liberty.characterise(CELL, CORNER, tmp_path, only=["c2p_pad"])
     with pytest.raises(StopIteration):
-        driver.resolution(CELL, CORNER, tmp_path)
-    with pytest.raises(StopIteration):
-        driver.compare({}, CORNER, [(CELL, 0.02, 0.1)], tmp_path / "drivers.sp", tmp_path)
-    grid, resolution, bench = seen
-    assert set(resolution) <= set(grid) and bench[0] in grid
+        driver.compare({}, CORNER, [(CELL, 0.02, 0.1, driver.GRID)], tmp_path / "drivers.sp", tmp_path)
+    grid, bench = seen
+    assert bench[0] in grid
