@@ -1,9 +1,10 @@
 """Receiver model of the pads: the load that a receiving pad puts on the line and the pad voltages it switches at.
 
 C_L is the pad pin's charge over swing with the driver off, read from the Liberty run of the pad to p2c arc at its
-first grid point, so it is the Liberty's own figure. V_IL, V_M and V_IH come from a DC sweep of the pad pin upwards
-with p2c loaded as in that arc, and a sweep downwards must agree with it. V_M is checked against a slow transient
-ramp of the pad in both directions.
+first grid point, so it is the Liberty's own figure. Most of it lies behind a resistance inside the pad, so the
+model splits it into a pi (C_near, R_in, C_far) fitted to the pin's AC admittance averaged over the swing. V_IL, V_M
+and V_IH come from a DC sweep of the pad pin upwards with p2c loaded as in that arc, and a sweep downwards must agree
+with it. V_M is checked against a slow transient ramp of the pad in both directions.
 """
 
 import argparse
@@ -15,7 +16,10 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import capacitance, kit, liberty, spice
+import numpy as np
+from scipy.optimize import minimize_scalar
+
+from . import capacitance, kit, liberty, spice, solver
 
 RECEIVERS = ("sg13g2_IOPadIn", "sg13g2_IOPadInOut4mA", "sg13g2_IOPadInOut16mA", "sg13g2_IOPadInOut30mA")
 ARC = "pad_p2c"
@@ -43,7 +47,29 @@ RAMP_LIMIT = 10e-3
 
 UP, DOWN = "up.txt", "down.txt"
 FIGURES = ("v_il", "v_m", "v_ih")
-COLUMNS = ("cell", "corner", "c_l_rise_ff", "c_l_fall_ff", "c_l_ff", "v_il_v", "v_m_v", "v_ih_v")
+COLUMNS = ("cell", "corner", "c_l_rise_ff", "c_l_fall_ff", "c_l_ff", "v_il_v", "v_m_v", "v_ih_v", "c_near_ff",
+           "r_in_ohm", "c_far_ff", "pi_error_pct")
+
+# The pi is fitted to AC runs from 10 MHz to 10 GHz, and its error is judged up to 3 GHz.
+BAND = (10e6, 10e9)
+ERROR_TOP = 3e9
+
+# The fit weights each frequency by its share of the band, so its figures hardly follow the density. At 40 points
+# a decade the last point up to 3 GHz is 2.985 GHz, and the input pad's pi at the typical corner lies within
+# 0.001 fF and 0.02 ohm of a sweep at 160 a decade, with the same error figure to 0.002%. At 20 a decade the pi
+# held within 0.004 fF, but its error figure, taken at 2.82 GHz, read 5.70% against 6.12%.
+PER_DECADE = 40
+
+# The pole of C_far behind R_in is searched two decades beyond each end of the band, 24 points a decade, and a
+# best point at either end of that range is refused because the band cannot place such a pole.
+POLE_REACH = 100.0
+POLE_GRID = 24
+
+# The model file writes capacitance to 0.1 aF, so a C_far below that leaves no far part, and R_in is then zero
+# rather than the arbitrary pole of a vanishing term.
+FAR_RESOLUTION = 0.1e-18
+
+ADMITTANCE = "admittance.txt"
 
 
 class ReceiverError(RuntimeError):
@@ -68,10 +94,19 @@ class Receiver:
     v_il_v: float
     v_m_v: float
     v_ih_v: float
+    c_near_ff: float
+    r_in_ohm: float
+    c_far_ff: float
+    # worst error of the pi's capacitance up to 3 GHz, in percent of the AC run's
+    pi_error_pct: float
 
     @property
     def c_l_ff(self):
         return (self.c_l_rise_ff + self.c_l_fall_ff) / 2
+
+    def pi(self):
+        """The pin as the solver's pi, in F, ohm and F."""
+        return solver.Receiver(self.c_near_ff * 1e-15, self.r_in_ohm, self.c_far_ff * 1e-15)
 
 
 @dataclass(frozen=True)
@@ -291,6 +326,209 @@ def ramp(cell, corner, folder, header=None):
     return tuple(found)
 
 
+# The pi of the pad pin
+
+def frequencies_of(per_decade=PER_DECADE, band=BAND):
+    """The frequencies of ngspice's `ac dec` over band, in Hz."""
+    decades = math.log10(band[1] / band[0])
+    count = round(decades * per_decade)
+    if abs(decades * per_decade - count) > 1e-9:
+        raise ReceiverError(f"{per_decade} points a decade do not end on {band[1]:g} Hz")
+    return band[0] * 10.0 ** (np.arange(count + 1) / per_decade)
+
+
+def admittance_deck(cell, corner, biases, header=None, per_decade=PER_DECADE):
+    """The deck of one run over all bias levels of the pad pin: an AC sweep of the band at each level.
+
+    Each level's sweep is appended to ADMITTANCE under a header line of its own, and the run ends by echoing the
+    number of levels, so that a run cut short is seen.
+    """
+    arc = cell.arc(ARC)
+    measures = ["set wr_singlescale", "set wr_vecnames", "set appendwrite", "set numdgt=12"]
+    # ngspice solves the operating point afresh at every ac. Going to gmin stepping at once cut an in/out pad from
+    # 95 to 59 Newton iterations a level, and the first 200 levels of sg13g2_IOPadInOut16mA at the typical corner
+    # from 13 s to 8 or 9 s on one core, with no admittance moved by more than 3e-9 of itself. The input pad needs
+    # 11 iterations a level by plain Newton and 37 by gmin stepping, so it keeps plain Newton.
+    if "InOut" in cell.name:
+        measures.append("option noopiter")
+    for volts in biases:
+        measures += [f"alter vin dc = {volts:.9g}", f"ac dec {per_decade} {BAND[0]:.6g} {BAND[1]:.6g}",
+                     f"wrdata {ADMITTANCE} i(vin)", "destroy all"]
+    measures.append(f'echo "levels = {len(biases)}"')
+
+    held = "".join(f", {pin} {'high' if level else 'low'}" for pin, level in arc.held)
+    title = (f"AC admittance of {arc.input} of {cell.name}{held} at {len(biases)} bias levels, {BAND[0]:g} to "
+             f"{BAND[1]:g} Hz, {per_decade} points a decade, {corner.name}")
+    return spice.render("ac_capacitance.sp", title=title, header=spice.header(corner) if header is None else header,
+                        sources="\n".join(capacitance.held_sources(arc, corner)), vdd=f"{corner.vdd:g}",
+                        iovdd=f"{corner.iovdd:g}", input=arc.input, output=arc.output, ports=cell.ports,
+                        cell=cell.name, load=f"{arc.loads[0]:g}p", measures="\n".join(measures))
+
+
+def read_admittance(path, levels, per_decade=PER_DECADE):
+    """(frequencies in Hz, admittance into the pin in S, one row a level) of the file that the deck wrote."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise ReceiverError(f"cannot read the AC result {path}: {error}") from error
+    expected = frequencies_of(per_decade)
+    blocks = []
+    for number, line in enumerate(lines, start=1):
+        words = line.split()
+        if not words:
+            continue
+        if words == ["frequency", "i(vin)", "i(vin)"]:
+            blocks.append([])
+            continue
+        if not blocks:
+            raise ReceiverError(f"{path} does not begin with the columns frequency, i(vin) and i(vin)")
+        try:
+            frequency, real, imaginary = (float(word) for word in words)
+        except ValueError as error:
+            raise ReceiverError(f"{path} line {number}: cannot read {line.strip()!r}") from error
+        if not all(math.isfinite(value) for value in (frequency, real, imaginary)):
+            raise ReceiverError(f"{path} line {number}: {line.strip()!r} is not a number")
+        if blocks[-1] and not frequency > blocks[-1][-1][0]:
+            raise ReceiverError(f"{path} line {number}: {frequency:g} Hz follows {blocks[-1][-1][0]:g} Hz")
+        blocks[-1].append((frequency, real, imaginary))
+    if len(blocks) != levels:
+        raise ReceiverError(f"{path} holds {len(blocks)} sweeps for {levels} bias levels")
+    for level, block in enumerate(blocks):
+        found = np.array([frequency for frequency, _, _ in block])
+        if len(found) != len(expected) or not np.allclose(found, expected, rtol=1e-9, atol=0):
+            raise ReceiverError(f"{path}: the sweep of bias level {level} has {len(found)} frequencies, not the "
+                                f"{len(expected)} from {BAND[0]:g} to {BAND[1]:g} Hz at {per_decade} a decade")
+    # ngspice counts a source's current into its positive terminal, so the pin takes the negative of it
+    table = np.array(blocks)
+    return expected, -(table[:, :, 1] + 1j * table[:, :, 2])
+
+
+def average_admittance(biases, admittance):
+    """The mean of Y(V) over [first, last bias] by the trapezoid rule, at each frequency."""
+    biases = np.asarray(biases, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    if admittance.ndim != 2 or len(biases) != admittance.shape[0]:
+        raise ReceiverError(f"{len(biases)} bias levels but admittances of shape {admittance.shape}")
+    if len(biases) < 2:
+        raise ReceiverError(f"an average over the swing needs at least two bias levels, not {len(biases)}")
+    if not (np.all(np.isfinite(biases)) and np.all(np.diff(biases) > 0)):
+        raise ReceiverError("bias levels are not strictly increasing numbers")
+    widths = np.diff(biases)[:, None]
+    area = np.sum(widths * (admittance[1:] + admittance[:-1]) / 2, axis=0)
+    return area / (biases[-1] - biases[0])
+
+
+def ac_run(cell, corner, folder, step=capacitance.STEP, header=None, per_decade=PER_DECADE):
+    """(frequencies in Hz, admittance into the pad pin in S, averaged over the swing) of one ngspice run.
+
+    The pins that the pad to p2c arc holds are held as in the capacitance check, so an in/out pad has its driver
+    off. header replaces spice.header(corner), for a deck on a netlist other than the characterisation netlist.
+    """
+    cell = cell_of(cell)
+    folder = Path(folder)
+    biases = capacitance.levels(liberty.swing(corner, cell.arc(ARC).input_supply), step)
+    values = spice.run(folder, admittance_deck(cell, corner, biases, header, per_decade), ["levels"])
+    if values["levels"] != len(biases):
+        raise ReceiverError(f"{folder}: the run ended after {values['levels']:g} of {len(biases)} bias levels")
+    try:
+        frequencies, table = read_admittance(folder / ADMITTANCE, len(biases), per_decade)
+        return frequencies, average_admittance(biases, table)
+    except ReceiverError as error:
+        raise ReceiverError(f"{folder}: {error}") from error
+
+
+def checked_band(frequencies, admittance):
+    """The frequencies and admittances as arrays, refused where they cannot be fitted."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    if frequencies.ndim != 1 or frequencies.shape != admittance.shape:
+        raise ReceiverError(f"{frequencies.size} frequencies but {admittance.size} admittances")
+    if len(frequencies) < 3:
+        raise ReceiverError(f"a pi has three elements, so {len(frequencies)} frequencies cannot place it")
+    if not (np.all(np.isfinite(frequencies)) and np.all(np.isfinite(admittance))):
+        raise ReceiverError("the AC result holds a value that is not a number")
+    if not (frequencies[0] > 0 and np.all(np.diff(frequencies) > 0)):
+        raise ReceiverError("the frequencies are not positive and increasing")
+    return frequencies, admittance
+
+
+def pi_admittance(pi, frequencies):
+    """Y(s) = s C_near + s C_far / (1 + s R_in C_far) of a solver.Receiver, at the frequencies in Hz."""
+    s = 2j * math.pi * np.asarray(frequencies, dtype=float)
+    return s * pi.c_near + s * pi.c_far / (1 + s * pi.r_in * pi.c_far)
+
+
+def fit_pi(frequencies, admittance, c_l):
+    """The solver.Receiver whose admittance fits the given one best, with C_near + C_far held at c_l (F).
+
+    For a pole time tau = R_in C_far the complex capacitance Y / (j omega) - C_L is -C_far j omega tau /
+    (1 + j omega tau), linear in C_far. So C_far is solved by least squares, clipped to [0, C_L], and tau is searched
+    alone, first on a log grid and then by bounded Brent between the best point's neighbours.
+    """
+    frequencies, admittance = checked_band(frequencies, admittance)
+    if not (math.isfinite(c_l) and c_l > 0):
+        raise ReceiverError(f"C_L = {c_l!r} F is no capacitance")
+    omega = 2 * math.pi * frequencies
+    rest = admittance / (1j * omega) - c_l
+
+    # Each frequency is weighted by its share of the band in log f, the trapezoid rule, so that the sum stands for
+    # an integral over the band and the fit does not follow the density of the sweep.
+    spans = np.diff(np.log(frequencies))
+    weights = np.concatenate(([0.0], spans)) / 2 + np.concatenate((spans, [0.0])) / 2
+
+    def far(tau):
+        shape = 1j * omega * tau / (1 + 1j * omega * tau)
+        best = -np.real(np.vdot(weights * shape, rest)) / np.real(np.vdot(weights * shape, shape))
+        return min(max(best, 0.0), c_l), shape
+
+    def cost(log_tau):
+        c_far, shape = far(math.exp(log_tau))
+        return float(np.sum(weights * np.abs(rest + c_far * shape) ** 2))
+
+    # pole grid
+    low = math.log(1 / (2 * math.pi * frequencies[-1] * POLE_REACH))
+    high = math.log(POLE_REACH / (2 * math.pi * frequencies[0]))
+    count = round((high - low) / math.log(10) * POLE_GRID)
+    grid = np.linspace(low, high, count + 1)
+    costs = [cost(point) for point in grid]
+    k = int(np.argmin(costs))
+
+    # no far part
+    if far(math.exp(grid[k]))[0] < FAR_RESOLUTION:
+        return solver.Receiver(c_l, 0.0, 0.0)
+    if k in (0, count):
+        pole = 1 / (2 * math.pi * math.exp(grid[k]))
+        raise ReceiverError(f"the pi's pole lies at {pole:.4g} Hz or beyond, outside the reach of an AC run from "
+                            f"{frequencies[0]:.4g} to {frequencies[-1]:.4g} Hz")
+
+    # Brent's tolerance grows with the size of its variable, so it searches the offset from the best grid point
+    centre, spacing = grid[k], grid[1] - grid[0]
+    found = minimize_scalar(lambda offset: cost(centre + offset), bounds=(-spacing, spacing), method="bounded",
+                            options={"xatol": 1e-12, "maxiter": 500})
+    if not found.success:
+        raise ReceiverError(f"the search of the pi's pole did not converge: {found.message}")
+    tau = math.exp(centre + found.x)
+    c_far = float(far(tau)[0])
+    if c_far < FAR_RESOLUTION:
+        return solver.Receiver(c_l, 0.0, 0.0)
+    return solver.Receiver(c_l - c_far, tau / c_far, c_far)
+
+
+def pi_error(frequencies, admittance, pi, top=ERROR_TOP):
+    """The worst error of the pi's capacitance Im(Y) / omega up to top, in percent of the AC run's there."""
+    frequencies, admittance = checked_band(frequencies, admittance)
+    kept = frequencies <= top * (1 + 1e-9)
+    if not np.any(kept):
+        raise ReceiverError(f"no frequency of the AC run lies at or below {top:g} Hz")
+    omega = 2 * math.pi * frequencies[kept]
+    measured = np.imag(admittance[kept]) / omega
+    if bad := [(f, c) for f, c in zip(frequencies[kept], measured) if not c > 0]:
+        raise ReceiverError(f"the AC run gives {bad[0][1] * 1e15:.4g} fF at {bad[0][0]:.4g} Hz, no capacitance")
+    modelled = np.imag(pi_admittance(pi, frequencies[kept])) / omega
+    return float(np.max(np.abs(modelled / measured - 1))) * 100
+
+
 def measure(job):
     """Measurement of one receiver; job is (cell name, corner, root of the run folders or None)."""
     name, corner, root = job
@@ -307,7 +545,18 @@ def measure(job):
         check_ramp(up.v_m, figures)
     except ReceiverError as error:
         raise ReceiverError(f"{name} at {corner.name}: {error}") from error
-    return Measurement(Receiver(name, corner.name, rise, fall, up.v_il, up.v_m, up.v_ih), figures, moved)
+
+    # the pi
+    frequencies, measured = ac_run(cell, corner, folder / "ac")
+    c_l = (rise + fall) / 2 * 1e-15
+    try:
+        pi = fit_pi(frequencies, measured, c_l)
+        worst = pi_error(frequencies, measured, pi)
+    except ReceiverError as error:
+        raise ReceiverError(f"{folder / 'ac'}: {error}") from error
+    one = Receiver(name, corner.name, rise, fall, up.v_il, up.v_m, up.v_ih, pi.c_near * 1e15, pi.r_in,
+                   pi.c_far * 1e15, worst)
+    return Measurement(one, figures, moved)
 
 
 def characterise(corner, root=None):
@@ -318,7 +567,9 @@ def characterise(corner, root=None):
 def describe(measurement):
     one, (rising, falling), (name, move) = measurement.receiver, measurement.ramp, measurement.hysteresis
     return (f"{one.cell} {one.corner}: C_L {one.c_l_ff:.4f} fF (rise {one.c_l_rise_ff:.4f}, fall "
-            f"{one.c_l_fall_ff:.4f}), V_IL {one.v_il_v:.6f} V, V_M {one.v_m_v:.6f} V, V_IH {one.v_ih_v:.6f} V; "
+            f"{one.c_l_fall_ff:.4f}), pi C_near {one.c_near_ff:.4f} fF, R_in {one.r_in_ohm:.1f} ohm, C_far "
+            f"{one.c_far_ff:.4f} fF, {one.pi_error_pct:.2f}% off the AC run up to {ERROR_TOP / 1e9:g} GHz; "
+            f"V_IL {one.v_il_v:.6f} V, V_M {one.v_m_v:.6f} V, V_IH {one.v_ih_v:.6f} V; "
             f"ramp V_M {rising:.6f} V rising, {falling:.6f} V falling; sweeping down moves {name.upper()} by "
             f"{move * 1e6:+.3f} uV")
 
@@ -339,7 +590,9 @@ def save(path, receivers, command):
         out.writerow(COLUMNS)
         for one in receivers:
             out.writerow([one.cell, one.corner, f"{one.c_l_rise_ff:.4f}", f"{one.c_l_fall_ff:.4f}",
-                          f"{one.c_l_ff:.4f}", f"{one.v_il_v:.6f}", f"{one.v_m_v:.6f}", f"{one.v_ih_v:.6f}"])
+                          f"{one.c_l_ff:.4f}", f"{one.v_il_v:.6f}", f"{one.v_m_v:.6f}", f"{one.v_ih_v:.6f}",
+                          f"{one.c_near_ff:.4f}", f"{one.r_in_ohm:.1f}", f"{one.c_far_ff:.4f}",
+                          f"{one.pi_error_pct:.2f}"])
     return path
 
 
@@ -385,8 +638,7 @@ def read(path):
                 values[column] = math.nan
             if not math.isfinite(values[column]):
                 raise ReceiverError(f"{where}: {column} {row[column]!r} is not a number")
-        one = Receiver(row["cell"], corner, values["c_l_rise_ff"], values["c_l_fall_ff"], values["v_il_v"],
-                       values["v_m_v"], values["v_ih_v"])
+        one = Receiver(row["cell"], corner, *(values[column] for column in COLUMNS[2:] if column != "c_l_ff"))
         if not (one.c_l_rise_ff > 0 and one.c_l_fall_ff > 0):
             raise ReceiverError(f"{where}: a pad pin of {one.c_l_rise_ff:g} fF rising and {one.c_l_fall_ff:g} fF "
                                 "falling")
@@ -394,6 +646,16 @@ def read(path):
         if abs(values["c_l_ff"] - one.c_l_ff) > 1.5e-4:
             raise ReceiverError(f"{where}: c_l_ff {values['c_l_ff']:g} is not the mean of rise and fall, "
                                 f"{one.c_l_ff:.4f}")
+        if not (one.c_near_ff >= 0 and one.r_in_ohm >= 0 and one.c_far_ff >= 0 and one.pi_error_pct >= 0):
+            raise ReceiverError(f"{where}: a pi of {one.c_near_ff:g} fF, {one.r_in_ohm:g} ohm and {one.c_far_ff:g} fF "
+                                f"with an error of {one.pi_error_pct:g}% holds a negative figure")
+        # C_L and the two halves of the pi are each rounded to 0.1 aF
+        if abs(one.c_near_ff + one.c_far_ff - values["c_l_ff"]) > 1.5e-4:
+            raise ReceiverError(f"{where}: C_near {one.c_near_ff:g} and C_far {one.c_far_ff:g} fF do not add up to "
+                                f"c_l_ff {values['c_l_ff']:g}")
+        if (one.c_far_ff == 0) != (one.r_in_ohm == 0):
+            raise ReceiverError(f"{where}: a pi of R_in {one.r_in_ohm:g} ohm and C_far {one.c_far_ff:g} fF, where "
+                                "either both are zero or neither is")
         if not one.v_il_v < one.v_m_v < one.v_ih_v:
             raise ReceiverError(f"{where}: V_IL {one.v_il_v:g}, V_M {one.v_m_v:g} and V_IH {one.v_ih_v:g} V are not "
                                 "in increasing order")

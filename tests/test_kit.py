@@ -241,6 +241,7 @@ def test_decks_load_exactly_the_sections_of_their_corner():
                 decks.append((f"{cell.name} capacitance", capacitance.deck(cell, corner, [0.0, 1.0])[0]))
                 decks.append((f"{cell.name} transfer", receiver.sweep_deck(cell, corner)))
                 decks.append((f"{cell.name} ramp", receiver.ramp_deck(cell, corner)[0]))
+                decks.append((f"{cell.name} admittance", receiver.admittance_deck(cell, corner, [0.0, 1.0])))
             if cell.name in characteristic.CELLS:
                 decks.append((f"{cell.name} characteristic", characteristic.sweep_deck(cell.name, corner, "low")))
                 decks.append((f"{cell.name} bridge", characteristic.bridge_deck(cell.name, corner, "high", 1e3)))
@@ -248,7 +249,7 @@ def test_decks_load_exactly_the_sections_of_their_corner():
         # three output pads with one arc, three in/out pads with four and the input pad
         assert len(runs) == 16
         assert [runs[(name, "enable")] for name in liberty.CELLS if "InOut" in name] == [["fall", "rise"]] * 3
-        assert len(decks) == 16 + 3 + 4 + 2 * 4 + 2 * 6
+        assert len(decks) == 16 + 3 + 4 + 2 * 4 + 4 + 2 * 6
         for name, deck in decks:
             loaded = [line.split() for line in deck.splitlines() if line.strip().lower().startswith(".lib")]
             assert all(len(words) == 3 for words in loaded), loaded

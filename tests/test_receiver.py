@@ -5,7 +5,7 @@ import math
 
 import pytest
 
-from opxtalk import kit, kitref, liberty, reader, receiver, spice
+from opxtalk import capacitance, kit, kitref, liberty, reader, receiver, solver, spice
 
 TYP = "typ_1p2V_3p3V_25C"
 CELL = "sg13g2_IOPadIn"
@@ -257,8 +257,14 @@ def test_only_receivers_are_measured(tmp_path):
 # the model file
 
 def rows(corner=TYP):
-    return [receiver.Receiver(name, corner, 111.4434 + 40 * k, 111.4770 + 41 * k, 0.584229 + k * 1e-3,
-                              0.588714 + k * 1e-3, 0.593352 + k * 1e-3) for k, name in enumerate(receiver.RECEIVERS)]
+    """Receivers of made-up figures; the last has a lumped pin, with neither R_in nor C_far."""
+    found = []
+    for k, name in enumerate(receiver.RECEIVERS):
+        rise, fall = 111.4434 + 40 * k, 111.4770 + 41 * k
+        c_far, r_in = (0.0, 0.0) if k == 3 else (99.4588 + 30 * k, 1165.5 - 100 * k)
+        found.append(receiver.Receiver(name, corner, rise, fall, 0.584229 + k * 1e-3, 0.588714 + k * 1e-3,
+                                       0.593352 + k * 1e-3, (rise + fall) / 2 - c_far, r_in, c_far, 6.12 + k))
+    return found
 
 
 def test_model_file_round_trip(tmp_path):
@@ -267,13 +273,32 @@ def test_model_file_round_trip(tmp_path):
     lines = path.read_text().splitlines()
     assert lines[0].startswith("# written by `opxtalk receivers --out models`")
     assert lines[1] == ",".join(receiver.COLUMNS)
-    assert lines[2] == "sg13g2_IOPadIn,typ_1p2V_3p3V_25C,111.4434,111.4770,111.4602,0.584229,0.588714,0.593352"
+    assert lines[2] == ("sg13g2_IOPadIn,typ_1p2V_3p3V_25C,111.4434,111.4770,111.4602,0.584229,0.588714,0.593352,"
+                        "12.0014,1165.5,99.4588,6.12")
+    assert lines[5] == ("sg13g2_IOPadInOut30mA,typ_1p2V_3p3V_25C,231.4434,234.4770,232.9602,0.587229,0.591714,"
+                        "0.596352,232.9602,0.0,0.0000,9.12")
     found = receiver.read(path)
     assert [one.cell for one in found] == list(receiver.RECEIVERS)
     for one, two in zip(found, rows()):
         assert one.corner == two.corner
-        for field in ("c_l_rise_ff", "c_l_fall_ff", "c_l_ff", "v_il_v", "v_m_v", "v_ih_v"):
+        for field in ("c_l_rise_ff", "c_l_fall_ff", "c_l_ff", "v_il_v", "v_m_v", "v_ih_v", "c_near_ff", "r_in_ohm",
+                      "c_far_ff", "pi_error_pct"):
             assert getattr(one, field) == pytest.approx(getattr(two, field), rel=1e-12, abs=1e-9), field
+    assert found[3].r_in_ohm == 0 and found[3].c_far_ff == 0
+
+
+def test_pi_is_the_solvers_in_farads_and_ohms():
+    first, lumped = rows()[0], rows()[3]
+    pi = first.pi()
+    assert isinstance(pi, solver.Receiver)
+    assert (pi.c_near, pi.r_in, pi.c_far) == pytest.approx((12.0014e-15, 1165.5, 99.4588e-15), rel=1e-9, abs=0)
+    assert pi.c_l == pytest.approx(first.c_l_ff * 1e-15, rel=1e-12, abs=0)
+    assert lumped.pi() == solver.Receiver(lumped.c_l_ff * 1e-15, 0.0, 0.0)
+
+
+def test_describe_gives_the_pi_and_its_error():
+    text = receiver.describe(receiver.Measurement(rows()[0], (0.588734, 0.588694), ("v_m", 0.0)))
+    assert "C_near 12.0014 fF, R_in 1165.5 ohm, C_far 99.4588 fF, 6.12% off the AC run up to 3 GHz" in text
 
 
 def edited(tmp_path, change, name=None):
@@ -295,6 +320,20 @@ def edited(tmp_path, change, name=None):
      "corner 'slow_1p08V_3p0V_125C' in the file of typ"),
     (lambda text: text.replace("111.4602", "111.4606"), "not the mean"),
     (lambda text: text.replace("0.584229", "0.589229"), "not in increasing order"),
+    (lambda text: text.replace(",c_near_ff", "").replace(",12.0014", ""), "no column c_near_ff"),
+    (lambda text: text.replace(",pi_error_pct", "").replace(",6.12\n", "\n"), "no column pi_error_pct"),
+    (lambda text: text.replace(",1165.5,", ",1l65.5,"), "r_in_ohm '1l65.5' is not a number"),
+    (lambda text: text.replace(",99.4588,", ",inf,"), "c_far_ff 'inf' is not a number"),
+    (lambda text: text.replace(",12.0014,", ",,"), "c_near_ff '' is not a number"),
+    (lambda text: text.replace(",6.12\n", ",nan\n"), "pi_error_pct 'nan' is not a number"),
+    (lambda text: text.replace(",12.0014,1165.5,99.4588,", ",-1.0000,1165.5,112.4602,"), "negative figure"),
+    (lambda text: text.replace(",1165.5,", ",-1165.5,"), "negative figure"),
+    (lambda text: text.replace(",12.0014,1165.5,99.4588,", ",112.4602,1165.5,-1.0000,"), "negative figure"),
+    (lambda text: text.replace(",6.12\n", ",-6.12\n"), "negative figure"),
+    (lambda text: text.replace(",99.4588,", ",99.4590,"), "do not add up to c_l_ff 111.46"),
+    (lambda text: text.replace(",12.0014,", ",12.0016,"), "do not add up to c_l_ff 111.46"),
+    (lambda text: text.replace(",1165.5,", ",0.0,"), "either both are zero or neither is"),
+    (lambda text: text.replace(",232.9602,0.0,0.0000,", ",232.9602,10.0,0.0000,"), "either both are zero"),
     (lambda text: text.replace("sg13g2_IOPadInOut4mA,", "sg13g2_IOPadIn,"), "a second row of sg13g2_IOPadIn"),
     (lambda text: "\n".join(line for line in text.splitlines() if "30mA" not in line), "no row of sg13g2_IOPadInOut30mA"),
     (lambda text: text.split("\n", 1)[1], "first line"),
@@ -303,6 +342,12 @@ def edited(tmp_path, change, name=None):
 def test_model_file_edits_are_refused(tmp_path, change, match):
     with pytest.raises(receiver.ReceiverError, match=match):
         receiver.read(edited(tmp_path, change))
+
+
+def test_model_file_takes_the_pi_within_its_rounding(tmp_path):
+    """C_near and C_far may miss c_l_ff by the three roundings of 0.05 aF each."""
+    path = edited(tmp_path, lambda text: text.replace(",99.4588,", ",99.4589,"))
+    assert receiver.read(path)[0].c_far_ff == 99.4589
 
 
 def test_model_file_must_be_named_after_a_kit_corner(tmp_path):
@@ -411,6 +456,27 @@ def test_input_pad_has_no_hysteresis_and_lags_the_ramp(input_pad):
     assert abs(rising - v_m) < receiver.RAMP_LIMIT and abs(falling - v_m) < receiver.RAMP_LIMIT
     # the lag adds well under 1 mV, and on each edge in its own direction
     assert 0 < rising - v_m < 0.2e-3 and 0 < v_m - falling < 0.2e-3
+
+
+def test_input_pad_pi_against_its_ac_run(input_pad):
+    """The pin takes about 110 fF at 10 MHz and 71 to 82 fF at 1 GHz in the plan's AC run, so most of C_L lies
+    behind a resistance and the fit must find both halves of the pi."""
+    measured, root = input_pad
+    corner = kit.corner(TYP)
+    biases = capacitance.levels(corner.iovdd)
+    path = root / "receiver" / TYP / CELL / "ac" / receiver.ADMITTANCE
+    frequencies, table = receiver.read_admittance(path, len(biases))
+    mean = receiver.average_admittance(biases, table)
+    farads = mean.imag / (2 * math.pi * frequencies)
+    giga = list(frequencies).index(min(frequencies, key=lambda f: abs(f - 1e9)))
+    assert frequencies[0] == pytest.approx(10e6, rel=1e-9) and frequencies[giga] == pytest.approx(1e9, rel=1e-9)
+    assert 105e-15 < farads[0] < 115e-15, f"{farads[0] * 1e15:.4g} fF at 10 MHz"
+    assert 65e-15 < farads[giga] < 90e-15, f"{farads[giga] * 1e15:.4g} fF at 1 GHz"
+
+    one = measured.receiver
+    assert one.r_in_ohm > 0 and one.c_far_ff > 0 and one.c_near_ff > 0
+    assert one.c_near_ff + one.c_far_ff == pytest.approx(one.c_l_ff, abs=1e-9)
+    assert one.pi_error_pct == pytest.approx(receiver.pi_error(frequencies, mean, one.pi()), rel=1e-9)
 
 
 def test_input_pad_sweep_step_is_converged(input_pad, tmp_path):

@@ -27,7 +27,8 @@ def curve(state, saturation=20e-3, knee=0.5):
 def own_models(loads=(0.05, 0.5, 5.0, 50.0)):
     tables = {(PAD, edge): table(PAD, edge, 0.6e-9, 0.4e-9, 80.0, loads) for edge in ("rise", "fall")}
     curves = {(PAD, state): curve(state) for state in ("low", "high")}
-    listening = receiver.Receiver("sg13g2_IOPadIn", CORNER.name, 111.5, 111.5, 0.584, 0.589, 0.593)
+    listening = receiver.Receiver("sg13g2_IOPadIn", CORNER.name, 111.5, 111.5, 0.584, 0.589, 0.593, 111.5, 0.0, 0.0,
+                                  0.0)
     return sweep.Models(CORNER, tables, curves, {"sg13g2_IOPadIn": listening})
 
 
