@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from . import characteristic, driver, kit, receiver
-from .solver import SolverError, cases, lumped
+from .solver import SolverError, cases
 
 MODELS = kit.ROOT / "models"
 
@@ -46,7 +46,7 @@ class Figure:
 def point(found, pad, line, k, w, slew, skew=0.0):
     """[Figure] of the five cases; skew is the aggressor's c2p lead or lag in units of the victim's t_r.
 
-    The receiver is the model's lumped C_L. A case that the solver refuses keeps its error.
+    The receiver is the model's pi. A case that the solver refuses keeps its error.
     """
     listening = found.receivers[receiving_pad(pad)]
     hold = cases.hold_from({state: found.curves[pad, state] for state in characteristic.STATES})
@@ -60,7 +60,7 @@ def point(found, pad, line, k, w, slew, skew=0.0):
         drives = {"aggressor": cases.Drive(aggressor, skew * ramp if both and skew else 0.0),
                   "victim": cases.Drive(victim)}
         try:
-            result = cases.run(line, k, w, lumped(listening.c_l_ff * 1e-15), found.corner.iovdd, listening.v_il_v,
+            result = cases.run(line, k, w, listening.pi(), found.corner.iovdd, listening.v_il_v,
                                {"aggressor": model, "victim": model}, drives)
         except (SolverError, driver.DriverError, characteristic.CharacteristicError) as error:
             figures.append(Figure(name, error=str(error)))

@@ -1,7 +1,7 @@
 """The solver on the CI sample with the committed driver, characteristic and receiver models of every corner.
 
-The receiver is the model's lumped C_L until the pi is fitted. Each case must solve, and the two kinds of case that
-the committed models cannot serve yet stand in signoff/pending with their figures.
+The receiver is the model's pi. Each case must solve, and the two kinds of case that the committed models cannot
+serve yet stand in signoff/pending with their figures.
 """
 
 import pytest
@@ -12,8 +12,8 @@ import listed
 
 SLEWS = (0.2, 2.5)
 
-# pads that the driver model leaves out, each standing in signoff/pending by name
-LEFT_OUT = {("sg13g2_IOPadOut30mA", "fall", "fast_1p32V_3p6V_m40C")}
+# pads that the driver model leaves out, each standing in signoff/pending by name; none at present
+LEFT_OUT = set()
 
 
 def kind_of(error, pad, corner):
