@@ -3,9 +3,9 @@ Design review
 
 The first review of the plan found eight cases, a second review six more, and a review of the changed plan five
 more. Characterising the in/out pads found rows 20 to 26, and fitting the driver and receiver models found rows 27
-to 32. Rows 34 and 35 come from the review of the plan's third change and bear on the solver. Its other rows come
-with the parts that they change. Running the solver on the committed models found rows 42 and 43. Each row gives the failing case, its severity, the fix or the reason for none, and
-the test or run that covers it. A part that does not exist yet is marked "not built yet", and its key in
+to 32. Rows 33 to 41 come from the review of the plan's third change, each with the part that it changes. Running
+the solver on the committed models found rows 42 and 43. Each row gives the failing case, its severity, the fix or
+the reason for none, and the test or run that covers it. A part that does not exist yet is marked "not built yet", and its key in
 ``signoff/pending`` names the part that will cover the case.
 
 .. list-table::
@@ -210,22 +210,20 @@ the test or run that covers it. A part that does not exist yet is marked "not bu
        the 16 mA pad falling into 1 pF at the typical corner. A ramp through a resistor gives no ratio below 0.950,
        and two resistances give each ratio between 0.950 and 1, so the crossings cannot tell R_sw there.
      - serious
-     - Where the ratio is below 1, R_sw is the DC chord, and t_0 and t_r are fitted with it held so that the model
-       keeps the run's 50% crossing and 10 to 90% time. The miss at 10% and 90% is written as the fit's error.
-     - ``test_a_ramp_led_edge_has_two_fits_and_takes_the_chord``, ``test_shape_no_resistor_can_give_fails``; the
-       drivers bench
+     - R_sw is the chord of row 33 at every point where it is fast enough for the edge, and t_0 and t_r are fitted
+       with it held so that the model keeps the run's 50% crossing and 10 to 90% time. The miss at 10% and 90% is
+       written as the fit's error.
+     - ``test_a_ramp_led_edge_holds_its_chord_where_the_crossings_would_give_another_r``,
+       ``test_shape_no_resistor_can_give_fails``; the drivers bench
    * - 28
-     - At 0.1 pF the crossings give the 16 mA pad a rising R_sw of 528 ohm at the typical corner, where its DC
-       chord is 117 ohm, because the edge into a small load follows the pre-driver and the fit reads that rounding
-       as R C. The residual after a 10% move is 1.7 ps against a resolution of 0.12 ps, so row 17's rule keeps the
-       fit. R_sw steps by up to 971% where the chord takes over (the 16 mA in/out pad falling at the slow corner),
-       and the 30 mA output pad falling at the fast corner misses the delay bound by 104.2% of it at 0.75 pF.
+     - At 0.1 pF the crossings gave the 16 mA pad a rising R_sw of 528 ohm at the typical corner, because the edge
+       into a small load follows the pre-driver and the fit read that rounding as R C. R_sw stepped by up to 971%
+       where the chord took over, and the 30 mA output pad falling at the fast corner missed the delay bound by
+       104.2% of it at 0.75 pF.
      - serious
-     - None yet. That pad and edge is left out of the fast corner's model. Every other delay meets its bound at
-       every midpoint, but the resistance that a switching victim on a local line presents is in doubt.
-     - listed misses ``opxtalk-spec:drivers:switch_over`` (``test_r_sw_does_not_jump_at_a_switch_over``) and
-       ``opxtalk-spec:drivers:sg13g2_IOPadOut30mA/fall/fast_1p32V_3p6V_m40C``; the xtalk bench at CI points 1, 2
-       and 8 will judge the effect on crosstalk
+     - The chord of row 33 holds at every grid point of every pad and corner, so no table changes source. Every pad
+       and edge is in the model, with its worst midpoint at 17.8% of the bound.
+     - the drivers bench with ``--every`` at the three corners (doc/results.md)
    * - 29
      - Once the Thevenin ramp is shorter than R C / 4.66 it ends before the 10% crossing, and the three crossings
        lie on one exponential whatever t_r is.
@@ -252,15 +250,27 @@ the test or run that covers it. A part that does not exist yet is marked "not bu
      - minor
      - The ramp runs at 100 V/s, where the lag adds at most 33 uV.
      - ``tests/test_receiver.py``, the ramp check at every corner in ``opxtalk receivers``
+   * - 33
+     - R_sw solved from the crossings read the pre-driver's rounding into small loads as R C, 500 ohm to 3 kohm where
+       the device's chord is 35 to 470 ohm. A line's C_eff lies at 0.1 to 0.4 pF, so on a 10 mm line with the
+       coupling grounded the model put the far end up to 405 ps late (317% of the bound, sg13g2_IOPadOut30mA
+       falling).
+     - serious
+     - R_sw is the chord of the switching device from its rail to the receiving pads' V_IL, t_0 and t_r are fitted
+       with it held, and the crossings stand in only where the chord is too slow for the edge, which is nowhere on
+       the grid. The worst midpoint is 16.8%, 17.8% and 14.9% of the bound at the three corners.
+     - ``test_crossings_stand_in_just_past_the_chord_that_is_too_slow``; the drivers bench on the written library;
+       the xtalk bench (not built yet) judges the lines
    * - 34
      - The pad pin's capacitance is about 110 fF to 100 MHz but 71 to 82 fF at 1 GHz, so a lumped C_L makes the far
        end of a 1 mm line 12 to 34 ps late against the transistor receiving pad.
      - serious
-     - The solver closes each line with the receiver's pi, C_near at the pin and C_far behind R_in. The pi's fit
-       and its second simulation are not built yet (``opxtalk-spec:receivers:pi``).
-     - ``test_pi_behind_a_1_um_line_against_its_two_pole_closed_form`` (within 1e-4 of the two-pole closed form,
-       which a factor of two in R_in or a swap of C_near and C_far misses by over 1%),
-       ``test_lumped_receiver_is_the_pi_without_r_in``
+     - The receiver is a pi with C_L as its total, fitted to the pin's AC admittance from 10 MHz to 10 GHz averaged
+       over the swing, and the solver closes each line with it. Its 1 mm delay is within 57% of the tolerance of
+       2 ps at every corner, where the lumped C_L is 160 to 606% of it.
+     - the receivers bench (rows receiver_pi_capacitance and receiver_pi_delay);
+       ``test_lumped_receiver_is_caught_on_the_line``,
+       ``test_pi_behind_a_1_um_line_against_its_two_pole_closed_form``
    * - 35
      - Y_rx of the pi expanded as a power series and truncated at fourth order turns the denominator's s^2
        coefficient negative, with poles in the right half plane on the 1 mm line and on 7 of the 8 CI points.
@@ -270,16 +280,42 @@ the test or run that covers it. A part that does not exist yet is marked "not bu
      - ``tests/test_denominator.py``: the expanded form refused on the 1 mm line and the cleared one stable there,
        every pole stable on the table grid and the CI points with R_in up to 2 kohm and C_far up to C_L (6,696
        cases)
+   * - 36
+     - A narrowed run never replaces the merged library or the model files, and CI characterised only its sample,
+       so a change that broke the characteriser or the driver fit passed on the committed files.
+     - serious
+     - ``opxtalk sample`` fits the driver rows of sg13g2_IOPadOut16mA and the receiver row of sg13g2_IOPadIn afresh
+       from the sample's runs, ``[[rebuilt]]`` compares them with the committed per-cell files, and each per-cell
+       file must equal its cell's part of the merged files.
+     - ``[[rebuilt]]`` of ``models/sample/*.csv`` and ``lib/sample/*.lib``; ``tests/test_sample.py``
+   * - 37
+     - The pi's delay check allows 2 ps on a 1 ns delay, while a factor of two in R_in moves the 1 mm delay by only
+       5.7 to 11.3 ps against a 3.3 ps residual of a rough pi.
+     - moderate
+     - The pi's capacitance at 1 GHz is compared with the AC run within 15%. That catches a factor of two in R_in
+       and a swap of C_near and C_far for the input pad and the 4 and 16 mA in/out pads. The 30 mA in/out pad's
+       C_near and C_far are 125.9 and 110.1 fF, so a swap moves it by 4.9% and a halved R_in by 14.6%. The line
+       catches the halved R_in at 163% of its tolerance, and nothing catches the swap.
+     - ``test_factor_two_in_r_in_and_a_swap_fail_the_capacitance_check``; listed misses
+       ``opxtalk-spec:receivers:row37/sg13g2_IOPadInOut30mA/*``
+   * - 41
+     - The drivers bench sample was chosen where the crossing-fitted R_sw of the two edges differed most, at small
+       loads. With the chord the two edges differ by 15 to 18%, and the wrong-edge fault shows at most 31% of the
+       bound at the sample's small loads.
+     - moderate
+     - The sample takes the largest loads of its three pads, where the fault reaches 143.1%, 154.9% and 105.6% of
+       the bound at the typical, fast and slow corners (sg13g2_IOPadOut4mA at 15 pF). The solver's test with R_rise
+       and R_fall ten to one apart is a second [[fault]] entry.
+     - ``[[fault]]`` entries ``wrong_edge_resistance`` and ``wrong_edge_resistance_solver``
    * - 42
      - With both pads switching the same way the coupling carries almost no current, so a pad's C_eff is the line's
-       ground capacitance and the receiver, partly hidden behind the line's resistance. On the committed models it
-       falls to 0.080 pF at the typical corner and 0.069 pF at the fast one, below the 0.1 pF at which the driver
-       tables begin, and the solver refuses 10 and 20 cases of the CI sample. With a skew of half the victim's
-       ramp either way, the lagging line of the pair is pulled past 50% by its neighbour before its own source
-       has delivered much charge, and its C_eff falls to about 0.5 fF.
+       ground capacitance and the receiver, partly hidden behind the line's resistance and now behind the pi's
+       R_in. On the committed models the solver refuses 26, 36 and 6 cases of the CI sample at the typical, fast
+       and slow corners, whose C_eff falls below the 0.1 pF at which the driver tables begin, down to 0.051 pF.
+       With a skew of half the victim's ramp either way, the lagging line of the pair is pulled past 50% by its
+       neighbour before its own source has delivered much charge, and its C_eff falls to about 0.5 fF.
      - serious
-     - None in the solver, which must not extrapolate the tables. The driver tables need loads below 0.1 pF, and the
-       receiver's pi will lower C_eff further.
+     - None in the solver, which must not extrapolate the tables. The driver tables need loads below 0.1 pF.
      - listed misses ``opxtalk-spec:solver:c_eff_below_table/*`` (``tests/test_models_on_lines.py``),
        ``test_skew_lags_the_aggressor_by_the_victims_ramp``
    * - 43
@@ -288,7 +324,6 @@ the test or run that covers it. A part that does not exist yet is marked "not bu
        never settled. Where the pad's edge is not monotonic near 50% the charge-matched C_eff can also jump.
      - moderate
      - Each line steps by the secant through its last two loads, within a factor of two, which settled every case
-       of points 3 and 4 in five to nine iterations. The jump remains at point 5 at the fast corner with a 2.5 ns
-       slew.
-     - ``test_effective_capacitance_settles_where_the_plain_iteration_swings``; listed miss
-       ``opxtalk-spec:solver:c_eff_unsettled/fast_1p32V_3p6V_m40C``
+       of points 3 and 4 in five to nine iterations. With R_sw held at the chord every case of the CI sample that
+       the tables cover settles at every corner.
+     - ``test_effective_capacitance_settles_where_the_plain_iteration_swings``, ``tests/test_models_on_lines.py``

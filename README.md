@@ -30,11 +30,12 @@ gives the run count and time of the runs that wrote `lib/` and `models/`.
 | `opxtalk receivers` | measures the receiver model into `models/receivers_CORNER.csv` |
 | `opxtalk merge` | merges the characterised cells of a corner into `lib/opxtalk_CORNER.lib` |
 | `opxtalk solve` | solves the five crosstalk cases of one pad pair on a workload's line with the committed models, and prints each case's delay or glitch with its C_eff and R_hold |
-| `opxtalk sample` | characterises the CI sample (sg13g2_IOPadOut16mA and sg13g2_IOPadIn at the typical corner) into `build/ci` |
+| `opxtalk sample` | characterises the CI sample (sg13g2_IOPadOut16mA and sg13g2_IOPadIn at the typical corner) into `build/ci`, and fits the driver rows of the one and the receiver row of the other from those runs |
 
 `opxtalk all` leaves out of `lib/` a cell whose tables still miss the arc bound between grid points after the
-refinement, and prints it with its error. It also writes the sample's per-cell files to `lib/sample/`, which CI
-compares with the sample written afresh.
+refinement, and prints it with its error. It also writes the sample's per-cell Liberty to `lib/sample/`. CI compares
+those files and the ones in `models/sample/` with the sample written afresh, and a test requires each of them to
+equal its cell's part of the merged files.
 
 ## Cells
 
@@ -52,19 +53,24 @@ with the driver off. The three-state tables are defined in doc/results.md.
 ## Driver and receiver models
 
 Each driver pad, edge and corner has a Thevenin model at every grid point of its c2p to pad arc: a ramp from rail to
-rail that starts t_0 after c2p crosses vdd/2 and lasts t_r, through a resistance R_sw into the load. The three
-parameters are solved from the 10%, 50% and 90% crossings of the Liberty run at that point, so no run is made for
-the fit alone. Where the crossings cannot resolve R_sw, it is the chord of the switching device's DC output
-characteristic from its rail to half swing, and t_0 and t_r then keep the run's 50% crossing and 10 to 90% time.
-Between grid points the parameters are interpolated bilinearly, and every user of R_sw reads it through
-`opxtalk.driver.r_sw`. doc/results.md gives the fitted ranges and where the chord stood in.
+rail that starts t_0 after c2p crosses vdd/2 and lasts t_r, through a resistance R_sw into the load. R_sw is the
+chord of the switching device's DC output characteristic from its rail to a depth of V_IL of the receiving pads, and
+t_0 and t_r are fitted with it held, so that the model keeps the Liberty run's 50% crossing and 10 to 90% time into
+the lumped load. No run is made for the fit alone. Where the chord is too slow for the edge, all three parameters
+are solved from the run's 10%, 50% and 90% crossings instead. Between grid points the parameters are interpolated
+bilinearly, and every user of R_sw reads it through `opxtalk.driver.r_sw`.
+
+The receiver model gives each receiving pad's pin capacitance C_L, its thresholds and a pi of C_near, R_in and C_far
+with C_L as its total, fitted to the pin's AC admittance from 10 MHz to 10 GHz. doc/results.md gives the fitted
+figures of both models.
 
 | file | holds |
 | --- | --- |
-| `models/drivers_CORNER.csv` | t_0, t_r and R_sw of each cell, edge and grid point, with the source of R_sw, the fit's sensitivity to it and the crossings' resolution |
+| `models/drivers_CORNER.csv` | t_0, t_r and R_sw of each cell, edge and grid point, with the source of R_sw and the fit's largest miss of the three crossings |
 | `models/drivers_CORNER.sp` | the subcircuit `opxtalk_thevenin` and one subcircuit a cell, edge and grid point, for ngspice |
-| `models/characteristics_CORNER.csv` | each driver pad's output characteristic held low and held high, from which `opxtalk.characteristic.r_hold` gives the chord at a glitch's depth |
-| `models/receivers_CORNER.csv` | C_L, V_IL, V_M and V_IH of the input pad and of each in/out pad with c2p_en low |
+| `models/characteristics_CORNER.csv` | each driver pad's output characteristic held low and held high, from which `opxtalk.characteristic` gives R_sw and the chord R_hold at a glitch's depth |
+| `models/receivers_CORNER.csv` | C_L, V_IL, V_M and V_IH of the input pad and of each in/out pad with c2p_en low, and the pi with the fit's worst capacitance error up to 3 GHz |
+| `models/sample/` | the driver rows of sg13g2_IOPadOut16mA and the receiver row of sg13g2_IOPadIn at the typical corner, as `opxtalk sample` writes them into `build/ci/models/sample/` |
 
 ## Crosstalk solver
 
@@ -110,11 +116,19 @@ signoff simulates neither the in/out pads' three-state and pad to p2c arcs nor t
 every table there within 5% or 2 ps, and checks the pad's eight states of c2p_en, c2p and a weak pull at DC. Two
 rows of `signoff/opxtalk.toml`, which are the project's own, judge its figures.
 
-The drivers bench, `python3 -m opxtalk.driver --corner CORNER`, plays the driver subcircuit with interpolated
-parameters against the transistor pad at midpoints between grid points, which the fit never saw. It prints the
-worst 50% delay error as a share of max(5%, 2 ps) and the number of midpoints, for the locked rows driver_delay and
-driver_points. In CI it runs a fixed sample of midpoints on three pads of different strength, and with `--every` it
-runs every midpoint of every pad in the model.
+The drivers bench, `python3 -m opxtalk.driver --corner CORNER`, plays the written library
+`models/drivers_CORNER.sp` against the transistor pad. Its `opxtalk_thevenin` takes the interpolated parameters at
+midpoints between grid points, which the fit never saw, and the library's own subcircuit of one grid point of each
+pad is played too. The bench prints the worst 50% delay error as a share of max(5%, 2 ps) and the number of
+midpoints, for the locked rows driver_delay and driver_points. It fails when the library is not the one that its
+table gives, or when a pad of its sample is missing from the model without a row of `signoff/pending` that names
+it. In CI it runs a fixed sample on three pads of different strength, mostly at their largest loads, and with
+`--every` it runs every midpoint of every pad in the model.
+
+The receivers bench, `python3 -m opxtalk.receiver_check --corner CORNER`, is the second simulation of the
+receiver's pi. It compares the pi's capacitance at 1 GHz with an AC run of the pad pin, and the far-end delay of a
+1 mm line driven by a transistor pad into the pi with that into the transistor receiving pad. Two rows of
+`signoff/opxtalk.toml`, which are the project's own, judge its figures.
 
 CI runs `.ci/run`, which installs the package, runs the tests, characterises the CI sample afresh, compares it
 with its committed per-cell files and runs signoff whole. It then reads signoff's report and fails when an accuracy

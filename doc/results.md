@@ -167,165 +167,152 @@ corner. Without them the medians would be 5.7%, 6.1% and 5.8% at the typical, fa
 
 ## Driver model
 
-The driver tables in `models/` were written at commit 23957a0. `opxtalk characterise --arc c2p_pad` first ran the c2p
-to pad arc of the six driver pads at the three corners again, because the build folder of the run above was gone.
-Its decks are those of that run, so its 2,124 transients (the grids and interval centres) reproduced the committed
-Liberty's grids and worst centre errors. They took 65 minutes of wall time on 6 to 8 cores, while other runs shared
-the machine. `opxtalk drivers --corner CORNER` then measured the crossings' resolution (54 runs at a 2.5 ps step),
-swept the output characteristics, fitted the tables and played every midpoint back. That took 1.5 to 4 minutes a
-corner.
+The driver tables in `models/` were written by `opxtalk drivers --corner CORNER` at commit d1a30d8. The build folder
+of the Liberty run was gone, so `opxtalk characterise --arc c2p_pad --levels 0` first ran the c2p to pad arc of the
+six driver pads at the three corners again, 2,124 transients over the grids and the interval centres. Its decks are
+those of the Liberty run. It took 62 minutes of wall time on six cores. `opxtalk drivers` then swept the output
+characteristics again, fitted the tables and played every midpoint back, in 4 to 6 minutes a corner on two cores,
+since the transistor runs of the midpoints were already there.
 
-Each table point is fitted exactly from the three crossings where their shape allows it. The shape ratio
-(t90 - t50) / (t50 - t10) of a ramp through R into C is 0.950 at least and 2.74 at most, and between 0.950 and 1 two
-resistances give the same ratio. The 16 and 30 mA pads have ratios from 0.83 to 1 at middle loads, and the 4 mA
-pad falling into 0.1 pF at the fast corner has one below 1 too. At those points the crossings cannot tell R_sw, and
-the DC chord of the switching device stands in. t_0 and t_r are then
-fitted with R_sw held so that the model keeps the run's 50% crossing and its 10 to 90% time. The residual after a
-10% move of R_sw was nowhere below the resolution, so the shape alone decided where the chord stood in.
+R_sw of each pad and edge is the chord of the switching device from its rail to a depth of V_IL of the receiving
+pads, read from the committed output characteristic (0.5842 V at the typical corner, 0.6077 V at the fast and
+0.5562 V at the slow). The output pad and the in/out pad of the same drive share the chord within 0.05 ohm.
 
-| corner | resolution, 5 ps against 2.5 ps | least residual of a fitted point after a 10% move | points with the DC chord | worst miss of a held fit at 10% or 90% |
+| drive | edge | typ (ohm) | fast (ohm) | slow (ohm) |
 | --- | --- | --- | --- | --- |
-| typ_1p2V_3p3V_25C | 0.10 to 0.16 ps | 1.7 ps | 247 of 800 | 215 ps, 27% of the 10 to 90% time |
-| fast_1p32V_3p6V_m40C | 0.10 to 0.20 ps | 1.3 ps | 232 of 728 | 159 ps, 27% of the 10 to 90% time |
-| slow_1p08V_3p0V_125C | 0.16 to 0.28 ps | 4.8 ps | 254 of 800 | 322 ps, 28% of the 10 to 90% time |
+| 4 mA | rise | 306.2 | 212.4 | 480.0 |
+| 4 mA | fall | 259.8 | 177.9 | 423.5 |
+| 16 mA | rise | 76.55 | 53.11 | 120.0 |
+| 16 mA | fall | 64.94 | 44.48 | 105.9 |
+| 30 mA | rise | 40.83 | 28.33 | 64.00 |
+| 30 mA | fall | 34.64 | 23.73 | 56.47 |
 
-The worst held fits are those of the 30 mA pads falling into 10 pF. Their 50% crossing and slew are exact, but the
-shape of their edge is not that of a ramp through R.
+The pull-up's chord is 15 to 18% above the pull-down's. With R_sw held, t_0 and t_r are fitted at each grid point so
+that the model keeps the Liberty run's 50% crossing and its 10 to 90% time into the lumped load. The chord was fast
+enough for the edge at every grid point of every pad and corner, so the crossings stand in nowhere, and no table
+changes the source of its R_sw. The held fit leaves its miss at the 10% and 90% crossings. That miss is at most 12.2%
+of the edge's 10 to 90% time (sg13g2_IOPadInOut4mA rising into 0.2 pF at the typical corner), and the largest in
+time are 872 ps, 647 ps and 1,259 ps at the three corners, all at 20 pF and 4.5 to 5.1% of the edge's 10 to 90% time.
 
-| pad | edge | corner | t_0 (ns) | t_r (ns) | R_sw (ohm) | DC chord at |
-| --- | --- | --- | --- | --- | --- | --- |
-| Out4mA | rise | typ | -1.93 to 1.92 | 0.183 to 11.8 | 342 to 1009 | nowhere |
-| Out4mA | fall | typ | -1.96 to 0.719 | 0.248 to 12.2 | 299 to 652 | nowhere |
-| Out16mA | rise | typ | 0.562 to 2.17 | 0.223 to 3.01 | 86.8 to 528 | every slew at 0.2, 0.5 and 1 pF |
-| Out16mA | fall | typ | 0.23 to 0.854 | 0.46 to 3.15 | 71.4 to 1464 | every slew at 0.5, 1 and 2 pF |
-| Out30mA | rise | typ | 1.04 to 2.44 | 0.278 to 2.66 | 46.9 to 62.2 | every slew from 0.1 to 5 pF |
-| Out30mA | fall | typ | 0.507 to 1.11 | 0.761 to 2.98 | 37.9 to 3047 | every slew at 2, 5 and 10 pF |
-| InOut4mA | rise | typ | -1.88 to 0.929 | 0.19 to 11.8 | 342 to 1087 | nowhere |
-| InOut4mA | fall | typ | -1.86 to 1.03 | 0.197 to 12.2 | 300 to 761 | nowhere |
-| InOut16mA | rise | typ | 0.62 to 1.18 | 0.233 to 3.01 | 86.9 to 568 | every slew at 0.2, 0.5 and 1 pF |
-| InOut16mA | fall | typ | 0.328 to 1.17 | 0.427 to 3.14 | 72.9 to 1352 | every slew at 0.5, 1 and 2 pF |
-| InOut30mA | rise | typ | 1.1 to 1.45 | 0.289 to 2.66 | 46.9 to 62.2 | every slew from 0.1 to 5 pF |
-| InOut30mA | fall | typ | 0.611 to 1.44 | 0.723 to 2.95 | 38.2 to 2934 | every slew at 2, 5 and 10 pF, and at 1 pF but for 0.8 ns |
-| Out4mA | rise | fast | -1.36 to 1.4 | 0.13 to 8.18 | 239 to 681 | nowhere |
-| Out4mA | fall | fast | -1.5 to 0.415 | 0.19 to 8.86 | 209 to 322 | every slew at 0.1 pF |
-| Out16mA | rise | fast | 0.406 to 1.58 | 0.154 to 2.1 | 60.8 to 374 | every slew at 0.2, 0.5 and 1 pF |
-| Out16mA | fall | fast | 0.0463 to 0.5 | 0.35 to 2.29 | 47 to 1088 | every slew at 0.5, 1 and 2 pF |
-| Out30mA | rise | fast | 0.764 to 1.78 | 0.199 to 1.89 | 32.8 to 43.4 | every slew from 0.1 to 5 pF |
-| Out30mA | fall | fast | left out | | | every slew at 1, 2, 5 and 10 pF |
-| InOut4mA | rise | fast | -1.32 to 0.606 | 0.135 to 8.18 | 239 to 740 | nowhere |
-| InOut4mA | fall | fast | -1.44 to 0.658 | 0.13 to 8.87 | 209 to 490 | nowhere |
-| InOut16mA | rise | fast | 0.444 to 0.793 | 0.16 to 2.1 | 60.8 to 412 | every slew at 0.2, 0.5 and 1 pF |
-| InOut16mA | fall | fast | 0.107 to 0.747 | 0.317 to 2.28 | 48.3 to 1021 | every slew at 0.5, 1 and 2 pF |
-| InOut30mA | rise | fast | 0.802 to 0.992 | 0.206 to 1.9 | 32.8 to 43.4 | every slew from 0.1 to 5 pF |
-| InOut30mA | fall | fast | 0.3 to 0.932 | 0.546 to 2.18 | 25.6 to 2186 | every slew at 1, 2, 5 and 10 pF |
-| Out4mA | rise | slow | -2.71 to 2.68 | 0.297 to 18.1 | 530 to 1593 | nowhere |
-| Out4mA | fall | slow | -2.58 to 1.53 | 0.403 to 18.7 | 479 to 1119 | nowhere |
-| Out16mA | rise | slow | 1.1 to 3.05 | 0.413 to 4.61 | 134 to 180 | every slew from 0.1 to 1 pF |
-| Out16mA | fall | slow | 0.868 to 1.77 | 0.691 to 4.79 | 119 to 2073 | every slew at 0.5, 1 and 2 pF |
-| Out30mA | rise | slow | 1.8 to 3.38 | 0.435 to 4.04 | 72.5 to 95.9 | every slew from 0.1 to 2 pF |
-| Out30mA | fall | slow | 1.31 to 2.17 | 1.11 to 4.45 | 62.8 to 4455 | every slew at 2, 5 and 10 pF |
-| InOut4mA | rise | slow | -2.62 to 1.7 | 0.307 to 18.1 | 530 to 1703 | nowhere |
-| InOut4mA | fall | slow | -2.43 to 1.99 | 0.331 to 18.7 | 479 to 1284 | nowhere |
-| InOut16mA | rise | slow | 1.19 to 2.07 | 0.435 to 4.62 | 135 to 180 | every slew from 0.1 to 1 pF |
-| InOut16mA | fall | slow | 1.02 to 2.23 | 0.643 to 4.78 | 121 to 1901 | every slew at 0.5, 1 and 2 pF, and at 0.2 pF but for 0.8 and 1.6 ns |
-| InOut30mA | rise | slow | 1.9 to 2.39 | 0.452 to 4.04 | 72.5 to 95.9 | every slew from 0.1 to 2 pF |
-| InOut30mA | fall | slow | 1.47 to 2.65 | 1.05 to 4.41 | 63.1 to 4279 | every slew at 1, 2, 5 and 10 pF |
+| pad | corner | t_0 rise (ns) | t_r rise (ns) | t_0 fall (ns) | t_r fall (ns) |
+| --- | --- | --- | --- | --- | --- |
+| Out4mA | typ | -3.12 to 1.89 | 0.332 to 14.6 | -2.97 to 0.729 | 0.299 to 15.0 |
+| Out16mA | typ | 0.227 to 2.17 | 0.263 to 3.81 | -0.0275 to 0.848 | 0.611 to 3.87 |
+| Out30mA | typ | 0.785 to 2.41 | 0.278 to 3.32 | 0.367 to 0.948 | 1.14 to 3.43 |
+| InOut4mA | typ | -3.08 to 0.898 | 0.354 to 14.6 | -2.87 to 1.03 | 0.285 to 15.0 |
+| InOut16mA | typ | 0.283 to 1.17 | 0.278 to 3.82 | 0.067 to 1.16 | 0.557 to 3.87 |
+| InOut30mA | typ | 0.842 to 1.41 | 0.289 to 3.32 | 0.463 to 1.26 | 1.08 to 3.42 |
+| Out4mA | fast | -2.24 to 1.38 | 0.227 to 10.3 | -2.23 to 0.423 | 0.202 to 10.9 |
+| Out16mA | fast | 0.160 to 1.58 | 0.183 to 2.69 | -0.134 to 0.499 | 0.460 to 2.82 |
+| Out30mA | fast | 0.579 to 1.77 | 0.199 to 2.38 | 0.150 to 0.566 | 0.856 to 2.51 |
+| InOut4mA | fast | -2.21 to 0.586 | 0.244 to 10.3 | -2.17 to 0.656 | 0.185 to 11.0 |
+| InOut16mA | fast | 0.197 to 0.791 | 0.194 to 2.70 | -0.0763 to 0.739 | 0.409 to 2.82 |
+| InOut30mA | fast | 0.617 to 0.976 | 0.206 to 2.38 | 0.208 to 0.808 | 0.802 to 2.50 |
+| Out4mA | slow | -4.44 to 2.64 | 0.528 to 22.1 | -4.14 to 1.55 | 0.498 to 22.7 |
+| Out16mA | slow | 0.614 to 3.05 | 0.414 to 5.76 | 0.459 to 1.76 | 0.892 to 5.87 |
+| Out30mA | slow | 1.42 to 3.38 | 0.435 to 4.99 | 1.06 to 1.92 | 1.66 to 5.20 |
+| InOut4mA | slow | -4.37 to 1.65 | 0.560 to 22.1 | -3.99 to 1.99 | 0.481 to 22.7 |
+| InOut16mA | slow | 0.703 to 2.06 | 0.436 to 5.77 | 0.605 to 2.22 | 0.813 to 5.87 |
+| InOut30mA | slow | 1.51 to 2.40 | 0.453 to 4.99 | 1.21 to 2.38 | 1.57 to 5.18 |
 
-t_0 is negative at the large loads of the 4 mA pads, because the slow Thevenin ramp of a current-limited edge must
-start before c2p crosses vdd/2 to meet the crossings. The largest R_sw of each table lies at 0.1 pF. There the edge
-into a small load follows the pad's pre-driver, and the fit reads its rounding as R C, so a 30 mA pad falls with a
-fitted 3 kOhm where its chord is 60 ohm. Where the chord takes over at the next load, R_sw steps by up to 971%
-(sg13g2_IOPadInOut16mA falling at the slow corner, 1884 ohm at 0.1 pF against 176 ohm at 0.2 pF).
-`test_r_sw_does_not_jump_at_a_switch_over` holds every step to the 10% that the sensitivity moves R_sw by, and it
-stands as a listed miss in `signoff/pending` (opxtalk-spec:drivers:switch_over). The delays meet their bound across
-the step, as the table below shows, but the resistance that a switching victim on a local line presents there is
-in doubt until the xtalk bench judges it.
+t_0 is negative at the large loads of the 4 mA pads, because the slow Thevenin ramp must start before c2p crosses
+vdd/2 to meet the run's 50% crossing. A grid point's subcircuit in `models/drivers_CORNER.sp` therefore takes the
+time of that crossing as its parameter.
+
+Before this, all three parameters were solved from the crossings wherever their shape allowed. Into small loads the
+edge follows the pre-driver, and that fit read its rounding as R C, with R_sw up to 3 kohm where the chord is 35 to
+470 ohm. It met the bound at lumped midpoints but put a 10 mm line's far end up to 405 ps late (design review row
+33). Its midpoint errors reached 104.2% of the bound, and sg13g2_IOPadOut30mA falling at the fast corner was left
+out. With the chord, every pad and edge is in the model at every corner.
 
 ### Playback at the midpoints
 
-`opxtalk drivers` played the subcircuit with interpolated parameters against the transistor pad at the centre of
-every grid interval, 308 midpoints a corner with both edges, and wrote only the pads and edges that met the bound.
-The figures are the worst 50% delay error of each pad and edge as a share of max(5%, 2 ps).
+`opxtalk drivers` played the library's `opxtalk_thevenin` with interpolated parameters against the transistor pad
+at the centre of every grid interval, 308 midpoints a corner with both edges, and wrote only the pads and edges that
+met the bound. `python3 -m opxtalk.driver --every` at each corner then played the written files again and gave the
+same figures, 16.83%, 17.77% and 14.86% of the bound at the typical, fast and slow corners. The table gives the
+worst 50% delay error of each pad and edge as a share of max(5%, 2 ps).
 
 | pad | edge | typ | fast | slow |
 | --- | --- | --- | --- | --- |
-| Out4mA | rise | 13.5% | 12.6% | 12.5% |
-| Out4mA | fall | 12.6% | 10.4% | 10.1% |
-| Out16mA | rise | 17.3% | 18.2% | 5.1% |
-| Out16mA | fall | 71.7% | 87.3% | 47.9% |
-| Out30mA | rise | 12.7% | 13.7% | 6.6% |
-| Out30mA | fall | 75.9% | 104.2%, left out | 57.7% |
-| InOut4mA | rise | 13.9% | 12.9% | 12.5% |
-| InOut4mA | fall | 13.1% | 13.3% | 11.1% |
-| InOut16mA | rise | 17.2% | 18.6% | 7.9% |
-| InOut16mA | fall | 56.0% | 71.3% | 38.8% |
-| InOut30mA | rise | 14.6% | 15.9% | 8.2% |
-| InOut30mA | fall | 79.4% | 93.8% | 60.1% |
+| Out4mA | rise | 4.1% | 6.8% | 2.6% |
+| Out4mA | fall | 3.5% | 4.2% | 2.5% |
+| Out16mA | rise | 8.7% | 10.8% | 7.5% |
+| Out16mA | fall | 6.9% | 8.5% | 4.7% |
+| Out30mA | rise | 15.2% | 15.7% | 13.4% |
+| Out30mA | fall | 6.7% | 7.3% | 5.6% |
+| InOut4mA | rise | 6.9% | 7.7% | 5.8% |
+| InOut4mA | fall | 7.2% | 6.6% | 4.9% |
+| InOut16mA | rise | 11.0% | 12.6% | 9.4% |
+| InOut16mA | fall | 8.5% | 9.2% | 6.0% |
+| InOut30mA | rise | 16.8% | 17.8% | 14.9% |
+| InOut30mA | fall | 8.5% | 8.3% | 7.0% |
 
-sg13g2_IOPadOut30mA falling at the fast corner misses at 0.035 ns and 0.75 pF, 916.1 ps against 870.8 ps, between
-the R_sw of 403 ohm fitted at 0.5 pF and the 43 ohm chord at 1 pF. It is left out of the fast corner's model files
-and stands in `signoff/pending` with that figure. Every miss of more than half the bound is on a falling edge of a
-16 or 30 mA pad between 0.2 and 2 pF, either at a switch-over to the chord or between fitted points whose R_sw
-changes by up to a factor of 2.7.
+The worst midpoint of every corner is sg13g2_IOPadInOut30mA rising at 1.2 ns and 3.5 pF.
 
-The drivers bench of `signoff/opxtalk.toml` runs 13 of these midpoints at each corner: four of sg13g2_IOPadOut4mA,
-five of sg13g2_IOPadOut16mA including three at 15 pF, and four of sg13g2_IOPadInOut30mA. On two cores it took 70 s
-at the typical corner with fresh transistor runs. The fault "driver resistance taken from the wrong edge" reads
-R_sw from the other edge's table. `.ci/run` on a clean clone at commit 23957a0 printed the figures below, the clean
-ones from signoff's spec check and the others from its fault run. That CI run took 1,703 s on two cores, of which
-the spec check with its three benches took 424 s and the fault 234 s.
+The drivers bench of `signoff/opxtalk.toml` runs 12 of these midpoints at each corner. Three pads of different
+strength (sg13g2_IOPadOut4mA, sg13g2_IOPadOut16mA and sg13g2_IOPadInOut30mA) each take three midpoints in their
+largest load interval, at 15 or 25 pF, where R_sw C sets the delay, and one at a small load. The library's own
+subcircuit of each pad's first grid point is played too, and it meets the transistor pad's 50% crossing within
+0.01 ps. The bench first requires the library to be the one that its table gives, so a damaged or stale `.sp` fails
+before any run.
+
+The fault "driver resistance taken from the wrong edge" reads R_sw from the other edge's table in the one function
+that returns it. The figures below are the playback of the bench's sample on the committed files of commit 1903f35,
+once clean and once with R_sw read from the other edge's table and t_0 and t_r from the edge's own, as the planted
+patch does. In signoff's copy the bench stops before any run, because the library that the faulty function writes
+is no longer the committed one, so the playback's figure is not printed there.
 
 | corner | clean, share of the bound | with the fault | where the fault is worst |
 | --- | --- | --- | --- |
-| typ_1p2V_3p3V_25C | 37.7% | 350.9% | sg13g2_IOPadInOut30mA fall at 0.035 ns, 0.15 pF |
-| fast_1p32V_3p6V_m40C | 45.2% | 419.2% | sg13g2_IOPadInOut30mA fall at 0.035 ns, 0.15 pF |
-| slow_1p08V_3p0V_125C | 28.8% | 277.4% | sg13g2_IOPadInOut30mA rise at 0.035 ns, 0.15 pF |
+| typ_1p2V_3p3V_25C | 6.6% | 143.1% | sg13g2_IOPadOut4mA fall at 0.035 ns, 15 pF |
+| fast_1p32V_3p6V_m40C | 7.1% | 154.9% | sg13g2_IOPadOut4mA fall at 0.035 ns, 15 pF |
+| slow_1p08V_3p0V_125C | 6.0% | 105.6% | sg13g2_IOPadOut4mA fall at 0.035 ns, 15 pF |
 
-At the 16 mA pad's 15 pF points alone the fault reaches 97%, 107% and 65% of the bound at the three corners, a
-shift of about 5% of the delay, so it is the small loads, where the two edges' fitted R_sw differ most, that catch
-it everywhere.
+The 4 mA pad's 15 pF points catch the fault at every corner. The 16 mA pad's fall at 15 pF reaches 103.9%, 117.3% and
+71.4% of the bound, and the 30 mA in/out pad's 25 pF points stay below it. The small loads, which caught the fault
+at up to 419% of the bound with the crossing-fitted R_sw, now show at most 31% with it, because the two edges' chords
+differ by only 15 to 18%. The solver's unit test with R_rise and R_fall ten to one apart is the fault's second
+[[fault]] entry.
 
 ## Output characteristic and R_hold
 
 `opxtalk drivers` sweeps the pad pin of each driver pad from 0 to iovdd in 10 mV steps, held low and held high, and
 writes every fifth point to `models/characteristics_CORNER.csv`. The drive current counts positive toward the held
-rail. R_hold at a depth is the chord from the held rail to that depth, read from the committed 50 mV curve, and
-R_switch is the chord to half swing that stands in for R_sw. All 36 curves rise strictly with depth over the whole
+rail. R_hold at a depth is the chord from the held rail to that depth, read from the committed 50 mV curve, and R_sw
+of the driver model is the same chord at a depth of V_IL. All 36 curves rise strictly with depth over the whole
 swing. The in/out pad and the output pad of the same drive agree within 0.05 ohm, so one row stands for both.
 
-| drive | held | corner | R_hold at 0.2 V (ohm) | at 0.4 V | at 0.58 V | R_switch |
-| --- | --- | --- | --- | --- | --- | --- |
-| 4 mA | low | typ | 222.5 | 238.8 | 259.3 | 451.1 |
-| 4 mA | high | typ | 275.1 | 289.6 | 305.8 | 466.8 |
-| 16 mA | low | typ | 55.6 | 59.7 | 64.8 | 112.8 |
-| 16 mA | high | typ | 68.8 | 72.4 | 76.4 | 116.7 |
-| 30 mA | low | typ | 29.7 | 31.8 | 34.6 | 60.2 |
-| 30 mA | high | typ | 36.7 | 38.6 | 40.8 | 62.2 |
-| 4 mA | low | fast | 152.8 | 162.8 | 175.7 | 321.6 |
-| 4 mA | high | fast | 191.7 | 200.9 | 210.8 | 325.4 |
-| 16 mA | low | fast | 38.2 | 40.7 | 43.9 | 80.4 |
-| 16 mA | high | fast | 47.9 | 50.2 | 52.7 | 81.3 |
-| 30 mA | low | fast | 20.4 | 21.7 | 23.4 | 42.9 |
-| 30 mA | high | fast | 25.6 | 26.8 | 28.1 | 43.4 |
-| 4 mA | low | slow | 362.5 | 392.6 | 428.8 | 703.8 |
-| 4 mA | high | slow | 433.4 | 456.7 | 484.0 | 719.4 |
-| 16 mA | low | slow | 90.6 | 98.1 | 107.2 | 175.9 |
-| 16 mA | high | slow | 108.4 | 114.2 | 121.0 | 179.8 |
-| 30 mA | low | slow | 48.3 | 52.3 | 57.2 | 93.8 |
-| 30 mA | high | slow | 57.8 | 60.9 | 64.5 | 95.9 |
+| drive | held | corner | R_hold at 0.2 V (ohm) | at 0.4 V | at 0.58 V |
+| --- | --- | --- | --- | --- | --- |
+| 4 mA | low | typ | 222.5 | 238.8 | 259.3 |
+| 4 mA | high | typ | 275.1 | 289.6 | 305.8 |
+| 16 mA | low | typ | 55.6 | 59.7 | 64.8 |
+| 16 mA | high | typ | 68.8 | 72.4 | 76.4 |
+| 30 mA | low | typ | 29.7 | 31.8 | 34.6 |
+| 30 mA | high | typ | 36.7 | 38.6 | 40.8 |
+| 4 mA | low | fast | 152.8 | 162.8 | 175.7 |
+| 4 mA | high | fast | 191.7 | 200.9 | 210.8 |
+| 16 mA | low | fast | 38.2 | 40.7 | 43.9 |
+| 16 mA | high | fast | 47.9 | 50.2 | 52.7 |
+| 30 mA | low | fast | 20.4 | 21.7 | 23.4 |
+| 30 mA | high | fast | 25.6 | 26.8 | 28.1 |
+| 4 mA | low | slow | 362.5 | 392.6 | 428.8 |
+| 4 mA | high | slow | 433.4 | 456.7 | 484.0 |
+| 16 mA | low | slow | 90.6 | 98.1 | 107.2 |
+| 16 mA | high | slow | 108.4 | 114.2 | 121.0 |
+| 30 mA | low | slow | 48.3 | 52.3 | 57.2 |
+| 30 mA | high | slow | 57.8 | 60.9 | 64.5 |
 
 The second simulation holds each pad against a resistor to the other rail, sized so that R_hold at 0.4 V predicts a
 depth of exactly 0.4 V. The operating point of the transistor pad lay within 0.013% of that depth for every pad,
 state and corner, against the 2% allowed. Held high, the chord to V_IH is still 2.39 times the chord at 0.4 V for
 the 4 and 16 mA pads (`tests/test_hold_chord.py`), which is why R_hold follows the glitch's depth.
 
-The fitted R_sw and R_switch differ. At 20 pF the 4 mA pad's fitted R_sw is 342 ohm rising at the typical corner,
-against an R_switch of 467 ohm, because the fit describes the whole edge while the chord ends at half swing.
-
 ## Receiver model
 
-`opxtalk receivers` at commit 23957a0 measured the receiver model of the input pad and of the in/out pads with
-c2p_en and c2p low. C_L is the Liberty's own charge over swing at the pad pin, from the first grid point of the pad
+`opxtalk receivers` at commit 49892a2 measured the receiver model of the input pad and of the in/out pads with
+c2p_en and c2p low. Its thresholds and C_L are those of the earlier run at commit 23957a0 to the last digit. C_L is the Liberty's own charge over swing at the pad pin, from the first grid point of the pad
 to p2c arc. The thresholds come from a DC sweep of the pad, 10 mV steps to find the switching point and 0.1 mV
 steps within 0.1 V of it, up and then down. The four receivers share one input stage, and their thresholds agree
 within 1 uV at each corner. The transfer has no hysteresis, since the two directions agree within 0.01 uV.
@@ -349,6 +336,51 @@ and fall, which differ by at most 0.06 fF.
 The idle driver of an in/out pad adds its junctions to the pad pin, so the in/out pads load the line with 15%, 60%
 and 112% more than the input pad. The architecture quotes V_IL = 0.580 V and V_IH = 0.600 V from a probe with
 10 mV steps. The resolved band is 9.1 mV wide at the typical corner, and the glitch criterion uses the model's V_IL.
+
+### The receiver's pi
+
+Most of the pin's capacitance lies behind a resistance inside the pad, so a fast far-end edge sees less than C_L.
+One AC run a receiver and corner sweeps the pin from 10 MHz to 10 GHz at 40 points a decade at each bias level of
+the capacitance check, and the admittance is averaged over the swing. The pi is fitted to it over the whole band,
+with C_near + C_far held at C_L. At the typical corner the averaged pin reads 111.0 fF at 10 MHz and 74.8 fF at
+1 GHz for the input pad. The fit's error is the worst difference of the pi's capacitance Im(Y)/omega from the AC
+run's up to 3 GHz, which lies at the top of that range.
+
+| cell | corner | C_near (fF) | R_in (ohm) | C_far (fF) | fit's worst error to 3 GHz |
+| --- | --- | --- | --- | --- | --- |
+| sg13g2_IOPadIn | typ | 12.00 | 1165.5 | 99.46 | 6.12% |
+| sg13g2_IOPadInOut4mA | typ | 27.79 | 1144.2 | 100.27 | 4.27% |
+| sg13g2_IOPadInOut16mA | typ | 73.18 | 1076.3 | 104.71 | 2.57% |
+| sg13g2_IOPadInOut30mA | typ | 125.94 | 1035.3 | 110.08 | 2.17% |
+| sg13g2_IOPadIn | fast | 12.47 | 1150.1 | 95.06 | 5.72% |
+| sg13g2_IOPadInOut4mA | fast | 27.59 | 1130.4 | 95.77 | 4.07% |
+| sg13g2_IOPadInOut16mA | fast | 70.71 | 1055.0 | 100.13 | 2.46% |
+| sg13g2_IOPadInOut30mA | fast | 120.50 | 1003.5 | 105.73 | 2.15% |
+| sg13g2_IOPadIn | slow | 11.66 | 1183.0 | 103.84 | 6.63% |
+| sg13g2_IOPadInOut4mA | slow | 28.33 | 1160.1 | 104.80 | 4.52% |
+| sg13g2_IOPadInOut16mA | slow | 76.78 | 1102.3 | 109.24 | 2.61% |
+| sg13g2_IOPadInOut30mA | slow | 133.50 | 1074.7 | 114.23 | 2.23% |
+
+The far part and its resistance are nearly the same in every receiver. The idle driver of an in/out pad adds its
+junctions at the pin, so C_near grows with the drive.
+
+The receivers bench (`python3 -m opxtalk.receiver_check`, code of commit fff1151 on these files) is the pi's second
+simulation. An ngspice AC run of the pi gives its capacitance at 1 GHz against the pad pin's own AC run there,
+averaged over the swing. Then sg13g2_IOPadOut16mA (for the input pad) or the same in/out pad drives a 1 mm line of
+the local workload, with the coupling grounded, into the pi and into the transistor receiving pad, and the far
+end's 50% delays of both edges are compared within 2 ps or a tenth of the delay bound, whichever is larger.
+
+| corner | worst capacitance error at 1 GHz | worst delay error, share of its tolerance | worst delay case |
+| --- | --- | --- | --- |
+| typ_1p2V_3p3V_25C | 2.96% (sg13g2_IOPadIn) | 39.9% | sg13g2_IOPadInOut4mA fall, 1.89 ps early |
+| fast_1p32V_3p6V_m40C | 3.11% (sg13g2_IOPadIn) | 57.1% | sg13g2_IOPadInOut4mA fall, 1.59 ps early |
+| slow_1p08V_3p0V_125C | 2.79% (sg13g2_IOPadIn) | 37.6% | sg13g2_IOPadInOut30mA rise, 4.75 ps late |
+
+In place of the pi, the lumped C_L is 21 to 49% off at 1 GHz and reaches the far end 12 to 32 ps late, 160 to 606%
+of the tolerance. A factor of two in R_in, or C_near and C_far swapped, fails the capacitance check for the input
+pad and the 4 and 16 mA in/out pads at the typical corner. The 30 mA in/out pad's C_near and C_far are too close for
+that. A halved R_in there is 14.6% off at 1 GHz, which its 1 mm line catches at 163% of the tolerance, and a swap is
+4.9% off and 2.5 ps early, which neither check catches. Both stand in `signoff/pending`.
 
 ## Crosstalk solver
 
@@ -420,11 +452,20 @@ delays by at most 0.55 ps and its glitches by at most 1.5 mV, it took 0.20 to 3.
 
 ### The solver on the committed models
 
-`tests/test_models_on_lines.py` at commit 557ed86 runs the five cases of every CI point at input slews of 0.2 and 2.5 ns on the
-committed driver, characteristic and receiver models of each corner, with the receiver's lumped C_L. Every case
-solves at the slow corner. At the typical and fast corners the same-direction case puts the switching pads' C_eff
-below 0.1 pF, where the driver tables begin, because the coupling then carries almost no current and the line's
-resistance hides part of its ground capacitance. The least C_eff was 0.080 pF at the typical corner and 0.069 pF at
-the fast one, over 10 and 20 cases. One opposite case at the fast corner did not settle (point 5 at 2.5 ns), because
-the victim pad's first 50% crossing jumps from an early to a late one as its load moves. These cases stand in
-`signoff/pending`.
+`tests/test_models_on_lines.py` at commit 1903f35 runs the five cases of every CI point at input slews of 0.2 and
+2.5 ns on the committed driver, characteristic and receiver models of each corner, with the receiver's pi. Every
+case that the driver tables cover solves and settles. The others put a switching pad's C_eff below 0.1 pF, where the
+driver tables begin. With both pads switching the same way the coupling carries almost no current, and the line's
+resistance and the pi's R_in hide part of the ground capacitance, so the same-direction case falls short at nearly
+every point. At points 1 and 6, and at the fast corner also at points 7 and 8, some quiet, opposite and held
+cases fall short too.
+
+| corner | cases refused of 80 | least C_eff |
+| --- | --- | --- |
+| typ_1p2V_3p3V_25C | 26 | 0.055 pF (point 2, same direction) |
+| fast_1p32V_3p6V_m40C | 36 | 0.051 pF (point 2, same direction) |
+| slow_1p08V_3p0V_125C | 6 | 0.070 pF (point 2, same direction) |
+
+With the lumped C_L and the crossing-fitted R_sw at commit 557ed86 these were 10, 20 and 0 cases, and one case at
+the fast corner did not settle. The pi lowers C_eff further, as design review row 42 expected. These cases stand in
+`signoff/pending` until the driver tables reach below 0.1 pF.
