@@ -29,8 +29,7 @@ def table(cell, edge, t0, tr, rsw, loads=LOADS):
     def values(figure):
         return {point: figure(*point) if callable(figure) else figure for point in points}
     return driver.Table(cell, edge, list(SLEWS), list(loads), values(t0), values(tr), values(rsw),
-                        {point: "dc_chord" for point in points}, {point: 0.0 for point in points},
-                        {point: 0.0 for point in points}, 1e-13)
+                        {point: "chord" for point in points}, {point: 0.0 for point in points})
 
 
 def pad(rise=80.0, fall=70.0, t0=0.6e-9, tr=0.4e-9, hold=65.0, cell="sg13g2_IOPadOut16mA"):

@@ -95,4 +95,4 @@ def test_solve_command_on_a_damaged_model_fails(tmp_path):
     path.write_text("\n".join(path.read_text().splitlines()[:2] + ["sg13g2_IOPadOut16mA,rise,0.02,garbled"]) + "\n")
     done = solve_command("--models", str(folder))
     assert done.returncode == 1
-    assert "garbled" in done.stderr
+    assert "drivers_typ_1p2V_3p3V_25C.csv line 3" in done.stderr
