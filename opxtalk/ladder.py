@@ -57,15 +57,21 @@ def driver(line, source):
     return f"vth{name} {start} 0 {wave}"
 
 
-def receiver(line, pin, model):
-    name = LINES[line]
-    lines = [f"cnear{name} {pin} 0 {model.c_near:.9g}"] if model.c_near > 0 else []
+def pi_lines(pin, model, suffix=""):
+    """Netlist lines of a receiver's pi on pin: C_near at the pin and C_far behind R_in, or at the pin where R_in is
+    zero. Element and inner node names end in suffix."""
+    lines = [f"cnear{suffix} {pin} 0 {model.c_near:.9g}"] if model.c_near > 0 else []
     if model.c_far > 0:
         if model.r_in > 0:
-            lines += [f"rin{name} {pin} far{name} {model.r_in:.9g}", f"cfar{name} far{name} 0 {model.c_far:.9g}"]
+            lines += [f"rin{suffix} {pin} inner{suffix} {model.r_in:.9g}",
+                      f"cfar{suffix} inner{suffix} 0 {model.c_far:.9g}"]
         else:
-            lines.append(f"cfar{name} {pin} 0 {model.c_far:.9g}")
-    return "\n".join(lines)
+            lines.append(f"cfar{suffix} {pin} 0 {model.c_far:.9g}")
+    return lines
+
+
+def receiver(line, pin, model):
+    return "\n".join(pi_lines(pin, model, LINES[line]))
 
 
 def deck(title, line, k, w, sources, model, measures, tstop, tmax, count=SEGMENTS):

@@ -11,6 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import capacitance, kit, kitref, liberty, receiver, spice, workloads
+from .ladder import pi_lines as ladder_pi_lines
 from .solver import Receiver, SolverError
 
 FREQUENCY = 1e9
@@ -94,13 +95,8 @@ class Check:
 # The pi in ngspice
 
 def pi_lines(pin, pi, suffix=""):
-    """Netlist lines of a pi on pin: C_near at the pin and C_far behind R_in, or at the pin where R_in is zero."""
-    lines = [f"cnear{suffix} {pin} 0 {pi.c_near:.9g}"] if pi.c_near > 0 else []
-    if pi.c_far > 0:
-        if pi.r_in > 0:
-            lines += [f"rin{suffix} {pin} inner{suffix} {pi.r_in:.9g}", f"cfar{suffix} inner{suffix} 0 {pi.c_far:.9g}"]
-        else:
-            lines.append(f"cfar{suffix} {pin} 0 {pi.c_far:.9g}")
+    """Netlist lines of a pi on pin, as the ladder writes them; a pi without capacitance is an error."""
+    lines = ladder_pi_lines(pin, pi, suffix)
     if not lines:
         raise CheckError("a pi without capacitance")
     return lines

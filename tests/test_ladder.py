@@ -42,7 +42,7 @@ def test_deck_drives_the_near_ends_and_loads_the_far_ends():
     assert "vtha tha 0 pwl(0 3.3 6e-10 3.3 1e-09 0)" in deck
     assert "rtha tha a0 80" in deck
     assert "vthv thv 0 dc 0" in deck
-    assert "cnearv v4 0 3e-14" in deck and "rinv v4 farv 1500" in deck
+    assert "cnearv v4 0 3e-14" in deck and "rinv v4 innerv 1500" in deck
 
 
 def test_ramp_before_the_dc_point_is_refused():

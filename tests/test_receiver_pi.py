@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from opxtalk import capacitance, kit, liberty, receiver, solver, spice
+from test_capacitance import capacitor_cell
 
 TYP = "typ_1p2V_3p3V_25C"
 CELL = "sg13g2_IOPadIn"
@@ -243,23 +244,12 @@ def test_frequencies_must_increase_within_a_sweep(tmp_path):
 
 # the AC run on known cells
 
-def pin_cell(tmp_path, body, like=CELL):
-    """A cell like the given pad on a test subcircuit, and a header that includes only that subcircuit.
-
-    The resistor gives the output, loaded by the deck, a DC path.
-    """
-    cell = dataclasses.replace(liberty.cell_of(like), name="testpin")
-    path = tmp_path / "testpin.spi"
-    path.write_text(f".subckt testpin {cell.ports}\n{body}\nrout p2c vss 1k\n.ends testpin\n")
-    return cell, f".include {path}"
-
-
 def test_known_pi_through_ngspice(tmp_path):
     """20 fF at the pin to iovss, and 90 fF behind 1.2 kohm split between iovss and iovdd, at every bias level.
 
     A missing 2 pi, the source's sign or a supply left to swing would move the pi by far more than the test allows.
     """
-    cell, header = pin_cell(tmp_path, f"cnear pad iovss {NEAR:g}\nrin pad inner {R_IN:g}\n"
+    cell, header = capacitor_cell(tmp_path, f"cnear pad iovss {NEAR:g}\nrin pad inner {R_IN:g}\n"
                                       "cfar1 inner iovss 60f\ncfar2 inner iovdd 30f")
     frequencies, mean = receiver.ac_run(cell, kit.corner(TYP), tmp_path / "run", step=0.5, header=header)
     pi = receiver.fit_pi(frequencies, mean, NEAR + FAR)
@@ -268,14 +258,14 @@ def test_known_pi_through_ngspice(tmp_path):
 
 
 def test_known_capacitor_through_ngspice_has_no_resistance(tmp_path):
-    cell, header = pin_cell(tmp_path, "c1 pad iovss 70f\nc2 pad iovdd 40f")
+    cell, header = capacitor_cell(tmp_path, "c1 pad iovss 70f\nc2 pad iovdd 40f")
     frequencies, mean = receiver.ac_run(cell, kit.corner(TYP), tmp_path / "run", step=0.5, header=header)
     pi = receiver.fit_pi(frequencies, mean, 110e-15)
     assert pi.r_in == 0.0 and pi.c_far == 0.0 and pi.c_near == 110e-15
 
 
 def test_run_without_its_closing_count_is_an_error(tmp_path, monkeypatch):
-    cell, header = pin_cell(tmp_path, "c1 pad iovss 110f")
+    cell, header = capacitor_cell(tmp_path, "c1 pad iovss 110f")
     whole = receiver.admittance_deck
 
     def short(*args, **kwargs):
@@ -290,7 +280,7 @@ def test_run_without_its_closing_count_is_an_error(tmp_path, monkeypatch):
 
 
 def test_run_that_leaves_a_level_unwritten_is_an_error(tmp_path, monkeypatch):
-    cell, header = pin_cell(tmp_path, "c1 pad iovss 110f")
+    cell, header = capacitor_cell(tmp_path, "c1 pad iovss 110f")
     whole = receiver.admittance_deck
 
     def short(*args, **kwargs):
