@@ -418,22 +418,27 @@ def thevenin_line(name, node, edge, corner, t0, tr, rsw, at="{at}"):
     return f"x{name} {node} opxtalk_thevenin at={at} t0={t0:.6g} tr={tr:.6g} rsw={rsw:.6g} v0={v0:g} v1={v1:g}"
 
 
-def library(tables, corner, command):
-    """models/drivers_CORNER.sp: the Thevenin subcircuit, and one subcircuit a cell, edge and grid point.
+def library_text(points, corner, command):
+    """The text of models/drivers_CORNER.sp from [(cell, edge, slew, load, t_0, t_r, R_sw)].
 
     A grid point's subcircuit takes at, the time at which c2p crosses vdd/2, which must exceed -t_0, because the
     ramp of a slow edge begins before that crossing.
     """
     lines = [f"* written by `{command}` (opxtalk.driver.library); driver model of {corner.name}", "", THEVENIN]
-    for table in tables:
-        for slew in table.slews:
-            for load in table.loads:
-                name = subcircuit_name(table.cell, table.edge, slew, load)
-                t0, tr, rsw = parameters({(table.cell, table.edge): table}, table.cell, table.edge, slew, load)
-                lines += [f".subckt {name} pad params: at={max(1e-9, 1e-9 - t0):.6g}",
-                          thevenin_line("thevenin", "pad", table.edge, corner, t0, tr, rsw),
-                          f".ends {name}"]
+    for cell, edge, slew, load, t0, tr, rsw in points:
+        name = subcircuit_name(cell, edge, slew, load)
+        lines += [f".subckt {name} pad params: at={max(1e-9, 1e-9 - t0):.6g}",
+                  thevenin_line("thevenin", "pad", edge, corner, t0, tr, rsw), f".ends {name}"]
     return "\n".join(lines) + "\n"
+
+
+def library(tables, corner, command):
+    """models/drivers_CORNER.sp: the Thevenin subcircuit, and one subcircuit a cell, edge and grid point, whose
+    parameters are read as every user reads them."""
+    tables = list(tables)
+    found = index(tables)
+    return library_text([(table.cell, table.edge, slew, load, *parameters(found, table.cell, table.edge, slew, load))
+                         for table in tables for slew in table.slews for load in table.loads], corner, command)
 
 
 def write_library(tables, corner, path, command):
@@ -455,7 +460,10 @@ def check_library(tables, corner, path):
     match = re.match(r"\* written by `(.+?)`", text)
     if not match:
         raise DriverError(f"{path} does not begin with the line naming its command")
-    given, expected = text.splitlines(), library(tables.values(), corner, match[1]).splitlines()
+    # The table's own values, not the functions that read them, so that the check judges the files alone
+    points = [(table.cell, table.edge, slew, load, table.t0[slew, load], table.tr[slew, load], table.rsw[slew, load])
+              for table in tables.values() for slew in table.slews for load in table.loads]
+    given, expected = text.splitlines(), library_text(points, corner, match[1]).splitlines()
     for number, (line, wanted) in enumerate(zip(given, expected), 1):
         if line != wanted:
             raise DriverError(f"{path} line {number} is {line[:80]!r} where the table gives {wanted[:80]!r}")

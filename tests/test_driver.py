@@ -395,6 +395,16 @@ def test_library_must_be_the_one_its_table_gives(tmp_path):
         driver.check_library(found, CORNER, tmp_path / "none.sp")
 
 
+def test_library_check_reads_the_files_and_not_the_function_that_reads_r_sw(tmp_path, monkeypatch):
+    """A fault in r_sw must reach the playback, where the bench judges it, and not stop the bench before it."""
+    tables = [table_of(surface, "rise"), table_of(lambda s, l: surface(s, l) / 2, "fall")]
+    table_path, library_path = model_files(tmp_path, tables)
+    found = driver.read(table_path, CORNER.name)
+    monkeypatch.setattr(driver, "r_sw", lambda tables, cell, edge, slew, load: 1.0)
+    assert driver.library(found.values(), CORNER, "opxtalk drivers") != library_path.read_text()
+    driver.check_library(found, CORNER, library_path)
+
+
 def bench_files(tmp_path, cut=None):
     """Model files of the bench's three pads in tmp_path; cut keeps only the rows before the second pad."""
     tables = []

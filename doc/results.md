@@ -260,8 +260,8 @@ before any run.
 The fault "driver resistance taken from the wrong edge" reads R_sw from the other edge's table in the one function
 that returns it. The figures below are the playback of the bench's sample on the committed files of commit 1903f35,
 once clean and once with R_sw read from the other edge's table and t_0 and t_r from the edge's own, as the planted
-patch does. In signoff's copy the bench stops before any run, because the library that the faulty function writes
-is no longer the committed one, so the playback's figure is not printed there.
+patch does. The bench's check of the library compares the two files with each other and not through that function,
+so the fault reaches the playback.
 
 | corner | clean, share of the bound | with the fault | where the fault is worst |
 | --- | --- | --- | --- |
