@@ -303,9 +303,9 @@ the reason for none, and the test or run that covers it. A part that does not ex
        loads. With the chord the two edges differ by 15 to 18%, and the wrong-edge fault shows at most 31% of the
        bound at the sample's small loads.
      - moderate
-     - The sample takes the largest loads of its three pads, where the fault reaches 143.1%, 154.9% and 105.6% of
-       the bound at the typical, fast and slow corners (sg13g2_IOPadOut4mA at 15 pF). The solver's test with R_rise
-       and R_fall ten to one apart is a second [[fault]] entry.
+     - The sample takes the largest loads of its three pads, where signoff's fault run reaches 143.1%, 154.9% and
+       105.6% of the bound at the typical, fast and slow corners (sg13g2_IOPadOut4mA at 15 pF). The solver's test
+       with R_rise and R_fall ten to one apart is a second [[fault]] entry.
      - ``[[fault]]`` entries ``wrong_edge_resistance`` and ``wrong_edge_resistance_solver``
    * - 42
      - With both pads switching the same way the coupling carries almost no current, so a pad's C_eff is the line's

@@ -258,10 +258,9 @@ subcircuit of each pad's first grid point is played too, and it meets the transi
 before any run.
 
 The fault "driver resistance taken from the wrong edge" reads R_sw from the other edge's table in the one function
-that returns it. The figures below are the playback of the bench's sample on the committed files of commit 1903f35,
-once clean and once with R_sw read from the other edge's table and t_0 and t_r from the edge's own, as the planted
-patch does. The bench's check of the library compares the two files with each other and not through that function,
-so the fault reaches the playback.
+that returns it. The figures below are the bench's sample on the committed files, clean and with the planted patch, as
+`signoff run signoff/opxtalk.toml --only faults` at commit 07aca7e printed them. The bench's check of the library
+compares the two files with each other and not through that function, so the fault reaches the playback.
 
 | corner | clean, share of the bound | with the fault | where the fault is worst |
 | --- | --- | --- | --- |
