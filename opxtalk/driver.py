@@ -278,33 +278,22 @@ def fit_table(cell, edge, crossings, chord):
     return table
 
 
-def rows(tables):
-    """The rows of models/drivers_CORNER.csv of the given tables, as written."""
-    found = []
-    for table in tables:
-        for slew in table.slews:
-            for load in table.loads:
-                point = (slew, load)
-                found.append([table.cell, table.edge, f"{slew:g}", f"{load:g}", f"{table.t0[point] * 1e9:.6f}",
-                              f"{table.tr[point] * 1e9:.6f}", f"{table.rsw[point]:.6g}", table.source[point],
-                              f"{table.error[point] * 1e12:.6g}"])
-    return found
-
-
-def first_line(command, corner_name):
-    return f"# written by `{command}` (opxtalk.driver.write); driver model of {corner_name}"
-
-
 def write(tables, corner, path, command):
     """models/drivers_CORNER.csv of the given tables, written whole under a temporary name and renamed."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     partial = path.with_name(path.name + ".partial")
     with partial.open("w", newline="") as handle:
-        handle.write(first_line(command, corner.name) + "\n")
+        handle.write(f"# written by `{command}` (opxtalk.driver.write); driver model of {corner.name}\n")
         out = csv.writer(handle)
         out.writerow(COLUMNS)
-        out.writerows(rows(tables))
+        for table in tables:
+            for slew in table.slews:
+                for load in table.loads:
+                    point = (slew, load)
+                    out.writerow([table.cell, table.edge, f"{slew:g}", f"{load:g}", f"{table.t0[point] * 1e9:.6f}",
+                                  f"{table.tr[point] * 1e9:.6f}", f"{table.rsw[point]:.6g}", table.source[point],
+                                  f"{table.error[point] * 1e12:.6g}"])
     partial.replace(path)
     return path
 
