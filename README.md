@@ -127,7 +127,7 @@ it. In CI it runs a fixed sample on three pads of different strength, mostly at 
 
 The receivers bench, `python3 -m opxtalk.receiver_check --corner CORNER`, is the second simulation of the
 receiver's pi. It compares the pi's capacitance at 1 GHz with an AC run of the pad pin, and the far-end delay of a
-1 mm line driven by a transistor pad into the pi with that into the transistor receiving pad. Two rows of
+1 mm line driven by a transistor pad into the pi with that into the transistor receiving pad. Three rows of
 `signoff/opxtalk.toml`, which are the project's own, judge its figures.
 
 CI runs `.ci/run`, which installs the package, runs the tests, characterises the CI sample afresh, compares it
