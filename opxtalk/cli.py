@@ -62,23 +62,28 @@ def sample(args):
     print(receiver.describe(listening))
     print(receiver.save(folder / sample_file("receivers", SAMPLE_RECEIVER), [listening.receiver], command))
 
-    # V_IL comes from the committed receiver model, as `opxtalk drivers` reads it, and the row just written is
-    # compared with that model's by [[rebuilt]]
-    committed = {one.cell: one for one in receiver.read(receiver.path_of(corner.name, args.models))}
-    v_il = committed[sweep.receiving_pad(SAMPLE_DRIVER)].v_il_v
     curves, _ = characteristic.characterise(corner, command, out / "models" / f"characteristics_{corner.name}.csv",
                                             runs / "characteristic", cells=[SAMPLE_DRIVER])
+
+    # V_IL comes from the committed receiver model, as `opxtalk drivers` reads it, and the row just written is
+    # compared with that model's by [[rebuilt]]
+    found = chords(curves, corner, args.models, [SAMPLE_DRIVER])
     crossings = driver.read_crossings(out / "lib" / corner.name / f"{SAMPLE_DRIVER}.crossings.csv")
-    tables = []
-    for edge, state in (("rise", "high"), ("fall", "low")):
-        chord = characteristic.r_switch(curves[SAMPLE_DRIVER, state], v_il)
-        tables.append(driver.fit_table(SAMPLE_DRIVER, edge, crossings, chord))
+    tables = [driver.fit_table(SAMPLE_DRIVER, edge, crossings, found[SAMPLE_DRIVER, edge]) for edge in driver.EDGES]
     print(driver.write(tables, corner, folder / sample_file("drivers", SAMPLE_DRIVER), command))
 
 
 def sample_file(model, cell):
     """The per-cell file of the CI sample that [[rebuilt]] compares, under OUT/models/sample/ and models/sample/."""
     return f"{model}_{SAMPLE_CORNER}_{cell}.csv"
+
+
+def chords(curves, corner, models, cells):
+    """{(cell, edge): R_sw}: the switching device's chord to V_IL of the cell's receiving pad in the committed
+    receiver model."""
+    listening = {one.cell: one for one in receiver.read(receiver.path_of(corner.name, models))}
+    return {(cell, edge): characteristic.r_switch(curves[cell, state], listening[sweep.receiving_pad(cell)].v_il_v)
+            for cell in cells for edge, state in (("rise", "high"), ("fall", "low"))}
 
 
 def drivers(args):
@@ -94,12 +99,8 @@ def drivers(args):
         for one in bridges:
             print(f"{one.cell} held {one.state} at {corner.name}: bridge depth {one.predicted:.4g} V predicted, "
                   f"{one.simulated:.6g} V simulated, {100 * one.error:.3f}% off")
-        listening = {one.cell: one for one in receiver.read(receiver.path_of(corner.name, args.models))}
-        chords = {(cell, edge): characteristic.r_switch(curves[cell, state],
-                                                        listening[sweep.receiving_pad(cell)].v_il_v)
-                  for cell in cells for edge, state in (("rise", "high"), ("fall", "low"))}
-        lines, _ = driver.build(corner, cells, chords, Path(args.out) / "lib", args.models, Path(args.out) / "runs",
-                                command)
+        lines, _ = driver.build(corner, cells, chords(curves, corner, args.models, cells), Path(args.out) / "lib",
+                                args.models, Path(args.out) / "runs", command)
         print("\n".join(lines))
 
 
