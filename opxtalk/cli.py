@@ -68,7 +68,7 @@ def sample(args):
     # V_IL comes from the committed receiver model, as `opxtalk drivers` reads it, and the row just written is
     # compared with that model's by [[rebuilt]]
     found = chords(curves, corner, args.models, [SAMPLE_DRIVER])
-    crossings = driver.read_crossings(out / "lib" / corner.name / f"{SAMPLE_DRIVER}.crossings.csv")
+    crossings = driver.crossings_of(SAMPLE_DRIVER, corner, out / "lib", runs)
     tables = [driver.fit_table(SAMPLE_DRIVER, edge, crossings, found[SAMPLE_DRIVER, edge]) for edge in driver.EDGES]
     print(driver.write(tables, corner, folder / sample_file("drivers", SAMPLE_DRIVER), command))
 

@@ -3,7 +3,8 @@
 R_sw is the chord of the switching device's DC output characteristic from its rail to a depth of V_IL of the
 receiving pads, and t_0 and t_r are fitted with it held, so that the model keeps the pad's 50% crossing and its
 10 to 90% time into the lumped load. Where the chord is too slow for the edge, all three come from the pad's 10, 50
-and 90% crossings instead.
+and 90% crossings instead. The tables reach below the Liberty's loads, because a short line's effective
+capacitance lies there.
 """
 
 import csv
@@ -21,6 +22,10 @@ from . import kitref, liberty
 
 EDGES = ("rise", "fall")
 SHARES = (0.1, 0.5, 0.9)
+
+# Loads (pF) of the driver tables below the Liberty grid, run with the Liberty's c2p_pad deck in its run folders.
+# They stay out of the Liberty, whose c2p tables begin at 0.1 pF.
+DRIVER_ONLY_LOADS = (0.01, 0.02, 0.05)
 
 # the shape ratio (t90 - t50) / (t50 - t10) of an RC response to a ramp tends to this without a ramp
 EXPONENTIAL_RATIO = (math.log(10) - math.log(2)) / (math.log(2) - math.log(10 / 9))
@@ -251,6 +256,22 @@ def read_crossings(path):
     return found
 
 
+def crossings_of(cell, corner, source, runs):
+    """read_crossings' result for a cell at one corner: the Liberty's points from source/CORNER/CELL.crossings.csv,
+    and the driver-only loads at the same slews, run under runs where characterise keeps its own."""
+    found = read_crossings(Path(source) / corner.name / f"{cell}.crossings.csv")
+    pad = liberty.cell_of(cell)
+    arc = pad.arc("c2p_pad")
+    points = [(slew, load) for slew in sorted({slew for _, slew, _ in found}) for load in DRIVER_ONLY_LOADS]
+    jobs = [(pad, arc, corner, slew, load, liberty.run_folder(runs, corner, cell, arc.name, slew, load))
+            for slew, load in points]
+    results = liberty.spice.each(liberty.measure_point, jobs, f"{cell} {corner.name} driver-only loads")
+    for (slew, load), figures in zip(points, results):
+        for edge in EDGES:
+            found[edge, slew, load] = tuple(figures[f"cross{share}_{edge}"] for share in (10, 50, 90))
+    return found
+
+
 def grid_of(crossings, edge):
     """(slews, loads) of the full grid that the crossings of an edge cover; a hole in the grid is an error."""
     keys = [(slew, load) for e, slew, load in crossings if e == edge]
@@ -469,14 +490,15 @@ def crossing_of(t0, tr, rsw, load_pf, share=0.5):
 # Playback of the model against the transistor pad
 
 # The bench's midpoints as (cell, slew interval, load interval), where -1 is the last interval: three strengths,
-# each at its largest loads, where R_sw C sets the delay and R_sw of the wrong edge shows, and once at a small load.
+# each at its largest loads, where R_sw C sets the delay and R_sw of the wrong edge shows, once at a small load of
+# the Liberty grid and once below it. Load intervals count from the first of DRIVER_ONLY_LOADS.
 CI_SAMPLE = (
     ("sg13g2_IOPadOut4mA", 0, -1), ("sg13g2_IOPadOut4mA", 3, -1), ("sg13g2_IOPadOut4mA", 6, -1),
-    ("sg13g2_IOPadOut4mA", 2, 1),
+    ("sg13g2_IOPadOut4mA", 2, 4), ("sg13g2_IOPadOut4mA", 3, 2),
     ("sg13g2_IOPadOut16mA", 0, -1), ("sg13g2_IOPadOut16mA", 3, -1), ("sg13g2_IOPadOut16mA", 6, -1),
-    ("sg13g2_IOPadOut16mA", 4, 2),
+    ("sg13g2_IOPadOut16mA", 4, 5), ("sg13g2_IOPadOut16mA", 6, 1),
     ("sg13g2_IOPadInOut30mA", 0, -1), ("sg13g2_IOPadInOut30mA", 3, -1), ("sg13g2_IOPadInOut30mA", 6, -1),
-    ("sg13g2_IOPadInOut30mA", 1, 3),
+    ("sg13g2_IOPadInOut30mA", 1, 6), ("sg13g2_IOPadInOut30mA", 2, 0),
 )
 
 MIDPOINT, GRID = "midpoint", "grid point"
@@ -677,7 +699,7 @@ def build(corner, cells, chords, source, models, runs, command):
     cells and edges that meet the bound there. chords is {(cell, edge): ohm}. Returns (lines, left out)."""
     tables = []
     for cell in cells:
-        crossings = read_crossings(Path(source) / corner.name / f"{cell}.crossings.csv")
+        crossings = crossings_of(cell, corner, source, runs)
         tables += [fit_table(cell, edge, crossings, chords[cell, edge]) for edge in EDGES]
 
     # Every midpoint is played against trial files before anything is written to models/. The tables are those

@@ -294,6 +294,104 @@ def test_hole_in_the_crossing_grid_fails():
         driver.grid_of(crossings, "rise")
 
 
+# Loads below the Liberty grid
+
+def table_loads(cell):
+    return [*driver.DRIVER_ONLY_LOADS, *liberty.cell_of(cell).arc("c2p_pad").loads]
+
+
+def test_table_loads_are_the_driver_only_loads_then_the_liberty_loads(monkeypatch, tmp_path):
+    arc = liberty.cell_of(CELL).arc("c2p_pad")
+    slews = [0.05, 0.4]
+    t0, tr, rsw = 0.8e-9, 0.3e-9, 70.0
+
+    # the Liberty's crossings at two slews, as characterise writes them
+    rows = ["cell,corner,edge,input_slew_ns,load_pf,t10_ns,t50_ns,t90_ns"]
+    for slew in slews:
+        for load in arc.loads:
+            for edge in driver.EDGES:
+                times = crossings_of(t0, tr, rsw, load * 1e-12, edge)
+                rows.append(f"{CELL},{CORNER.name},{edge},{slew:g},{load:g},"
+                            + ",".join(f"{time * 1e9:.6f}" for time in times))
+    path = tmp_path / "lib" / CORNER.name / f"{CELL}.crossings.csv"
+    path.parent.mkdir(parents=True)
+    path.write_text("\n".join(rows) + "\n")
+
+    asked = []
+
+    def each(function, jobs, what=""):
+        assert function is liberty.measure_point
+        asked.extend(jobs)
+        return [{f"cross{share}_{edge}": time for edge in driver.EDGES
+                 for share, time in zip((10, 50, 90), crossings_of(t0, tr, rsw, load * 1e-12, edge))}
+                for _, _, _, _, load, _ in jobs]
+
+    monkeypatch.setattr(spice, "each", each)
+    crossings = driver.crossings_of(CELL, CORNER, tmp_path / "lib", tmp_path / "runs")
+    for edge in driver.EDGES:
+        table = driver.fit_table(CELL, edge, crossings, 0.9 * rsw)
+        assert (table.slews, table.loads) == (slews, table_loads(CELL))
+
+    # the Liberty's own deck and run folders, at its slews
+    assert all(job[1] is arc and job[2] is CORNER for job in asked)
+    assert [job[-1] for job in asked] == [liberty.run_folder(tmp_path / "runs", CORNER, CELL, "c2p_pad", slew, load)
+                                          for slew in slews for load in driver.DRIVER_ONLY_LOADS]
+
+
+def bent(slew, load):
+    """The test surface with a square root in the load added, so that a wrong load interval shows."""
+    return surface(slew, load) + 40 * math.sqrt(load)
+
+
+def full_table(values, cell=CELL):
+    slews, loads = list(liberty.C2P_SLEWS), table_loads(cell)
+    grid = {(s, l): values(s, l) for s in slews for l in loads}
+    return driver.Table(cell, "rise", slews, loads, {p: v * 1e-12 for p, v in grid.items()},
+                        {p: v * 2e-12 for p, v in grid.items()}, dict(grid), {p: "chord" for p in grid},
+                        {p: 0.0 for p in grid})
+
+
+@pytest.mark.parametrize("slew, load, slew_ends, load_ends", [
+    (0.3, 0.015, (0.2, 0.4), (0.01, 0.02)),
+    (0.07, 0.03, (0.05, 0.1), (0.02, 0.05)),
+    (2.0, 0.08, (1.6, 2.5), (0.05, 0.1)),
+])
+def test_bilinear_off_the_grid_below_the_liberty_loads(slew, load, slew_ends, load_ends):
+    tables = {(CELL, "rise"): full_table(bent)}
+    corners = [[bent(s, l) for l in load_ends] for s in slew_ends]
+    assert len({value for row in corners for value in row}) == 4
+    u = (slew - slew_ends[0]) / (slew_ends[1] - slew_ends[0])
+    v = (load - load_ends[0]) / (load_ends[1] - load_ends[0])
+    expected = ((1 - u) * (1 - v) * corners[0][0] + (1 - u) * v * corners[0][1] + u * (1 - v) * corners[1][0]
+                + u * v * corners[1][1])
+    assert driver.r_sw(tables, CELL, "rise", slew, load) == pytest.approx(expected, rel=1e-12)
+    t0, tr, _ = driver.parameters(tables, CELL, "rise", slew, load)
+    assert (t0, tr) == (pytest.approx(expected * 1e-12, rel=1e-12), pytest.approx(expected * 2e-12, rel=1e-12))
+
+
+@pytest.mark.parametrize("load", [0.00999, 0.005, 0.0])
+def test_load_below_the_first_driver_only_load_is_refused(load):
+    tables = {(CELL, "rise"): full_table(bent)}
+    with pytest.raises(driver.DriverError, match="outside the table's 0.01 to 20"):
+        driver.parameters(tables, CELL, "rise", 0.3, load)
+    assert driver.r_sw(tables, CELL, "rise", 0.2, 0.01) == pytest.approx(bent(0.2, 0.01), rel=1e-12)
+
+
+@pytest.mark.parametrize("corner", kit.corners(), ids=lambda corner: corner.name)
+def test_liberty_keeps_its_c2p_loads(corner):
+    text = (kit.ROOT / "lib" / f"opxtalk_{corner.name}.lib").read_text()
+    for cell in characteristic.CELLS:
+        loads = liberty.cell_of(cell).arc("c2p_pad").loads
+        assert loads == ((0.1, 0.2, 0.5, 1, 2, 5, 10, 20, 30) if cell.endswith("30mA") else
+                         (0.1, 0.2, 0.5, 1, 2, 5, 10, 20))
+        # the templates of the arc and every table that names them
+        name = re.escape(cell.removeprefix("sg13g2_"))
+        found = re.findall(rf'_{name}_c2p_pad\) {{\n(?:[^\n]*variable_[12][^\n]*\n)*\s*index_1 \("[^"]*"\);\n'
+                           r'\s*index_2 \("([^"]*)"\);', text)
+        assert len(found) == 10, cell
+        assert set(found) == {", ".join(f"{load:g}" for load in loads)}, cell
+
+
 # The bench
 
 def test_bound_is_five_percent_or_two_picoseconds_just_past_each():
@@ -317,8 +415,8 @@ def test_report_gives_the_worst_in_either_order_and_counts_midpoints():
 
 
 def empty_tables(cells):
-    return {(cell, edge): driver.Table(cell, edge, list(driver.liberty.C2P_SLEWS),
-                                       list(driver.liberty.cell_of(cell).arc("c2p_pad").loads), {}, {}, {}, {}, {})
+    return {(cell, edge): driver.Table(cell, edge, list(driver.liberty.C2P_SLEWS), table_loads(cell), {}, {}, {}, {},
+                                       {})
             for cell in cells for edge in driver.EDGES}
 
 
@@ -332,10 +430,25 @@ def test_ci_sample_spreads_over_three_strengths_at_their_largest_loads():
         largest = liberty.cell_of(cell).arc("c2p_pad").loads[-2:]
         mine = [load for name, _, load, _ in midpoints if name == cell]
         assert len(mine) >= 4 and mine.count(sum(largest) / 2) >= 3
+        assert len([load for load in mine if load < liberty.cell_of(cell).arc("c2p_pad").loads[0]]) == 1
 
     # one grid point of each pad plays the library's own subcircuit of that point
     grid = [(cell, slew, load) for cell, slew, load, kind in points if kind == driver.GRID]
-    assert sorted(grid) == sorted((cell, 0.02, 0.1) for cell in cells)
+    assert sorted(grid) == sorted((cell, 0.02, 0.01) for cell in cells)
+
+
+def test_ci_sample_keeps_its_liberty_midpoints_and_adds_one_below_a_pad():
+    """The load intervals moved by three with the driver-only loads; the midpoints stayed where they were."""
+    points = [(cell, round(slew, 9), round(load, 9))
+              for cell, slew, load, kind in driver.sample_points(empty_tables({cell for cell, _, _ in driver.CI_SAMPLE}))
+              if kind == driver.MIDPOINT]
+    assert points == [
+        ("sg13g2_IOPadOut4mA", 0.035, 15), ("sg13g2_IOPadOut4mA", 0.3, 15), ("sg13g2_IOPadOut4mA", 2.05, 15),
+        ("sg13g2_IOPadOut4mA", 0.15, 0.35), ("sg13g2_IOPadOut4mA", 0.3, 0.075),
+        ("sg13g2_IOPadOut16mA", 0.035, 15), ("sg13g2_IOPadOut16mA", 0.3, 15), ("sg13g2_IOPadOut16mA", 2.05, 15),
+        ("sg13g2_IOPadOut16mA", 0.6, 0.75), ("sg13g2_IOPadOut16mA", 2.05, 0.035),
+        ("sg13g2_IOPadInOut30mA", 0.035, 25), ("sg13g2_IOPadInOut30mA", 0.3, 25), ("sg13g2_IOPadInOut30mA", 2.05, 25),
+        ("sg13g2_IOPadInOut30mA", 0.075, 1.5), ("sg13g2_IOPadInOut30mA", 0.15, 0.015)]
 
 
 def test_left_out_pad_drops_its_points_without_replacement():
@@ -412,7 +525,7 @@ def bench_files(tmp_path, cut=None):
         for edge in driver.EDGES:
             table = table_of(surface, edge, cell)
             table.slews = list(driver.liberty.C2P_SLEWS)
-            table.loads = list(liberty.cell_of(cell).arc("c2p_pad").loads)
+            table.loads = table_loads(cell)
             points = [(s, l) for s in table.slews for l in table.loads]
             table.t0, table.tr = {p: 1e-9 for p in points}, {p: 0.5e-9 for p in points}
             table.rsw, table.source = {p: 100.0 for p in points}, {p: "chord" for p in points}
@@ -421,7 +534,8 @@ def bench_files(tmp_path, cut=None):
     table_path, library_path = model_files(tmp_path, tables)
     if cut == "csv":
         lines = table_path.read_text().splitlines(keepends=True)
-        second = next(n for n, line in enumerate(lines) if line.startswith(driver.CI_SAMPLE[4][0]))
+        pad = next(cell for cell, _, _ in driver.CI_SAMPLE if cell != driver.CI_SAMPLE[0][0])
+        second = next(n for n, line in enumerate(lines) if line.startswith(pad))
         table_path.write_text("".join(lines[:second]))
     elif cut == "sp":
         lines = library_path.read_text().splitlines(keepends=True)
@@ -553,7 +667,9 @@ def test_every_driver_pad_and_edge_is_in_the_model_or_pending(corner):
             key = f"opxtalk-spec:drivers:{cell}/{edge}/{corner.name}"
             assert ((cell, edge) in tables) != bool(listed.row(key)), key
             if (cell, edge) in tables:
-                assert tables[cell, edge].loads == list(liberty.cell_of(cell).arc("c2p_pad").loads)
+                assert tables[cell, edge].loads == table_loads(cell)
+                with pytest.raises(driver.DriverError, match="outside the table's 0.01"):
+                    driver.parameters(tables, cell, edge, 0.2, 0.0099)
 
 
 def test_library_and_playback_read_r_sw_through_its_one_function(monkeypatch, tmp_path):

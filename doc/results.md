@@ -167,12 +167,22 @@ corner. Without them the medians would be 5.7%, 6.1% and 5.8% at the typical, fa
 
 ## Driver model
 
-The driver tables in `models/` were written by `opxtalk drivers --corner CORNER` at commit d1a30d8. The build folder
-of the Liberty run was gone, so `opxtalk characterise --arc c2p_pad --levels 0` first ran the c2p to pad arc of the
-six driver pads at the three corners again, 2,124 transients over the grids and the interval centres. Its decks are
-those of the Liberty run. It took 62 minutes of wall time on six cores. `opxtalk drivers` then swept the output
-characteristics again, fitted the tables and played every midpoint back, in 4 to 6 minutes a corner on two cores,
-since the transistor runs of the midpoints were already there.
+The driver tables in `models/` were first written by `opxtalk drivers --corner CORNER` at commit d1a30d8. The build
+folder of the Liberty run was gone, so `opxtalk characterise --arc c2p_pad --levels 0` first ran the c2p to pad arc
+of the six driver pads at the three corners again, 2,124 transients over the grids and the interval centres. Its
+decks are those of the Liberty run. It took 62 minutes of wall time on six cores. `opxtalk drivers` then swept the
+output characteristics again, fitted the tables and played every midpoint back, in 4 to 6 minutes a corner on two
+cores, since the transistor runs of the midpoints were already there.
+
+The tables begin below the Liberty grid, because a short line's effective capacitance falls under 0.1 pF. Besides
+the Liberty's loads they hold the driver-only loads 0.01, 0.02 and 0.05 pF (`DRIVER_ONLY_LOADS` in
+`opxtalk/driver.py`) at every slew of the grid. `opxtalk drivers` and `opxtalk sample` run these points themselves
+with the Liberty's c2p to pad deck and `measure_point`, in the Liberty's own run folders, and the Liberty and its
+c2p tables do not change. The fit is the same at every load. That is 24 transients a pad and corner, 432 for the
+six driver pads at the three corners, which took 12 to 72 s a pad on four workers. With the transistor runs of the
+126 new midpoints a corner, `opxtalk drivers --corner CORNER` took 437 to 467 s a corner on four workers. The rows
+of the Liberty's loads and the characteristics came out unchanged to the last digit. CI runs the 16 mA pad's 24
+points afresh in `opxtalk sample` on every landing, which took 72 s on one core.
 
 R_sw of each pad and edge is the chord of the switching device from its rail to a depth of V_IL of the receiving
 pads, read from the committed output characteristic (0.5842 V at the typical corner, 0.6077 V at the fast and
@@ -190,30 +200,32 @@ pads, read from the committed output characteristic (0.5842 V at the typical cor
 The pull-up's chord is 15 to 18% above the pull-down's. With R_sw held, t_0 and t_r are fitted at each grid point so
 that the model keeps the Liberty run's 50% crossing and its 10 to 90% time into the lumped load. The chord was fast
 enough for the edge at every grid point of every pad and corner, so the crossings stand in nowhere, and no table
-changes the source of its R_sw. The held fit leaves its miss at the 10% and 90% crossings. That miss is at most 12.2%
-of the edge's 10 to 90% time (sg13g2_IOPadInOut4mA rising into 0.2 pF at the typical corner), and the largest in
-time are 872 ps, 647 ps and 1,259 ps at the three corners, all at 20 pF and 4.5 to 5.1% of the edge's 10 to 90% time.
+changes the source of its R_sw. The held fit leaves its miss at the 10% and 90% crossings. On the Liberty's loads
+that miss is at most 12.2% of the edge's 10 to 90% time (sg13g2_IOPadInOut4mA rising into 0.2 pF at the typical
+corner). At the driver-only loads it reaches 18.2%, a miss of 25.9 ps on a 142 ps edge (sg13g2_IOPadOut4mA rising at
+0.02 ns into 0.01 pF at the fast corner). The largest in time are 872 ps, 647 ps and 1,259 ps at the three corners,
+all at 20 pF and 4.5 to 5.1% of the edge's 10 to 90% time.
 
 | pad | corner | t_0 rise (ns) | t_r rise (ns) | t_0 fall (ns) | t_r fall (ns) |
 | --- | --- | --- | --- | --- | --- |
-| Out4mA | typ | -3.12 to 1.89 | 0.332 to 14.6 | -2.97 to 0.729 | 0.299 to 15.0 |
-| Out16mA | typ | 0.227 to 2.17 | 0.263 to 3.81 | -0.0275 to 0.848 | 0.611 to 3.87 |
-| Out30mA | typ | 0.785 to 2.41 | 0.278 to 3.32 | 0.367 to 0.948 | 1.14 to 3.43 |
-| InOut4mA | typ | -3.08 to 0.898 | 0.354 to 14.6 | -2.87 to 1.03 | 0.285 to 15.0 |
-| InOut16mA | typ | 0.283 to 1.17 | 0.278 to 3.82 | 0.067 to 1.16 | 0.557 to 3.87 |
-| InOut30mA | typ | 0.842 to 1.41 | 0.289 to 3.32 | 0.463 to 1.26 | 1.08 to 3.42 |
-| Out4mA | fast | -2.24 to 1.38 | 0.227 to 10.3 | -2.23 to 0.423 | 0.202 to 10.9 |
-| Out16mA | fast | 0.160 to 1.58 | 0.183 to 2.69 | -0.134 to 0.499 | 0.460 to 2.82 |
-| Out30mA | fast | 0.579 to 1.77 | 0.199 to 2.38 | 0.150 to 0.566 | 0.856 to 2.51 |
-| InOut4mA | fast | -2.21 to 0.586 | 0.244 to 10.3 | -2.17 to 0.656 | 0.185 to 11.0 |
-| InOut16mA | fast | 0.197 to 0.791 | 0.194 to 2.70 | -0.0763 to 0.739 | 0.409 to 2.82 |
-| InOut30mA | fast | 0.617 to 0.976 | 0.206 to 2.38 | 0.208 to 0.808 | 0.802 to 2.50 |
-| Out4mA | slow | -4.44 to 2.64 | 0.528 to 22.1 | -4.14 to 1.55 | 0.498 to 22.7 |
-| Out16mA | slow | 0.614 to 3.05 | 0.414 to 5.76 | 0.459 to 1.76 | 0.892 to 5.87 |
-| Out30mA | slow | 1.42 to 3.38 | 0.435 to 4.99 | 1.06 to 1.92 | 1.66 to 5.20 |
-| InOut4mA | slow | -4.37 to 1.65 | 0.560 to 22.1 | -3.99 to 1.99 | 0.481 to 22.7 |
-| InOut16mA | slow | 0.703 to 2.06 | 0.436 to 5.77 | 0.605 to 2.22 | 0.813 to 5.87 |
-| InOut30mA | slow | 1.51 to 2.40 | 0.453 to 4.99 | 1.21 to 2.38 | 1.57 to 5.18 |
+| Out4mA | typ | -3.12 to 1.89 | 0.262 to 14.6 | -2.97 to 0.733 | 0.244 to 15.0 |
+| Out16mA | typ | 0.227 to 2.17 | 0.208 to 3.81 | -0.0275 to 0.848 | 0.607 to 3.87 |
+| Out30mA | typ | 0.785 to 2.41 | 0.238 to 3.32 | 0.367 to 0.948 | 1.14 to 3.43 |
+| InOut4mA | typ | -3.08 to 0.899 | 0.285 to 14.6 | -2.87 to 1.04 | 0.218 to 15.0 |
+| InOut16mA | typ | 0.283 to 1.17 | 0.226 to 3.82 | 0.067 to 1.16 | 0.553 to 3.87 |
+| InOut30mA | typ | 0.842 to 1.41 | 0.248 to 3.32 | 0.463 to 1.26 | 1.08 to 3.42 |
+| Out4mA | fast | -2.24 to 1.38 | 0.178 to 10.3 | -2.23 to 0.425 | 0.164 to 10.9 |
+| Out16mA | fast | 0.160 to 1.58 | 0.141 to 2.69 | -0.134 to 0.499 | 0.458 to 2.82 |
+| Out30mA | fast | 0.579 to 1.77 | 0.173 to 2.38 | 0.150 to 0.566 | 0.856 to 2.51 |
+| InOut4mA | fast | -2.21 to 0.586 | 0.195 to 10.3 | -2.17 to 0.661 | 0.137 to 11.0 |
+| InOut16mA | fast | 0.197 to 0.791 | 0.153 to 2.70 | -0.0763 to 0.739 | 0.407 to 2.82 |
+| InOut30mA | fast | 0.617 to 0.976 | 0.179 to 2.38 | 0.208 to 0.808 | 0.802 to 2.50 |
+| Out4mA | slow | -4.44 to 2.64 | 0.420 to 22.1 | -4.14 to 1.56 | 0.406 to 22.7 |
+| Out16mA | slow | 0.614 to 3.05 | 0.338 to 5.76 | 0.459 to 1.76 | 0.885 to 5.87 |
+| Out30mA | slow | 1.42 to 3.38 | 0.375 to 4.99 | 1.06 to 1.92 | 1.66 to 5.20 |
+| InOut4mA | slow | -4.37 to 1.66 | 0.451 to 22.1 | -3.99 to 2.01 | 0.374 to 22.7 |
+| InOut16mA | slow | 0.703 to 2.06 | 0.364 to 5.77 | 0.605 to 2.22 | 0.805 to 5.87 |
+| InOut30mA | slow | 1.51 to 2.40 | 0.392 to 4.99 | 1.21 to 2.38 | 1.57 to 5.18 |
 
 t_0 is negative at the large loads of the 4 mA pads, because the slow Thevenin ramp must start before c2p crosses
 vdd/2 to meet the run's 50% crossing. A grid point's subcircuit in `models/drivers_CORNER.sp` therefore takes the
@@ -228,34 +240,43 @@ out. With the chord, every pad and edge is in the model at every corner.
 ### Playback at the midpoints
 
 `opxtalk drivers` played the library's `opxtalk_thevenin` with interpolated parameters against the transistor pad
-at the centre of every grid interval, 308 midpoints a corner with both edges, and wrote only the pads and edges that
+at the centre of every grid interval, 434 midpoints a corner with both edges, and wrote only the pads and edges that
 met the bound. `python3 -m opxtalk.driver --every` at each corner then played the written files again and gave the
 same figures, 16.83%, 17.77% and 14.86% of the bound at the typical, fast and slow corners. The table gives the
-worst 50% delay error of each pad and edge as a share of max(5%, 2 ps).
+worst 50% delay error of each pad and edge as a share of max(5%, 2 ps), over every midpoint and over the 21
+midpoints below 0.1 pF.
 
-| pad | edge | typ | fast | slow |
-| --- | --- | --- | --- | --- |
-| Out4mA | rise | 4.1% | 6.8% | 2.6% |
-| Out4mA | fall | 3.5% | 4.2% | 2.5% |
-| Out16mA | rise | 8.7% | 10.8% | 7.5% |
-| Out16mA | fall | 6.9% | 8.5% | 4.7% |
-| Out30mA | rise | 15.2% | 15.7% | 13.4% |
-| Out30mA | fall | 6.7% | 7.3% | 5.6% |
-| InOut4mA | rise | 6.9% | 7.7% | 5.8% |
-| InOut4mA | fall | 7.2% | 6.6% | 4.9% |
-| InOut16mA | rise | 11.0% | 12.6% | 9.4% |
-| InOut16mA | fall | 8.5% | 9.2% | 6.0% |
-| InOut30mA | rise | 16.8% | 17.8% | 14.9% |
-| InOut30mA | fall | 8.5% | 8.3% | 7.0% |
+| pad | edge | typ | fast | slow | typ, below 0.1 pF | fast, below 0.1 pF | slow, below 0.1 pF |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| Out4mA | rise | 4.1% | 6.8% | 2.6% | 3.5% | 6.4% | 1.7% |
+| Out4mA | fall | 3.5% | 4.2% | 2.5% | 3.4% | 4.0% | 2.4% |
+| Out16mA | rise | 8.7% | 10.8% | 7.5% | 2.4% | 4.6% | 1.5% |
+| Out16mA | fall | 6.9% | 8.5% | 4.7% | 2.1% | 2.2% | 1.7% |
+| Out30mA | rise | 15.2% | 15.7% | 13.4% | 1.8% | 3.8% | 1.3% |
+| Out30mA | fall | 6.7% | 7.3% | 5.6% | 1.6% | 1.5% | 1.4% |
+| InOut4mA | rise | 6.9% | 7.7% | 5.8% | 6.5% | 7.2% | 5.2% |
+| InOut4mA | fall | 7.4% | 6.8% | 5.1% | 7.4% | 6.8% | 5.1% |
+| InOut16mA | rise | 11.0% | 12.6% | 9.4% | 5.0% | 5.0% | 4.2% |
+| InOut16mA | fall | 8.5% | 9.2% | 6.0% | 5.6% | 4.8% | 4.1% |
+| InOut30mA | rise | 16.8% | 17.8% | 14.9% | 4.0% | 3.9% | 3.4% |
+| InOut30mA | fall | 8.5% | 8.3% | 7.0% | 4.5% | 3.5% | 3.4% |
 
-The worst midpoint of every corner is sg13g2_IOPadInOut30mA rising at 1.2 ns and 3.5 pF.
+The worst midpoint of every corner is sg13g2_IOPadInOut30mA rising at 1.2 ns and 3.5 pF. Below 0.1 pF the worst is
+sg13g2_IOPadInOut4mA falling at 1.2 ns and 0.035 pF at the typical corner, where the model crosses 50% 3.8 ps before
+the transistor pad. Over the three corners the model is early at 602 of the 756 comparisons below 0.1 pF, by at most
+5.2 ps, and late at the others by at most 1.7 ps. Only the falling edge of sg13g2_IOPadInOut4mA has its worst
+midpoint below 0.1 pF, which raised its figure from 7.2%, 6.6% and 4.9%.
 
-The drivers bench of `signoff/opxtalk.toml` runs 12 of these midpoints at each corner. Three pads of different
+The drivers bench of `signoff/opxtalk.toml` runs 15 of these midpoints at each corner. Three pads of different
 strength (sg13g2_IOPadOut4mA, sg13g2_IOPadOut16mA and sg13g2_IOPadInOut30mA) each take three midpoints in their
-largest load interval, at 15 or 25 pF, where R_sw C sets the delay, and one at a small load. The library's own
-subcircuit of each pad's first grid point is played too, and it meets the transistor pad's 50% crossing within
-0.01 ps. The bench first requires the library to be the one that its table gives, so a damaged or stale `.sp` fails
-before any run.
+largest load interval, at 15 or 25 pF, where R_sw C sets the delay, one at a small load of the Liberty grid and one
+below it, at 0.075, 0.035 and 0.015 pF. The library's own subcircuit of each pad's first grid point, now 0.02 ns and
+0.01 pF, is played too, and it meets the transistor pad's 50% crossing within 0.01 ps. The bench first requires the
+library to be the one that its table gives, so a damaged or stale `.sp` fails before any run.
+
+The three midpoints below 0.1 pF leave the bench's worst figure unchanged at every corner and reach at most 3.6% of
+the bound (sg13g2_IOPadOut4mA rising at 0.3 ns and 0.075 pF, fast corner). Their nine transistor runs took 51 s on
+one core, which CI pays on every landing.
 
 The fault "driver resistance taken from the wrong edge" reads R_sw from the other edge's table in the one function
 that returns it. The figures below are the bench's sample on the committed files, clean and with the planted patch, as
