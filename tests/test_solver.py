@@ -283,18 +283,18 @@ def test_depth_loop_settles_on_a_saturating_pull_up():
     drives = {"aggressor": cases.Drive("fall"), "victim": cases.Drive("high")}
     result = cases.run(line(LONG, 10 * MM), 2, 0, PI, IOVDD, V_IL, {"aggressor": pad(), "victim": pad(hold=hold)},
                        drives)
-    depth = cases.glitch(result).height
+    depth = abs(cases.excursion(result.solution, "victim", drives, IOVDD, "near")[1])
     assert 2 <= result.depth_rounds <= cases.DEPTH_ROUNDS
 
-    # the chord in use is that of the solved depth, to within the last round's move
+    # the chord in use is that of the pad's own solved depth, to within the last round's move
     assert result.r_hold["victim"] == pytest.approx(characteristic.r_hold(curves["high"], depth), rel=0.02)
-    assert result.r_hold["victim"] > characteristic.r_hold(curves["high"], 0.05)
+    assert depth < 0.5 * cases.glitch(result).height
 
 
 def test_depth_loop_that_never_settles_is_an_error():
-    # a chord that jumps between two values on either side of the glitch it causes
+    # a chord that jumps between two values on either side of the pad excursion that it causes
     def hold(state, depth):
-        return 20.0 if depth > 1.4 else 2000.0
+        return 20.0 if depth > 0.6 else 2000.0
     drives = {"aggressor": cases.Drive("rise"), "victim": cases.Drive("low")}
     with pytest.raises(SolverError, match="R_hold did not settle"):
         cases.run(line(LONG, 10 * MM), 2, 0, PI, IOVDD, V_IL, {"aggressor": pad(), "victim": pad(hold=hold)},

@@ -3,8 +3,8 @@ quiet pad's R_hold at the depth of its own glitch.
 
 The effective capacitance is the lumped load that takes the same charge from the Thevenin source as the real
 network does up to the pad's 50% crossing, found by repeating the solve until it moves by less than 0.1%. The hold
-chord starts at a depth of V_IL from the held rail and follows the solved glitch until the glitch moves by less
-than 1 mV.
+chord starts at a depth of V_IL from the held rail and follows the held pad's own excursion until the far-end glitch
+moves by less than 1 mV.
 """
 
 from dataclasses import dataclass, field
@@ -136,11 +136,12 @@ def settle_capacitance(line, k, w, receiver, pads, drives, iovdd, holds, tau=Non
                       f"iterations: {', '.join(f'{name} {value * 1e12:.6g} pF' for name, value in load.items())}")
 
 
-def excursion(solution, name, drives, iovdd):
-    """(time in s or None, signed excursion in V) of a quiet line's far end from its rail, in the direction the
-    other line moves."""
+def excursion(solution, name, drives, iovdd, end="far"):
+    """(time in s or None, signed excursion in V) of a quiet line's far end, or of its pad where end is "near", from
+    its rail in the direction the other line moves."""
     other = drives["victim" if name == "aggressor" else "aggressor"]
-    time, value = newton.extreme(solution.far[name], 1.0 if other.action == "rise" else -1.0)
+    wave = solution.far[name] if end == "far" else solution.near(name)
+    time, value = newton.extreme(wave, 1.0 if other.action == "rise" else -1.0)
     return time, value - rail(drives[name].action, iovdd)
 
 
@@ -161,7 +162,9 @@ def run(line, k, w, receiver, iovdd, v_il, pads, drives, tau=None):
                                                      for name in quiet):
             return result
         previous = glitch
-        depth = {name: max(abs(glitch[name]), DEPTH_FLOOR) for name in quiet}
+
+        # The holding device sees its own pad, which moves far less than the line's far end on a long line.
+        depth = {name: max(abs(excursion(solution, name, drives, iovdd, "near")[1]), DEPTH_FLOOR) for name in quiet}
     raise SolverError(f"R_hold did not settle: the glitch still moved by more than {DEPTH_TOLERANCE * 1e3:g} mV after "
                       f"{DEPTH_ROUNDS} rounds")
 
