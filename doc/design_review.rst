@@ -4,7 +4,7 @@ Design review
 The first review of the plan found eight cases, a second review six more, and a review of the changed plan five
 more. Characterising the in/out pads found rows 20 to 26, and fitting the driver and receiver models found rows 27
 to 32. Rows 33 to 41 come from the review of the plan's third change, each with the part that it changes. Running
-the solver on the committed models found rows 42 and 43. Each row gives the failing case, its severity, the fix or
+the solver on the committed models found rows 42 and 43, and rows 44 and 45 follow from them. Each row gives the failing case, its severity, the fix or
 the reason for none, and the test or run that covers it. A part that does not exist yet is marked "not built yet", and its key in
 ``signoff/pending`` names the part that will cover the case.
 
@@ -315,8 +315,10 @@ the reason for none, and the test or run that covers it. A part that does not ex
        With a skew of half the victim's ramp either way, the lagging line of the pair is pulled past 50% by its
        neighbour before its own source has delivered much charge, and its C_eff falls to about 0.5 fF.
      - serious
-     - None in the solver, which must not extrapolate the tables. The driver tables need loads below 0.1 pF.
-     - listed misses ``opxtalk-spec:solver:c_eff_below_table/*`` (``tests/test_models_on_lines.py``),
+     - None in the solver, which must not extrapolate the tables. The driver tables take loads below 0.1 pF
+       (row 44), and every case of the CI sample then solves at every corner. On tables that end at 0.05 pF the
+       lagging line of a skewed pair is still refused.
+     - ``tests/test_models_on_lines.py``; the listed miss ``opxtalk-spec:solver:c_eff_skew`` of
        ``test_skew_lags_the_aggressor_by_the_victims_ramp``
    * - 43
      - Crossing-fitted R_sw falls steeply with load (957 ohm at 0.37 pF to 418 ohm at 0.70 pF for the 30 mA pad
@@ -327,3 +329,24 @@ the reason for none, and the test or run that covers it. A part that does not ex
        of points 3 and 4 in five to nine iterations. With R_sw held at the chord every case of the CI sample that
        the tables cover settles at every corner.
      - ``test_effective_capacitance_settles_where_the_plain_iteration_swings``, ``tests/test_models_on_lines.py``
+   * - 44
+     - The driver tables began at the Liberty's 0.1 pF, while the same-direction case of a short line puts C_eff
+       down to 0.045 pF and the lagging pad of a skewed pair down to 0.014 pF, so the solver refused 26, 36 and 6
+       cases of the CI sample at the typical, fast and slow corners (row 42).
+     - serious
+     - The driver tables take loads of their own at 0.01, 0.02 and 0.05 pF (``driver.DRIVER_ONLY_LOADS``), run
+       with the Liberty's c2p to pad deck in its run folders and fitted as every other load, while the Liberty
+       keeps its grid. Every case of the CI sample solves at 0.2 and 2.5 ns at every corner, and the worst midpoint
+       below 0.1 pF is 7.4% of the bound.
+     - ``test_table_loads_are_the_driver_only_loads_then_the_liberty_loads``,
+       ``test_bilinear_off_the_grid_below_the_liberty_loads``, ``test_load_below_the_first_driver_only_load_is_refused``,
+       ``test_liberty_keeps_its_c2p_loads``, ``tests/test_models_on_lines.py``; the drivers bench's midpoint below
+       0.1 pF on each of its three pads
+   * - 45
+     - R_hold was the chord at the depth of the far end's glitch, but the holding device sees its own pad, which on
+       a long line moves far less. At CI point 5 at the typical corner the far end moves 1.18 V and the pad 0.30 V,
+       so the chord came out 357 ohm against 230 ohm and the held victim was modelled too weak.
+     - moderate
+     - The depth loop follows the held pad's own excursion and stops when the far-end glitch moves by less than
+       1 mV, as before.
+     - ``test_depth_loop_settles_on_a_saturating_pull_up``, ``test_depth_loop_that_never_settles_is_an_error``

@@ -56,9 +56,11 @@ Each driver pad, edge and corner has a Thevenin model at every grid point of its
 rail that starts t_0 after c2p crosses vdd/2 and lasts t_r, through a resistance R_sw into the load. R_sw is the
 chord of the switching device's DC output characteristic from its rail to a depth of V_IL of the receiving pads, and
 t_0 and t_r are fitted with it held, so that the model keeps the Liberty run's 50% crossing and 10 to 90% time into
-the lumped load. No run is made for the fit alone. Where the chord is too slow for the edge, all three parameters
-are solved from the run's 10%, 50% and 90% crossings instead. Between grid points the parameters are interpolated
-bilinearly, and every user of R_sw reads it through `opxtalk.driver.r_sw`.
+the lumped load. Where the chord is too slow for the edge, all three parameters are solved from the run's 10%, 50%
+and 90% crossings instead. A short line's effective capacitance falls below the Liberty's 0.1 pF, so the tables also
+hold loads of 0.01, 0.02 and 0.05 pF, which `opxtalk drivers` runs with the Liberty's own deck and which the Liberty
+does not hold. Between grid points the parameters are interpolated bilinearly, and every user of R_sw reads it
+through `opxtalk.driver.r_sw`.
 
 The receiver model gives each receiving pad's pin capacitance C_L, its thresholds and a pi of C_near, R_in and C_far
 with C_L as its total, fitted to the pin's AC admittance from 10 MHz to 10 GHz. doc/results.md gives the fitted
@@ -86,7 +88,7 @@ last 50% crossing of a victim and the peak of a glitch on that closed form.
 | `opxtalk/solver/abcd.py` | the line pair `Line`, the receiver's pi `Receiver`, the modal series, the terminations and the per-mode determinant |
 | `opxtalk/solver/laplace.py` | the Thevenin `Source`, poles, partial fractions and the closed-form waveform with its derivatives |
 | `opxtalk/solver/newton.py` | crossings and extremes, bracketed on a 4,000-point grid and refined by Newton-Raphson |
-| `opxtalk/solver/cases.py` | a pad pair's case: each switching pad's parameters at its effective capacitance and each quiet pad's R_hold at its glitch's depth |
+| `opxtalk/solver/cases.py` | a pad pair's case: each switching pad's parameters at its effective capacitance and each quiet pad's R_hold at the depth of its own excursion |
 | `opxtalk/workloads.py`, `data/workloads.toml` | the long and local workload lines and the CI sample |
 | `opxtalk/sweep.py` | the five cases of one point on the committed models, which `opxtalk solve` prints |
 | `opxtalk/ladder.py` | the same pair as a ladder of segments for ngspice |

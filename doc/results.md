@@ -472,20 +472,26 @@ delays by at most 0.55 ps and its glitches by at most 1.5 mV, it took 0.20 to 3.
 
 ### The solver on the committed models
 
-`tests/test_models_on_lines.py` at commit 1903f35 runs the five cases of every CI point at input slews of 0.2 and
-2.5 ns on the committed driver, characteristic and receiver models of each corner, with the receiver's pi. Every
-case that the driver tables cover solves and settles. The others put a switching pad's C_eff below 0.1 pF, where the
-driver tables begin. With both pads switching the same way the coupling carries almost no current, and the line's
-resistance and the pi's R_in hide part of the ground capacitance, so the same-direction case falls short at nearly
-every point. At points 1 and 6, and at the fast corner also at points 7 and 8, some quiet, opposite and held
-cases fall short too.
+`tests/test_models_on_lines.py` runs the five cases of every CI point at input slews of 0.2 and 2.5 ns on the
+committed driver, characteristic and receiver models of each corner, with the receiver's pi. Every case solves and
+settles at every corner since the driver tables reach 0.01 pF. Before that, at commit b7ec01e, 26, 36 and 6 cases of
+80 at the typical, fast and slow corners put a switching pad's C_eff below the tables' 0.1 pF. With both pads
+switching the same way the coupling carries almost no current, and the line's resistance and the pi's R_in hide part
+of the ground capacitance, so the same-direction case gives the least C_eff. A run of the solver over the sample at
+0.2 ns on the models of this change gave the figures below.
 
-| corner | cases refused of 80 | least C_eff |
+| corner | least C_eff without skew | least C_eff |
 | --- | --- | --- |
-| typ_1p2V_3p3V_25C | 26 | 0.055 pF (point 2, same direction) |
-| fast_1p32V_3p6V_m40C | 36 | 0.051 pF (point 2, same direction) |
-| slow_1p08V_3p0V_125C | 6 | 0.070 pF (point 2, same direction) |
+| typ_1p2V_3p3V_25C | 0.0545 pF (point 2, same direction) | 0.0150 pF (point 7, the lagging aggressor) |
+| fast_1p32V_3p6V_m40C | 0.0447 pF (point 2, same direction) | 0.0144 pF (point 7, the lagging aggressor) |
+| slow_1p08V_3p0V_125C | 0.0697 pF (point 2, same direction) | 0.0164 pF (point 7, the lagging aggressor) |
 
-With the lumped C_L and the crossing-fitted R_sw at commit 557ed86 these were 10, 20 and 0 cases, and one case at
-the fast corner did not settle. The pi lowers C_eff further, as design review row 42 expected. These cases stand in
-`signoff/pending` until the driver tables reach below 0.1 pF.
+At point 7 the aggressor lags the victim by half the victim's ramp, and with both switching the same way the victim
+pulls it past 50% before its own source has delivered much charge. On the committed models it settles within the
+tables, while on the solver tests' own tables, which end at 0.05 pF, the same case falls to about 0.5 fF and is
+refused (`opxtalk-spec:solver:c_eff_skew`).
+
+Each held pad's R_hold is the chord at the pad's own excursion. The far end of a long line moves much further than
+the pad that holds it, and the chord at the far end's depth was too weak. In a run of the solver alone on the
+typical corner's committed models, at point 5 (10 mm, k = 2, the 4 mA in/out pad held low) the far end moved
+1.18 V and the pad 0.30 V, and R_hold came out 357 ohm at the far end's depth against 230 ohm at the pad's own.
