@@ -288,6 +288,7 @@ def test_depth_loop_settles_on_a_saturating_pull_up():
 
     # the chord in use is that of the pad's own solved depth, to within the last round's move
     assert result.r_hold["victim"] == pytest.approx(characteristic.r_hold(curves["high"], depth), rel=0.02)
+    assert result.r_hold["victim"] > characteristic.r_hold(curves["high"], 0.05)
     assert depth < 0.5 * cases.glitch(result).height
 
 
