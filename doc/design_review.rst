@@ -36,14 +36,14 @@ the reason for none, and the test or run that covers it. A part that does not ex
      - A quiet victim modelled with the switching resistance overstates the glitch of CI point 5 by 0.128 V.
      - serious
      - R_hold per pad, state and corner for every quiet line.
-     - ``opxtalk.characteristic.r_hold`` on ``models/characteristics_CORNER.csv``, with its bridge check in
+     - ``opxtalk.pads.characteristic.r_hold`` on ``models/characteristics_CORNER.csv``, with its bridge check in
        ``tests/test_characteristic.py`` and ``opxtalk drivers``; the glitch rows need the xtalk bench
        (``opxtalk:spec:xtalk_glitch``)
    * - 4
      - A mutual conductance of 1 mS/mm ties the lines together at DC, so critical k has no bracket.
      - serious
      - g_m,ref = 1 uS/mm, static offset reported, critical k evaluated at k = 0 first.
-     - ``data/workloads.toml`` through ``opxtalk.workloads.G_M_REF``; ``test_static_offset_of_a_mutual_conductance_divider``
+     - ``data/workloads.toml`` through ``opxtalk.xtalk.workloads.G_M_REF``; ``test_static_offset_of_a_mutual_conductance_divider``
        and ``test_victim_that_settles_below_half_swing_has_no_transition``. Critical k is not built yet
        (``opxtalk-spec:sweep:critical_k``).
    * - 5
@@ -83,7 +83,7 @@ the reason for none, and the test or run that covers it. A part that does not ex
      - serious
      - The nine accuracy rows stand in the locked limits file at the specification's figures. ``.ci/run`` fails when
        one is open for a reason other than its missing bench.
-     - signoff's lock check; ``opxtalk.accuracy`` and ``tests/test_accuracy.py``; kit_median passes through the
+     - signoff's lock check; ``opxtalk.benches.accuracy`` and ``tests/test_accuracy.py``; kit_median passes through the
        kitref bench
    * - 11
      - R_hold of a victim held high is a chord from iovdd to V_IH, over 2.7 V where the pull-up is saturated. It is
@@ -92,7 +92,7 @@ the reason for none, and the test or run that covers it. A part that does not ex
      - serious
      - R_hold is the chord at the depth of the glitch, found by solving again until the glitch moves by less than
        1 mV.
-     - ``tests/test_hold_chord.py`` with the receiver model's thresholds; ``opxtalk.characteristic.r_hold`` gives the
+     - ``tests/test_hold_chord.py`` with the receiver model's thresholds; ``opxtalk.pads.characteristic.r_hold`` gives the
        chord at any depth. The locked row xtalk_glitch judges held-high victims once the xtalk bench exists
        (``opxtalk:spec:xtalk_glitch``). ``test_depth_loop_settles_on_a_saturating_pull_up`` and
        ``test_depth_loop_that_never_settles_is_an_error`` cover the solver's depth loop.

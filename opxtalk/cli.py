@@ -5,8 +5,10 @@ import shlex
 import sys
 from pathlib import Path
 
-from . import characteristic, driver, kit, liberty, receiver, spice, sweep, workloads
-from .solver import SolverError
+from . import kit, liberty, spice
+from .pads import characteristic, driver, receiver
+from .xtalk import sweep, workloads
+from .xtalk.solver import SolverError
 
 CELLS = list(liberty.CELLS)
 ARCS = sorted({arc.name for cell in liberty.CELLS.values() for arc in cell.arcs})

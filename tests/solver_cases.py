@@ -1,7 +1,7 @@
 """Driver tables, pads and lines of the solver's own tests; none of these figures is a measured one."""
 
-from opxtalk import driver
-from opxtalk.solver import Line, Receiver, cases
+from opxtalk.pads import driver
+from opxtalk.xtalk.solver import Line, Receiver, cases
 
 MM = 1e-3
 UM = 1e-6

@@ -6,7 +6,8 @@ import sys
 
 import pytest
 
-from opxtalk import accuracy, kit
+from opxtalk import kit
+from opxtalk.benches import accuracy
 
 CASES = kit.ROOT / "tests" / "cases"
 
@@ -185,7 +186,7 @@ def test_main_exit_code(name, code, capsys):
 
 
 def test_main_in_a_subprocess_fails_on_an_open_row():
-    done = subprocess.run([sys.executable, "-m", "opxtalk.accuracy", str(case("measured")),
+    done = subprocess.run([sys.executable, "-m", "opxtalk.benches.accuracy", str(case("measured")),
                            "--limits", str(kit.LIMITS)], capture_output=True, text=True, cwd=kit.ROOT)
     assert done.returncode == 1, done.stdout + done.stderr
     lines = dict(line.split(None, 1) for line in done.stdout.splitlines())

@@ -5,7 +5,8 @@ import math
 
 import pytest
 
-from opxtalk import capacitance, kit, liberty, spice
+from opxtalk import kit, liberty, spice
+from opxtalk.pads import capacitance
 
 TYP = "typ_1p2V_3p3V_25C"
 CELL = "sg13g2_IOPadIn"

@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from opxtalk import characteristic as ch
+from opxtalk.pads import characteristic as ch
 from opxtalk import kit
 
 TYP = "typ_1p2V_3p3V_25C"

@@ -10,8 +10,8 @@ from fractions import Fraction
 import numpy as np
 import pytest
 
-from opxtalk import solver, workloads
-from opxtalk.solver import Receiver, SolverError, Source, abcd, laplace, newton
+from opxtalk.xtalk import solver, workloads
+from opxtalk.xtalk.solver import Receiver, SolverError, Source, abcd, laplace, newton
 
 IOVDD = 3.3
 T_A, T_R = 0.6e-9, 0.4e-9

@@ -7,7 +7,9 @@ import numpy as np
 import pytest
 
 import listed
-from opxtalk import characteristic, driver, kit, liberty, spice
+from opxtalk import kit, liberty, spice
+from opxtalk.pads import characteristic, driver
+from opxtalk.benches import drivers
 
 CORNER = kit.corner("typ_1p2V_3p3V_25C")
 CELL = "sg13g2_IOPadOut16mA"
@@ -407,11 +409,11 @@ def test_report_gives_the_worst_in_either_order_and_counts_midpoints():
     large = driver.Comparison("sg13g2_IOPadOut4mA", "fall", 0.6, 3.0, 1.03e-9, 1.0e-9)
     same_point = driver.Comparison(CELL, "fall", 0.3, 1.0, 1.01e-9, 1.0e-9)
     for order in ([small, large, same_point], [same_point, large, small]):
-        lines = driver.report(order, CORNER.name)
+        lines = drivers.report(order, CORNER.name)
         assert lines[0] == "delay_error_of_bound_pct = 60"
         assert lines[1] == "points = 2"
     with pytest.raises(driver.DriverError, match="no midpoint"):
-        driver.report([], CORNER.name)
+        drivers.report([], CORNER.name)
 
 
 def empty_tables(cells):
@@ -421,11 +423,11 @@ def empty_tables(cells):
 
 
 def test_ci_sample_spreads_over_three_strengths_at_their_largest_loads():
-    cells = {cell for cell, _, _ in driver.CI_SAMPLE}
+    cells = {cell for cell, _, _ in drivers.CI_SAMPLE}
     assert {cell.rsplit("Out", 1)[1] for cell in cells} == {"4mA", "16mA", "30mA"}
-    points = driver.sample_points(empty_tables(cells))
+    points = drivers.sample_points(empty_tables(cells))
     midpoints = [point for point in points if point[3] == driver.MIDPOINT]
-    assert len(midpoints) == len(driver.CI_SAMPLE)
+    assert len(midpoints) == len(drivers.CI_SAMPLE)
     for cell in cells:
         largest = liberty.cell_of(cell).arc("c2p_pad").loads[-2:]
         mine = [load for name, _, load, _ in midpoints if name == cell]
@@ -440,7 +442,7 @@ def test_ci_sample_spreads_over_three_strengths_at_their_largest_loads():
 def test_ci_sample_keeps_its_liberty_midpoints_and_adds_one_below_a_pad():
     """The load intervals moved by three with the driver-only loads; the midpoints stayed where they were."""
     points = [(cell, round(slew, 9), round(load, 9))
-              for cell, slew, load, kind in driver.sample_points(empty_tables({cell for cell, _, _ in driver.CI_SAMPLE}))
+              for cell, slew, load, kind in drivers.sample_points(empty_tables({cell for cell, _, _ in drivers.CI_SAMPLE}))
               if kind == driver.MIDPOINT]
     assert points == [
         ("sg13g2_IOPadOut4mA", 0.035, 15), ("sg13g2_IOPadOut4mA", 0.3, 15), ("sg13g2_IOPadOut4mA", 2.05, 15),
@@ -452,10 +454,10 @@ def test_ci_sample_keeps_its_liberty_midpoints_and_adds_one_below_a_pad():
 
 
 def test_left_out_pad_drops_its_points_without_replacement():
-    cells = {cell for cell, _, _ in driver.CI_SAMPLE} - {CELL}
-    points = driver.sample_points(empty_tables(cells))
+    cells = {cell for cell, _, _ in drivers.CI_SAMPLE} - {CELL}
+    points = drivers.sample_points(empty_tables(cells))
     midpoints = [point for point in points if point[3] == driver.MIDPOINT]
-    assert len(midpoints) == sum(cell != CELL for cell, _, _ in driver.CI_SAMPLE)
+    assert len(midpoints) == sum(cell != CELL for cell, _, _ in drivers.CI_SAMPLE)
     assert all(cell != CELL for cell, _, _, _ in points)
     with pytest.raises(driver.DriverError, match="interval"):
         driver.midpoint(table_of(surface), 2, 0)
@@ -469,20 +471,20 @@ def test_last_interval_is_minus_one_on_both_axes():
 
 
 def test_missing_sample_pad_fails_unless_a_pending_row_names_it(tmp_path):
-    cells = [cell for cell, _, _ in driver.CI_SAMPLE]
+    cells = [cell for cell, _, _ in drivers.CI_SAMPLE]
     tables = empty_tables(dict.fromkeys(cells))
     pending = tmp_path / "pending"
     pending.write_text("# open items\n")
-    assert driver.missing_pads(tables, CORNER.name, pending=pending) == []
+    assert drivers.missing_pads(tables, CORNER.name, pending=pending) == []
 
     del tables[cells[-1], "fall"]
-    assert driver.missing_pads(tables, CORNER.name, pending=pending) == [(cells[-1], "fall")]
+    assert drivers.missing_pads(tables, CORNER.name, pending=pending) == [(cells[-1], "fall")]
     pending.write_text(f"opxtalk-spec:drivers:{cells[-1]}/fall/slow_1p08V_3p0V_125C  another corner\n")
-    assert driver.missing_pads(tables, CORNER.name, pending=pending) == [(cells[-1], "fall")]
+    assert drivers.missing_pads(tables, CORNER.name, pending=pending) == [(cells[-1], "fall")]
     pending.write_text(f"opxtalk-spec:drivers:{cells[-1]}/fall/{CORNER.name}  misses by 120% of the bound\n")
-    assert driver.missing_pads(tables, CORNER.name, pending=pending) == []
+    assert drivers.missing_pads(tables, CORNER.name, pending=pending) == []
     with pytest.raises(kit.KitError, match="pending"):
-        driver.missing_pads(tables, CORNER.name, pending=tmp_path / "none")
+        drivers.missing_pads(tables, CORNER.name, pending=tmp_path / "none")
 
 
 def model_files(tmp_path, tables):
@@ -521,7 +523,7 @@ def test_library_check_reads_the_files_and_not_the_function_that_reads_r_sw(tmp_
 def bench_files(tmp_path, cut=None):
     """Model files of the bench's three pads in tmp_path; cut keeps only the rows before the second pad."""
     tables = []
-    for cell in dict.fromkeys(cell for cell, _, _ in driver.CI_SAMPLE):
+    for cell in dict.fromkeys(cell for cell, _, _ in drivers.CI_SAMPLE):
         for edge in driver.EDGES:
             table = table_of(surface, edge, cell)
             table.slews = list(driver.liberty.C2P_SLEWS)
@@ -534,7 +536,7 @@ def bench_files(tmp_path, cut=None):
     table_path, library_path = model_files(tmp_path, tables)
     if cut == "csv":
         lines = table_path.read_text().splitlines(keepends=True)
-        pad = next(cell for cell, _, _ in driver.CI_SAMPLE if cell != driver.CI_SAMPLE[0][0])
+        pad = next(cell for cell, _, _ in drivers.CI_SAMPLE if cell != drivers.CI_SAMPLE[0][0])
         second = next(n for n, line in enumerate(lines) if line.startswith(pad))
         table_path.write_text("".join(lines[:second]))
     elif cut == "sp":
@@ -552,7 +554,7 @@ def test_bench_fails_on_model_files_cut_short(tmp_path, monkeypatch, capsys, cut
     played = []
     monkeypatch.setattr(driver, "compare", lambda *args, **kwargs: played.append(args) or [])
     monkeypatch.setattr(kit, "write_netlist", lambda: None)
-    assert driver.main(["--corner", CORNER.name, "--models", str(tmp_path)]) == 1
+    assert drivers.main(["--corner", CORNER.name, "--models", str(tmp_path)]) == 1
     assert played == []
     error = capsys.readouterr().err
     # a table cut short no longer gives the whole library, and once the library follows it, the pads are missing
@@ -570,10 +572,10 @@ def test_bench_runs_whole_model_files(tmp_path, monkeypatch, capsys):
 
     monkeypatch.setattr(driver, "compare", compare)
     monkeypatch.setattr(kit, "write_netlist", lambda: None)
-    assert driver.main(["--corner", CORNER.name, "--models", str(tmp_path)]) == 0
+    assert drivers.main(["--corner", CORNER.name, "--models", str(tmp_path)]) == 0
     out = capsys.readouterr().out.splitlines()
-    assert out[:2] == ["delay_error_of_bound_pct = 20", f"points = {len(driver.CI_SAMPLE)}"]
-    assert len(played) == len(driver.CI_SAMPLE) + 3
+    assert out[:2] == ["delay_error_of_bound_pct = 20", f"points = {len(drivers.CI_SAMPLE)}"]
+    assert len(played) == len(drivers.CI_SAMPLE) + 3
 
 
 def test_subcircuit_played_in_ngspice_meets_the_closed_form(tmp_path):

@@ -4,8 +4,8 @@ import math
 
 import pytest
 
-from opxtalk import driver
-from opxtalk.solver import Source, cases, lumped, newton, solve
+from opxtalk.pads import driver
+from opxtalk.xtalk.solver import Source, cases, lumped, newton, solve
 
 from solver_cases import IOVDD, LOCAL, LONG, MM, PI, UM, V_IL, line, pad, table
 

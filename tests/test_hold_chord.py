@@ -2,7 +2,8 @@
 
 import pytest
 
-from opxtalk import characteristic, kit, receiver
+from opxtalk import kit
+from opxtalk.pads import characteristic, receiver
 
 CORNER = "typ_1p2V_3p3V_25C"
 CELLS = ("sg13g2_IOPadOut4mA", "sg13g2_IOPadOut16mA")

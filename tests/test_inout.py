@@ -3,7 +3,8 @@
 import numpy as np
 import pytest
 
-from opxtalk import inout, kit, kitref, liberty, reader, spice
+from opxtalk import kit, liberty, reader, spice
+from opxtalk.benches import inout, kitref
 
 CASES = kit.ROOT / "tests" / "cases"
 INOUT = "sg13g2_IOPadInOut16mA"

@@ -5,7 +5,8 @@ import tomllib
 
 import pytest
 
-from opxtalk import capacitance, characteristic, kit, liberty, receiver, spice
+from opxtalk import kit, liberty, spice
+from opxtalk.pads import capacitance, characteristic, receiver
 
 import listed
 

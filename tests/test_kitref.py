@@ -9,7 +9,8 @@ import tomllib
 import numpy as np
 import pytest
 
-from opxtalk import kit, kitref, reader
+from opxtalk import kit, reader
+from opxtalk.benches import arguments, kitref
 
 CASES = kit.ROOT / "tests" / "cases"
 KIT_CASE = CASES / "kitref_kit.lib"
@@ -219,8 +220,8 @@ def test_unreadable_configuration_is_refused(tmp_path):
     (tmp_path / "bad.toml").write_text("[library\ncells = 1")
     (tmp_path / "empty.toml").write_text("[library]\ncells = []\n")
     for name in ("bad.toml", "empty.toml", "absent.toml"):
-        with pytest.raises(kitref.KitrefError):
-            kitref.configured_cells(tmp_path / name)
+        with pytest.raises(arguments.BenchError):
+            arguments.configured_cells(tmp_path / name)
 
 
 def test_bench_without_a_corner_fails(monkeypatch, capsys):
@@ -234,8 +235,8 @@ def test_bench_without_a_corner_fails(monkeypatch, capsys):
 @pytest.mark.parametrize("corner", [corner.name for corner in kit.corners()])
 def test_every_kit_point_lies_in_our_grid(corner):
     entries = kitref.compare(reader.read(kit.ROOT / "lib" / f"opxtalk_{corner}.lib"),
-                             reader.read(kit.kit_liberty(corner)), kitref.configured_cells())
-    assert {entry.cell for entry in entries} == set(kitref.configured_cells())
+                             reader.read(kit.kit_liberty(corner)), arguments.configured_cells())
+    assert {entry.cell for entry in entries} == set(arguments.configured_cells())
     assert np.isfinite(kitref.median(entries))
 
 
@@ -264,12 +265,12 @@ def test_one_entry_against_a_second_reader():
 
 def test_bench_prints_its_figure_first(tmp_path):
     env = dict(os.environ, SIGNOFF_CORNER="typ_1p2V_3p3V_25C")
-    done = subprocess.run([sys.executable, "-m", "opxtalk.kitref"], cwd=kit.ROOT, env=env, capture_output=True, text=True)
+    done = subprocess.run([sys.executable, "-m", "opxtalk.benches.kitref"], cwd=kit.ROOT, env=env, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     first = done.stdout.splitlines()[0]
     assert first.startswith("median_error_pct = ") and float(first.split("=")[1]) >= 0
     assert [line for line in done.stdout.splitlines() if line.startswith("worst: ")]
 
     env["SIGNOFF_CORNER"] = "nokit_corner"
-    done = subprocess.run([sys.executable, "-m", "opxtalk.kitref"], cwd=kit.ROOT, env=env, capture_output=True, text=True)
+    done = subprocess.run([sys.executable, "-m", "opxtalk.benches.kitref"], cwd=kit.ROOT, env=env, capture_output=True, text=True)
     assert done.returncode != 0 and "median_error_pct" not in done.stdout

@@ -4,8 +4,8 @@ import re
 
 import pytest
 
-from opxtalk import ladder
-from opxtalk.solver import Receiver, Source
+from opxtalk.xtalk import ladder
+from opxtalk.xtalk.solver import Receiver, Source
 
 from solver_cases import LONG, MM, PI, line
 

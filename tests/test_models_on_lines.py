@@ -6,7 +6,8 @@ serve yet stand in signoff/pending with their figures.
 
 import pytest
 
-from opxtalk import kit, sweep, workloads
+from opxtalk import kit
+from opxtalk.xtalk import sweep, workloads
 
 import listed
 

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 from scipy.special import erf
 
-from opxtalk.solver import Source, lumped, newton, solve
+from opxtalk.xtalk.solver import Source, lumped, newton, solve
 
 import listed
 from solver_cases import LOCAL, MM, line

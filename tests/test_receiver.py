@@ -5,7 +5,9 @@ import math
 
 import pytest
 
-from opxtalk import capacitance, kit, kitref, liberty, reader, receiver, solver, spice
+from opxtalk import kit, liberty, reader, spice
+from opxtalk.pads import capacitance, receiver
+from opxtalk.benches import kitref
 
 TYP = "typ_1p2V_3p3V_25C"
 CELL = "sg13g2_IOPadIn"
@@ -287,13 +289,13 @@ def test_model_file_round_trip(tmp_path):
     assert found[3].r_in_ohm == 0 and found[3].c_far_ff == 0
 
 
-def test_pi_is_the_solvers_in_farads_and_ohms():
+def test_pi_is_in_farads_and_ohms():
     first, lumped = rows()[0], rows()[3]
     pi = first.pi()
-    assert isinstance(pi, solver.Receiver)
+    assert isinstance(pi, receiver.Pi)
     assert (pi.c_near, pi.r_in, pi.c_far) == pytest.approx((12.0014e-15, 1165.5, 99.4588e-15), rel=1e-9, abs=0)
     assert pi.c_l == pytest.approx(first.c_l_ff * 1e-15, rel=1e-12, abs=0)
-    assert lumped.pi() == solver.Receiver(lumped.c_l_ff * 1e-15, 0.0, 0.0)
+    assert lumped.pi() == receiver.Pi(lumped.c_l_ff * 1e-15, 0.0, 0.0)
 
 
 def test_describe_gives_the_pi_and_its_error():

@@ -6,7 +6,8 @@ import math
 import numpy as np
 import pytest
 
-from opxtalk import capacitance, kit, liberty, receiver, solver, spice
+from opxtalk import kit, liberty, spice
+from opxtalk.pads import capacitance, receiver
 from test_capacitance import capacitor_cell
 
 TYP = "typ_1p2V_3p3V_25C"
@@ -41,7 +42,7 @@ def test_band_runs_from_ten_megahertz_to_ten_gigahertz():
 
 
 def test_fit_recovers_a_pi_of_unequal_halves():
-    pi = fitted(solver.Receiver(NEAR, R_IN, FAR))
+    pi = fitted(receiver.Pi(NEAR, R_IN, FAR))
     assert pi.c_near == pytest.approx(NEAR, rel=1e-6, abs=0)
     assert pi.r_in == pytest.approx(R_IN, rel=1e-6)
     assert pi.c_far == pytest.approx(FAR, rel=1e-6, abs=0)
@@ -50,7 +51,7 @@ def test_fit_recovers_a_pi_of_unequal_halves():
 
 def test_fit_recovers_the_swapped_pi_as_such():
     """C_near and C_far exchanged give another admittance, and the fit must not return the original pi."""
-    pi = fitted(solver.Receiver(FAR, R_IN, NEAR))
+    pi = fitted(receiver.Pi(FAR, R_IN, NEAR))
     assert pi.c_near == pytest.approx(FAR, rel=1e-6, abs=0)
     assert pi.r_in == pytest.approx(R_IN, rel=1e-6)
     assert pi.c_far == pytest.approx(NEAR, rel=1e-6, abs=0)
@@ -59,7 +60,7 @@ def test_fit_recovers_the_swapped_pi_as_such():
 @pytest.mark.parametrize("r_in", [50.0, 1e3, 20e3])
 def test_fit_follows_the_pole_across_the_band(r_in):
     """Poles at 35 GHz, 1.8 GHz and 88 MHz, above, inside and below the middle of the band."""
-    pi = fitted(solver.Receiver(NEAR, r_in, FAR))
+    pi = fitted(receiver.Pi(NEAR, r_in, FAR))
     assert (pi.c_near, pi.r_in, pi.c_far) == pytest.approx((NEAR, r_in, FAR), rel=1e-5, abs=0)
 
 
@@ -70,7 +71,7 @@ def test_pure_capacitor_has_no_resistance():
 
 
 def test_all_of_c_l_behind_r_in():
-    pi = fitted(solver.Receiver(0.0, R_IN, NEAR + FAR))
+    pi = fitted(receiver.Pi(0.0, R_IN, NEAR + FAR))
     assert pi.c_near == pytest.approx(0.0, abs=1e-21)
     assert (pi.r_in, pi.c_far) == pytest.approx((R_IN, NEAR + FAR), rel=1e-6, abs=0)
 
@@ -92,11 +93,11 @@ def test_capacitance_short_of_c_l_at_every_frequency_is_refused():
 ])
 def test_fit_refuses_a_band_it_cannot_use(change, match):
     frequencies = band()
-    bad = change(frequencies, receiver.pi_admittance(solver.Receiver(NEAR, R_IN, FAR), frequencies))
+    bad = change(frequencies, receiver.pi_admittance(receiver.Pi(NEAR, R_IN, FAR), frequencies))
     with pytest.raises(receiver.ReceiverError, match=match):
         receiver.fit_pi(*bad, NEAR + FAR)
     with pytest.raises(receiver.ReceiverError, match=match):
-        receiver.pi_error(*bad, solver.Receiver(NEAR, R_IN, FAR))
+        receiver.pi_error(*bad, receiver.Pi(NEAR, R_IN, FAR))
 
 
 @pytest.mark.parametrize("c_l", [0.0, -110e-15, math.nan])
@@ -111,19 +112,19 @@ def test_fit_refuses_a_c_l_that_is_no_capacitance(c_l):
 def test_error_of_a_lumped_model_against_a_pi_by_hand():
     """The pi's capacitance is C_near + C_far / (1 + (omega tau)^2), lowest at the last frequency up to 3 GHz."""
     frequencies = band()
-    measured = receiver.pi_admittance(solver.Receiver(NEAR, R_IN, FAR), frequencies)
+    measured = receiver.pi_admittance(receiver.Pi(NEAR, R_IN, FAR), frequencies)
     last = frequencies[frequencies <= 3e9][-1]
     assert last == pytest.approx(2.985e9, rel=1e-3)
     omega_tau = 2 * math.pi * last * R_IN * FAR
     own = NEAR + FAR / (1 + omega_tau ** 2)
-    lumped = solver.Receiver(NEAR + FAR, 0.0, 0.0)
+    lumped = receiver.Pi(NEAR + FAR, 0.0, 0.0)
     assert receiver.pi_error(frequencies, measured, lumped) == pytest.approx(100 * ((NEAR + FAR) / own - 1),
                                                                             rel=1e-9)
 
 
 def test_error_of_the_fitted_pi_on_its_own_data_is_nil():
     frequencies = band()
-    measured = receiver.pi_admittance(solver.Receiver(NEAR, R_IN, FAR), frequencies)
+    measured = receiver.pi_admittance(receiver.Pi(NEAR, R_IN, FAR), frequencies)
     pi = receiver.fit_pi(frequencies, measured, NEAR + FAR)
     assert receiver.pi_error(frequencies, measured, pi) < 1e-4
 
@@ -131,18 +132,18 @@ def test_error_of_the_fitted_pi_on_its_own_data_is_nil():
 def test_error_ignores_frequencies_above_three_gigahertz():
     frequencies = band()
     measured = 2j * math.pi * frequencies * np.where(frequencies <= 3e9, 100e-15, 50e-15)
-    assert receiver.pi_error(frequencies, measured, solver.Receiver(110e-15, 0.0, 0.0)) == pytest.approx(10.0)
-    assert receiver.pi_error(frequencies, measured, solver.Receiver(110e-15, 0.0, 0.0), top=4e9) == \
+    assert receiver.pi_error(frequencies, measured, receiver.Pi(110e-15, 0.0, 0.0)) == pytest.approx(10.0)
+    assert receiver.pi_error(frequencies, measured, receiver.Pi(110e-15, 0.0, 0.0), top=4e9) == \
         pytest.approx(120.0)
     with pytest.raises(receiver.ReceiverError, match="no frequency"):
-        receiver.pi_error(frequencies, measured, solver.Receiver(110e-15, 0.0, 0.0), top=1e6)
+        receiver.pi_error(frequencies, measured, receiver.Pi(110e-15, 0.0, 0.0), top=1e6)
 
 
 def test_error_refuses_an_ac_run_without_capacitance():
     frequencies = band()
     measured = -2j * math.pi * frequencies * 100e-15
     with pytest.raises(receiver.ReceiverError, match="no capacitance"):
-        receiver.pi_error(frequencies, measured, solver.Receiver(110e-15, 0.0, 0.0))
+        receiver.pi_error(frequencies, measured, receiver.Pi(110e-15, 0.0, 0.0))
 
 
 # averaging over the swing

@@ -6,8 +6,10 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from opxtalk import characteristic, driver, ladder, spice
-from opxtalk.solver import Receiver, Source, SolverError, abcd, cases, laplace, lumped, newton, solve
+from opxtalk import spice
+from opxtalk.pads import characteristic, driver
+from opxtalk.xtalk import ladder
+from opxtalk.xtalk.solver import Receiver, Source, SolverError, abcd, cases, laplace, lumped, newton, solve
 
 from solver_cases import IOVDD, LOCAL, LONG, MM, PI, UM, V_IL, line, pad, table
 

@@ -7,8 +7,10 @@ import sys
 import numpy as np
 import pytest
 
-from opxtalk import characteristic, kit, receiver, sweep, workloads
-from opxtalk.solver import cases
+from opxtalk import kit
+from opxtalk.pads import characteristic, receiver
+from opxtalk.xtalk import sweep, workloads
+from opxtalk.xtalk.solver import cases
 
 import listed
 from solver_cases import IOVDD, table

@@ -5,8 +5,9 @@ import math
 
 import pytest
 
-from opxtalk import kit, workloads
-from opxtalk.solver import SolverError
+from opxtalk import kit
+from opxtalk.xtalk import workloads
+from opxtalk.xtalk.solver import SolverError
 
 CASES = kit.ROOT / "tests" / "cases"
 

@@ -11,14 +11,13 @@ import csv
 import functools
 import math
 import re
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import brentq, minimize_scalar
 
-from . import kitref, liberty
+from .. import liberty
 
 EDGES = ("rise", "fall")
 SHARES = (0.1, 0.5, 0.9)
@@ -305,7 +304,7 @@ def write(tables, corner, path, command):
     path.parent.mkdir(parents=True, exist_ok=True)
     partial = path.with_name(path.name + ".partial")
     with partial.open("w", newline="") as handle:
-        handle.write(f"# written by `{command}` (opxtalk.driver.write); driver model of {corner.name}\n")
+        handle.write(f"# written by `{command}` (opxtalk.pads.driver.write); driver model of {corner.name}\n")
         out = csv.writer(handle)
         out.writerow(COLUMNS)
         for table in tables:
@@ -434,7 +433,7 @@ def library_text(points, corner, command):
     A grid point's subcircuit takes at, the time at which c2p crosses vdd/2, which must exceed -t_0, because the
     ramp of a slow edge begins before that crossing.
     """
-    lines = [f"* written by `{command}` (opxtalk.driver.library); driver model of {corner.name}", "", THEVENIN]
+    lines = [f"* written by `{command}` (opxtalk.pads.driver.library); driver model of {corner.name}", "", THEVENIN]
     for cell, edge, slew, load, t0, tr, rsw in points:
         name = subcircuit_name(cell, edge, slew, load)
         lines += [f".subckt {name} pad params: at={max(1e-9, 1e-9 - t0):.6g}",
@@ -488,18 +487,6 @@ def crossing_of(t0, tr, rsw, load_pf, share=0.5):
 
 
 # Playback of the model against the transistor pad
-
-# The bench's midpoints as (cell, slew interval, load interval), where -1 is the last interval: three strengths,
-# each at its largest loads, where R_sw C sets the delay and R_sw of the wrong edge shows, once at a small load of
-# the Liberty grid and once below it. Load intervals count from the first of DRIVER_ONLY_LOADS.
-CI_SAMPLE = (
-    ("sg13g2_IOPadOut4mA", 0, -1), ("sg13g2_IOPadOut4mA", 3, -1), ("sg13g2_IOPadOut4mA", 6, -1),
-    ("sg13g2_IOPadOut4mA", 2, 4), ("sg13g2_IOPadOut4mA", 3, 2),
-    ("sg13g2_IOPadOut16mA", 0, -1), ("sg13g2_IOPadOut16mA", 3, -1), ("sg13g2_IOPadOut16mA", 6, -1),
-    ("sg13g2_IOPadOut16mA", 4, 5), ("sg13g2_IOPadOut16mA", 6, 1),
-    ("sg13g2_IOPadInOut30mA", 0, -1), ("sg13g2_IOPadInOut30mA", 3, -1), ("sg13g2_IOPadInOut30mA", 6, -1),
-    ("sg13g2_IOPadInOut30mA", 1, 6), ("sg13g2_IOPadInOut30mA", 2, 0),
-)
 
 MIDPOINT, GRID = "midpoint", "grid point"
 
@@ -589,30 +576,6 @@ def compare(tables, corner, points, library_path, root=None):
     return found
 
 
-def missing_pads(tables, corner_name, sample=CI_SAMPLE, pending=None):
-    """[(cell, edge)] of the sample's pads whose edge the model lacks and no row of signoff/pending names."""
-    missing = []
-    for cell in dict.fromkeys(cell for cell, _, _ in sample):
-        for edge in EDGES:
-            key = f"opxtalk-spec:drivers:{cell}/{edge}/{corner_name}"
-            if (cell, edge) not in tables and not liberty.kit.pending_row(key, pending or liberty.kit.PENDING):
-                missing.append((cell, edge))
-    return missing
-
-
-def sample_points(tables, sample=CI_SAMPLE):
-    """[(cell, slew, load, kind)] of the sample's midpoints, and the first grid point of each of its pads, whose
-    cell the model holds; a left-out cell's points are dropped."""
-    points, grid = [], []
-    for cell, i, j in sample:
-        if edges := edges_of(tables, cell):
-            table = tables[cell, edges[0]]
-            points.append((cell, *midpoint(table, i, j), MIDPOINT))
-            if (cell, table.slews[0], table.loads[0], GRID) not in grid:
-                grid.append((cell, table.slews[0], table.loads[0], GRID))
-    return points + grid
-
-
 def every_midpoint(tables):
     points = []
     for cell in dict.fromkeys(cell for cell, _ in tables):
@@ -620,21 +583,6 @@ def every_midpoint(tables):
         points += [(cell, *midpoint(table, i, j), MIDPOINT) for i in range(len(table.slews) - 1)
                    for j in range(len(table.loads) - 1)]
     return points
-
-
-def report(comparisons, corner):
-    """The bench's lines: the figures first, then a line a comparison."""
-    if not [one for one in comparisons if one.kind == MIDPOINT]:
-        raise DriverError(f"no midpoint was compared at {corner}")
-    worst = max(comparisons, key=lambda one: one.share)
-    points = len({(one.cell, one.slew, one.load) for one in comparisons if one.kind == MIDPOINT})
-    lines = [f"delay_error_of_bound_pct = {100 * worst.share:.4g}", f"points = {points}",
-             f"worst {worst.cell} {worst.edge} at the {worst.kind} {worst.slew:g} ns, {worst.load:g} pF, {corner}"]
-    for one in comparisons:
-        lines.append(f"{one.cell} {one.edge} at the {one.kind} {one.slew:g} ns, {one.load:g} pF: model "
-                     f"{one.model * 1e9:.5g} ns, transistor pad {one.transistor * 1e9:.5g} ns, "
-                     f"{100 * one.share:.1f}% of the bound")
-    return lines
 
 
 # The full run of one corner
@@ -734,34 +682,3 @@ def build(corner, cells, chords, source, models, runs, command):
 def model_paths(corner, folder=None):
     folder = Path(folder or liberty.kit.ROOT / "models")
     return folder / f"drivers_{corner.name}.csv", folder / f"drivers_{corner.name}.sp"
-
-
-def main(argv=None):
-    parser = kitref.bench_parser("python3 -m opxtalk.driver",
-                                 "Play the driver model back against the transistor pads at midpoints.")
-    parser.add_argument("--models", help="the folder of drivers_CORNER.csv and .sp (default: models)")
-    parser.add_argument("--every", action="store_true", help="every midpoint of every cell, not the CI sample")
-    args = parser.parse_args(argv)
-    try:
-        corner = kitref.bench_corner(args)
-        table_path, library_path = model_paths(corner, args.models)
-        tables = read(table_path, corner.name)
-        check_library(tables, corner, library_path)
-        if missing := missing_pads(tables, corner.name):
-            raise DriverError(f"the model files of {corner.name} lack {', '.join(' '.join(pair) for pair in missing)} "
-                              "of the bench's sample, and no row of signoff/pending names them")
-        points = sample_points(tables)
-        if args.every:
-            points = every_midpoint(tables) + [point for point in points if point[3] == GRID]
-        liberty.kit.write_netlist()
-        for line in report(compare(tables, corner, points, library_path), corner.name):
-            print(line)
-    except (DriverError, kitref.KitrefError, liberty.kit.KitError, liberty.CharacterisationError,
-            liberty.spice.RunError) as error:
-        print(f"drivers: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -10,7 +10,7 @@ moves by less than 1 mV.
 from dataclasses import dataclass, field
 from typing import Callable
 
-from .. import characteristic, driver
+from ...pads import characteristic, driver
 from . import newton, solve
 from .abcd import SolverError
 from .laplace import Source

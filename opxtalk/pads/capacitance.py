@@ -8,7 +8,7 @@ quasi-static limit the trapezoid mean of C(V) over the swing equals charge over 
 import math
 from pathlib import Path
 
-from . import liberty, spice
+from .. import liberty, spice
 
 # 1 kHz, because the input stage puts a pole near 1 MHz at its switching point, where the peak of C reads 5% low
 # at 1 MHz. C(V) at 1 Hz, 1 kHz and 10 kHz agrees within 1e-5 at every bias.

@@ -5,21 +5,18 @@ Our delay and slew tables are interpolated bilinearly at every grid point of the
 relative error over all those entries is printed. A kit point outside our grid is an error, never an extrapolation.
 """
 
-import argparse
-import os
 import re
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import kit, reader
+from .. import kit, reader
+from . import arguments
 
 KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 SLEW, LOAD = "input_net_transition", "total_output_net_capacitance"
-CONFIG = kit.ROOT / "signoff" / "opxtalk.toml"
 
 # a kit index that equals our last index up to rounding is inside the grid
 EDGE = 1e-9
@@ -230,17 +227,6 @@ def describe(entry):
             f"the kit's {entry.kit:.4g} ns)")
 
 
-def configured_cells(path=CONFIG):
-    """The cells of [library] in signoff's configuration, the ones we characterise."""
-    try:
-        cells = tomllib.loads(Path(path).read_text())["library"]["cells"]
-    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
-        raise KitrefError(f"cannot read [library] cells from {path}: {error}") from error
-    if not cells or not all(isinstance(cell, str) for cell in cells):
-        raise KitrefError(f"{path}: [library] cells is not a list of cell names")
-    return cells
-
-
 def report(entries, corner):
     """The bench's lines: the figure first, then text."""
     largest = worst(entries)
@@ -255,34 +241,19 @@ def report(entries, corner):
     return lines
 
 
-def bench_parser(prog, description):
-    """The arguments that every bench of ours takes: its corner and signoff's configuration."""
-    parser = argparse.ArgumentParser(prog=prog, description=description)
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"),
-                        help="a corner of the specification (default: $SIGNOFF_CORNER)")
-    parser.add_argument("--config", default=str(CONFIG), help="signoff's configuration, for its [library] cells")
-    return parser
-
-
-def bench_corner(args):
-    if not args.corner:
-        raise KitrefError("no corner given and SIGNOFF_CORNER is not set")
-    return kit.corner(args.corner)
-
-
 def main(argv=None):
-    parser = bench_parser("opxtalk kitref", "Compare our Liberty with the kit's tables.")
+    parser = arguments.parser("opxtalk kitref", "Compare our Liberty with the kit's tables.")
     parser.add_argument("--ours", help="our Liberty (default: lib/opxtalk_CORNER.lib)")
     parser.add_argument("--kit", help="the kit's Liberty (default: the kit's sg13g2_io library of the corner)")
     args = parser.parse_args(argv)
     try:
-        corner = bench_corner(args)
+        corner = arguments.corner(args)
         ours = Path(args.ours or kit.ROOT / "lib" / f"opxtalk_{corner.name}.lib")
         theirs = Path(args.kit or kit.kit_liberty(corner.name))
-        entries = compare(reader.read(ours), reader.read(theirs), configured_cells(args.config))
+        entries = compare(reader.read(ours), reader.read(theirs), arguments.configured_cells(args.config))
         for line in report(entries, corner.name):
             print(line)
-    except (KitrefError, kit.KitError, reader.LibertyError) as error:
+    except (KitrefError, arguments.BenchError, kit.KitError, reader.LibertyError) as error:
         print(f"kitref: {error}", file=sys.stderr)
         return 1
     return 0

@@ -7,8 +7,11 @@ import re
 import pytest
 
 import listed
-from opxtalk import kit, liberty, receiver, receiver_check, spice, workloads
-from opxtalk.solver import Receiver
+from opxtalk import kit, liberty, spice
+from opxtalk.pads import receiver
+from opxtalk.xtalk import workloads
+from opxtalk.benches import receivers
+from opxtalk.xtalk.solver import Receiver
 
 CORNER = kit.corner("typ_1p2V_3p3V_25C")
 CELL = "sg13g2_IOPadIn"
@@ -24,9 +27,9 @@ def figures(lines):
 
 def check_of(cell, capacitance_error, shares, delay=1e-9):
     """A Check with a 100 fF pad pin and the given delay error shares of the rise and fall edges."""
-    edges = tuple(receiver_check.Edge(edge, delay + share * receiver_check.tolerance(delay), delay)
+    edges = tuple(receivers.Edge(edge, delay + share * receivers.tolerance(delay), delay)
                   for edge, share in zip(liberty.EDGES, shares))
-    return receiver_check.Check(cell, receiver_check.driver_of(cell), Receiver(30 * FF, 1500.0, 70 * FF),
+    return receivers.Check(cell, receivers.driver_of(cell), Receiver(30 * FF, 1500.0, 70 * FF),
                                 100 * FF * (1 + capacitance_error), 100 * FF, edges)
 
 
@@ -35,18 +38,18 @@ def check_of(cell, capacitance_error, shares, delay=1e-9):
 def test_tolerance_is_2_ps_on_a_short_delay():
     """At 300 ps a tenth of the bound is 0.2 ps, so 2 ps stands."""
     pad = 300 * PS
-    assert receiver_check.tolerance(pad) == pytest.approx(2 * PS, rel=1e-12)
+    assert receivers.tolerance(pad) == pytest.approx(2 * PS, rel=1e-12)
     for error, passes in ((1.99, True), (2.01, False), (-1.99, True), (-2.01, False)):
-        edge = receiver_check.Edge("rise", pad + error * PS, pad)
+        edge = receivers.Edge("rise", pad + error * PS, pad)
         assert (edge.share <= 1) == passes, f"{error:+g} ps gives {100 * edge.share:.1f}%"
 
 
 def test_tolerance_is_a_tenth_of_the_bound_on_a_long_delay():
     """At 2 ns the bound is 100 ps, so 10 ps may be taken, and 2 ps is no longer the limit."""
     pad = 2e-9
-    assert receiver_check.tolerance(pad) == pytest.approx(10 * PS, rel=1e-12)
+    assert receivers.tolerance(pad) == pytest.approx(10 * PS, rel=1e-12)
     for error, passes in ((2.01, True), (9.99, True), (10.01, False), (-10.01, False)):
-        edge = receiver_check.Edge("fall", pad + error * PS, pad)
+        edge = receivers.Edge("fall", pad + error * PS, pad)
         assert (edge.share <= 1) == passes, f"{error:+g} ps gives {100 * edge.share:.1f}%"
 
 
@@ -63,7 +66,7 @@ def test_report_takes_the_worst_of_each_figure_in_either_order(reverse):
     first = check_of(CELL, 0.12, (0.3, -0.9))
     second = check_of(INOUT, -0.04, (1.4, 0.2))
     checks = [second, first] if reverse else [first, second]
-    lines = receiver_check.report(checks, CORNER.name)
+    lines = receivers.report(checks, CORNER.name)
     assert figures(lines) == pytest.approx({"capacitance_error_pct": 12, "delay_error_of_tolerance_pct": 140,
                                             "points": 2})
     assert lines[3] == f"worst capacitance {CELL}, worst delay {INOUT}, {CORNER.name}"
@@ -76,30 +79,30 @@ def test_delay_share_is_the_worse_edge(shares):
 
 
 def test_empty_report_is_an_error():
-    with pytest.raises(receiver_check.CheckError):
-        receiver_check.report([], CORNER.name)
+    with pytest.raises(receivers.CheckError):
+        receivers.report([], CORNER.name)
 
 
 # Netlists
 
 def test_pi_puts_c_far_behind_r_in():
-    assert receiver_check.pi_lines("far", Receiver(30 * FF, 1500.0, 70 * FF)) == [
+    assert receivers.pi_lines("far", Receiver(30 * FF, 1500.0, 70 * FF)) == [
         "cnear far 0 3e-14", "rin far inner 1500", "cfar inner 0 7e-14"]
 
 
 def test_pure_capacitor_has_no_resistor():
-    assert receiver_check.pi_lines("far", Receiver(111 * FF, 0.0, 0.0)) == ["cnear far 0 1.11e-13"]
-    assert receiver_check.pi_lines("far", Receiver(30 * FF, 0.0, 70 * FF)) == ["cnear far 0 3e-14",
+    assert receivers.pi_lines("far", Receiver(111 * FF, 0.0, 0.0)) == ["cnear far 0 1.11e-13"]
+    assert receivers.pi_lines("far", Receiver(30 * FF, 0.0, 70 * FF)) == ["cnear far 0 3e-14",
                                                                                "cfar far 0 7e-14"]
-    with pytest.raises(receiver_check.CheckError):
-        receiver_check.pi_lines("far", Receiver(0.0, 0.0, 0.0))
+    with pytest.raises(receivers.CheckError):
+        receivers.pi_lines("far", Receiver(0.0, 0.0, 0.0))
 
 
 def test_ladder_holds_the_line_totals_with_the_coupling_grounded():
     line = workloads.read()["local"].line(1.0)
-    elements = [text.split() for text in receiver_check.ladder(line).splitlines()]
+    elements = [text.split() for text in receivers.ladder(line).splitlines()]
     totals = {kind: sum(float(words[3]) for words in elements if words[0][0] == kind) for kind in "rlc"}
-    assert sum(words[0][0] == "r" for words in elements) == receiver_check.SEGMENTS
+    assert sum(words[0][0] == "r" for words in elements) == receivers.SEGMENTS
     assert totals["r"] == pytest.approx(488.9, rel=1e-9)
     assert totals["l"] == pytest.approx(1.779e-9, rel=1e-9)
     assert totals["c"] == pytest.approx((24.71 + 68.32) * FF, rel=1e-9)
@@ -111,7 +114,7 @@ def test_ladder_holds_the_line_totals_with_the_coupling_grounded():
 def test_line_decks_differ_only_in_the_receiver(cell, driver):
     line = workloads.read()["local"].line(1.0)
     pi = Receiver(40 * FF, 1800.0, 138 * FF)
-    decks = {into: receiver_check.line_deck(cell, CORNER, line, pi, into)[0] for into in ("pi", "pad")}
+    decks = {into: receivers.line_deck(cell, CORNER, line, pi, into)[0] for into in ("pi", "pad")}
     split = {into: deck.split("* the receiver on the far end")[1].split(".save")[0].strip().splitlines()
              for into, deck in decks.items()}
     rest = {into: deck.splitlines()[1:] for into, deck in decks.items()}
@@ -131,8 +134,8 @@ def test_line_decks_differ_only_in_the_receiver(cell, driver):
 
 
 def test_line_into_neither_is_an_error():
-    with pytest.raises(receiver_check.CheckError):
-        receiver_check.line_deck(CELL, CORNER, workloads.read()["local"].line(1.0), Receiver(1e-13, 0, 0), "open")
+    with pytest.raises(receivers.CheckError):
+        receivers.line_deck(CELL, CORNER, workloads.read()["local"].line(1.0), Receiver(1e-13, 0, 0), "open")
 
 
 # The bench's command
@@ -151,9 +154,9 @@ ROWS = [Row(name, Receiver(30 * FF, 1500.0, 70 * FF)) for name in receiver.RECEI
 
 def test_bench_prints_its_figures_first(monkeypatch, capsys):
     monkeypatch.setattr(receiver, "read", lambda path: ROWS)
-    monkeypatch.setattr(receiver_check, "check", lambda corner, pis, root: [check_of(cell, 0.05, (0.5, 0.25))
+    monkeypatch.setattr(receivers, "check", lambda corner, pis, root: [check_of(cell, 0.05, (0.5, 0.25))
                                                                            for cell, _ in pis])
-    assert receiver_check.main(["--corner", CORNER.name]) == 0
+    assert receivers.main(["--corner", CORNER.name]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert figures(lines[:3]) == pytest.approx({"capacitance_error_pct": 5, "delay_error_of_tolerance_pct": 50,
                                                 "points": 4})
@@ -162,7 +165,7 @@ def test_bench_prints_its_figures_first(monkeypatch, capsys):
 
 def test_bench_without_a_corner_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
-    assert receiver_check.main([]) == 1
+    assert receivers.main([]) == 1
     captured = capsys.readouterr()
     assert "no corner" in captured.err and not captured.out
 
@@ -190,7 +193,7 @@ EDITS = {
 @pytest.mark.parametrize("case", EDITS)
 def test_missing_or_garbled_model_file_fails_without_figures(tmp_path, capsys, case):
     folder = tmp_path if case == "no file" else committed_copy(tmp_path, EDITS[case])
-    assert receiver_check.main(["--corner", CORNER.name, "--models", str(folder),
+    assert receivers.main(["--corner", CORNER.name, "--models", str(folder),
                                 "--runs", str(tmp_path / "runs")]) == 1
     captured = capsys.readouterr()
     assert captured.out == "" and "receiver check:" in captured.err
@@ -198,11 +201,11 @@ def test_missing_or_garbled_model_file_fails_without_figures(tmp_path, capsys, c
 
 def test_failed_run_fails_without_figures(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(receiver, "read", lambda path: ROWS)
-    whole = receiver_check.pi_deck
-    monkeypatch.setattr(receiver_check, "pi_deck",
+    whole = receivers.pi_deck
+    monkeypatch.setattr(receivers, "pi_deck",
                         lambda *args: (whole(*args)[0].replace("* sg13g2_IOPadIn\n", "xbroken a b nosuchcell\n"),
                                        whole(*args)[1]))
-    assert receiver_check.main(["--corner", CORNER.name, "--runs", str(tmp_path)]) == 1
+    assert receivers.main(["--corner", CORNER.name, "--runs", str(tmp_path)]) == 1
     captured = capsys.readouterr()
     assert captured.out == "" and str(tmp_path) in captured.err
 
@@ -210,7 +213,7 @@ def test_failed_run_fails_without_figures(tmp_path, monkeypatch, capsys):
 def test_unparsed_result_fails_without_figures(tmp_path, monkeypatch, capsys):
     """A deck that loses the print of its last pi leaves that result unread, which spice.run refuses."""
     monkeypatch.setattr(receiver, "read", lambda path: ROWS)
-    whole = receiver_check.pi_deck
+    whole = receivers.pi_deck
 
     def short(*args):
         deck, names = whole(*args)
@@ -218,8 +221,8 @@ def test_unparsed_result_fails_without_figures(tmp_path, monkeypatch, capsys):
         assert last in deck
         return deck.replace(last, ""), names
 
-    monkeypatch.setattr(receiver_check, "pi_deck", short)
-    assert receiver_check.main(["--corner", CORNER.name, "--runs", str(tmp_path)]) == 1
+    monkeypatch.setattr(receivers, "pi_deck", short)
+    assert receivers.main(["--corner", CORNER.name, "--runs", str(tmp_path)]) == 1
     captured = capsys.readouterr()
     assert captured.out == "" and "no result for c_pi_3" in captured.err
 
@@ -230,8 +233,8 @@ def test_pi_deck_gives_the_hand_capacitance(tmp_path):
     """Im(Y)/omega of a pi is C_near + C_far / (1 + (omega R_in C_far)^2); a pure capacitor is its own value."""
     pis = [("pure", Receiver(111 * FF, 0.0, 0.0)), ("split", Receiver(30 * FF, 0.0, 70 * FF)),
            ("pi", Receiver(27 * FF, 1770.0, 75 * FF)), ("far only", Receiver(0.0, 900.0, 120 * FF))]
-    found = receiver_check.pi_capacitance(pis, tmp_path / "pi")
-    omega = 2 * math.pi * receiver_check.FREQUENCY
+    found = receivers.pi_capacitance(pis, tmp_path / "pi")
+    omega = 2 * math.pi * receivers.FREQUENCY
     for (name, pi), value in zip(pis, found):
         hand = pi.c_near + pi.c_far / (1 + (omega * pi.r_in * pi.c_far) ** 2)
         assert value == pytest.approx(hand, rel=1e-5, abs=0), name
@@ -252,12 +255,12 @@ def test_factor_two_in_r_in_and_a_swap_fail_the_capacitance_check(tmp_path, cell
     assert written.r_in > 0 and written.c_far > 0
     pis = [("written", written)] + [(name, change(written)) for name, (_, change) in CHANGES.items()]
     kit.write_netlist()
-    pad = receiver_check.pad_capacitance(cell, CORNER, tmp_path / "pad")
+    pad = receivers.pad_capacitance(cell, CORNER, tmp_path / "pad")
     errors = {name: abs(value - pad) / pad
-              for (name, _), value in zip(pis, receiver_check.pi_capacitance(pis, tmp_path / "pi"))}
-    assert errors.pop("written") <= receiver_check.CAPACITANCE_BOUND
+              for (name, _), value in zip(pis, receivers.pi_capacitance(pis, tmp_path / "pi"))}
+    assert errors.pop("written") <= receivers.CAPACITANCE_BOUND
     for name, error in errors.items():
-        listed.judge(f"opxtalk-spec:receivers:row37/{cell}/{name}", error > receiver_check.CAPACITANCE_BOUND,
+        listed.judge(f"opxtalk-spec:receivers:row37/{cell}/{name}", error > receivers.CAPACITANCE_BOUND,
                      f"{cell} with {CHANGES[name][0]} is {100 * error:.1f}% off the pad pin at 1 GHz")
 
 
@@ -268,8 +271,8 @@ def test_lumped_receiver_is_caught_on_the_line(tmp_path):
     lumped = Receiver(rows[CELL].c_l_ff * FF, 0.0, 0.0)
     line = workloads.read()["local"].line(1.0)
     kit.write_netlist()
-    jobs = [(receiver_check.line_delays, CELL, CORNER, line, lumped, into, tmp_path / into) for into in ("pi", "pad")]
-    into_lumped, into_pad = spice.each(receiver_check._call, jobs)
-    edge = receiver_check.Edge("rise", into_lumped["rise"], into_pad["rise"])
+    jobs = [(receivers.line_delays, CELL, CORNER, line, lumped, into, tmp_path / into) for into in ("pi", "pad")]
+    into_lumped, into_pad = spice.each(receivers._call, jobs)
+    edge = receivers.Edge("rise", into_lumped["rise"], into_pad["rise"])
     assert 0.5e-9 < edge.pad < 3e-9
     assert edge.error > 0 and edge.share > 1, f"{edge.error / PS:.2f} ps against {edge.tolerance / PS:.2f} ps"

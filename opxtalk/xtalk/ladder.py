@@ -1,6 +1,6 @@
 """The line pair as a ladder of uniform segments for ngspice, with linear drivers and receivers."""
 
-from . import spice
+from .. import spice
 from .solver import Line, Receiver, Source
 
 SEGMENTS = 64

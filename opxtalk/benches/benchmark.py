@@ -12,8 +12,9 @@ import sys
 import time
 from dataclasses import dataclass
 
-from . import kit, ladder, spice, workloads
-from .solver import Receiver, Source, SolverError, newton, solve
+from .. import kit, spice
+from ..xtalk import ladder, workloads
+from ..xtalk.solver import Receiver, Source, SolverError, newton, solve
 
 FOLDER = kit.ROOT / "build" / "benchmark"
 
@@ -197,7 +198,7 @@ def summary(rows):
 
 def main(argv=None):
     numbers = [point.number for point in workloads.CI_SAMPLE]
-    parser = argparse.ArgumentParser(prog="python3 -m opxtalk.benchmark",
+    parser = argparse.ArgumentParser(prog="python3 -m opxtalk.benches.benchmark",
                                      description="Times the solver against ngspice on the same linear network of "
                                                  "each CI point and prints the differences in their figures.")
     parser.add_argument("--points", type=int, nargs="+", choices=numbers, default=numbers, metavar="N",
@@ -211,7 +212,7 @@ def main(argv=None):
         parser.error("a ladder needs a segment at least and ngspice a step above zero")
     step = args.step * 1e-12
 
-    print(" ".join(["python3 -m opxtalk.benchmark", *map(shlex.quote, sys.argv[1:] if argv is None else argv)]))
+    print(" ".join(["python3 -m opxtalk.benches.benchmark", *map(shlex.quote, sys.argv[1:] if argv is None else argv)]))
     print(f"{args.segments} segments a line, largest ngspice step {args.step:g} ps, solver time the median of "
           f"{REPEATS} passes")
     print(f"{'point':>5}  {'case':<9}  {'figure':<8}  {'solver':>10}  {'ngspice':>10}  {'difference':>11}")

@@ -10,7 +10,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit, kitref, liberty, reader, spice
+from .. import kit, liberty, reader, spice
+from . import arguments, kitref
 
 # where the point lies inside its table interval, along the slew and the load
 SHARES = (0.4, 0.6)
@@ -176,15 +177,16 @@ def report(comparisons, corner):
 
 
 def main(argv=None):
-    parser = kitref.bench_parser("python3 -m opxtalk.inout", "Check what signoff does not simulate on the in/out pads.")
+    parser = arguments.parser("python3 -m opxtalk.benches.inout",
+                              "Check what signoff does not simulate on the in/out pads.")
     parser.add_argument("--lib", help="the Liberty (default: lib/opxtalk_CORNER.lib)")
     parser.add_argument("--runs", default=str(spice.RUNS / "inout"), help="the run folders")
     args = parser.parse_args(argv)
     try:
-        corner = kitref.bench_corner(args)
+        corner = arguments.corner(args)
         library = Path(args.lib or kit.ROOT / "lib" / f"opxtalk_{corner.name}.lib")
         kit.write_netlist()
-        cells = kitref.configured_cells(args.config)
+        cells = arguments.configured_cells(args.config)
         comparisons = check(corner, cells, library, args.runs)
         states = [state for name in cells if unsimulated(liberty.cell_of(name))
                   for state in logic(name, corner, args.runs)]
@@ -193,8 +195,8 @@ def main(argv=None):
         print(f"logic_misses = {sum(state.misses for state in states)}")
         for state in states:
             print(state.describe())
-    except (ArcCheckError, kitref.KitrefError, kit.KitError, reader.LibertyError, liberty.CharacterisationError,
-            spice.RunError) as error:
+    except (ArcCheckError, arguments.BenchError, kitref.KitrefError, kit.KitError, reader.LibertyError,
+            liberty.CharacterisationError, spice.RunError) as error:
         print(f"inout: {error}", file=sys.stderr)
         return 1
     return 0

@@ -2,8 +2,9 @@
 
 from dataclasses import dataclass
 
-from . import characteristic, driver, kit, receiver
-from .solver import SolverError, cases
+from .. import kit
+from ..pads import characteristic, driver, receiver
+from .solver import Receiver, SolverError, cases
 
 MODELS = kit.ROOT / "models"
 
@@ -49,6 +50,8 @@ def point(found, pad, line, k, w, slew, skew=0.0):
     The receiver is the model's pi. A case that the solver refuses keeps its error.
     """
     listening = found.receivers[receiving_pad(pad)]
+    pi = listening.pi()
+    receiver = Receiver(pi.c_near, pi.r_in, pi.c_far)
     hold = cases.hold_from({state: found.curves[pad, state] for state in characteristic.STATES})
     model = cases.Pad(found.tables, pad, slew, hold)
     figures, ramp = [], None
@@ -60,7 +63,7 @@ def point(found, pad, line, k, w, slew, skew=0.0):
         drives = {"aggressor": cases.Drive(aggressor, skew * ramp if both and skew else 0.0),
                   "victim": cases.Drive(victim)}
         try:
-            result = cases.run(line, k, w, listening.pi(), found.corner.iovdd, listening.v_il_v,
+            result = cases.run(line, k, w, receiver, found.corner.iovdd, listening.v_il_v,
                                {"aggressor": model, "victim": model}, drives)
         except (SolverError, driver.DriverError, characteristic.CharacteristicError) as error:
             figures.append(Figure(name, error=str(error)))

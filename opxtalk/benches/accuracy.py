@@ -13,7 +13,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit
+from .. import kit
 
 # the accuracy rows of the specification; every other [[spec]] row of the limits file is judged the same way
 ROWS = ("kit_median", "driver_delay", "driver_points", "xtalk_delay", "xtalk_push_out", "xtalk_glitch",
@@ -117,7 +117,7 @@ def open_rows(report, limits=kit.LIMITS):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m opxtalk.accuracy",
+    parser = argparse.ArgumentParser(prog="python3 -m opxtalk.benches.accuracy",
                                      description="Fails when an accuracy row of signoff's report is open for a "
                                                  "reason other than its bench not being built yet.")
     parser.add_argument("report", help="signoff's report.json, e.g. build/signoff/opxtalk/report.json")

@@ -13,7 +13,8 @@ import numbers
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import capacitance, kit, liberty, spice
+from .. import kit, liberty, spice
+from . import capacitance
 
 CELLS = tuple(name for name, cell in liberty.CELLS.items() if any(arc.name == "c2p_pad" for arc in cell.arcs))
 STATES = ("low", "high")
@@ -255,7 +256,7 @@ def path_of(corner_name, folder=MODELS):
 
 
 def _first_line(command, corner_name):
-    return f"# written by `{command}` (opxtalk.characteristic.write); output characteristic of {corner_name}"
+    return f"# written by `{command}` (opxtalk.pads.characteristic.write); output characteristic of {corner_name}"
 
 
 def write(curves, path, command):

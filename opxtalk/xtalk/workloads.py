@@ -5,7 +5,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit
+from .. import kit
 from .solver import Line, SolverError
 
 PATH = kit.ROOT / "data" / "workloads.toml"

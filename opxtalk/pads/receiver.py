@@ -19,7 +19,8 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import minimize_scalar
 
-from . import capacitance, kit, liberty, spice, solver
+from .. import kit, liberty, spice
+from . import capacitance
 
 RECEIVERS = ("sg13g2_IOPadIn", "sg13g2_IOPadInOut4mA", "sg13g2_IOPadInOut16mA", "sg13g2_IOPadInOut30mA")
 ARC = "pad_p2c"
@@ -85,6 +86,18 @@ class Thresholds:
 
 
 @dataclass(frozen=True)
+class Pi:
+    """The pad pin as a pi: c_near at the pin and c_far behind r_in (F, ohm, F)."""
+    c_near: float
+    r_in: float
+    c_far: float
+
+    @property
+    def c_l(self):
+        return self.c_near + self.c_far
+
+
+@dataclass(frozen=True)
 class Receiver:
     """One row of models/receivers_CORNER.csv."""
     cell: str
@@ -105,8 +118,7 @@ class Receiver:
         return (self.c_l_rise_ff + self.c_l_fall_ff) / 2
 
     def pi(self):
-        """The pin as the solver's pi, in F, ohm and F."""
-        return solver.Receiver(self.c_near_ff * 1e-15, self.r_in_ohm, self.c_far_ff * 1e-15)
+        return Pi(self.c_near_ff * 1e-15, self.r_in_ohm, self.c_far_ff * 1e-15)
 
 
 @dataclass(frozen=True)
@@ -454,13 +466,13 @@ def checked_band(frequencies, admittance):
 
 
 def pi_admittance(pi, frequencies):
-    """Y(s) = s C_near + s C_far / (1 + s R_in C_far) of a solver.Receiver, at the frequencies in Hz."""
+    """Y(s) = s C_near + s C_far / (1 + s R_in C_far) of a Pi, at the frequencies in Hz."""
     s = 2j * math.pi * np.asarray(frequencies, dtype=float)
     return s * pi.c_near + s * pi.c_far / (1 + s * pi.r_in * pi.c_far)
 
 
 def fit_pi(frequencies, admittance, c_l):
-    """The solver.Receiver whose admittance fits the given one best, with C_near + C_far held at c_l (F).
+    """The Pi whose admittance fits the given one best, with C_near + C_far held at c_l (F).
 
     For a pole time tau = R_in C_far the complex capacitance Y / (j omega) - C_L is -C_far j omega tau /
     (1 + j omega tau), linear in C_far. So C_far is solved by least squares, clipped to [0, C_L], and tau is searched
@@ -496,7 +508,7 @@ def fit_pi(frequencies, admittance, c_l):
 
     # no far part
     if far(math.exp(grid[k]))[0] < FAR_RESOLUTION:
-        return solver.Receiver(c_l, 0.0, 0.0)
+        return Pi(c_l, 0.0, 0.0)
     if k in (0, count):
         pole = 1 / (2 * math.pi * math.exp(grid[k]))
         raise ReceiverError(f"the pi's pole lies at {pole:.4g} Hz or beyond, outside the reach of an AC run from "
@@ -511,8 +523,8 @@ def fit_pi(frequencies, admittance, c_l):
     tau = math.exp(centre + found.x)
     c_far = float(far(tau)[0])
     if c_far < FAR_RESOLUTION:
-        return solver.Receiver(c_l, 0.0, 0.0)
-    return solver.Receiver(c_l - c_far, tau / c_far, c_far)
+        return Pi(c_l, 0.0, 0.0)
+    return Pi(c_l - c_far, tau / c_far, c_far)
 
 
 def pi_error(frequencies, admittance, pi, top=ERROR_TOP):
@@ -585,7 +597,7 @@ def save(path, receivers, command):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     with path.open("w", newline="") as handle:
-        handle.write(f"# written by `{command}` (opxtalk.receiver.write); do not edit\n")
+        handle.write(f"# written by `{command}` (opxtalk.pads.receiver.write); do not edit\n")
         out = csv.writer(handle, lineterminator="\n")
         out.writerow(COLUMNS)
         for one in receivers:

@@ -10,9 +10,12 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import capacitance, kit, kitref, liberty, receiver, spice, workloads
-from .ladder import pi_lines as ladder_pi_lines
-from .solver import Receiver, SolverError
+from .. import kit, liberty, spice
+from ..pads import capacitance, receiver
+from ..xtalk import workloads
+from ..xtalk.ladder import pi_lines as ladder_pi_lines
+from ..xtalk.solver import SolverError
+from . import arguments
 
 FREQUENCY = 1e9
 CAPACITANCE_BOUND = 0.15
@@ -78,7 +81,7 @@ class Check:
     """The two comparisons of one receiver; capacitances in F."""
     cell: str
     driver: str
-    pi: Receiver
+    pi: receiver.Pi
     c_pi: float
     c_pad: float
     edges: tuple
@@ -279,19 +282,19 @@ def report(checks, corner):
 
 
 def main(argv=None):
-    parser = kitref.bench_parser("python3 -m opxtalk.receiver_check",
-                                 "Check the receivers' pis against the transistor pads, at 1 GHz and on a 1 mm line.")
+    parser = arguments.parser("python3 -m opxtalk.benches.receivers",
+                              "Check the receivers' pis against the transistor pads, at 1 GHz and on a 1 mm line.")
     parser.add_argument("--models", default=str(kit.ROOT / "models"),
                         help="the folder of receivers_CORNER.csv (default: models)")
     parser.add_argument("--runs", default=str(spice.RUNS / "receiver_check"), help="the run folders")
     args = parser.parse_args(argv)
     try:
-        corner = kitref.bench_corner(args)
+        corner = arguments.corner(args)
         rows = receiver.read(receiver.path_of(corner.name, args.models))
         pis = [(row.cell, row.pi()) for row in rows]
         kit.write_netlist()
         lines = report(check(corner, pis, args.runs), corner.name)
-    except (CheckError, receiver.ReceiverError, capacitance.CapacitanceError, SolverError, kitref.KitrefError,
+    except (CheckError, receiver.ReceiverError, capacitance.CapacitanceError, SolverError, arguments.BenchError,
             kit.KitError, liberty.CharacterisationError, spice.RunError) as error:
         print(f"receiver check: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,1 @@
+"""The signoff benches, the accuracy gate on signoff's report and the solver benchmark."""

@@ -1,0 +1,1 @@
+"""Pad models: the driver fit and its tables, the output characteristics, the receivers and pin capacitance."""

@@ -1,0 +1,1 @@
+"""The crosstalk solver, its workloads and sweeps, and the line as an ngspice ladder."""

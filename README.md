@@ -60,7 +60,7 @@ the lumped load. Where the chord is too slow for the edge, all three parameters 
 and 90% crossings instead. A short line's effective capacitance falls below the Liberty's 0.1 pF, so the tables also
 hold loads of 0.01, 0.02 and 0.05 pF, which `opxtalk drivers` runs with the Liberty's own deck and which the Liberty
 does not hold. Between grid points the parameters are interpolated bilinearly, and every user of R_sw reads it
-through `opxtalk.driver.r_sw`.
+through `opxtalk.pads.driver.r_sw`.
 
 The receiver model gives each receiving pad's pin capacitance C_L, its thresholds and a pi of C_near, R_in and C_far
 with C_L as its total, fitted to the pin's AC admittance from 10 MHz to 10 GHz. doc/results.md gives the fitted
@@ -70,13 +70,13 @@ figures of both models.
 | --- | --- |
 | `models/drivers_CORNER.csv` | t_0, t_r and R_sw of each cell, edge and grid point, with the source of R_sw and the fit's largest miss of the three crossings |
 | `models/drivers_CORNER.sp` | the subcircuit `opxtalk_thevenin` and one subcircuit a cell, edge and grid point, for ngspice |
-| `models/characteristics_CORNER.csv` | each driver pad's output characteristic held low and held high, from which `opxtalk.characteristic` gives R_sw and the chord R_hold at a glitch's depth |
+| `models/characteristics_CORNER.csv` | each driver pad's output characteristic held low and held high, from which `opxtalk.pads.characteristic` gives R_sw and the chord R_hold at a glitch's depth |
 | `models/receivers_CORNER.csv` | C_L, V_IL, V_M and V_IH of the input pad and of each in/out pad with c2p_en low, and the pi with the fit's worst capacitance error up to 3 GHz |
 | `models/sample/` | the driver rows of sg13g2_IOPadOut16mA and the receiver row of sg13g2_IOPadIn at the typical corner, as `opxtalk sample` writes them into `build/ci/models/sample/` |
 
 ## Crosstalk solver
 
-The package `opxtalk.solver` implements the method of the XSIM paper (XSIM: An Efficient Simulator for Crosstalk
+The package `opxtalk.xtalk.solver` implements the method of the XSIM paper (XSIM: An Efficient Simulator for Crosstalk
 Analysis between On-Chip Interconnects, Section 2). The two identical lines are split into an even and an odd mode,
 each mode's chain matrix is summed as a power series in s and truncated at fourth order, and the Thevenin drivers
 and the receivers' pis close the chain. The far-end voltages then follow in closed form from the poles of an
@@ -85,18 +85,35 @@ last 50% crossing of a victim and the peak of a glitch on that closed form.
 
 | module | holds |
 | --- | --- |
-| `opxtalk/solver/abcd.py` | the line pair `Line`, the receiver's pi `Receiver`, the modal series, the terminations and the per-mode determinant |
-| `opxtalk/solver/laplace.py` | the Thevenin `Source`, poles, partial fractions and the closed-form waveform with its derivatives |
-| `opxtalk/solver/newton.py` | crossings and extremes, bracketed on a 4,000-point grid and refined by Newton-Raphson |
-| `opxtalk/solver/cases.py` | a pad pair's case: each switching pad's parameters at its effective capacitance and each quiet pad's R_hold at the depth of its own excursion |
-| `opxtalk/workloads.py`, `data/workloads.toml` | the long and local workload lines and the CI sample |
-| `opxtalk/sweep.py` | the five cases of one point on the committed models, which `opxtalk solve` prints |
-| `opxtalk/ladder.py` | the same pair as a ladder of segments for ngspice |
+| `opxtalk/xtalk/solver/abcd.py` | the line pair `Line`, the receiver's pi `Receiver`, the modal series, the terminations and the per-mode determinant |
+| `opxtalk/xtalk/solver/laplace.py` | the Thevenin `Source`, poles, partial fractions and the closed-form waveform with its derivatives |
+| `opxtalk/xtalk/solver/newton.py` | crossings and extremes, bracketed on a 4,000-point grid and refined by Newton-Raphson |
+| `opxtalk/xtalk/solver/cases.py` | a pad pair's case: each switching pad's parameters at its effective capacitance and each quiet pad's R_hold at the depth of its own excursion |
+| `opxtalk/xtalk/workloads.py`, `data/workloads.toml` | the long and local workload lines and the CI sample |
+| `opxtalk/xtalk/sweep.py` | the five cases of one point on the committed models, which `opxtalk solve` prints |
+| `opxtalk/xtalk/ladder.py` | the same pair as a ladder of segments for ngspice |
 
 `data/workloads.toml` is written by `python3 data/extract_workloads.py` from the text copy of Modeling and Analysis
 of Crosstalk for Distributed RLC Interconnects using Difference Model Approach, which only that script reads.
-`python3 -m opxtalk.benchmark` solves the CI sample's cases and runs the same linear network in ngspice side by
-side, and doc/results.md gives its figures.
+`python3 -m opxtalk.benches.benchmark` solves the CI sample's cases and runs the same linear network in ngspice
+side by side, and doc/results.md gives its figures.
+
+## Package layout
+
+The package has a folder for each stage of the data flow, and its imports run one way. The pad models know nothing
+of the crosstalk solver or of the benches, the solver reads the pad models, and the benches judge both. A folder's
+row holds its subfolders too, and a row that names a file holds that file alone. A module may import from its own
+row and from the rows that it names under "may import". `tests/test_layout.py` reads this table and fails on an
+import that the table does not allow and on a module that no row holds. The SPEF writer will add `opxtalk/views/`
+with a row of its own.
+
+| folder | holds | may import |
+| --- | --- | --- |
+| `opxtalk/*.py` | kit.py (the kit's paths and corners, the netlist transform), spice.py (ngspice runs), reader.py (the strict Liberty reader) and liberty.py (the Liberty arcs, their decks and the writer) | none |
+| `opxtalk/pads/` | the pad models: driver.py (the driver fit, its tables and SPICE library, and their playback against the transistor pad), characteristic.py, receiver.py and capacitance.py | `opxtalk/*.py` |
+| `opxtalk/xtalk/` | the XSIM solver in solver/, the workloads, the sweep of one point and the ladder for ngspice | `opxtalk/*.py`, `opxtalk/pads/` |
+| `opxtalk/benches/` | a module for each signoff bench (kitref, inout, drivers, receivers), the arguments that they share, the accuracy gate on signoff's report and the solver benchmark | `opxtalk/*.py`, `opxtalk/pads/`, `opxtalk/xtalk/` |
+| `opxtalk/cli.py` | the `opxtalk` command | `opxtalk/*.py`, `opxtalk/pads/`, `opxtalk/xtalk/`, `opxtalk/benches/` |
 
 ## Sign-off
 
@@ -108,18 +125,19 @@ that every failure stands in `signoff/pending`, which also lists each part of th
     signoff run signoff/opxtalk.toml
 
 signoff compares no sg13g2_io cell with the kit's own Liberty, so the kitref bench of `signoff/opxtalk.toml` does
-it for the locked row kit_median. `python3 -m opxtalk.kitref --corner CORNER` interpolates our delay and slew tables
-at every grid point of the kit's tables of the same corner and prints the median relative error, the worst entry
-and a line for each table. A kit point outside our grid is an error. The kit's Liberty is read where it lies and is
-never copied.
+it for the locked row kit_median. `python3 -m opxtalk.benches.kitref --corner CORNER` interpolates our delay and
+slew tables at every grid point of the kit's tables of the same corner and prints the median relative error, the
+worst entry and a line for each table. A kit point outside our grid is an error. The kit's Liberty is read where
+it lies and is never copied.
 
 signoff simulates neither the in/out pads' three-state and pad to p2c arcs nor their pad's logic. The inout bench,
-`python3 -m opxtalk.inout --corner CORNER`, runs each such arc afresh at one point between grid points and compares
-every table there within 5% or 2 ps, and checks the pad's eight states of c2p_en, c2p and a weak pull at DC. Two
-rows of `signoff/opxtalk.toml`, which are the project's own, judge its figures.
+`python3 -m opxtalk.benches.inout --corner CORNER`, runs each such arc afresh at one point between grid points and
+compares every table there within 5% or 2 ps, and checks the pad's eight states of c2p_en, c2p and a weak pull at
+DC. Two rows of `signoff/opxtalk.toml`, which are the project's own, judge its figures.
 
-The drivers bench, `python3 -m opxtalk.driver --corner CORNER`, plays the written library
-`models/drivers_CORNER.sp` against the transistor pad. Its `opxtalk_thevenin` takes the interpolated parameters at
+The drivers bench, `python3 -m opxtalk.benches.drivers --corner CORNER`, plays the written library
+`models/drivers_CORNER.sp` against the transistor pad, with the same playback by which `opxtalk drivers` chose the
+pads and edges that it wrote. Its `opxtalk_thevenin` takes the interpolated parameters at
 midpoints between grid points, which the fit never saw, and the library's own subcircuit of one grid point of each
 pad is played too. The bench prints the worst 50% delay error as a share of max(5%, 2 ps) and the number of
 midpoints, for the locked rows driver_delay and driver_points. It fails when the library is not the one that its
@@ -127,7 +145,7 @@ table gives, or when a pad of its sample is missing from the model without a row
 it. In CI it runs a fixed sample on three pads of different strength, mostly at their largest loads, and with
 `--every` it runs every midpoint of every pad in the model.
 
-The receivers bench, `python3 -m opxtalk.receiver_check --corner CORNER`, is the second simulation of the
+The receivers bench, `python3 -m opxtalk.benches.receivers --corner CORNER`, is the second simulation of the
 receiver's pi. It compares the pi's capacitance at 1 GHz with an AC run of the pad pin, and the far-end delay of a
 1 mm line driven by a transistor pad into the pi with that into the transistor receiving pad. Three rows of
 `signoff/opxtalk.toml`, which are the project's own, judge its figures.
@@ -135,4 +153,4 @@ receiver's pi. It compares the pi's capacitance at 1 GHz with an AC run of the p
 CI runs `.ci/run`, which installs the package, runs the tests, characterises the CI sample afresh, compares it
 with its committed per-cell files and runs signoff whole. It then reads signoff's report and fails when an accuracy
 row of the locked limits file is open for any reason other than a bench that is not built yet
-(`python3 -m opxtalk.accuracy build/signoff/opxtalk/report.json`).
+(`python3 -m opxtalk.benches.accuracy build/signoff/opxtalk/report.json`).

@@ -72,8 +72,8 @@ bench checks these parts instead, at every corner. For the enable, disable and p
 runs one point inside the middle interval of the written table, 0.4 of the way along the slews and 0.6 along the
 loads, and compares each of the arc's four tables there with the run. It also holds each pad in its eight states of
 c2p_en, c2p and a 100 kOhm pull to either rail at DC, and requires pad and p2c to lie within 10% of the swing of the
-level that the function and three_state give. The figures below are from `python3 -m opxtalk.inout --corner CORNER`
-at commit b04dfa3 on the Liberty of the run above.
+level that the function and three_state give. The figures below were printed at commit b04dfa3
+on the Liberty of the run above.
 
 | corner | worst error, share of the arc bound | where | logic states missed |
 | --- | --- | --- | --- |
@@ -118,8 +118,8 @@ moved the in/out pads' typical averages by at most 0.06% against 2 mV steps.
 ## Comparison with the kit's tables
 
 The kitref bench interpolates our delay and slew tables at every grid point of the kit's own sg13g2_io tables of
-the same corner and takes the relative error against the kit's value. The figures below were printed by
-`python3 -m opxtalk.kitref --corner CORNER` at commit b04dfa3, on the Liberty of the run above. Each corner compares
+the same corner and takes the relative error against the kit's value. The figures below were printed
+at commit b04dfa3, on the Liberty of the run above. Each corner compares
 2,184 entries in 52 tables of the seven cells, and no kit point lies outside our grids. The three_state_disable
 tables are left out, because the kit's do not vary with load and repeat each delay as its transition, so they follow
 another definition than ours. The locked row kit_median allows a median of 25%.
@@ -176,7 +176,7 @@ cores, since the transistor runs of the midpoints were already there.
 
 The tables begin below the Liberty grid, because a short line's effective capacitance falls under 0.1 pF. Besides
 the Liberty's loads they hold the driver-only loads 0.01, 0.02 and 0.05 pF (`DRIVER_ONLY_LOADS` in
-`opxtalk/driver.py`) at every slew of the grid. `opxtalk drivers` and `opxtalk sample` run these points themselves
+`opxtalk/pads/driver.py`) at every slew of the grid. `opxtalk drivers` and `opxtalk sample` run these points themselves
 with the Liberty's c2p to pad deck and `measure_point`, in the Liberty's own run folders, and the Liberty and its
 c2p tables do not change. The fit is the same at every load. That is 24 transients a pad and corner, 432 for the
 six driver pads at the three corners, which took 12 to 72 s a pad on four workers. With the transistor runs of the
@@ -241,7 +241,7 @@ out. With the chord, every pad and edge is in the model at every corner.
 
 `opxtalk drivers` played the library's `opxtalk_thevenin` with interpolated parameters against the transistor pad
 at the centre of every grid interval, 434 midpoints a corner with both edges, and wrote only the pads and edges that
-met the bound. `python3 -m opxtalk.driver --every` at each corner then played the written files again and gave the
+met the bound. The drivers bench with `--every` at each corner then played the written files again and gave the
 same figures, 16.83%, 17.77% and 14.86% of the bound at the typical, fast and slow corners. The table gives the
 worst 50% delay error of each pad and edge as a share of max(5%, 2 ps), over every midpoint and over the 21
 midpoints below 0.1 pF.
@@ -384,7 +384,7 @@ run's up to 3 GHz, which lies at the top of that range.
 The far part and its resistance are nearly the same in every receiver. The idle driver of an in/out pad adds its
 junctions at the pin, so C_near grows with the drive.
 
-The receivers bench (`python3 -m opxtalk.receiver_check`, code of commit fff1151 on these files) is the pi's second
+The receivers bench (code of commit fff1151 on these files) is the pi's second
 simulation. An ngspice AC run of the pi gives its capacitance at 1 GHz against the pad pin's own AC run there,
 averaged over the swing. Then sg13g2_IOPadOut16mA (for the input pad) or the same in/out pad drives a 1 mm line of
 the local workload, with the coupling grounded, into the pi and into the transistor receiving pad, and the far
@@ -441,7 +441,7 @@ with 80 ohm drivers has poles at +1.54e10 and +1.34e10 1/s.
 
 ### Solver against ngspice on the same linear network
 
-`python3 -m opxtalk.benchmark` at commit b4bb6ea solves the five cases of each CI point and runs the same network in
+The solver benchmark at commit b4bb6ea solves the five cases of each CI point and runs the same network in
 ngspice, a 64-segment ladder of each line with the same Thevenin drivers and receiver pis, one run at a time on one
 core of this 8-core machine. The drivers are the benchmark's own (R_sw and R_hold of 300 and 260 ohm for the 4 mA
 pads, 80 and 65 ohm for 16 mA, 45 and 38 ohm for 30 mA, t_0 = 0.6 ns, t_r = 0.4 ns), and the receiver pi is
