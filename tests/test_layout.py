@@ -47,11 +47,13 @@ def test_package_follows_the_readme_layout():
     assert layout.violations(kit.ROOT, TABLE) == []
 
 
-def test_every_folder_of_the_package_has_its_own_row():
-    folders = {path.parent.relative_to(kit.ROOT).as_posix() for path in (kit.ROOT / "opxtalk").rglob("*.py")}
-    assert {folder.split("/")[1] for folder in folders if "/" in folder} == {"pads", "xtalk", "benches"}
-    assert [row.place for row in TABLE] == ["opxtalk/*.py", "opxtalk/pads/", "opxtalk/xtalk/", "opxtalk/benches/",
-                                            "opxtalk/cli.py"]
+def test_arrows_run_from_the_benches_to_the_solver_to_the_pad_models():
+    """The table itself must not be loosened, or a pad model importing a bench would pass."""
+    top = "opxtalk/*.py"
+    assert TABLE == [layout.Row(top, ()), layout.Row("opxtalk/pads/", (top,)),
+                     layout.Row("opxtalk/xtalk/", (top, "opxtalk/pads/")),
+                     layout.Row("opxtalk/benches/", (top, "opxtalk/pads/", "opxtalk/xtalk/")),
+                     layout.Row("opxtalk/cli.py", (top, "opxtalk/pads/", "opxtalk/xtalk/", "opxtalk/benches/"))]
 
 
 # imports on small trees

@@ -51,7 +51,7 @@ def point(found, pad, line, k, w, slew, skew=0.0):
     """
     listening = found.receivers[receiving_pad(pad)]
     pi = listening.pi()
-    receiver = Receiver(pi.c_near, pi.r_in, pi.c_far)
+    far_end = Receiver(pi.c_near, pi.r_in, pi.c_far)
     hold = cases.hold_from({state: found.curves[pad, state] for state in characteristic.STATES})
     model = cases.Pad(found.tables, pad, slew, hold)
     figures, ramp = [], None
@@ -63,7 +63,7 @@ def point(found, pad, line, k, w, slew, skew=0.0):
         drives = {"aggressor": cases.Drive(aggressor, skew * ramp if both and skew else 0.0),
                   "victim": cases.Drive(victim)}
         try:
-            result = cases.run(line, k, w, receiver, found.corner.iovdd, listening.v_il_v,
+            result = cases.run(line, k, w, far_end, found.corner.iovdd, listening.v_il_v,
                                {"aggressor": model, "victim": model}, drives)
         except (SolverError, driver.DriverError, characteristic.CharacteristicError) as error:
             figures.append(Figure(name, error=str(error)))
