@@ -441,9 +441,9 @@ def test_ci_sample_spreads_over_three_strengths_at_their_largest_loads():
 
 def test_ci_sample_keeps_its_liberty_midpoints_and_adds_one_below_a_pad():
     """The load intervals moved by three with the driver-only loads; the midpoints stayed where they were."""
+    cells = {cell for cell, _, _ in drivers.CI_SAMPLE}
     points = [(cell, round(slew, 9), round(load, 9))
-              for cell, slew, load, kind in drivers.sample_points(empty_tables({cell for cell, _, _ in drivers.CI_SAMPLE}))
-              if kind == driver.MIDPOINT]
+              for cell, slew, load, kind in drivers.sample_points(empty_tables(cells)) if kind == driver.MIDPOINT]
     assert points == [
         ("sg13g2_IOPadOut4mA", 0.035, 15), ("sg13g2_IOPadOut4mA", 0.3, 15), ("sg13g2_IOPadOut4mA", 2.05, 15),
         ("sg13g2_IOPadOut4mA", 0.15, 0.35), ("sg13g2_IOPadOut4mA", 0.3, 0.075),

@@ -11,7 +11,6 @@ from opxtalk import kit, liberty, spice
 from opxtalk.pads import receiver
 from opxtalk.xtalk import workloads
 from opxtalk.benches import receivers
-from opxtalk.xtalk.solver import Receiver
 
 CORNER = kit.corner("typ_1p2V_3p3V_25C")
 CELL = "sg13g2_IOPadIn"
@@ -29,7 +28,7 @@ def check_of(cell, capacitance_error, shares, delay=1e-9):
     """A Check with a 100 fF pad pin and the given delay error shares of the rise and fall edges."""
     edges = tuple(receivers.Edge(edge, delay + share * receivers.tolerance(delay), delay)
                   for edge, share in zip(liberty.EDGES, shares))
-    return receivers.Check(cell, receivers.driver_of(cell), Receiver(30 * FF, 1500.0, 70 * FF),
+    return receivers.Check(cell, receivers.driver_of(cell), receiver.Pi(30 * FF, 1500.0, 70 * FF),
                                 100 * FF * (1 + capacitance_error), 100 * FF, edges)
 
 
@@ -86,16 +85,16 @@ def test_empty_report_is_an_error():
 # Netlists
 
 def test_pi_puts_c_far_behind_r_in():
-    assert receivers.pi_lines("far", Receiver(30 * FF, 1500.0, 70 * FF)) == [
+    assert receivers.pi_lines("far", receiver.Pi(30 * FF, 1500.0, 70 * FF)) == [
         "cnear far 0 3e-14", "rin far inner 1500", "cfar inner 0 7e-14"]
 
 
 def test_pure_capacitor_has_no_resistor():
-    assert receivers.pi_lines("far", Receiver(111 * FF, 0.0, 0.0)) == ["cnear far 0 1.11e-13"]
-    assert receivers.pi_lines("far", Receiver(30 * FF, 0.0, 70 * FF)) == ["cnear far 0 3e-14",
+    assert receivers.pi_lines("far", receiver.Pi(111 * FF, 0.0, 0.0)) == ["cnear far 0 1.11e-13"]
+    assert receivers.pi_lines("far", receiver.Pi(30 * FF, 0.0, 70 * FF)) == ["cnear far 0 3e-14",
                                                                                "cfar far 0 7e-14"]
     with pytest.raises(receivers.CheckError):
-        receivers.pi_lines("far", Receiver(0.0, 0.0, 0.0))
+        receivers.pi_lines("far", receiver.Pi(0.0, 0.0, 0.0))
 
 
 def test_ladder_holds_the_line_totals_with_the_coupling_grounded():
@@ -113,7 +112,7 @@ def test_ladder_holds_the_line_totals_with_the_coupling_grounded():
 @pytest.mark.parametrize("cell, driver", [(CELL, "sg13g2_IOPadOut16mA"), (INOUT, INOUT)])
 def test_line_decks_differ_only_in_the_receiver(cell, driver):
     line = workloads.read()["local"].line(1.0)
-    pi = Receiver(40 * FF, 1800.0, 138 * FF)
+    pi = receiver.Pi(40 * FF, 1800.0, 138 * FF)
     decks = {into: receivers.line_deck(cell, CORNER, line, pi, into)[0] for into in ("pi", "pad")}
     split = {into: deck.split("* the receiver on the far end")[1].split(".save")[0].strip().splitlines()
              for into, deck in decks.items()}
@@ -135,7 +134,7 @@ def test_line_decks_differ_only_in_the_receiver(cell, driver):
 
 def test_line_into_neither_is_an_error():
     with pytest.raises(receivers.CheckError):
-        receivers.line_deck(CELL, CORNER, workloads.read()["local"].line(1.0), Receiver(1e-13, 0, 0), "open")
+        receivers.line_deck(CELL, CORNER, workloads.read()["local"].line(1.0), receiver.Pi(1e-13, 0, 0), "open")
 
 
 # The bench's command
@@ -143,13 +142,13 @@ def test_line_into_neither_is_an_error():
 @dataclasses.dataclass(frozen=True)
 class Row:
     cell: str
-    model: Receiver
+    model: receiver.Pi
 
     def pi(self):
         return self.model
 
 
-ROWS = [Row(name, Receiver(30 * FF, 1500.0, 70 * FF)) for name in receiver.RECEIVERS]
+ROWS = [Row(name, receiver.Pi(30 * FF, 1500.0, 70 * FF)) for name in receiver.RECEIVERS]
 
 
 def test_bench_prints_its_figures_first(monkeypatch, capsys):
@@ -231,8 +230,8 @@ def test_unparsed_result_fails_without_figures(tmp_path, monkeypatch, capsys):
 
 def test_pi_deck_gives_the_hand_capacitance(tmp_path):
     """Im(Y)/omega of a pi is C_near + C_far / (1 + (omega R_in C_far)^2); a pure capacitor is its own value."""
-    pis = [("pure", Receiver(111 * FF, 0.0, 0.0)), ("split", Receiver(30 * FF, 0.0, 70 * FF)),
-           ("pi", Receiver(27 * FF, 1770.0, 75 * FF)), ("far only", Receiver(0.0, 900.0, 120 * FF))]
+    pis = [("pure", receiver.Pi(111 * FF, 0.0, 0.0)), ("split", receiver.Pi(30 * FF, 0.0, 70 * FF)),
+           ("pi", receiver.Pi(27 * FF, 1770.0, 75 * FF)), ("far only", receiver.Pi(0.0, 900.0, 120 * FF))]
     found = receivers.pi_capacitance(pis, tmp_path / "pi")
     omega = 2 * math.pi * receivers.FREQUENCY
     for (name, pi), value in zip(pis, found):
@@ -243,7 +242,7 @@ def test_pi_deck_gives_the_hand_capacitance(tmp_path):
 # the changes of design review row 37, each of which the capacitance check at 1 GHz must fail
 CHANGES = {"r_in_doubled": ("R_in doubled", lambda pi: dataclasses.replace(pi, r_in=2 * pi.r_in)),
            "r_in_halved": ("R_in halved", lambda pi: dataclasses.replace(pi, r_in=pi.r_in / 2)),
-           "swapped": ("C_near and C_far swapped", lambda pi: Receiver(pi.c_far, pi.r_in, pi.c_near))}
+           "swapped": ("C_near and C_far swapped", lambda pi: receiver.Pi(pi.c_far, pi.r_in, pi.c_near))}
 
 
 @pytest.mark.parametrize("cell", receiver.RECEIVERS)
@@ -268,7 +267,7 @@ def test_lumped_receiver_is_caught_on_the_line(tmp_path):
     """The input pad's whole C_L at the pin (R_in = 0) runs, and reaches half swing later than the transistor pad
     by more than the tolerance on the rising edge (design review row 34)."""
     rows = {row.cell: row for row in receiver.read(receiver.path_of(CORNER.name, kit.ROOT / "models"))}
-    lumped = Receiver(rows[CELL].c_l_ff * FF, 0.0, 0.0)
+    lumped = receiver.Pi(rows[CELL].c_l_ff * FF, 0.0, 0.0)
     line = workloads.read()["local"].line(1.0)
     kit.write_netlist()
     jobs = [(receivers.line_delays, CELL, CORNER, line, lumped, into, tmp_path / into) for into in ("pi", "pad")]
