@@ -2,9 +2,13 @@
 
 Every run has a folder of its own holding one deck, the kit's .spiceinit and the log. A run that fails, stops
 short of its end time, loses a device library or leaves a result unparsed raises RunError naming that folder;
-nothing is ever replaced by a default.
+nothing is ever replaced by a default. A result cache answers a deck that has run before, keyed by the deck, every
+file that ngspice reads for it and the ngspice version.
 """
 
+import functools
+import hashlib
+import json
 import math
 import os
 import re
@@ -20,6 +24,7 @@ from . import kit
 
 DECKS = kit.ROOT / "decks"
 RUNS = kit.ROOT / "build" / "runs"
+CACHE = kit.ROOT / "build" / "cache"
 STEP_BUDGET = 200_000
 
 # the transient options that signoff's own runs use; without chgtol=1e-16 the pad decks end on "timestep too small"
@@ -31,6 +36,21 @@ OSDI_FAILURE = re.compile(r"(?i)error opening osdi lib|library .*osdi.* couldn't
 FAILURES = re.compile(r"(?i)timestep too small|simulation\(s\) aborted|singular matrix|no such file|"
                       r"could not find|unknown subckt|error on line|gmin stepping failed|source stepping failed|"
                       r"^\s*error\b|fatal")
+
+# ngspice takes any keyword that begins with .inc as an include; a .lib line includes only with a section name
+PATH_WORD = r"""("[^"]*"|'[^']*'|[^\s"']+)"""
+INCLUDE = re.compile(r"(?i)^\s*\.inc\w*\s+" + PATH_WORD)
+LIBRARY = re.compile(r"(?i)^\s*\.lib\s+" + PATH_WORD + r"\s+\S")
+LINE_COMMENT = re.compile(r"\s(?:\$|;|//).*$")
+SOURCEPATH = re.compile(r"(?i)^\s*set(?:cs)?\s+sourcepath\s*=\s*\((.*)\)")
+OSDI = re.compile(r"(?i)^\s*osdi\s+" + PATH_WORD)
+VARIABLE = re.compile(r"\$\{?(\w+)\}?")
+VERSION = re.compile(r"\bngspice-\d")
+
+# A file written this recently may be written again within one tick of the file system clock, keeping its size
+# and mtime, so its digest is not kept.
+SETTLE_NS = 2_000_000_000
+_FILES = {}
 
 
 class RunError(RuntimeError):
@@ -130,6 +150,203 @@ def check(folder, text, code, expect=(), tstop=None):
     if bad := sorted(name for name in wanted if not math.isfinite(values[name])):
         raise RunError(f"{folder}: {bad[0]} is not a number")
     return {name: values[name] for name in wanted}
+
+
+# Result cache
+
+def spiceinit():
+    return kit.kit_path("libs.tech", "ngspice", ".spiceinit")
+
+
+def _init_lines():
+    try:
+        return spiceinit().read_text().splitlines()
+    except OSError as error:
+        raise RunError(f"cannot read the kit's .spiceinit: {error}") from error
+
+
+def _expand(text):
+    """text with $PDK_ROOT and $PDK of the kit put in, as ngspice does with the .spiceinit's variables."""
+    known = {"PDK_ROOT": str(kit.pdk_root()), "PDK": kit.PDK}
+    if unknown := [name for name in VARIABLE.findall(text) if name not in known]:
+        raise RunError(f"{spiceinit()}: variable ${unknown[0]} in {text} is not the kit's")
+    return VARIABLE.sub(lambda match: known[match[1]], text)
+
+
+def sourcepath():
+    """The folders that the kit's .spiceinit adds to ngspice's sourcepath, in order."""
+    folders = []
+    for line in _init_lines():
+        if match := SOURCEPATH.match(line):
+            folders += [Path(_expand(word)) for word in match[1].split() if word.lower() != "$sourcepath"]
+    return list(dict.fromkeys(folders))
+
+
+def osdi_libraries():
+    """The OSDI device libraries that the kit's .spiceinit loads, in order."""
+    return [Path(_expand(match[1].strip("\"'"))) for line in _init_lines() if (match := OSDI.match(line))]
+
+
+@functools.cache
+def version():
+    """The line of `ngspice -v` that names the version, read once a process."""
+    if not shutil.which("ngspice"):
+        raise RunError("ngspice is not on PATH")
+    done = subprocess.run(["ngspice", "-v"], env=environment(), stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True, errors="replace", timeout=60)
+    lines = [line.strip("* \t") for line in done.stdout.splitlines() if VERSION.search(line)]
+    if done.returncode != 0 or not lines:
+        raise RunError(f"ngspice -v exited with {done.returncode} and named no version")
+    return lines[0]
+
+
+def references(text):
+    """The file names of the .include and .lib FILE SECTION lines of a deck or model file, in order."""
+    names = []
+    for line in text.splitlines():
+        line = LINE_COMMENT.sub("", line)
+        if match := INCLUDE.match(line) or LIBRARY.match(line):
+            names.append(match[1].strip("\"'"))
+    return names
+
+
+def _read(path):
+    """(SHA-256, included names) of one file, kept for the process while its size and mtime hold."""
+    try:
+        with open(path, "rb") as handle:
+            status = os.fstat(handle.fileno())
+            memo = (str(path), status.st_size, status.st_mtime_ns)
+            if memo in _FILES:
+                return _FILES[memo]
+            data = handle.read()
+    except OSError as error:
+        raise RunError(f"cannot read {path}: {error}") from error
+    record = (hashlib.sha256(data).hexdigest(), references(data.decode(errors="replace")))
+    if time.time_ns() - status.st_mtime_ns > SETTLE_NS:
+        _FILES[memo] = record
+    return record
+
+
+def _resolve(name, including, places):
+    """The path of an included name: as written if absolute, else beside the including file or on the sourcepath."""
+    path = Path(name).expanduser()
+    if path.is_absolute():
+        candidates = [path]
+    else:
+        beside = [including.parent / path] if isinstance(including, Path) else []
+        candidates = beside + [place / path for place in places]
+    for candidate in candidates:
+        if candidate.is_file():
+            return candidate
+    raise RunError(f"{including}: included file {name} is not found")
+
+
+def _files(deck):
+    """{path: SHA-256} of every file that ngspice reads for deck: its includes followed down, the kit's .spiceinit
+    and its OSDI libraries."""
+    places, found = sourcepath(), {}
+
+    def follow(names, including):
+        for name in names:
+            path = _resolve(name, including, places)
+            if str(path) not in found:
+                found[str(path)], inner = _read(path)
+                follow(inner, path)
+
+    follow(references(deck), "the deck")
+    for path in [spiceinit(), *osdi_libraries()]:
+        if str(path) not in found:
+            found[str(path)] = _read(path)[0]
+    return found
+
+
+def included(deck):
+    """The resolved paths of the files that the key of deck covers, in the order they are hashed."""
+    return [Path(path) for path in _files(deck)]
+
+
+def _portable(text):
+    """text with the project's root as $ROOT."""
+    return text.replace(str(kit.ROOT), "$ROOT")
+
+
+def key(deck):
+    """Hex SHA-256 of the deck text, every file that ngspice reads for it and the ngspice version."""
+    # A file counts with its resolved path, so the same content at another path gives another key. Paths in the
+    # project count from its root, so that a copy of the project, as signoff's fault runs make, finds its runs.
+    parts = [_portable(deck), *(f"{_portable(path)}\0{digest}" for path, digest in _files(deck).items()), version()]
+    digest = hashlib.sha256()
+    for part in parts:
+        data = part.encode()
+        digest.update(len(data).to_bytes(8, "big") + data)
+    return digest.hexdigest()
+
+
+def _entry(name, cache):
+    return Path(cache) / name[:2] / f"{name}.json"
+
+
+def cached(deck, cache=CACHE):
+    """The path of the cache entry of deck, or None where it has none."""
+    path = _entry(key(deck), cache)
+    return path if path.exists() else None
+
+
+def _number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def _load(path, name, expect):
+    """The results held by one cache entry, or RunError naming the entry."""
+    try:
+        record = json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise RunError(f"cache entry {path} cannot be read: {error}") from error
+    values = record.get("values") if isinstance(record, dict) else None
+    if not isinstance(values, dict) or record.get("key") != name:
+        raise RunError(f"cache entry {path} holds no results of key {name}")
+    wanted = {expected.lower() for expected in expect}
+    if missing := sorted(wanted - values.keys()):
+        raise RunError(f"cache entry {path} has no result for {missing[0]}; remove it to run the deck again")
+    if bad := sorted(found for found, value in values.items() if not _number(value)):
+        raise RunError(f"cache entry {path}: {bad[0]} is not a number")
+    return {found: float(value) for found, value in values.items()}
+
+
+def _store(path, record):
+    """Writes one cache entry under a temporary name and renames it, so that no reader meets half a file."""
+    spare = path.with_name(f".{path.name}.{os.getpid()}")
+    try:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        with open(spare, "w") as handle:
+            json.dump(record, handle, indent=1, allow_nan=False)
+            handle.flush()
+            os.fsync(handle.fileno())
+        os.replace(spare, path)
+    except OSError as error:
+        spare.unlink(missing_ok=True)
+        raise RunError(f"cannot write cache entry {path}: {error}") from error
+
+
+def cached_run(folder, deck, expect=(), tstop=None, cache=CACHE, measure=None):
+    """run() answered from the cache where the deck's key has an entry; a new successful run is stored.
+
+    measure(folder), where given, reads the figures from the files that the run wrote, and its {name: value} is
+    what the entry keeps and what is returned.
+    """
+    name = key(deck)
+    path = _entry(name, cache)
+    if path.exists():
+        return _load(path, name, expect)
+    values = run(folder, deck, () if measure else expect, tstop)
+    if measure:
+        values = measure(Path(folder))
+        if missing := sorted({expected.lower() for expected in expect} - values.keys()):
+            raise RunError(f"{folder}: no result for {missing[0]}")
+        if bad := sorted(found for found, value in values.items() if not _number(value)):
+            raise RunError(f"{folder}: {bad[0]} is not a number")
+    _store(path, {"key": name, "folder": str(Path(folder).absolute()), "values": values})
+    return values
 
 
 def workers():

@@ -1,0 +1,163 @@
+"""The ngspice result cache: what its key covers, and entries that must never answer."""
+
+import json
+import os
+import re
+import shutil
+
+import pytest
+
+from opxtalk import kit, spice
+
+TYP = "typ_1p2V_3p3V_25C"
+
+
+def divider_deck(body="v1 a 0 1\nr1 a b 1k\nr2 b 0 1k"):
+    return f"* divider\n{body}\n.control\nop\nlet vb = v(b)\nprint vb\nquit\n.endc\n.end\n"
+
+
+def no_ngspice(tmp_path, monkeypatch):
+    empty = tmp_path / "bin"
+    empty.mkdir()
+    monkeypatch.setenv("PATH", str(empty))
+    assert shutil.which("ngspice") is None
+
+
+# answers
+
+def test_second_run_is_answered_without_ngspice(tmp_path, monkeypatch):
+    cache, deck = tmp_path / "cache", divider_deck()
+    first = spice.cached_run(tmp_path / "first", deck, ["vb"], cache=cache)
+    assert first == {"vb": pytest.approx(0.5)}
+    entry = spice.cached(deck, cache)
+    assert entry == cache / spice.key(deck)[:2] / f"{spice.key(deck)}.json"
+    assert json.loads(entry.read_text())["folder"] == str(tmp_path / "first")
+
+    no_ngspice(tmp_path, monkeypatch)
+    assert spice.cached_run(tmp_path / "second", deck, ["vb"], cache=cache) == first
+    assert not (tmp_path / "second").exists()
+
+
+def test_failed_run_leaves_no_entry(tmp_path):
+    cache, deck = tmp_path / "cache", divider_deck("v1 a 0 1\nx1 a b nosuchcell\nr2 b 0 1k")
+    folder = tmp_path / "unknown"
+    with pytest.raises(spice.RunError, match=re.escape(str(folder))):
+        spice.cached_run(folder, deck, ["vb"], cache=cache)
+    assert spice.cached(deck, cache) is None
+    assert not [path for path in cache.rglob("*") if path.is_file()]
+
+
+@pytest.mark.parametrize("garbled", ["cut short", "a list", "without vb"])
+def test_garbled_entry_is_refused(tmp_path, monkeypatch, garbled):
+    cache, deck = tmp_path / "cache", divider_deck()
+    name = spice.key(deck)
+    entry = cache / name[:2] / f"{name}.json"
+    entry.parent.mkdir(parents=True)
+    record = json.dumps({"key": name, "folder": str(tmp_path), "values": {"va": 1.0}})
+    entry.write_text({"cut short": record[:-5], "a list": "[]", "without vb": record}[garbled])
+
+    no_ngspice(tmp_path, monkeypatch)
+    with pytest.raises(spice.RunError, match=re.escape(str(entry))):
+        spice.cached_run(tmp_path / "run", deck, ["vb"], cache=cache)
+    assert not (tmp_path / "run").exists()
+
+
+# key
+
+def test_key_follows_the_deck_text():
+    assert spice.key(divider_deck()) != spice.key(divider_deck("v1 a 0 1\nr1 a b 2k\nr2 b 0 1k"))
+
+
+def test_key_follows_included_files_down(tmp_path):
+    outer, inner = tmp_path / "outer.inc", tmp_path / "models" / "inner.lib"
+    inner.parent.mkdir()
+    outer.write_text("r1 a b 1k\n.LIB 'models/inner.lib' typ\n")
+    inner.write_text(".lib typ\nr2 b 0 1k\n.endl typ\n")
+    deck = divider_deck(f"v1 a 0 1\n.Include \"{outer}\"")
+    assert spice.included(deck)[:2] == [outer, inner]
+
+    keys = [spice.key(deck)]
+    outer.write_text(outer.read_text().replace("1k", "2k"))
+    keys.append(spice.key(deck))
+    inner.write_text(inner.read_text().replace("1k", "2k"))
+    keys.append(spice.key(deck))
+    assert len(set(keys)) == 3
+
+
+def test_key_follows_the_osdi_libraries(tmp_path, monkeypatch):
+    library = tmp_path / "device.osdi"
+    library.write_bytes(b"\x7fELF one")
+    monkeypatch.setattr(spice, "osdi_libraries", lambda: [library])
+    before = spice.key(divider_deck())
+    assert library in spice.included(divider_deck())
+    library.write_bytes(b"\x7fELF two")
+    assert spice.key(divider_deck()) != before
+
+
+def test_key_follows_the_ngspice_version(monkeypatch):
+    monkeypatch.setattr(spice, "version", lambda: "ngspice-45 : Circuit level simulation program")
+    before = spice.key(divider_deck())
+    monkeypatch.setattr(spice, "version", lambda: "ngspice-46 : Circuit level simulation program")
+    assert spice.key(divider_deck()) != before
+
+
+def test_same_content_at_another_path_gives_another_key(tmp_path):
+    """The key hashes each included file's path with its content, so a copy elsewhere is another deck."""
+    one, other = tmp_path / "one" / "load.inc", tmp_path / "other" / "load.inc"
+    for path in (one, other):
+        path.parent.mkdir()
+        path.write_text("r2 b 0 1k\n")
+    keys = {spice.key(divider_deck(f"v1 a 0 1\nr1 a b 1k\n.include {path}")) for path in (one, other)}
+    assert len(keys) == 2
+
+
+def test_missing_include_is_refused(tmp_path):
+    outer = tmp_path / "outer.inc"
+    outer.write_text(".include nowhere.inc\n")
+    deck = divider_deck(f"v1 a 0 1\n.include {outer}")
+    with pytest.raises(spice.RunError, match=re.escape(str(outer)) + ".*nowhere.inc"):
+        spice.key(deck)
+    with pytest.raises(spice.RunError, match="nowhere.inc"):
+        spice.cached_run(tmp_path / "run", deck, ["vb"], cache=tmp_path / "cache")
+    assert not (tmp_path / "run").exists()
+
+
+def test_relative_include_of_the_deck_is_found_on_the_kit_sourcepath():
+    assert spice.included(divider_deck(".lib cornerRES.lib res_typ"))[0] == kit.models_folder() / "cornerRES.lib"
+
+
+def test_key_of_the_kit_header_covers_models_and_osdi():
+    corner = kit.corner(TYP)
+    deck = spice.header(corner) + "\n" + divider_deck()
+    paths = spice.included(deck)
+    assert len(paths) == len(set(paths))
+    for library, _ in corner.sections:
+        assert kit.models_folder() / library in paths
+    assert kit.models_folder() / "sg13g2_moslv_mod.lib" in paths
+    assert kit.NETLIST in paths
+    assert kit.kit_path("libs.tech", "ngspice", "osdi", "psp103.osdi") in paths
+    assert kit.kit_path("libs.tech", "ngspice", ".spiceinit") in paths
+    assert re.fullmatch(r"[0-9a-f]{64}", spice.key(deck))
+
+
+# digests kept for the process
+
+def test_file_unchanged_in_size_and_mtime_is_not_hashed_again(tmp_path):
+    load, old = tmp_path / "load.inc", 1_000_000_000_000_000_000
+    load.write_text("r2 b 0 1k\n")
+    os.utime(load, ns=(old, old))
+    deck = divider_deck(f"v1 a 0 1\nr1 a b 1k\n.include {load}")
+    before = spice.key(deck)
+    load.write_text("r2 b 0 2k\n")
+    os.utime(load, ns=(old, old))
+    assert spice.key(deck) == before
+
+
+def test_file_rewritten_within_one_clock_tick_is_hashed_again(tmp_path):
+    load = tmp_path / "load.inc"
+    load.write_text("r2 b 0 1k\n")
+    deck = divider_deck(f"v1 a 0 1\nr1 a b 1k\n.include {load}")
+    before, stamp = spice.key(deck), load.stat().st_mtime_ns
+    load.write_text("r2 b 0 2k\n")
+    os.utime(load, ns=(stamp, stamp))
+    assert spice.key(deck) != before
