@@ -4,7 +4,8 @@ Design review
 The first review of the plan found eight cases, a second review six more, and a review of the changed plan five
 more. Characterising the in/out pads found rows 20 to 26, and fitting the driver and receiver models found rows 27
 to 32. Rows 33 to 41 come from the review of the plan's third change, each with the part that it changes. Running
-the solver on the committed models found rows 42 and 43, and rows 44 and 45 follow from them. Each row gives the failing case, its severity, the fix or
+the solver on the committed models found rows 42 and 43, and rows 44 and 45 follow from them. Rows 46, 50 and 51
+come from the review of the plan's fourth change and are covered by the transistor playback of the CI sample. Each row gives the failing case, its severity, the fix or
 the reason for none, and the test or run that covers it. A part that does not exist yet is marked "not built yet", and its key in
 ``signoff/pending`` names the part that will cover the case.
 
@@ -37,8 +38,8 @@ the reason for none, and the test or run that covers it. A part that does not ex
      - serious
      - R_hold per pad, state and corner for every quiet line.
      - ``opxtalk.pads.characteristic.r_hold`` on ``models/characteristics_CORNER.csv``, with its bridge check in
-       ``tests/test_characteristic.py`` and ``opxtalk drivers``; the glitch rows need the xtalk bench
-       (``opxtalk:spec:xtalk_glitch``)
+       ``tests/test_characteristic.py`` and ``opxtalk drivers``; the xtalk bench's glitch row against the transistor
+       playback of the CI sample
    * - 4
      - A mutual conductance of 1 mS/mm ties the lines together at DC, so critical k has no bracket.
      - serious
@@ -51,8 +52,8 @@ the reason for none, and the test or run that covers it. A part that does not ex
      - serious
      - One R_sw function, and the fault must fail the drivers row and a ten-to-one unit test.
      - the [[fault]] wrong_edge_resistance against the row driver_delay (doc/results.md gives what it produced);
-       ``test_r_sw_reads_the_edge_asked_for``; the solver's ten-to-one test is not built yet
-       (``opxtalk-spec:fault:wrong_edge_resistance``)
+       ``test_r_sw_reads_the_edge_asked_for``; the solver's ten-to-one test
+       ``test_each_edge_is_driven_by_its_own_resistance`` (``[[fault]]`` ``wrong_edge_resistance_solver``)
    * - 6
      - The RC step bound from 0.1 RC fails on the fourth-order truncation, and the diffusion row is a
        semi-infinite line.
@@ -64,8 +65,11 @@ the reason for none, and the test or run that covers it. A part that does not ex
    * - 7
      - Playback at a 5 ps step takes 27 s a run, which puts the faults far over the CI budget.
      - serious
-     - Playback at 100 ps with a cache keyed by deck, netlist and ngspice version.
-     - not built yet (``opxtalk-spec:playback:xtalk``)
+     - Playback at the step that the step test allows for each workload (row 13), with a cache in ``build/cache``
+       keyed by the deck, every file that ngspice reads for it and the ngspice version. A solver fault reruns the
+       xtalk bench on the cached transistor runs in seconds.
+     - ``tests/test_cache.py``; the step test; the ``[[fault]]`` entries ``aggressor_edges_swapped_playback`` and
+       ``coupling_off_by_1000_playback``; the measured CI time in the closing note
    * - 8
      - The full characterisation was sized with an Out cell's 56 runs for every cell.
      - moderate
@@ -76,7 +80,8 @@ the reason for none, and the test or run that covers it. A part that does not ex
      - Push-out has no bound of its own, so a zero, halved or reversed push-out passes the delay rows.
      - serious
      - The locked row xtalk_push_out bounds the push-out at 5% of the push-out or 2 ps.
-     - not built yet (``opxtalk:spec:xtalk_push_out``, the xtalk bench)
+     - the xtalk bench (row xtalk_push_out) and ``test_push_out_bound_is_5_pct_or_2_ps_of_the_playback``. Point 1
+       misses it at the typical corner (doc/results.md), so its table stands in ``signoff/pending``.
    * - 10
      - The accuracy rows are not in the locked limits file, so a row in ``signoff/opxtalk.toml`` could be widened or
        left out and still pass.
@@ -93,8 +98,8 @@ the reason for none, and the test or run that covers it. A part that does not ex
      - R_hold is the chord at the depth of the glitch, found by solving again until the glitch moves by less than
        1 mV.
      - ``tests/test_hold_chord.py`` with the receiver model's thresholds; ``opxtalk.pads.characteristic.r_hold`` gives the
-       chord at any depth. The locked row xtalk_glitch judges held-high victims once the xtalk bench exists
-       (``opxtalk:spec:xtalk_glitch``). ``test_depth_loop_settles_on_a_saturating_pull_up`` and
+       chord at any depth. The xtalk bench's glitch row judges held-high victims against the transistor playback.
+       ``test_depth_loop_settles_on_a_saturating_pull_up`` and
        ``test_depth_loop_that_never_settles_is_an_error`` cover the solver's depth loop.
    * - 12
      - At the smallest loads R_sw C is far below the Thevenin ramp, so the three crossings hardly determine R_sw,
@@ -103,22 +108,26 @@ the reason for none, and the test or run that covers it. A part that does not ex
      - The fit reports each point's sensitivity to R_sw, and where the crossings cannot resolve it, R_sw comes from
        the pad's DC output characteristic.
      - ``test_a_ramp_led_edge_has_two_fits_and_takes_the_chord`` and the sensitivity tests of ``tests/test_driver.py``.
-       The step of R_sw at the switch-over is a listed miss (row 28), which the xtalk bench at CI points 1, 2 and 8
-       will judge (``opxtalk:spec:xtalk_delay``).
+       The step of R_sw at the switch-over is a listed miss (row 28). The xtalk bench judges CI points 1, 2 and 8,
+       whose delays stay within 34% of the bound, while their push-outs miss at one or more corners (doc/results.md).
    * - 13
      - A 100 ps playback step moved a delay by 4.3 ps, twice the 2 ps floor of the push-out row, and playback is
        the reference that the rows judge against.
      - serious
      - The playback step is the largest at which the CI sample stays within a tenth of every bound of a run at half
-       that step.
-     - not built yet (``opxtalk-spec:playback:xtalk``)
+       that step. That is 8 ps on the local lines, where 32 ps and 16 ps moved point 1's push-out at the slow corner
+       by 1.3 times a tenth of its bound, and 100 ps on the long lines.
+     - ``tests/test_playback_step.py`` on point 1 at the slow corner and point 7 at the fast corner, the points of
+       least margin; the measurement in doc/results.md
    * - 14
      - A bench whose pads are all left out compares nothing and prints an error of zero, which passes every max row.
      - moderate
      - The locked rows driver_points, xtalk_points and path_count set a least number of points, and a dropped point
        is never replaced.
      - the row driver_points and ``test_report_gives_the_worst_in_either_order_and_counts_midpoints``; not built yet
-       for xtalk and paths (``opxtalk:spec:xtalk_points``, ``opxtalk:spec:path_count``). The kitref bench fails
+       for paths (``opxtalk:spec:path_count``). The xtalk bench prints the points that remain after the dropped
+       tables for the row xtalk_points, and prints no figure when every point is dropped
+       (``test_every_point_dropped_leaves_every_figure_out``). The kitref bench fails
        when it compares no entry (``tests/test_kitref.py``).
    * - 15
      - Under the fault "coupling capacitance off by 1000" at CI point 6 the s^8 coefficient of T1 T4 - T2 T3
@@ -136,7 +145,9 @@ the reason for none, and the test or run that covers it. A part that does not ex
      - Half-height crossings are compared at every sample point and the peak time only on the long lines. The
        tables give the 1%-flat interval beside each peak time.
      - The solver gives both intervals (``test_glitch_half_height_and_flat_spans_of_a_decaying_step``). Their
-       comparison with playback is not built yet (``opxtalk:spec:xtalk_glitch``, the xtalk bench).
+       comparison with playback is reported by the xtalk bench at every point and corner (doc/results.md), with
+       ``glitch_timing`` and its tests. It drops no table while the source is a single ramp, which put the held-high
+       peak of point 2 up to 308% of its allowance off at the fast corner.
    * - 17
      - A fallback for R_sw keyed on the raw move of the crossings never switches on, because t_0 and t_r absorb
        most of the move (0.03 to 0.07 ps left of about 1 ps at 0.1 pF).
@@ -160,7 +171,8 @@ the reason for none, and the test or run that covers it. A part that does not ex
      - moderate
      - The budget is restated from run counts and then from each landing's measured total. The step test's
        reference is half the chosen step.
-     - the measured CI time in each closing note; the step test is not built yet (``opxtalk-spec:playback:xtalk``)
+     - the measured CI time in each closing note; ``test_figures_hold_at_half_the_step`` asserts that its
+       reference step is half the chosen one and that the two decks have different cache keys
    * - 20
      - An in/out pad left floating between two enables of one run was kicked 85 mV past iovdd at 1 pF by its own
        release, so the second enable did not start from a rail.
@@ -260,7 +272,7 @@ the reason for none, and the test or run that covers it. A part that does not ex
        with it held, and the crossings stand in only where the chord is too slow for the edge, which is nowhere on
        the grid. The worst midpoint is 16.8%, 17.8% and 14.9% of the bound at the three corners.
      - ``test_crossings_stand_in_just_past_the_chord_that_is_too_slow``; the drivers bench on the written library;
-       the xtalk bench (not built yet) judges the lines
+       the xtalk bench judges the lines
    * - 34
      - The pad pin's capacitance is about 110 fF to 100 MHz but 71 to 82 fF at 1 GHz, so a lumped C_L makes the far
        end of a 1 mm line 12 to 34 ps late against the transistor receiving pad.
@@ -316,10 +328,9 @@ the reason for none, and the test or run that covers it. A part that does not ex
        neighbour before its own source has delivered much charge, and its C_eff falls to about 0.5 fF.
      - serious
      - None in the solver, which must not extrapolate the tables. The driver tables take loads below 0.1 pF
-       (row 44), and every case of the CI sample then solves at every corner. On tables that end at 0.05 pF the
-       lagging line of a skewed pair is still refused.
-     - ``tests/test_models_on_lines.py``; the listed miss ``opxtalk-spec:solver:c_eff_skew`` of
-       ``test_skew_lags_the_aggressor_by_the_victims_ramp``
+       (row 44), and every case of the CI sample then solves at every corner. The lagging line's charge is now
+       counted from the start of its own edge (row 46), which puts it at 0.067 pF on tables that end at 0.05 pF.
+     - ``tests/test_models_on_lines.py``; ``test_skew_lags_the_aggressor_by_the_victims_ramp``
    * - 43
      - Crossing-fitted R_sw falls steeply with load (957 ohm at 0.37 pF to 418 ohm at 0.70 pF for the 30 mA pad
        falling at the typical corner), so the plain C_eff iteration swung between two loads on CI points 3 and 4 and
@@ -350,3 +361,33 @@ the reason for none, and the test or run that covers it. A part that does not ex
      - The depth loop follows the held pad's own excursion and stops when the far-end glitch moves by less than
        1 mV, as before.
      - ``test_depth_loop_settles_on_a_saturating_pull_up``, ``test_depth_loop_that_never_settles_is_an_error``
+   * - 46
+     - The C_eff loop counted the charge from time zero, so a neighbour's earlier edge, which pulls charge through a
+       pad that still holds its level, counted as load on the pad's own edge. CI point 2 at the fast corner gave the
+       rising victim 0.59 pF against its falling aggressor's 0.22 pF and a push-out of 114 ps against the
+       transistor pads' 66 ps.
+     - serious
+     - The charge is counted from the start of the pad's own edge to its 50% crossing, over the voltage that the pad
+       moves in that time. Point 2 at the fast corner then gives 0.32 pF and a push-out of 67.03 ps against the
+       transistor pads' 66.30 ps (22.4% of the bound).
+     - ``test_neighbours_earlier_edge_is_not_counted_as_load`` (the pad's own load within 0.2% on a lumped pair);
+       the xtalk bench
+   * - 50
+     - With the window at t_0, a pad whose neighbour switches the same way earlier has already moved, and its source
+       takes charge back at first. The sg13g2_IOPadOut16mA pair on the 10 mm line at a skew of one ramp gave the
+       later pad 0.009 pF, below the tables, and the case was refused.
+     - serious
+     - The window starts at the first moment after t_0 when the source's current flows in the direction of the
+       edge. A pad that stands past half when its edge starts, or that moves less than 1% of iovdd from there to
+       half, has no window, and like a C_eff below the tables it is held at the tables' least load and flagged in
+       the case's output.
+     - ``test_committed_pads_on_10_mm_solve_at_a_skew_of_one_ramp_either_way``,
+       ``test_pad_moved_past_half_before_its_own_edge_is_held_at_the_floor``,
+       ``test_moved_voltage_just_under_and_over_its_floor``
+   * - 51
+     - The xtalk bench keeps little slack above its four points, and the linear-ladder probes kept four at the
+       typical corner.
+     - moderate
+     - None in the sample, which stays fixed. The bench keeps 4, 6 and 4 points at the typical, fast and slow
+       corners. A corner that keeps fewer than four fails the row xtalk_points and CI.
+     - the row xtalk_points; ``test_every_point_dropped_leaves_every_figure_out``

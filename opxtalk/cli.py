@@ -7,7 +7,8 @@ from pathlib import Path
 
 from . import kit, liberty, spice
 from .pads import characteristic, driver, receiver
-from .xtalk import sweep, workloads
+from .benches import xtalk
+from .xtalk import playback, sweep, workloads
 from .xtalk.solver import SolverError
 
 CELLS = list(liberty.CELLS)
@@ -161,18 +162,53 @@ def everything(args):
         drivers(args)
 
 
-def solve(args):
-    """The five crosstalk cases of one point on the committed models."""
+def solved(args):
+    """(models, line, [sweep.Figure]) of the point that the arguments name, with its heading printed."""
     found = sweep.models(kit.corner(args.corner), Path(args.models))
     line = workloads.read()[args.workload].line(args.scale)
     print(f"{args.pad} pair on the {args.workload} line at {line.length * 1e3:g} mm, k = {args.k:g}, w = {args.w:g}, "
           f"c2p slew {args.slew:g} ns, skew {args.skew:g} t_r, {args.corner}; receiver "
           f"{sweep.receiving_pad(args.pad)} as its pi")
-    figures = sweep.point(found, args.pad, line, args.k, args.w, args.slew, args.skew)
+    return found, line, sweep.point(found, args.pad, line, args.k, args.w, args.slew, args.skew)
+
+
+def solve(args):
+    """The five crosstalk cases of one point on the committed models."""
+    _, _, figures = solved(args)
     for text in sweep.lines(figures):
         print(text)
     if refused := [figure.name for figure in figures if figure.error]:
         sys.exit(f"opxtalk solve: the solver refused {', '.join(refused)}")
+
+
+def play(args):
+    """The five cases of one point played back in ngspice beside the solver's."""
+    found, line, figures = solved(args)
+    if figures[0].error:
+        sys.exit(f"opxtalk playback: the solver refused the quiet case: {figures[0].error}")
+    point = playback.Point(args.pad, args.workload, line, args.k, args.w, args.slew, args.skew, found)
+    jobs = playback.point_jobs(point, figures[0].sources["victim"].t_r, args.kind,
+                               args.step * 1e-12 if args.step else None, args.segments,
+                               sources={figure.name: figure.sources for figure in figures})
+    kit.write_netlist()
+    played = spice.each(playback.play, jobs, f"playback {args.kind}")
+    judged = xtalk.judge(0, args.pad, args.workload, figures, played, peak=True)
+    print(f"solver against ngspice with {playback.ENDS[args.kind]}, {args.segments} segments a line")
+    for text in judged.lines + [f"refused or not compared: {text}" for text in judged.misses]:
+        print(text)
+
+
+def point_arguments(command):
+    command.add_argument("--corner", default=SAMPLE_CORNER, choices=list(kit.IOVDD),
+                         help=f"a corner of the specification (default: {SAMPLE_CORNER})")
+    command.add_argument("--pad", required=True, choices=workloads.PADS, help="the driver pad of both lines")
+    command.add_argument("--workload", required=True, choices=workloads.NAMES, help="a line of the second paper")
+    command.add_argument("--scale", type=float, default=1.0, help="the line's length in units of the workload's")
+    command.add_argument("--k", type=float, default=1.0, help="defect factor of the coupling capacitance")
+    command.add_argument("--w", type=float, default=0.0, help="defect factor of the mutual conductance")
+    command.add_argument("--slew", type=float, required=True, help="c2p input slew in ns")
+    command.add_argument("--skew", type=float, default=0.0, help="the aggressor's lag in units of the victim's t_r")
+    command.add_argument("--models", default="models", help="the model files (default: models)")
 
 
 def main(argv=None):
@@ -214,23 +250,23 @@ def main(argv=None):
     one.add_argument("--models", default="models", help="where the driver and receiver models go (default: models)")
     one.set_defaults(run=everything)
     one = commands.add_parser("solve", help="solve the five crosstalk cases of one point on the committed models")
-    one.add_argument("--corner", default=SAMPLE_CORNER, choices=list(kit.IOVDD),
-                     help=f"a corner of the specification (default: {SAMPLE_CORNER})")
-    one.add_argument("--pad", required=True, choices=workloads.PADS, help="the driver pad of both lines")
-    one.add_argument("--workload", required=True, choices=workloads.NAMES, help="a line of the second paper")
-    one.add_argument("--scale", type=float, default=1.0, help="the line's length in units of the workload's")
-    one.add_argument("--k", type=float, default=1.0, help="defect factor of the coupling capacitance")
-    one.add_argument("--w", type=float, default=0.0, help="defect factor of the mutual conductance")
-    one.add_argument("--slew", type=float, required=True, help="c2p input slew in ns")
-    one.add_argument("--skew", type=float, default=0.0, help="the aggressor's lag in units of the victim's t_r")
-    one.add_argument("--models", default="models", help="the model files (default: models)")
+    point_arguments(one)
     one.set_defaults(run=solve)
+    one = commands.add_parser("playback", help="play the five cases of one point back in ngspice beside the solver's")
+    point_arguments(one)
+    one.add_argument("--kind", choices=playback.KINDS, default=playback.TRANSISTOR,
+                     help="what ends the lines in ngspice (default: the transistor pads)")
+    one.add_argument("--step", type=float, help="largest ngspice step in ps (default: the workload's)")
+    one.add_argument("--segments", type=int, default=playback.SEGMENTS,
+                     help=f"ladder segments a line (default: {playback.SEGMENTS})")
+    one.set_defaults(run=play)
 
     args = parser.parse_args(argv)
     try:
         args.run(args)
     except (kit.KitError, liberty.CharacterisationError, spice.RunError, driver.DriverError,
-            characteristic.CharacteristicError, receiver.ReceiverError, SolverError) as error:
+            characteristic.CharacteristicError, receiver.ReceiverError, SolverError, playback.PlaybackError,
+            xtalk.XtalkError) as error:
         print(f"opxtalk: {error}", file=sys.stderr)
         return 1
     return 0

@@ -6,9 +6,9 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from opxtalk import spice
+from opxtalk import kit, spice
 from opxtalk.pads import characteristic, driver
-from opxtalk.xtalk import ladder
+from opxtalk.xtalk import ladder, sweep, workloads
 from opxtalk.xtalk.solver import Receiver, Source, SolverError, abcd, cases, laplace, lumped, newton, solve
 
 from solver_cases import IOVDD, LOCAL, LONG, MM, PI, UM, V_IL, line, pad, table
@@ -266,6 +266,87 @@ def test_effective_capacitance_that_does_not_settle_is_an_error(monkeypatch):
     drives = {"aggressor": cases.Drive("low"), "victim": cases.Drive("rise")}
     with pytest.raises(SolverError, match="effective capacitance did not settle"):
         cases.run(line(LONG, 10 * MM), 1, 0, PI, IOVDD, V_IL, {"aggressor": pad(), "victim": pad()}, drives)
+
+
+# The charge window of the effective capacitance
+
+def test_neighbours_earlier_edge_is_not_counted_as_load():
+    # The aggressor's edge ends 4 ns before the victim's starts, and its 1 ohm driver then holds its line still,
+    # so the victim's edge sees its ground, coupling and receiver capacitance and nothing else.
+    lumped_line = line(LOCAL, MM, r=0.0, l=0.0)
+    drives = {"aggressor": cases.Drive("rise"), "victim": cases.Drive("rise", 5e-9)}
+    pads = {"aggressor": pad(rise=1.0, fall=1.0), "victim": pad()}
+    result = cases.run(lumped_line, 1, 0, lumped(PI.c_l), IOVDD, V_IL, pads, drives)
+    own = (LOCAL["c_s"] + LOCAL["c_c"]) * MM + PI.c_l
+    assert result.c_eff["victim"] == pytest.approx(own, rel=2e-3, abs=0)
+    assert not result.floored
+
+    # from time zero the victim's source would have taken back the coupling charge of its neighbour's edge
+    window = cases.edge_window(result.solution, "victim", IOVDD)
+    from_zero = float(result.solution.current["victim"](window.half, -1)) / (IOVDD / 2)
+    assert from_zero < own - LOCAL["c_c"] * MM
+
+
+def test_committed_pads_on_10_mm_solve_at_a_skew_of_one_ramp_either_way():
+    # design review row 50: counted from t_0 itself, the later pad's C_eff fell to 0.009 pF and the case was refused
+    found = sweep.models(kit.corner("typ_1p2V_3p3V_25C"))
+    for skew in (1.0, -1.0):
+        same = sweep.point(found, "sg13g2_IOPadOut16mA", workloads.read()["long"].line(), 1, 0, 0.1, skew)[1]
+        assert same.error is None, same.error
+        least = 0.01e-12
+        for name, value in same.c_eff.items():
+            assert value > least or (value == pytest.approx(least, rel=1e-12) and name in same.floored), \
+                (skew, name, value)
+
+
+def bumped_victim(start):
+    """A victim on a lumped line whose aggressor rises at 0 and lifts it past half through k = 10 while its own
+    3 kohm source still stands at 0 V, and whose own rise starts at start (s)."""
+    lumped_line = line(LOCAL, MM, r=0.0, l=0.0)
+    pads = {"aggressor": pad(rise=1.0, fall=1.0), "victim": pad(rise=3000.0, t0=0.0)}
+    drives = {"aggressor": cases.Drive("rise"), "victim": cases.Drive("rise", start)}
+    return lumped_line, pads, drives
+
+
+def bumped_solution(start):
+    lumped_line, pads, drives = bumped_victim(start)
+    sources = {name: cases.switching_source(pads[name], drives[name], IOVDD, 0.5e-12) for name in cases.LINES}
+    return solve(lumped_line, 10, 0, sources["aggressor"], sources["victim"], lumped(PI.c_l))
+
+
+def test_pad_moved_past_half_before_its_own_edge_is_held_at_the_floor():
+    solution = bumped_solution(1.0e-9)
+    assert float(solution.near("victim")(1.0e-9)) > 0.7 * IOVDD
+    with pytest.raises(cases.NoWindow, match="past half of iovdd"):
+        cases.edge_window(solution, "victim", IOVDD)
+
+    lumped_line, pads, drives = bumped_victim(1.0e-9)
+    result = cases.run(lumped_line, 10, 0, lumped(PI.c_l), IOVDD, V_IL, pads, drives)
+    assert result.c_eff["victim"] == pytest.approx(cases.least_load(pads["victim"], "rise"), rel=1e-12)
+    assert "past half of iovdd" in result.floored["victim"]
+
+
+def moved_at(start):
+    """The voltage that the bumped victim moves from its edge's start to half of iovdd."""
+    solution = bumped_solution(start)
+    return IOVDD / 2 - float(solution.near("victim")(cases.edge_start(solution, "victim")))
+
+
+def test_moved_voltage_just_under_and_over_its_floor():
+    # The victim's own edge starts while its neighbour's bump decays through half, and its source first takes
+    # charge back, so the edge's start follows the moment its current turns.
+    limit = cases.MOVED_FLOOR * IOVDD
+    for share, fails in ((0.9, True), (1.1, False)):
+        start = brentq(lambda t: moved_at(t) - share * limit, 1.0e-9, 20e-9, xtol=1e-16)
+        solution = bumped_solution(start)
+        assert cases.edge_start(solution, "victim") > solution.sources["victim"].t_a
+        if fails:
+            with pytest.raises(cases.NoWindow, match="moves only"):
+                cases.edge_window(solution, "victim", IOVDD)
+        else:
+            window = cases.edge_window(solution, "victim", IOVDD)
+            assert window.moved == pytest.approx(share * limit, rel=1e-6)
+            assert 0 < window.capacitance < math.inf
 
 
 # R_hold at the glitch's depth

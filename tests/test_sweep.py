@@ -12,7 +12,6 @@ from opxtalk.pads import characteristic, receiver
 from opxtalk.xtalk import sweep, workloads
 from opxtalk.xtalk.solver import cases
 
-import listed
 from solver_cases import IOVDD, table
 
 CORNER = kit.corner("typ_1p2V_3p3V_25C")
@@ -63,11 +62,14 @@ def test_skew_lags_the_aggressor_by_the_victims_ramp(monkeypatch):
     figures = sweep.point(own_models(), PAD, workloads.read()["long"].line(), 1, 0, 0.2, skew=0.5)
     ramp = seen[0][3]
     assert [(aggressor, victim, lag) for aggressor, victim, lag, _ in seen] == \
-        [("low", "rise", 0.0), ("fall", "rise", 0.5 * ramp), ("rise", "low", 0.0), ("fall", "high", 0.0)]
+        [("low", "rise", 0.0), ("rise", "rise", 0.5 * ramp), ("fall", "rise", 0.5 * ramp), ("rise", "low", 0.0),
+         ("fall", "high", 0.0)]
 
-    # the lagging line of two switching alike is pulled past 50% by its neighbour, so it takes almost no charge
-    # of its own and its C_eff falls off the table (design review row 42)
-    listed.judge("opxtalk-spec:solver:c_eff_skew", figures[1].error is None, f"same, skew 0.5: {figures[1].error}")
+    # The lagging line of two switching alike is pulled towards 50% by its neighbour before its own edge starts.
+    # Counted from time zero its C_eff fell off the table and the case was refused (design review row 50).
+    same = figures[1]
+    assert same.error is None
+    assert same.c_eff["aggressor"] > 0.05e-12 or list(same.floored) == ["aggressor"]
 
 
 def test_refused_case_keeps_its_error():
@@ -98,3 +100,29 @@ def test_solve_command_on_a_damaged_model_fails(tmp_path):
     done = solve_command("--models", str(folder))
     assert done.returncode == 1
     assert "drivers_typ_1p2V_3p3V_25C.csv line 3" in done.stderr
+
+
+def playback_command(*extra):
+    return subprocess.run([sys.executable, "-m", "opxtalk.cli", "playback", "--pad", "sg13g2_IOPadOut4mA",
+                           "--workload", "local", "--scale", "0.5", "--slew", "0.1", *extra], cwd=kit.ROOT,
+                          capture_output=True, text=True)
+
+
+def test_playback_command_prints_each_figure_beside_the_solvers():
+    done = playback_command()
+    assert done.returncode == 0, done.stderr
+    lines = done.stdout.splitlines()
+    assert lines[1] == "solver against ngspice with the transistor pads, 64 segments a line"
+    figures = [line.split(" solver ")[0] for line in lines[2:] if " solver " in line]
+    assert [name for name in figures if not name.endswith(("half", "peak"))] == \
+        ["quiet delay", "same delay", "opposite delay", "held low glitch", "held high glitch", "push-out"]
+
+
+def test_playback_command_on_a_damaged_model_fails(tmp_path):
+    folder = tmp_path / "models"
+    shutil.copytree(kit.ROOT / "models", folder)
+    path = folder / f"receivers_{CORNER.name}.csv"
+    path.write_text(path.read_text().replace("sg13g2_IOPadIn,", "sg13g2_IOPadIm,"))
+    done = playback_command("--models", str(folder))
+    assert done.returncode == 1
+    assert "sg13g2_IOPadIn" in done.stderr

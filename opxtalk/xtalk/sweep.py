@@ -35,13 +35,17 @@ def receiving_pad(pad):
 
 @dataclass(frozen=True)
 class Figure:
-    """One case: the victim's delay (s, None for "no transition") or its Glitch, and the loops' settled values."""
+    """One case: the victim's delay (s, None for "no transition") or its Glitch, and the loops' settled values
+    with the Thevenin sources they gave. floored gives the reason of each line whose C_eff is held at the driver
+    table's least load."""
     name: str
     delay: float = None
     glitch: cases.Glitch = None
     c_eff: dict = None
     r_hold: dict = None
     error: str = None
+    floored: dict = None
+    sources: dict = None
 
 
 def point(found, pad, line, k, w, slew, skew=0.0):
@@ -70,10 +74,12 @@ def point(found, pad, line, k, w, slew, skew=0.0):
             continue
         if name == "quiet":
             ramp = result.solution.sources["victim"].t_r
+        settled = dict(c_eff=result.c_eff, r_hold=result.r_hold, floored=result.floored,
+                       sources=result.solution.sources)
         if drives["victim"].switching:
-            figures.append(Figure(name, delay=cases.delay(result), c_eff=result.c_eff, r_hold=result.r_hold))
+            figures.append(Figure(name, delay=cases.delay(result), **settled))
         else:
-            figures.append(Figure(name, glitch=cases.glitch(result), c_eff=result.c_eff, r_hold=result.r_hold))
+            figures.append(Figure(name, glitch=cases.glitch(result), **settled))
     return figures
 
 
@@ -107,6 +113,8 @@ def lines(figures):
                 f"{span(glitch.half)}"
             text = f"glitch {glitch.excursion * 1e3:+.1f} mV {when}, offset {glitch.offset * 1e3:+.2f} mV"
         out.append(f"{figure.name:<10} {text}; {'; '.join(part for part in (loads, holds) if part)}")
+        for name, reason in (figure.floored or {}).items():
+            out.append(f"{'':<10} C_eff {name} held at the driver table's least load: {reason}")
     moved = push_out(figures)
     out.append("push-out   " + ("none, a delay is missing" if moved is None else f"{moved * 1e12:.2f} ps"))
     return out

@@ -7,6 +7,7 @@ chord starts at a depth of V_IL from the held rail and follows the held pad's ow
 moves by less than 1 mV.
 """
 
+import math
 from dataclasses import dataclass, field
 from typing import Callable
 
@@ -23,6 +24,12 @@ CEFF_TOLERANCE = 1e-3
 CEFF_ITERATIONS = 20
 DEPTH_TOLERANCE = 1e-3
 DEPTH_ROUNDS = 10
+
+# a current below this share of the source's swing over its resistance is what is left of rounding
+RESIDUAL = 1e-9
+
+# a pad that moves less than this share of iovdd from its edge's start to half has no C_eff worth reading
+MOVED_FLOOR = 0.01
 
 # a chord needs a depth above the rail; below 1 mV the chord is the pad's small-signal resistance
 DEPTH_FLOOR = 1e-3
@@ -63,6 +70,7 @@ class Result:
     r_hold: dict = field(default_factory=dict)
     depth_rounds: int = 0
     stuck: set = field(default_factory=set)
+    floored: dict = field(default_factory=dict)
 
 
 def levels(edge, iovdd):
@@ -90,37 +98,101 @@ def total_capacitance(line, k, receiver):
     return (line.c_s + k * line.c_c) * line.length + receiver.c_l
 
 
-def charge_capacitance(solution, name, iovdd):
-    """The lumped capacitance that takes the charge which the line's driver delivers up to its pad's 50%, or
-    None where the pad settles short of 50%."""
+class NoWindow(SolverError):
+    """A switching pad whose own edge delivers no charge that a capacitance can be read from."""
+
+
+@dataclass(frozen=True)
+class Window:
+    """The charge (C) that a pad's source delivers from the start of its own edge (s) to its pad's 50% crossing
+    (s), and the voltage (V) that the pad moves in that time."""
+    start: float
+    half: float
+    charge: float
+    moved: float
+
+    @property
+    def capacitance(self):
+        return self.charge / self.moved
+
+
+def edge_start(solution, name):
+    """The start (s) of a switching pad's own edge: its source's t_a, or the first later moment at which the
+    source's current flows in the edge's direction."""
+    source, current = solution.sources[name], solution.current[name]
+    sense = math.copysign(1.0, source.swing)
+    if sense * float(current(source.t_a)) >= -RESIDUAL * abs(source.swing) / source.r:
+        return source.t_a
+    later = [t for t in newton.crossings(current, 0.0) if t > source.t_a]
+    if not later:
+        raise NoWindow(f"the {name} pad's source never drives current in the direction of its edge")
+    return later[0]
+
+
+def edge_window(solution, name, iovdd):
+    """The Window of a switching pad, or None where the pad settles short of 50%."""
     near, level = solution.near(name), iovdd / 2
     if (near.initial - level) * (near.final - level) >= 0:
         return None
-    found = newton.crossings(near, level)
+    start = edge_start(solution, name)
+    moved = level - float(near(start))
+    if moved * solution.sources[name].swing <= 0:
+        raise NoWindow(f"the {name} pad stands at {float(near(start)):.4g} V, past half of iovdd, when its own "
+                       f"edge starts at {start * 1e12:.2f} ps")
+    if abs(moved) < MOVED_FLOOR * iovdd:
+        raise NoWindow(f"the {name} pad moves only {abs(moved) * 1e3:.3g} mV from the start of its own edge to "
+                       f"half of iovdd")
+    found = [t for t in newton.crossings(near, level) if t >= start]
     if not found:
-        raise SolverError(f"the {name} pad passes half of iovdd, but no crossing lies on its grid")
-    charge = float(solution.current[name](found[0], -1))
-    return charge / (level - near.initial)
+        raise SolverError(f"the {name} pad passes half of iovdd, but no crossing after its edge's start lies on "
+                          f"its grid")
+    current = solution.current[name]
+    charge = float(current(found[0], -1)) - float(current(start, -1))
+    return Window(start, found[0], charge, moved)
+
+
+def charge_capacitance(solution, name, iovdd):
+    """The lumped capacitance (F) that takes the charge of the pad's own edge up to its 50%, or None where the
+    pad settles short of 50%; it may lie below the tables or at zero and below."""
+    window = edge_window(solution, name, iovdd)
+    return None if window is None else window.capacitance
+
+
+def least_load(pad, edge):
+    """The least load (F) of a pad's driver table."""
+    return min(driver.table_of(pad.tables, pad.cell, edge).loads) * 1e-12
 
 
 def settle_capacitance(line, k, w, receiver, pads, drives, iovdd, holds, tau=None):
-    """(Solution, {line: C_eff}, stuck) with each switching pad's parameters at its effective capacitance.
+    """(Solution, {line: C_eff}, stuck, floored) with each switching pad's parameters at its effective capacitance.
 
     A pad that settles short of its 50% has no effective capacitance, so its parameters stay at the line's total
-    capacitance, and it is listed in stuck.
+    capacitance, and it is listed in stuck. A C_eff below the driver table's least load is held there, and
+    floored gives the reason for each such pad.
     """
     moving = [name for name in LINES if drives[name].switching]
-    load = {name: total_capacitance(line, k, receiver) for name in moving}
+    floor = {name: least_load(pads[name], drives[name].action) for name in moving}
+    load = {name: max(total_capacitance(line, k, receiver), floor[name]) for name in moving}
     previous = {}
     for _ in range(CEFF_ITERATIONS):
         sources = dict(holds)
         sources.update({name: switching_source(pads[name], drives[name], iovdd, load[name]) for name in moving})
         solution = solve(line, k, w, sources["aggressor"], sources["victim"], receiver, tau)
-        following = {name: charge_capacitance(solution, name, iovdd) for name in moving}
+        following, floored = {}, {}
+        for name in moving:
+            try:
+                following[name] = charge_capacitance(solution, name, iovdd)
+            except NoWindow as error:
+                following[name], floored[name] = floor[name], str(error)
+                continue
+            if following[name] is not None and following[name] < floor[name]:
+                floored[name] = f"the {name} pad's own edge takes {following[name] * 1e12:.4g} pF, below the " \
+                                f"driver table's least load"
+                following[name] = floor[name]
         stuck = {name for name in moving if following[name] is None}
         if all(name in stuck or abs(following[name] - load[name]) <= CEFF_TOLERANCE * load[name]
                for name in moving):
-            return solution, load, stuck
+            return solution, load, stuck, floored
 
         # Parameters that fall steeply with load make the plain iteration swing between two loads, so each line
         # steps by the secant through its last two loads once it has them, kept within a factor of two.
@@ -131,7 +203,7 @@ def settle_capacitance(line, k, w, receiver, pads, drives, iovdd, holds, tau=Non
                 before, missed = previous[name]
                 step = -miss * (load[name] - before) / (miss - missed)
             previous[name] = (load[name], miss)
-            load[name] = min(max(load[name] + step, load[name] / 2), 2 * load[name])
+            load[name] = max(min(max(load[name] + step, load[name] / 2), 2 * load[name]), floor[name])
     raise SolverError(f"the effective capacitance did not settle to {CEFF_TOLERANCE:.1%} in {CEFF_ITERATIONS} "
                       f"iterations: {', '.join(f'{name} {value * 1e12:.6g} pF' for name, value in load.items())}")
 
@@ -154,10 +226,10 @@ def run(line, k, w, receiver, iovdd, v_il, pads, drives, tau=None):
     previous = None
     for round_number in range(1, DEPTH_ROUNDS + 1):
         holds = {name: held_source(pads[name], drives[name], iovdd, depth[name]) for name in quiet}
-        solution, c_eff, stuck = settle_capacitance(line, k, w, receiver, pads, drives, iovdd, holds, tau)
+        solution, c_eff, stuck, floored = settle_capacitance(line, k, w, receiver, pads, drives, iovdd, holds, tau)
         glitch = {name: excursion(solution, name, drives, iovdd)[1] for name in quiet}
         result = Result(solution, drives, iovdd, c_eff, {name: holds[name].r for name in quiet}, round_number,
-                        stuck)
+                        stuck, floored)
         if not quiet or previous is not None and all(abs(glitch[name] - previous[name]) < DEPTH_TOLERANCE
                                                      for name in quiet):
             return result

@@ -4,9 +4,9 @@ opxtalk characterises the output, in/out and input pads of the IHP sg13g2_io lib
 sign-off of an I/O ring. It repairs the kit's pad netlist so that ngspice 45 can run it, measures each pad at the three
 kit corners on the grids of the architecture, and writes Liberty that OpenSTA and Yosys read. From the same runs it
 fits a linear driver model to each driver pad and measures the receiver model of each receiving pad. The XSIM
-crosstalk solver solves the coupled aggressor and victim lines between those models in closed form. The crosstalk
-tables, SPEF and the transistor playback follow in later parts, and what is not built yet stands in
-`signoff/pending`.
+crosstalk solver solves the coupled aggressor and victim lines between those models in closed form, and the
+transistor playback runs the same lines in ngspice with the pads themselves at both ends. The crosstalk tables and
+SPEF follow in later parts, and what is not built yet stands in `signoff/pending`.
 
 ## Set-up
 
@@ -30,6 +30,7 @@ gives the run count and time of the runs that wrote `lib/` and `models/`.
 | `opxtalk receivers` | measures the receiver model into `models/receivers_CORNER.csv` |
 | `opxtalk merge` | merges the characterised cells of a corner into `lib/opxtalk_CORNER.lib` |
 | `opxtalk solve` | solves the five crosstalk cases of one pad pair on a workload's line with the committed models, and prints each case's delay or glitch with its C_eff and R_hold |
+| `opxtalk playback` | plays the same five cases back in ngspice with the transistor pads on both ends of the line, and prints each figure beside the solver's; `--kind` puts the solver's driver models or the receivers' pis in place of the pads |
 | `opxtalk sample` | characterises the CI sample (sg13g2_IOPadOut16mA and sg13g2_IOPadIn at the typical corner) into `build/ci`, and fits the driver rows of the one and the receiver row of the other from those runs |
 
 `opxtalk all` leaves out of `lib/` a cell whose tables still miss the arc bound between grid points after the
@@ -92,6 +93,7 @@ last 50% crossing of a victim and the peak of a glitch on that closed form.
 | `opxtalk/xtalk/workloads.py`, `data/workloads.toml` | the long and local workload lines and the CI sample |
 | `opxtalk/xtalk/sweep.py` | the five cases of one point on the committed models, which `opxtalk solve` prints |
 | `opxtalk/xtalk/ladder.py` | the same pair as a ladder of segments for ngspice |
+| `opxtalk/xtalk/playback.py`, `decks/xtalk_playback.sp` | the pair as a 64-segment ladder between the transistor driver pads and the receiving pads, and the measurement of the victim's far end |
 
 `data/workloads.toml` is written by `python3 data/extract_workloads.py` from the text copy of Modeling and Analysis
 of Crosstalk for Distributed RLC Interconnects using Difference Model Approach, which only that script reads.
@@ -111,8 +113,8 @@ with a row of its own.
 | --- | --- | --- |
 | `opxtalk/*.py` | kit.py (the kit's paths and corners, the netlist transform), spice.py (ngspice runs), reader.py (the strict Liberty reader) and liberty.py (the Liberty arcs, their decks and the writer) | none |
 | `opxtalk/pads/` | the pad models: driver.py (the driver fit, its tables and SPICE library, and their playback against the transistor pad), characteristic.py, receiver.py and capacitance.py | `opxtalk/*.py` |
-| `opxtalk/xtalk/` | the XSIM solver in solver/, the workloads, the sweep of one point and the ladder for ngspice | `opxtalk/*.py`, `opxtalk/pads/` |
-| `opxtalk/benches/` | a module for each signoff bench (kitref, inout, drivers, receivers), the arguments that they share, the accuracy gate on signoff's report and the solver benchmark | `opxtalk/*.py`, `opxtalk/pads/`, `opxtalk/xtalk/` |
+| `opxtalk/xtalk/` | the XSIM solver in solver/, the workloads, the sweep of one point, the ladder for ngspice and the transistor playback | `opxtalk/*.py`, `opxtalk/pads/` |
+| `opxtalk/benches/` | a module for each signoff bench (kitref, inout, drivers, receivers, xtalk), the arguments that they share, the accuracy gate on signoff's report and the solver benchmark | `opxtalk/*.py`, `opxtalk/pads/`, `opxtalk/xtalk/` |
 | `opxtalk/cli.py` | the `opxtalk` command | `opxtalk/*.py`, `opxtalk/pads/`, `opxtalk/xtalk/`, `opxtalk/benches/` |
 
 ## Sign-off
@@ -149,6 +151,18 @@ The receivers bench, `python3 -m opxtalk.benches.receivers --corner CORNER`, is 
 receiver's pi. It compares the pi's capacitance at 1 GHz with an AC run of the pad pin, and the far-end delay of a
 1 mm line driven by a transistor pad into the pi with that into the transistor receiving pad. Three rows of
 `signoff/opxtalk.toml`, which are the project's own, judge its figures.
+
+The xtalk bench, `python3 -m opxtalk.benches.xtalk --corner CORNER`, solves the eight points of the CI sample on
+the committed models and plays each point's five cases back with the transistor pads on the same lines. It prints
+the worst victim delay error and push-out error as shares of their bounds, the worst glitch error in mV and the
+number of points compared, for the locked rows xtalk_delay, xtalk_push_out, xtalk_glitch and xtalk_points. A point
+that misses a bound drops its pad pair's table on that workload at that corner. Such a table stands in
+`signoff/pending` as `opxtalk-spec:xtalk:PAD/WORKLOAD/CORNER` with the point's errors, and the bench leaves the point
+out of its figures and says so. A missed point that the list does not name stays in the figures, so that its row
+fails, and a listed point that meets every bound is an error. The bench also prints the glitch's half-height
+crossings and, on the long lines, its peak time beside the playback's. Each playback run is kept in `build/cache/`
+under a hash of its deck, every file that ngspice reads for it and the ngspice version, so a planted fault in the
+solver reruns the bench on the clean transistor runs.
 
 CI runs `.ci/run`, which installs the package, runs the tests, characterises the CI sample afresh, compares it
 with its committed per-cell files and runs signoff whole. It then reads signoff's report and fails when an accuracy
