@@ -127,6 +127,7 @@ def test_relative_include_of_the_deck_is_found_on_the_kit_sourcepath():
 
 
 def test_key_of_the_kit_header_covers_models_and_osdi():
+    kit.write_netlist()
     corner = kit.corner(TYP)
     deck = spice.header(corner) + "\n" + divider_deck()
     paths = spice.included(deck)

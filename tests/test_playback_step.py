@@ -6,8 +6,8 @@ from opxtalk import kit, liberty, spice
 from opxtalk.benches import xtalk
 from opxtalk.xtalk import playback, sweep, workloads
 
-# The point and corner of each workload with the least margin when the steps were measured. The local step binds
-# at the slow corner only, where 32 and 16 ps moved point 1's push-out by more than a tenth of its bound.
+# The local step binds at the slow corner only, where 32 and 16 ps moved point 1's push-out by more than a tenth of
+# its bound, and point 7 at the fast corner had the least margin of the long points.
 STEP_POINTS = {"local": (1, "slow_1p08V_3p0V_125C"), "long": (7, "fast_1p32V_3p6V_m40C")}
 LONGEST_CORNER = "typ_1p2V_3p3V_25C"
 
