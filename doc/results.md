@@ -478,20 +478,167 @@ settles at every corner since the driver tables reach 0.01 pF. Before that, at c
 80 at the typical, fast and slow corners put a switching pad's C_eff below the tables' 0.1 pF. With both pads
 switching the same way the coupling carries almost no current, and the line's resistance and the pi's R_in hide part
 of the ground capacitance, so the same-direction case gives the least C_eff. A run of the solver over the sample at
-0.2 ns on the models of this change gave the figures below.
+0.2 ns at commit cee43bb gave the figures below. No C_eff of the sample is held at the tables' least load.
 
 | corner | least C_eff without skew | least C_eff |
 | --- | --- | --- |
-| typ_1p2V_3p3V_25C | 0.0545 pF (point 2, same direction) | 0.0150 pF (point 7, the lagging aggressor) |
-| fast_1p32V_3p6V_m40C | 0.0447 pF (point 2, same direction) | 0.0144 pF (point 7, the lagging aggressor) |
-| slow_1p08V_3p0V_125C | 0.0697 pF (point 2, same direction) | 0.0164 pF (point 7, the lagging aggressor) |
+| typ_1p2V_3p3V_25C | 0.0545 pF (point 2, same direction) | 0.0534 pF (point 7, the lagging aggressor) |
+| fast_1p32V_3p6V_m40C | 0.0447 pF (point 2, same direction) | 0.0413 pF (point 7, the lagging aggressor) |
+| slow_1p08V_3p0V_125C | 0.0697 pF (point 2, same direction) | 0.0697 pF (point 2, same direction) |
 
 At point 7 the aggressor lags the victim by half the victim's ramp, and with both switching the same way the victim
-pulls it past 50% before its own source has delivered much charge. On the committed models it settles within the
-tables, while on the solver tests' own tables, which end at 0.05 pF, the same case falls to about 0.5 fF and is
-refused (`opxtalk-spec:solver:c_eff_skew`).
+pulls it towards 50% before the aggressor's own edge starts. The charge is counted from the start of each pad's own
+edge, so the lagging pad's C_eff stays well within the tables. Counted from time zero it had fallen to 0.014 to
+0.016 pF on the committed models and to about 0.5 fF on the solver tests' own tables, which end at 0.05 pF.
 
 Each held pad's R_hold is the chord at the pad's own excursion. The far end of a long line moves much further than
 the pad that holds it, and the chord at the far end's depth was too weak. In a run of the solver alone on the
 typical corner's committed models, at point 5 (10 mm, k = 2, the 4 mA in/out pad held low) the far end moved
 1.18 V and the pad 0.30 V, and R_hold came out 357 ohm at the far end's depth against 230 ohm at the pad's own.
+
+## Transistor playback of the CI sample
+
+The xtalk bench solves the eight points of the CI sample on the committed models at a c2p input slew of 0.1 ns and
+plays each point's five cases back in ngspice. Both lines are ladders of 64 uniform segments, the transistor driver
+pads sit at the near ends with c2p inputs as the solver's, and the receiving pads sit at the far ends. Each run's
+window ends eight Elmore constants of the line after the later pad's edge, and a run whose far end still moves by
+more than 5 mV over its last tenth fails. The largest step is 8 ps on the local lines and 100 ps on the long ones.
+The figures below were printed by `python3 -m opxtalk.benches.xtalk --corner CORNER` at commit cee43bb.
+
+| corner | delay (% of bound) | push-out (% of bound) | glitch (mV) | points kept | points dropped |
+| --- | --- | --- | --- | --- | --- |
+| typ_1p2V_3p3V_25C | 27.7 | 19.12 | 70.06 | 4 | 1, 3, 4, 8 |
+| fast_1p32V_3p6V_m40C | 30.76 | 69.79 | 59.89 | 6 | 2, 8 |
+| slow_1p08V_3p0V_125C | 32.67 | 46.28 | 19.7 | 4 | 2, 3, 4, 8 |
+
+The locked rows xtalk_delay, xtalk_push_out, xtalk_glitch and xtalk_points pass at every corner on the points that
+remain. Each dropped point stands in `signoff/pending` with its errors, as its pad pair's table on that workload at
+that corner. The table below gives every point, with the worst delay of its three switching cases and the worst
+glitch of its two held cases.
+
+| point | pads, line | corner | delay (% of bound) | push-out (% of bound) | glitch (mV) | table |
+| --- | --- | --- | --- | --- | --- | --- |
+| 1 | Out4mA, local 0.5 mm | typ | 26.5 | 108.9 | 8.9 | dropped |
+| 1 | | fast | 27.8 | 5.9 | 14.3 | kept |
+| 1 | | slow | 21.2 | 20.3 | 3.6 | kept |
+| 2 | Out16mA, local 1 mm | typ | 6.1 | 17.7 | 70.1 | kept |
+| 2 | | fast | 16.2 | 22.4 | 106.2 | dropped |
+| 2 | | slow | 7.4 | 219.6 | 38.6 | dropped |
+| 3 | InOut30mA, local 2 mm | typ | 37.8 | 336.0 | 33.3 | dropped |
+| 3 | | fast | 16.3 | 69.8 | 31.9 | kept |
+| 3 | | slow | 19.2 | 333.4 | 34.6 | dropped |
+| 4 | Out30mA, long 5 mm | typ | 35.3 | 157.9 | 57.7 | dropped |
+| 4 | | fast | 17.7 | 7.0 | 59.9 | kept |
+| 4 | | slow | 44.4 | 501.4 | 55.2 | dropped |
+| 5 | InOut4mA, long 10 mm | typ | 23.6 | 19.1 | 12.1 | kept |
+| 5 | | fast | 21.8 | 14.4 | 9.3 | kept |
+| 5 | | slow | 32.7 | 46.3 | 19.7 | kept |
+| 6 | InOut16mA, long 20 mm | typ | 14.6 | 15.7 | 1.1 | kept |
+| 6 | | fast | 15.7 | 14.5 | 0.8 | kept |
+| 6 | | slow | 12.6 | 15.9 | 1.8 | kept |
+| 7 | Out16mA, long 10 mm, skew 0.5 | typ | 27.7 | 0.9 | 15.1 | kept |
+| 7 | | fast | 30.8 | 1.8 | 16.7 | kept |
+| 7 | | slow | 18.1 | 2.6 | 16.7 | kept |
+| 8 | InOut4mA, local 1 mm, skew -0.5 | typ | 29.9 | 400.1 | 33.9 | dropped |
+| 8 | | fast | 24.2 | 206.5 | 39.7 | dropped |
+| 8 | | slow | 32.4 | 316.6 | 26.5 | dropped |
+
+No delay error reaches half of its bound. The push-out errors over half the bound are those of point 1 at the typical
+corner, point 2 at the slow corner, point 3 at all three corners, point 4 at the typical and slow corners and point 8
+at all three. The glitch errors over 50 mV are those of point 2 at the typical and fast corners and of point 4 at all
+three, each on the victim held low. Ten of the 24 points and corners miss a bound, nine on the push-out and one, point
+2 at the fast corner, on the glitch. These are the misses that the single-ramp driver was expected to leave, and the
+decomposition below places them in the driver model.
+
+Counted from time zero, the C_eff loop had given the rising victim of point 2 at the fast corner 0.59 pF against its
+falling aggressor's 0.22 pF, and a push-out of 114 ps. With the charge counted from the start of each pad's own edge,
+the victim takes 0.32 pF and the solver's push-out is 67.03 ps against the transistor pads' 66.30 ps.
+
+### Where the error comes from
+
+The same bench with `--kind driver-models` puts the solver's own settled Thevenin sources and R_hold in place of the
+driver pads, and with `--kind receiver-pis` it keeps the transistor driver pads and puts the receivers' pis in place
+of the receiving pads. Against the first, the solver's error is its own and the receiver model's, and against the
+second it is its own and the driver model's. The figures below are the worst over all eight points, none dropped,
+from the same commit.
+
+| corner | far ends in ngspice | delay (% of bound) | push-out (% of bound) | glitch (mV) |
+| --- | --- | --- | --- | --- |
+| typ_1p2V_3p3V_25C | transistor pads | 37.8 | 400.1 | 70.1 |
+| | solver's drivers, transistor receiving pads | 22.5 | 58.94 | 9.737 |
+| | transistor driver pads, receivers' pis | 42.3 | 407.8 | 70.23 |
+| fast_1p32V_3p6V_m40C | transistor pads | 30.8 | 206.5 | 106.2 |
+| | solver's drivers, transistor receiving pads | 22.97 | 77.01 | 17.41 |
+| | transistor driver pads, receivers' pis | 34.34 | 219.8 | 107.1 |
+| slow_1p08V_3p0V_125C | transistor pads | 44.4 | 501.4 | 55.2 |
+| | solver's drivers, transistor receiving pads | 21.68 | 32.64 | 7.079 |
+| | transistor driver pads, receivers' pis | 45.24 | 503.2 | 54.42 |
+
+With the solver's own sources in ngspice every figure of every point is within its bound, so the solver and the
+receivers' pis are not the cause of the misses. With the transistor driver pads the errors are those of the full
+playback, so nearly all of each miss lies in the driver model. On a short line the victim's push-out depends on how
+its saturated output stage gives way to the neighbour's current, which a single resistance behind a ramp does not
+follow.
+
+### Glitch timing
+
+The bench compares the glitch's leading and trailing half-height crossings with the playback's at every point, and
+the peak time on the long lines of points 5 and 6, each against a tenth of the playback's width at half height. The
+figures below are the worst of the two held cases, in percent of that allowance. They are reported and drop no
+table, because a single ramp cannot place a glitch in time on a short line.
+
+| point | half-height crossings, typ | fast | slow | peak, typ | fast | slow |
+| --- | --- | --- | --- | --- | --- | --- |
+| 1 | 200 | 207 | 177 | | | |
+| 2 | 145 | 120 | 191 | | | |
+| 3 | 65 | 47 | 122 | | | |
+| 4 | 66 | 60 | 112 | | | |
+| 5 | 9 | 8 | 15 | 18 | 13 | 28 |
+| 6 | 2 | 2 | 3 | 3 | 4 | 3 |
+| 7 | 19 | 20 | 22 | | | |
+| 8 | 144 | 135 | 133 | | | |
+
+The long lines of points 5 to 7 place the glitch within 28% of the allowance. On the local lines and the 5 mm line of
+point 4 the crossings miss it by up to 2.07 times, most of all the solver's early leading crossing of the held-high
+glitch, as the design review's row 16 predicts for a ramp.
+
+### Playback step and segments
+
+The step of each workload is the largest at which every delay, push-out and glitch of the sample stays within a
+tenth of its bound of a run at half the step. We measured all eight points at the three corners. The table gives the
+worst share of that tenth over each workload's points.
+
+| workload | step against half of it | typ | fast | slow |
+| --- | --- | --- | --- | --- |
+| local | 64 ps against 32 ps | 3.9% | 1.0% | 9.6% |
+| local | 32 ps against 16 ps | 4.8% | 1.6% | 132.0% (point 1, push-out) |
+| local | 16 ps against 8 ps | 4.6% | 2.5% | 125.1% (point 1, push-out) |
+| local | 8 ps against 4 ps | 11.0% | 2.6% | 37.4% |
+| long | 50 ps against 25 ps | 2.8% | 1.2% | 7.1% |
+| long | 100 ps against 50 ps | 4.3% | 5.7% | 1.2% |
+
+The local runs at 64 ps and 32 ps agree only because neither step binds through the edge, where ngspice's own error
+control sets the time points. Point 1's push-out at the slow corner is 35.12, 34.86, 34.61 and 34.55 ps at 32, 16, 8
+and 4 ps, so the local step is 8 ps. The long step is 100 ps. `tests/test_playback_step.py` keeps the comparison on
+point 1 at the slow corner, where the coarser local steps fail, and on point 7 at the fast corner, the long point of
+least margin. A playback run takes 6.6 to
+7.1 s of one core on the local lines on average (1.3 to 1.8 s for point 1, 11.5 to 13.4 s for the 2 mm line of
+point 3) and 6.0 to 8.4 s on the long lines (14.6 s for the 20 mm line of point 6 at the typical corner). The 120
+runs of the bench take about 14 core-minutes.
+
+On point 6, the 20 mm line, 128 segments against 64 moved no delay by more than 0.004% and no glitch by more than
+0.08 mV (`test_segments_hold_on_the_longest_line`).
+
+### Planted faults
+
+Each fault that patches the solver reruns the bench on the transistor runs in `build/cache`. With the aggressor's
+edges swapped, each held victim's glitch appears on the wrong side of its rail. With the coupling capacitance taken
+1000 times too large, the solver's glitch approaches the charge-sharing limit and several delay cases are refused.
+The figures below were printed at commit cee43bb with each patch applied to a copy.
+
+| fault | typ_1p2V_3p3V_25C | fast_1p32V_3p6V_m40C | slow_1p08V_3p0V_125C |
+| --- | --- | --- | --- |
+| aggressor edges swapped, glitch error | 1171 mV | 1286 mV | 1043 mV |
+| coupling capacitance off by 1000, glitch error | 1351 mV | no figure, point 1's held-low case refused (other points up to 1384.7 mV) | 1817 mV |
+
+The row xtalk_glitch fails in every case, at the fast corner for want of a value.
