@@ -270,11 +270,13 @@ def _portable(text):
     return text.replace(str(kit.ROOT), "$ROOT")
 
 
-def key(deck):
-    """Hex SHA-256 of the deck text, every file that ngspice reads for it and the ngspice version."""
+def key(deck, reader=""):
+    """Hex SHA-256 of the deck text, every file that ngspice reads for it, the ngspice version and the text of the
+    code that reads the run's files."""
     # A file counts with its resolved path, so the same content at another path gives another key. Paths in the
     # project count from its root, so that a copy of the project, as signoff's fault runs make, finds its runs.
-    parts = [_portable(deck), *(f"{_portable(path)}\0{digest}" for path, digest in _files(deck).items()), version()]
+    parts = [_portable(deck), *(f"{_portable(path)}\0{digest}" for path, digest in _files(deck).items()), version(),
+             reader]
     digest = hashlib.sha256()
     for part in parts:
         data = part.encode()
@@ -286,9 +288,9 @@ def _entry(name, cache):
     return Path(cache) / name[:2] / f"{name}.json"
 
 
-def cached(deck, cache=CACHE):
+def cached(deck, cache=CACHE, reader=""):
     """The path of the cache entry of deck, or None where it has none."""
-    path = _entry(key(deck), cache)
+    path = _entry(key(deck, reader), cache)
     return path if path.exists() else None
 
 
@@ -328,13 +330,14 @@ def _store(path, record):
         raise RunError(f"cannot write cache entry {path}: {error}") from error
 
 
-def cached_run(folder, deck, expect=(), tstop=None, cache=CACHE, measure=None):
+def cached_run(folder, deck, expect=(), tstop=None, cache=CACHE, measure=None, reader=""):
     """run() answered from the cache where the deck's key has an entry; a new successful run is stored.
 
     measure(folder), where given, reads the figures from the files that the run wrote, and its {name: value} is
-    what the entry keeps and what is returned.
+    what the entry keeps and what is returned. reader is the text of the code that measure runs, which the key
+    covers, so that a change of the measurement never returns figures of the old one.
     """
-    name = key(deck)
+    name = key(deck, reader)
     path = _entry(name, cache)
     if path.exists():
         return _load(path, name, expect)

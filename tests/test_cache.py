@@ -101,6 +101,21 @@ def test_key_follows_the_ngspice_version(monkeypatch):
     assert spice.key(divider_deck()) != before
 
 
+def test_key_follows_the_code_that_reads_the_run():
+    assert spice.key(divider_deck(), "measure v1") != spice.key(divider_deck(), "measure v2")
+
+
+def test_copy_of_the_project_finds_the_runs_of_the_original(tmp_path, monkeypatch):
+    """signoff plants a fault in a copy of the project, whose decks name the copy's own netlist."""
+    keys = []
+    for root in (tmp_path / "original", tmp_path / "copy"):
+        (root / "build").mkdir(parents=True)
+        (root / "build" / "load.inc").write_text("r2 b 0 1k\n")
+        monkeypatch.setattr(kit, "ROOT", root)
+        keys.append(spice.key(divider_deck(f"v1 a 0 1\nr1 a b 1k\n.include {root / 'build' / 'load.inc'}")))
+    assert keys[0] == keys[1]
+
+
 def test_same_content_at_another_path_gives_another_key(tmp_path):
     """The key hashes each included file's path with its content, so a copy elsewhere is another deck."""
     one, other = tmp_path / "one" / "load.inc", tmp_path / "other" / "load.inc"

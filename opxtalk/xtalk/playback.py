@@ -345,7 +345,7 @@ def play(job):
     folder = folder_of(root, point, case, kind, segments, step)
     reader = partial(measure, start=start, iovdd=point.corner.iovdd, victim=victim, sense=sense)
     try:
-        values = spice.cached_run(folder, text, cache=cache, measure=reader)
+        values = spice.cached_run(folder, text, cache=cache, measure=reader, reader=Path(__file__).read_text())
     except PlaybackError as error:
         raise spice.RunError(str(error)) from error
     return played(case.name, victim, values)

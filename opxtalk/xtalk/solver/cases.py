@@ -2,7 +2,8 @@
 quiet pad's R_hold at the depth of its own glitch.
 
 The effective capacitance is the lumped load that takes the same charge from the Thevenin source as the real
-network does up to the pad's 50% crossing, found by repeating the solve until it moves by less than 0.1%. The hold
+network does from the start of the pad's own edge to its 50% crossing, found by repeating the solve until it moves
+by less than 0.1%. A neighbour's earlier edge therefore does not count as load. The hold
 chord starts at a depth of V_IL from the held rail and follows the held pad's own excursion until the far-end glitch
 moves by less than 1 mV.
 """
@@ -121,7 +122,8 @@ def edge_start(solution, name):
     source's current flows in the edge's direction."""
     source, current = solution.sources[name], solution.current[name]
     sense = math.copysign(1.0, source.swing)
-    if sense * float(current(source.t_a)) >= -RESIDUAL * abs(source.swing) / source.r:
+    residual = RESIDUAL * abs(source.swing) / source.r if source.r > 0 else 0.0
+    if sense * float(current(source.t_a)) >= -residual:
         return source.t_a
     later = [t for t in newton.crossings(current, 0.0) if t > source.t_a]
     if not later:
