@@ -183,6 +183,8 @@ def solve(args):
 
 def play(args):
     """The five cases of one point played back in ngspice beside the solver's."""
+    if args.segments < 1 or args.step is not None and not args.step > 0:
+        sys.exit("opxtalk playback: a ladder needs a segment at least and ngspice a step above zero")
     found, line, figures = solved(args)
     if figures[0].error:
         sys.exit(f"opxtalk playback: the solver refused the quiet case: {figures[0].error}")

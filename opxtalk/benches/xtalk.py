@@ -152,12 +152,11 @@ def judge(number, pad, workload, figures, played, peak=False):
                              f"{100 * one.share:.0f}% of a tenth of the width" for one in timing]
             judged.lines += [f"glitch timing not compared: {text}" for text in misses]
 
-    moved = {side: sweep.push_out(figures) if side == "solver" else opposite_less_quiet(found)
-             for side in ("solver", "playback")}
-    if None not in moved.values():
-        judged.push_out = abs(moved["solver"] - moved["playback"]) / push_out_bound(moved["playback"])
-        judged.lines.append(f"push-out solver {moved['solver'] * 1e12:.2f} ps, playback "
-                            f"{moved['playback'] * 1e12:.2f} ps, {100 * judged.push_out:.1f}% of the bound")
+    mine, theirs = sweep.push_out(figures), opposite_less_quiet(found)
+    if mine is not None and theirs is not None:
+        judged.push_out = abs(mine - theirs) / push_out_bound(theirs)
+        judged.lines.append(f"push-out solver {mine * 1e12:.2f} ps, playback {theirs * 1e12:.2f} ps, "
+                            f"{100 * judged.push_out:.1f}% of the bound")
     return judged
 
 
@@ -171,7 +170,8 @@ def opposite_less_quiet(found):
 
 @dataclass(frozen=True)
 class Sampled:
-    """A point of the CI sample with its solved figures, or the reason it has none."""
+    """A point of the CI sample with its solved figures and the victim's t_r in the quiet case (s), which scales
+    the skew; ramp is None where the solver refused the quiet case."""
     sample: workloads.Point
     point: playback.Point
     figures: list = None
@@ -277,6 +277,8 @@ def main(argv=None):
     parser.add_argument("--points", type=int, nargs="+", metavar="N", help="sample points (default: all eight)")
     parser.add_argument("--step", type=float, help="largest ngspice step in ps (default: the workload's)")
     args = parser.parse_args(argv)
+    if args.step is not None and not args.step > 0:
+        parser.error("ngspice needs a step above zero")
     try:
         corner = arguments.corner(args)
         models = sweep.models(corner, kit.ROOT / args.models)

@@ -159,7 +159,9 @@ number of points compared, for the locked rows xtalk_delay, xtalk_push_out, xtal
 that misses a bound drops its pad pair's table on that workload at that corner. Such a table stands in
 `signoff/pending` as `opxtalk-spec:xtalk:PAD/WORKLOAD/CORNER` with the point's errors, and the bench leaves the point
 out of its figures and says so. A missed point that the list does not name stays in the figures, so that its row
-fails, and a listed point that meets every bound is an error. The bench also prints the glitch's half-height
+fails, and a listed point that meets every bound is an error. Where the solver refuses a case of a point that the
+list does not name, the bench prints no value for the figures that the case would give, so their rows fail and the
+others are still judged. The bench also prints the glitch's half-height
 crossings and, on the long lines, its peak time beside the playback's. Each playback run is kept in `build/cache/`
 under a hash of its deck, every file that ngspice reads for it and the ngspice version, so a planted fault in the
 solver reruns the bench on the clean transistor runs.
