@@ -197,7 +197,7 @@ def window(point, drives):
     return start_of(drives, point.slew) + max(ends) + SETTLE * elmore
 
 
-def deck(point, case, kind=TRANSISTOR, step=None, segments=SEGMENTS, header=None):
+def deck(point, case, kind=TRANSISTOR, step=None, segments=SEGMENTS):
     """(deck, start, end) of one case: the victim's c2p crosses vdd/2 at start (s) and the run ends at end (s)."""
     if kind not in KINDS:
         raise PlaybackError(f"no playback of kind {kind!r}")
@@ -228,7 +228,7 @@ def deck(point, case, kind=TRANSISTOR, step=None, segments=SEGMENTS, header=None
              f"k = {point.k:g}, w = {point.w:g}, slew {point.slew:g} ns, {case.name} ({actions}), {segments} "
              f"segments, {corner.name}")
     text = spice.render("xtalk_playback.sp", title=title,
-                        header=spice.header(corner) if header is None else header,
+                        header=spice.header(corner),
                         vdd=f"{corner.vdd:g}", iovdd=f"{corner.iovdd:g}", sources="\n".join(sources),
                         drivers="\n".join(drivers),
                         ladder=ladder.segments(point.line, point.k, point.w, segments),
