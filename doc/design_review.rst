@@ -5,7 +5,8 @@ The first review of the plan found eight cases, a second review six more, and a 
 more. Characterising the in/out pads found rows 20 to 26, and fitting the driver and receiver models found rows 27
 to 32. Rows 33 to 41 come from the review of the plan's third change, each with the part that it changes. Running
 the solver on the committed models found rows 42 and 43, and rows 44 and 45 follow from them. Rows 46, 50 and 51
-come from the review of the plan's fourth change and are covered by the transistor playback of the CI sample. Each row gives the failing case, its severity, the fix or
+come from the review of the plan's fourth change and are covered by the transistor playback of the CI sample. Rows
+52 to 55 come from a trial of the tool with interrupts, narrowed runs and damaged inputs. Each row gives the failing case, its severity, the fix or
 the reason for none, and the test or run that covers it. A part that does not exist yet is marked "not built yet", and its key in
 ``signoff/pending`` names the part that will cover the case.
 
@@ -391,3 +392,36 @@ the reason for none, and the test or run that covers it. A part that does not ex
      - None in the sample, which stays fixed. The bench keeps 4, 6 and 4 points at the typical, fast and slow
        corners. A corner that keeps fewer than four fails the row xtalk_points and CI.
      - the row xtalk_points; ``test_every_point_dropped_leaves_every_figure_out``
+   * - 52
+     - ``opxtalk all`` narrowed to one cell replaced the seven-cell library of its corner with a one-cell library,
+       and then failed with a traceback while copying the CI sample that it had not run.
+     - serious
+     - A run narrowed to some cells writes only their per-cell files in ``build/lib/``. ``opxtalk merge`` and
+       ``opxtalk drivers`` narrowed to some cells refuse to replace a library or model file that holds others.
+       ``opxtalk drivers`` reads every crossing and receiver file before it runs, and puts the characteristics in
+       ``models/`` only after the driver files.
+     - ``test_narrowed_all_writes_only_the_files_of_its_cells``, ``test_narrowed_merge_keeps_the_merged_library``,
+       ``test_drivers_read_every_input_before_writing``
+   * - 53
+     - With ``$load`` taken out of the load line of the Liberty deck, ngspice only warned that it ignored the line,
+       and every point ran unloaded. The tables came out flat with no error. A stand-in ngspice that printed one
+       log for every deck was accepted too.
+     - serious
+     - A log line that says ngspice ignored a line fails the run, and the log's circuit title must be the deck's
+       title line.
+     - ``test_point_whose_deck_drops_its_load_fails``, ``test_ignored_deck_line_fails_the_run``,
+       ``test_log_of_another_deck_is_refused``
+   * - 54
+     - A report in which every accuracy row claims that its bench is not built passed the accuracy gate, although
+       the configuration has the kitref and drivers benches.
+     - serious
+     - The gate reads ``signoff/opxtalk.toml`` and its includes, and a row whose bench is configured is open.
+     - ``tests/test_accuracy.py``
+   * - 55
+     - SIGINT let every queued point of the phase run before the command stopped, and a second Ctrl-C hung it.
+       Started in the background the command ignored SIGINT, and SIGTERM left its pool workers running.
+     - serious
+     - SIGINT and SIGTERM cancel the queued points, end each worker with its ngspice by process id and exit with
+       128 plus the signal's number. A point's results are written whole with the hash of its decks, so the points
+       that finished answer the next start.
+     - ``test_interrupted_run_stops_and_keeps_its_finished_points`` (a real characterisation, four ways)

@@ -31,13 +31,21 @@ def netlist(args):
     print(kit.write_netlist())
 
 
+def chosen_arcs(cells, arcs):
+    """{cell: [arc]} of the chosen cells that have a chosen arc; a choice that leaves nothing to run is an error."""
+    found = {cell: [arc.name for arc in liberty.cell_of(cell).arcs if not arcs or arc.name in arcs] for cell in cells}
+    found = {cell: names for cell, names in found.items() if names}
+    if not found:
+        raise liberty.CharacterisationError(f"no cell chosen ({', '.join(cells)}) has the arc "
+                                            f"{' or '.join(arcs)}, so nothing would run")
+    return found
+
+
 def characterise(args):
+    chosen = chosen_arcs(args.cell or CELLS, args.arc)
     kit.write_netlist()
     for corner in _corners(args.corner):
-        for cell in args.cell or CELLS:
-            arcs = [arc.name for arc in liberty.cell_of(cell).arcs if not args.arc or arc.name in args.arc]
-            if not arcs:
-                continue
+        for cell, arcs in chosen.items():
             result = liberty.characterise(cell, corner, Path(args.out) / "runs", levels=args.levels,
                                           only=arcs if args.arc else None)
             for arc, table in result["arcs"].items():
@@ -90,21 +98,44 @@ def chords(curves, corner, models, cells):
 
 
 def drivers(args):
-    """Output characteristics, the driver fit and its playback at every midpoint, into models/."""
+    """Output characteristics, the driver fit and its playback at every midpoint, into models/. Every input is read
+    before anything is run or written, and the characteristics go to models/ only after the driver files."""
     command = "opxtalk " + " ".join(map(shlex.quote, sys.argv[1:]))
-    kit.write_netlist()
     cells = [cell for cell in args.cell or CELLS if cell in characteristic.CELLS]
     if not cells:
         raise driver.DriverError("no driver pad among the cells chosen")
-    for corner in _corners(args.corner):
-        curves, bridges = characteristic.characterise(corner, command, characteristic.path_of(corner.name, args.models),
-                                                      cells=cells)
+    corners = _corners(args.corner)
+    for corner in corners:
+        for cell in cells:
+            driver.read_crossings(Path(args.out) / "lib" / corner.name / f"{cell}.crossings.csv")
+        receiver.read(receiver.path_of(corner.name, args.models))
+        if set(cells) != set(characteristic.CELLS):
+            keep_others(corner, cells, args.models)
+
+    kit.write_netlist()
+    for corner in corners:
+        runs = Path(args.out) / "runs"
+        trial = runs / "drivers" / corner.name / characteristic.path_of(corner.name, ".").name
+        curves, bridges = characteristic.characterise(corner, command, trial, cells=cells)
         for one in bridges:
             print(f"{one.cell} held {one.state} at {corner.name}: bridge depth {one.predicted:.4g} V predicted, "
                   f"{one.simulated:.6g} V simulated, {100 * one.error:.3f}% off")
         lines, _ = driver.build(corner, cells, chords(curves, corner, args.models, cells), Path(args.out) / "lib",
-                                args.models, Path(args.out) / "runs", command)
+                                args.models, runs, command)
         print("\n".join(lines))
+        spice.write_whole(characteristic.path_of(corner.name, args.models), trial.read_text())
+
+
+def keep_others(corner, cells, models):
+    """A run narrowed to some driver pads must not replace model files that hold others."""
+    table, _ = driver.model_paths(corner, models)
+    curves = characteristic.path_of(corner.name, models)
+    held = {cell for cell, _ in driver.read(table)} if table.exists() else set()
+    held |= {cell for cell, _ in characteristic.read(curves)} if curves.exists() else set()
+    if others := sorted(held - set(cells)):
+        raise driver.DriverError(f"the model files of {corner.name} in {models} hold {', '.join(others)} besides "
+                                 "the cells chosen, so they are kept; fit every driver pad, or give --models "
+                                 "another folder")
 
 
 def receivers(args):
@@ -130,36 +161,45 @@ def passing(corner, cells, source):
     return kept
 
 
+def narrowed(args):
+    return bool(args.cell) and set(args.cell) != set(CELLS)
+
+
 def merge(args):
     command = "opxtalk " + " ".join(map(shlex.quote, sys.argv[1:]))
     for corner in _corners(args.corner):
         cells = args.cell or CELLS
         if args.leave_out:
             cells = passing(corner, cells, args.source)
-        print(liberty.merge(corner, cells, Path(args.source), Path(args.to), command))
+        print(liberty.merge(corner, cells, Path(args.source), Path(args.to), command, narrowed(args)))
 
 
 def everything(args):
     args.levels, args.arc = liberty.LEVELS, None
     characterise(args)
+    if narrowed(args):
+        # a run of some cells writes their own files only; lib/ and models/ hold every cell
+        print(f"cells chosen, so the merged libraries in {args.lib} and the models in {args.models} are kept; "
+              "`opxtalk merge` and `opxtalk drivers` take the per-cell files in their turn")
+        return
     args.source, args.to, args.leave_out = str(Path(args.out) / "lib"), args.lib, True
     merge(args)
 
     # per-cell files of the CI sample, for signoff's rebuilt check
-    folder = Path(args.lib) / "sample"
-    folder.mkdir(parents=True, exist_ok=True)
-    for cell in SAMPLE_CELLS:
-        text = (Path(args.out) / "lib" / SAMPLE_CORNER / f"{cell}.lib").read_text()
-        (folder / f"{cell}.lib").write_text(text)
-        print(folder / f"{cell}.lib")
+    if SAMPLE_CORNER in [corner.name for corner in _corners(args.corner)]:
+        folder = Path(args.lib) / "sample"
+        for cell in SAMPLE_CELLS:
+            source = Path(args.out) / "lib" / SAMPLE_CORNER / f"{cell}.lib"
+            try:
+                text = source.read_text(encoding="utf-8")
+            except (OSError, UnicodeDecodeError) as error:
+                raise liberty.CharacterisationError(f"cannot read {source}: {kit.unreadable(error)}") from error
+            print(spice.write_whole(folder / f"{cell}.lib", text))
 
     # the receiver model first, because R_sw of the driver model is the chord to the receivers' V_IL
-    chosen = args.cell or CELLS
-    if any(cell in receiver.RECEIVERS for cell in chosen):
-        receivers(args)
-    args.cell = [cell for cell in chosen if cell in characteristic.CELLS]
-    if args.cell:
-        drivers(args)
+    receivers(args)
+    args.cell = list(characteristic.CELLS)
+    drivers(args)
 
 
 def solved(args):
@@ -200,6 +240,16 @@ def play(args):
         print(text)
 
 
+def levels(text):
+    try:
+        value = int(text)
+    except ValueError:
+        value = -1
+    if value < 0:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a count of interval splits, 0 or more")
+    return value
+
+
 def point_arguments(command):
     command.add_argument("--corner", default=SAMPLE_CORNER, choices=list(kit.IOVDD),
                          help=f"a corner of the specification (default: {SAMPLE_CORNER})")
@@ -217,15 +267,18 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="opxtalk", description="Crosstalk sign-off of the sg13g2_io pads.")
     commands = parser.add_subparsers(dest="command", required=True)
 
+    corners = list(kit.IOVDD)
+
     def with_selection(command):
         command.add_argument("--cell", action="append", choices=CELLS, help="a cell (default: every cell)")
-        command.add_argument("--corner", action="append", help="a corner of the specification (default: every corner)")
+        command.add_argument("--corner", action="append", choices=corners,
+                             help=f"a corner of the specification, one of {', '.join(corners)} (default: every corner)")
         return command
 
     commands.add_parser("netlist", help="write the characterisation netlist").set_defaults(run=netlist)
     one = with_selection(commands.add_parser("characterise", help="characterise cells into OUT/lib/CORNER/CELL.*"))
     one.add_argument("--out", default="build", help="the build folder (default: build)")
-    one.add_argument("--levels", type=int, default=liberty.LEVELS, help="interval splits at most (default: 2)")
+    one.add_argument("--levels", type=levels, default=liberty.LEVELS, help="interval splits at most (default: 2)")
     one.add_argument("--arc", action="append", choices=ARCS,
                      help="run only this arc of each cell that has it; writes no Liberty (default: every arc)")
     one.set_defaults(run=characterise)
@@ -239,7 +292,8 @@ def main(argv=None):
     one.add_argument("--models", default="models", help="where the model files go (default: models)")
     one.set_defaults(run=drivers)
     one = commands.add_parser("receivers", help="measure the receiver model of the receiving pads into models/")
-    one.add_argument("--corner", action="append", help="a corner of the specification (default: every corner)")
+    one.add_argument("--corner", action="append", choices=corners,
+                     help=f"a corner of the specification, one of {', '.join(corners)} (default: every corner)")
     one.add_argument("--models", default="models", help="where receivers_CORNER.csv goes (default: models)")
     one.set_defaults(run=receivers)
     one = commands.add_parser("sample", help=f"characterise the CI sample, {', '.join(SAMPLE_CELLS)} at {SAMPLE_CORNER}")
@@ -265,7 +319,12 @@ def main(argv=None):
 
     args = parser.parse_args(argv)
     try:
-        args.run(args)
+        with spice.interruptible():
+            args.run(args)
+    except spice.Interrupted as stop:
+        print(f"opxtalk: {stop}; the points that finished are kept in their run folders for the next start",
+              file=sys.stderr)
+        return 128 + stop.number
     except (kit.KitError, liberty.CharacterisationError, spice.RunError, driver.DriverError,
             characteristic.CharacteristicError, receiver.ReceiverError, SolverError, playback.PlaybackError,
             xtalk.XtalkError) as error:

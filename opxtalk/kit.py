@@ -24,15 +24,44 @@ ANTENNA_MODELS = ("darea", "dperim", "dcorner", "dparea", "dpperim", "dpcorner")
 ANTENNAS = ("dantenna", "dpantenna")
 SUFFIX = "_tt0"
 
+MODELS = "libs.tech/ngspice/models"
+MODEL_LIBRARIES = ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib", "cornerDIO.lib",
+                   "diodes.lib")
+
+# The parts of the kit that we read or that our decks name, as (path under PDK_ROOT/PDK, is a folder). The OSDI
+# libraries are left to the run, because the .spiceinit names them and ngspice refuses a run without them.
+KIT_PARTS = (("libs.tech/ngspice/.spiceinit", False), (MODELS, True),
+             *((f"{MODELS}/{name}", False) for name in MODEL_LIBRARIES),
+             ("libs.ref/sg13g2_io/spice/sg13g2_io.spi", False))
+
 
 class KitError(RuntimeError):
     pass
 
 
+def unreadable(error):
+    """Why a text file could not be read, for a message that names the file: the OSError's own words, or the
+    first byte that is not UTF-8 with its offset and line."""
+    if isinstance(error, UnicodeDecodeError):
+        line = error.object[:error.start].count(b"\n") + 1
+        return f"byte 0x{error.object[error.start]:02x} at offset {error.start} (line {line}) is not UTF-8"
+    return str(error)
+
+
+def _missing(root, name, folder):
+    kind = "folder" if folder else "file"
+    return KitError(f"no {kind} {name} under PDK_ROOT={root}, which must hold the whole {PDK} kit")
+
+
 def pdk_root():
+    """PDK_ROOT, once it is known to hold every part of the kit that we read or that our decks name."""
     root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     if not (root / PDK).is_dir():
-        raise KitError(f"{PDK} is not under PDK_ROOT={root}")
+        raise _missing(root, PDK, True)
+    for part, folder in KIT_PARTS:
+        path = root / PDK / part
+        if not (path.is_dir() if folder else path.is_file()):
+            raise _missing(root, f"{PDK}/{part}", folder)
     return root
 
 
@@ -41,7 +70,7 @@ def kit_path(*parts):
 
 
 def models_folder():
-    return kit_path("libs.tech", "ngspice", "models")
+    return kit_path(MODELS)
 
 
 def kit_netlist():
@@ -49,7 +78,17 @@ def kit_netlist():
 
 
 def kit_liberty(corner):
-    return kit_path("libs.ref", "sg13g2_io", "lib", f"sg13g2_io_{corner}.lib")
+    root, part = pdk_root(), f"libs.ref/sg13g2_io/lib/sg13g2_io_{corner}.lib"
+    if not (root / PDK / part).is_file():
+        raise _missing(root, f"{PDK}/{part}", False)
+    return root / PDK / part
+
+
+def _text(path, what):
+    try:
+        return Path(path).read_text(encoding="utf-8")
+    except (OSError, UnicodeDecodeError) as error:
+        raise KitError(f"cannot read {what} {path}: {unreadable(error)}") from error
 
 
 @dataclass(frozen=True)
@@ -77,11 +116,7 @@ class Corner:
 
 def pending_row(key, path=PENDING):
     """The reason of the row of signoff/pending under key, or None where no row has that key."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise KitError(f"cannot read the pending list {path}: {error}") from error
-    for line in lines:
+    for line in _text(path, "the pending list").splitlines():
         words = line.split(None, 1)
         if words and not line.lstrip().startswith("#") and words[0] == key:
             return words[1].strip() if len(words) > 1 else ""
@@ -90,9 +125,10 @@ def pending_row(key, path=PENDING):
 
 def corners(path=LIMITS):
     """The corners of the locked specification, in its order."""
+    text = _text(path, "the corner table")
     try:
-        table = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
+        table = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
         raise KitError(f"cannot read the corner table {path}: {error}") from error
     if table.get("kit") != PDK:
         raise KitError(f"{path} names kit {table.get('kit')!r}; opxtalk characterises {PDK}")
@@ -122,7 +158,7 @@ def corner(name, path=LIMITS):
 
 def _antenna_copies():
     """The kit's two antenna subcircuits and their six diode models, renamed and with tt = 0."""
-    text = (models_folder() / "diodes.lib").read_text()
+    text = _text(models_folder() / "diodes.lib", "the kit's diode models")
     lines = []
     for model in ANTENNA_MODELS:
         card = re.search(rf"(?im)^\.model\s+{model}\s+D\s*\(.*?\)\s*$", text)
@@ -189,20 +225,31 @@ def repair(text):
 def write_netlist(path=NETLIST):
     """Writes the characterisation netlist and returns its path."""
     source = kit_netlist()
-    text, changed = repair(source.read_text())
+    shipped = _text(source, "the kit's sg13g2_io netlist")
+    try:
+        text, changed = repair(shipped)
+    except KitError as error:
+        raise KitError(f"{source}: {error}") from error
     if not changed:
         raise KitError(f"{source}: nothing to repair; is this the kit's sg13g2_io netlist?")
     head = [f"* written by opxtalk.kit.write_netlist from {source}",
             f"* {len(changed)} lines repaired: antenna diodes with tt = 0 (suffix {SUFFIX}), rppd bodies on iovss", ""]
     text = "\n".join(head) + text.rstrip("\n") + "\n\n* antenna diodes with tt = 0\n" + "\n".join(_antenna_copies()) + "\n"
     path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
 
     # Runs of another process may be reading the netlist, so an unchanged file is left alone and a changed one is
     # replaced in one step rather than truncated and written.
-    if path.is_file() and path.read_text() == text:
-        return path
+    try:
+        if path.read_text(encoding="utf-8") == text:
+            return path
+    except (OSError, UnicodeDecodeError):
+        pass
     spare = path.with_name(f".{path.name}.{os.getpid()}")
-    spare.write_text(text)
-    os.replace(spare, path)
+    try:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        spare.write_text(text, encoding="utf-8")
+        os.replace(spare, path)
+    except OSError as error:
+        spare.unlink(missing_ok=True)
+        raise KitError(f"cannot write the characterisation netlist {path}: {error}") from error
     return path

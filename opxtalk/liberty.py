@@ -6,7 +6,11 @@ misses the arc bound at the middle of a table interval, that interval is split, 
 """
 
 import csv
+import hashlib
+import io
 import json
+import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -259,22 +263,51 @@ def point_deck(cell, arc, corner, slew_ns, load_pf, header=None, step=TIME_STEP)
 
 
 def measure_point(job, header=None, step=TIME_STEP):
-    """One grid point: {figure: value} in seconds, farads and joules."""
+    """One grid point: {figure: value} in seconds, farads and joules, reused from the folder's results.json
+    where that holds the hash of the same decks."""
     cell, arc, corner, slew_ns, load_pf, folder = job
     decks = point_deck(cell, arc, corner, slew_ns, load_pf, header, step)
     folder = Path(folder)
-    saved = folder / "results.json"
     text = "".join(deck for _, deck, _, _, _ in decks)
-    if saved.exists() and (folder / "decks.sp").exists() and (folder / "decks.sp").read_text() == text:
-        return json.loads(saved.read_text())
+    digest = hashlib.sha256(text.encode()).hexdigest()
+    if (saved := stored_point(folder)) is not None and saved[0] == digest:
+        return saved[1]
     figures = {}
     for run, deck, names, tstop, events in decks:
         where = folder / run if run else folder
         values = spice.run(where, deck, names, tstop)
         figures |= figures_of(arc, corner, load_pf, values, events, where)
-    (folder / "decks.sp").write_text(text)
-    saved.write_text(json.dumps(figures, indent=1, sort_keys=True))
+    spice.write_together({folder / "decks.sp": text, folder / RESULTS: json.dumps(
+        {"decks": digest, "figures": figures}, indent=1, sort_keys=True, allow_nan=False)})
     return figures
+
+
+RESULTS = "results.json"
+
+
+def stored_point(folder):
+    """(hash of the decks, {figure: value}) of a point's results.json, None where there is none, or RunError
+    naming the folder where it can't be read."""
+    path = Path(folder) / RESULTS
+    if not path.exists():
+        return None
+    try:
+        record = json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise spice.RunError(f"{folder}: {RESULTS} cannot be read ({error}); remove it to run the point again") \
+            from error
+    figures = record.get("figures") if isinstance(record, dict) else None
+    digest = record.get("decks") if isinstance(record, dict) else None
+    if not isinstance(digest, str) or not isinstance(figures, dict) or not figures:
+        raise spice.RunError(f"{folder}: {RESULTS} holds no figures under the hash of their decks; remove it to run "
+                             "the point again")
+    if bad := sorted(name for name, value in figures.items() if not finite(value)):
+        raise spice.RunError(f"{folder}: {RESULTS} gives {bad[0]} as {figures[bad[0]]!r}, not a number")
+    return digest, figures
+
+
+def finite(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
 
 def figures_of(arc, corner, load_pf, values, events, folder):
@@ -344,14 +377,19 @@ def leakage(cell, corner, root):
         deck = spice.render("leakage.sp", title=f"leakage of {cell.name}, {label}, {corner.name}",
                             header=spice.header(corner), vdd=f"{corner.vdd:g}", iovdd=f"{corner.iovdd:g}",
                             sources="\n".join(sources), ports=cell.ports, cell=cell.name, prints="\n".join(prints))
-        folder = "leakage_" + "_".join(f"{pin}{level}" for pin, level in state)
         names = ["p_vdd", "p_iovdd"] + [f"p_{pin}" for pin, _ in state]
-        values = spice.run(Path(root) / folder, deck, names)
+        values = spice.run(leakage_folder(root, corner, cell.name, state), deck, names)
         watts = {"vdd": values["p_vdd"], "iovdd": values["p_iovdd"]}
         for pin, _ in state:
             watts[PIN_SUPPLY[pin]] += values[f"p_{pin}"]
         found.append((state, watts))
     return found
+
+
+def leakage_folder(root, corner, cell_name, state):
+    """The run folder of one leakage state, kept apart by corner and cell."""
+    name = "_".join(f"{pin}{level}" for pin, level in state)
+    return Path(root or spice.RUNS) / corner.name / cell_name / "leakage" / name
 
 
 def when_of(state):
@@ -467,19 +505,21 @@ def characterise(name, corner, root=None, levels=LEVELS, only=None):
     return {"arcs": tables, "leakage": None if only else leakage(cell, corner, root)}
 
 
-def write_crossings(name, corner, result, path):
+def crossings_text(name, corner, result):
     """The pad's 10, 50 and 90% crossings at every grid point of the c2p to pad arc, for the driver fit."""
     table = result["arcs"]["c2p_pad"]
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w", newline="") as handle:
-        out = csv.writer(handle)
-        out.writerow(["cell", "corner", "edge", "input_slew_ns", "load_pf", "t10_ns", "t50_ns", "t90_ns"])
-        for (slew, load), figures in sorted(table["grid"].items()):
-            for edge in EDGES:
-                out.writerow([name, corner.name, edge, f"{slew:g}", f"{load:g}",
-                              *(f"{figures[f'cross{share}_{edge}'] * 1e9:.6f}" for share in (10, 50, 90))])
-    return path
+    handle = io.StringIO()
+    out = csv.writer(handle)
+    out.writerow(["cell", "corner", "edge", "input_slew_ns", "load_pf", "t10_ns", "t50_ns", "t90_ns"])
+    for (slew, load), figures in sorted(table["grid"].items()):
+        for edge in EDGES:
+            out.writerow([name, corner.name, edge, f"{slew:g}", f"{load:g}",
+                          *(f"{figures[f'cross{share}_{edge}'] * 1e9:.6f}" for share in (10, 50, 90))])
+    return handle.getvalue()
+
+
+def write_crossings(name, corner, result, path):
+    return spice.write_whole(path, crossings_text(name, corner, result))
 
 
 # Liberty text
@@ -687,24 +727,28 @@ def library_text(corner, cells, command):
 # Results on disk
 
 def save(name, corner, result, root):
-    """build/lib/CORNER/CELL.json, .lib and, for a driver, .crossings.csv of one characterised cell."""
+    """build/lib/CORNER/CELL.json, .lib and, for a driver, .crossings.csv of one characterised cell, replaced
+    together."""
     folder = Path(root) / corner.name
-    folder.mkdir(parents=True, exist_ok=True)
     arcs = {arc: {"slews": table["slews"], "loads": table["loads"],
                   "grid": [[s, l, figures] for (s, l), figures in sorted(table["grid"].items())],
                   "checked": [[s, l, entry] for (s, l), entry in sorted(table["checked"].items())]}
             for arc, table in result["arcs"].items()}
     stored = {"cell": name, "corner": corner.name, "arcs": arcs,
               "leakage": [[[list(pair) for pair in state], watts] for state, watts in result["leakage"]]}
-    (folder / f"{name}.json").write_text(json.dumps(stored, indent=1, sort_keys=True))
-    (folder / f"{name}.lib").write_text(library_text(corner, {name: result}, "opxtalk characterise"))
+    try:
+        texts = {folder / f"{name}.json": json.dumps(stored, indent=1, sort_keys=True, allow_nan=False)}
+    except ValueError as error:
+        raise CharacterisationError(f"{name} at {corner.name}: a figure is not a number ({error})") from error
+    texts[folder / f"{name}.lib"] = library_text(corner, {name: result}, "opxtalk characterise")
     if "c2p_pad" in result["arcs"]:
-        write_crossings(name, corner, result, folder / f"{name}.crossings.csv")
+        texts[folder / f"{name}.crossings.csv"] = crossings_text(name, corner, result)
+    spice.write_together(texts)
     return folder / f"{name}.json"
 
 
-def load(path):
-    """(cell, result) saved by save()."""
+def load(path, corner=None):
+    """(cell, result) saved by save(); corner, a name, where given must be the one the result was run at."""
     path = Path(path)
     try:
         stored = json.loads(path.read_text())
@@ -721,6 +765,8 @@ def load(path):
                 "checked": {(float(s), float(l)): entry for s, l, entry in table["checked"]}}
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise CharacterisationError(f"cannot read the characterisation result {path}: {error}") from error
+    if corner is not None and stored.get("corner") != corner:
+        raise CharacterisationError(f"{path}: the result was run at {stored.get('corner')}, not at {corner}")
     if extra := sorted(set(stored["arcs"]) - {arc.name for arc in cell.arcs}):
         raise CharacterisationError(f"{path}: {cell.name} has no arc {extra[0]}")
     if [state for state, _ in result["leakage"]] != list(cell.states):
@@ -730,14 +776,51 @@ def load(path):
         if missing:
             raise CharacterisationError(f"{path}: {arc_name} has no run at slew {missing[0][0]:g} ns, "
                                         f"load {missing[0][1]:g} pF")
+    if bad := not_numbers(result):
+        raise CharacterisationError(f"{path}: {bad[0]} is {bad[1]!r}, not a number")
     return cell.name, result
 
 
-def merge(corner, cells, source, target, command):
-    """lib/opxtalk_CORNER.lib from the saved results of the given cells."""
+def not_numbers(result):
+    """(where, value) of the first figure of a result that is not a finite number, or ()."""
+    for arc_name, table in result["arcs"].items():
+        for (slew, load_pf), figures in sorted(table["grid"].items()):
+            for name, value in sorted(figures.items()):
+                if not finite(value):
+                    return f"{arc_name} {name} at slew {slew:g} ns, load {load_pf:g} pF", value
+        for (slew, load_pf), entry in sorted(table["checked"].items()):
+            for name, value in sorted(entry["figures"].items()):
+                if not finite(value):
+                    return f"{arc_name} {name} at the centre {slew:g} ns, {load_pf:g} pF", value
+    for state, watts in result["leakage"]:
+        for supply, value in sorted(watts.items()):
+            if not finite(value):
+                return f"the {supply} leakage of {when_of(state)}", value
+    return ()
+
+
+LIBRARY_CELL = re.compile(r"^  cell \((\S+)\) \{$", re.M)
+
+
+def merged_cells(path):
+    """The cells of a merged library that opxtalk wrote, or none where there is no file."""
+    path = Path(path)
+    try:
+        return LIBRARY_CELL.findall(path.read_text()) if path.exists() else []
+    except (OSError, UnicodeDecodeError) as error:
+        raise CharacterisationError(f"cannot read the merged library {path}: {error}") from error
+
+
+def merge(corner, cells, source, target, command, narrowed=False):
+    """lib/opxtalk_CORNER.lib from the saved results of the given cells. A narrowed merge, of cells that the user
+    chose, never replaces a library that holds other cells."""
+    path = Path(target) / f"opxtalk_{corner.name}.lib"
+    if narrowed and (others := [name for name in merged_cells(path) if name not in cells]):
+        raise CharacterisationError(f"{path} holds {', '.join(others)} besides the cells chosen, so it is kept; "
+                                    "merge every cell, or give --to another folder")
     results = {}
     for name in cells:
-        found, result = load(Path(source) / corner.name / f"{name}.json")
+        found, result = load(Path(source) / corner.name / f"{name}.json", corner.name)
         if found != name:
             raise CharacterisationError(f"{source}/{corner.name}/{name}.json holds {found}")
         for arc_name, table in result["arcs"].items():
@@ -747,7 +830,7 @@ def merge(corner, cells, source, target, command):
                                             f"bound for {', '.join(figures)} at slew {slew:g} ns, load {load_pf:g} pF; "
                                             "leave the cell out of the library and list it in signoff/pending")
         results[name] = result
-    path = Path(target) / f"opxtalk_{corner.name}.lib"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(library_text(corner, results, command))
+    if not results:
+        raise CharacterisationError(f"no cell to merge into {path}")
+    spice.write_whole(path, library_text(corner, results, command))
     return path

@@ -8,6 +8,8 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import kit
+
 TOKEN = re.compile(r'"(?:[^"\\]|\\.)*"|[(){}:;,]|[^\s(){}:;,"]+')
 
 
@@ -150,9 +152,9 @@ def parse(text):
 def read(path):
     path = Path(path)
     try:
-        text = path.read_text()
-    except OSError as error:
-        raise LibertyError(f"cannot read {path}: {error}") from error
+        text = path.read_text(encoding="utf-8")
+    except (OSError, UnicodeDecodeError) as error:
+        raise LibertyError(f"cannot read {path}: {kit.unreadable(error)}") from error
     try:
         return parse(text)
     except LibertyError as error:

@@ -6,17 +6,21 @@ nothing is ever replaced by a default. A result cache answers a deck that has ru
 file that ngspice reads for it and the ngspice version.
 """
 
+import contextlib
 import functools
 import hashlib
 import json
 import math
+import multiprocessing
 import os
 import re
 import shutil
+import signal
 import subprocess
 import sys
+import threading
 import time
-from concurrent.futures import ProcessPoolExecutor, as_completed
+from concurrent.futures import FIRST_COMPLETED, BrokenExecutor, ProcessPoolExecutor, wait
 from pathlib import Path
 from string import Template
 
@@ -36,6 +40,9 @@ OSDI_FAILURE = re.compile(r"(?i)error opening osdi lib|library .*osdi.* couldn't
 FAILURES = re.compile(r"(?i)timestep too small|simulation\(s\) aborted|singular matrix|no such file|"
                       r"could not find|unknown subckt|error on line|gmin stepping failed|source stepping failed|"
                       r"^\s*error\b|fatal")
+# ngspice only warns of a deck line that it cannot read, and runs the deck without it
+IGNORED = re.compile(r"(?i)\bignor(?:ed|ing)\b")
+CIRCUIT = re.compile(r"^Circuit: (.*)$", re.M)
 
 # ngspice takes any keyword that begins with .inc as an include; a .lib line includes only with a section name
 PATH_WORD = r"""("[^"]*"|'[^']*'|[^\s"']+)"""
@@ -55,6 +62,14 @@ _FILES = {}
 
 class RunError(RuntimeError):
     """A failed ngspice run; the message names its folder."""
+
+
+class Interrupted(BaseException):
+    """SIGINT or SIGTERM reached the command; finished points are kept."""
+
+    def __init__(self, number):
+        super().__init__(f"stopped by {signal.Signals(number).name}")
+        self.number = number
 
 
 def template(name):
@@ -112,6 +127,7 @@ def parse(text):
 
 def run(folder, deck, expect=(), tstop=None):
     """Runs one deck in its own folder and returns {name: value} of the expected results."""
+    global _child
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
@@ -120,20 +136,41 @@ def run(folder, deck, expect=(), tstop=None):
     shutil.copy(kit.kit_path("libs.tech", "ngspice", ".spiceinit"), folder / ".spiceinit")
     if not shutil.which("ngspice"):
         raise RunError(f"{folder}: ngspice is not on PATH")
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment(), stdin=subprocess.DEVNULL,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
-    (folder / "ngspice.log").write_text(done.stdout)
-    return check(folder, done.stdout, done.returncode, expect, tstop)
+    with subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment(), stdin=subprocess.DEVNULL,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace") as child:
+        _child = child
+        try:
+            text, _ = child.communicate()
+        except BaseException:
+            child.kill()
+            raise
+        finally:
+            _child = None
+    (folder / "ngspice.log").write_text(text)
+    return check(folder, text, child.returncode, expect, tstop, title(deck))
 
 
-def check(folder, text, code, expect=(), tstop=None):
-    """The expected results of a finished run, or RunError."""
+def title(deck):
+    """The deck's title line, which ngspice prints in lower case after 'Circuit:'."""
+    return deck.split("\n", 1)[0].strip()
+
+
+def check(folder, text, code, expect=(), tstop=None, heading=None):
+    """The expected results of a finished run, or RunError. heading, where given, is the deck's title line, which
+    the log must carry."""
     if OSDI_FAILURE.search(text):
         raise RunError(f"{folder}: ngspice could not load the kit's OSDI device libraries")
     if code != 0:
         raise RunError(f"{folder}: ngspice exited with {code}")
     if found := [line.strip() for line in text.splitlines() if FAILURES.search(line)]:
         raise RunError(f"{folder}: {found[0][:200]}")
+    if found := [line.strip() for line in text.splitlines() if IGNORED.search(line)]:
+        raise RunError(f"{folder}: ngspice ignored a line of the deck: {found[0][:200]}")
+    if heading is not None:
+        circuits = [name.strip() for name in CIRCUIT.findall(text)]
+        if not circuits or any(name.lower() != heading.lower() for name in circuits):
+            seen = circuits[0] if circuits else "no circuit"
+            raise RunError(f"{folder}: the log names {seen[:120]!r}, not the deck's title {heading[:120]!r}")
     values, failed = parse(text)
     if tstop is not None:
         if "tend" not in values:
@@ -160,9 +197,9 @@ def spiceinit():
 
 def _init_lines():
     try:
-        return spiceinit().read_text().splitlines()
-    except OSError as error:
-        raise RunError(f"cannot read the kit's .spiceinit: {error}") from error
+        return spiceinit().read_text(encoding="utf-8").splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise RunError(f"cannot read the kit's .spiceinit {spiceinit()}: {kit.unreadable(error)}") from error
 
 
 def _expand(text):
@@ -315,19 +352,51 @@ def _load(path, name, expect):
     return {found: float(value) for found, value in values.items()}
 
 
-def _store(path, record):
-    """Writes one cache entry under a temporary name and renames it, so that no reader meets half a file."""
+def write_whole(path, text):
+    """Writes text under a temporary name beside path and renames it, so that no reader meets half a file."""
+    path = Path(path)
     spare = path.with_name(f".{path.name}.{os.getpid()}")
     try:
         path.parent.mkdir(parents=True, exist_ok=True)
-        with open(spare, "w") as handle:
-            json.dump(record, handle, indent=1, allow_nan=False)
+        with open(spare, "w", newline="", encoding="utf-8") as handle:
+            handle.write(text)
             handle.flush()
             os.fsync(handle.fileno())
         os.replace(spare, path)
     except OSError as error:
-        spare.unlink(missing_ok=True)
-        raise RunError(f"cannot write cache entry {path}: {error}") from error
+        with contextlib.suppress(OSError):
+            spare.unlink(missing_ok=True)
+        raise RunError(f"cannot write {path}: {error}") from error
+    return path
+
+
+def write_together(texts):
+    """Writes {path: text} under temporary names and renames them with SIGINT and SIGTERM held, so that a stop
+    leaves either all the new files or all the old ones."""
+    spares = {}
+    try:
+        for path, text in texts.items():
+            path = Path(path)
+            spare = path.with_name(f".{path.name}.new")
+            spares[spare] = path
+            write_whole(spare, text)
+        held = signal.pthread_sigmask(signal.SIG_BLOCK, {signal.SIGINT, signal.SIGTERM})
+        try:
+            for spare, path in spares.items():
+                os.replace(spare, path)
+        except OSError as error:
+            raise RunError(f"cannot write {path}: {error}") from error
+        finally:
+            signal.pthread_sigmask(signal.SIG_SETMASK, held)
+    finally:
+        for spare in spares:
+            with contextlib.suppress(OSError):
+                spare.unlink(missing_ok=True)
+    return list(spares.values())
+
+
+def _store(path, record):
+    write_whole(path, json.dumps(record, indent=1, allow_nan=False))
 
 
 def cached_run(folder, deck, expect=(), tstop=None, cache=CACHE, measure=None, reader=""):
@@ -355,22 +424,127 @@ def cached_run(folder, deck, expect=(), tstop=None, cache=CACHE, measure=None, r
 def workers():
     """One worker a core that this process may run on, so that taskset limits the pool too."""
     count = os.environ.get("OPXTALK_WORKERS")
-    return max(1, int(count)) if count else max(1, len(os.sched_getaffinity(0)))
+    if count is None:
+        return max(1, len(os.sched_getaffinity(0)))
+    if not count.strip().isdigit() or int(count) < 1:
+        raise RunError(f"OPXTALK_WORKERS must be a whole number of workers, at least 1, not {count!r}")
+    return int(count)
+
+
+# Interrupts
+
+_child = None
+
+
+def _stop(number, frame):
+    raise Interrupted(number)
+
+
+@contextlib.contextmanager
+def interruptible():
+    """SIGINT and SIGTERM raise Interrupted in the main thread while the block runs, even where the shell started
+    the process with SIGINT ignored, as it does for a background job."""
+    if threading.current_thread() is not threading.main_thread():
+        yield
+        return
+    before = {number: signal.signal(number, _stop) for number in (signal.SIGINT, signal.SIGTERM)}
+    try:
+        yield
+    finally:
+        for number, handler in before.items():
+            signal.signal(number, handler)
+
+
+def _end_child(number, frame):
+    """A pool worker's SIGTERM: its ngspice is killed by its process id before the worker exits."""
+    if _child is not None and _child.poll() is None:
+        _child.kill()
+        _child.wait()
+    os._exit(128 + number)
+
+
+def _worker():
+    # A terminal's Ctrl-C reaches the whole process group; the main process alone decides what stops.
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+    signal.signal(signal.SIGTERM, _end_child)
+
+
+def _abandon(pool):
+    """Cancels the queued jobs and ends every worker of the pool with its ngspice."""
+    before = {number: signal.signal(number, signal.SIG_IGN) for number in (signal.SIGINT, signal.SIGTERM)}
+    try:
+        pool.shutdown(wait=False, cancel_futures=True)
+        children = multiprocessing.active_children()
+        for child in children:
+            child.terminate()
+        for child in children:
+            child.join(5)
+            if child.is_alive():
+                child.kill()
+                child.join()
+    finally:
+        for number, handler in before.items():
+            signal.signal(number, handler)
+
+
+class Progress:
+    """One line a phase on stderr with the count, the rate and the time left, rewritten in place on a terminal and
+    printed once at the phase's end elsewhere."""
+
+    finished = 0
+
+    def __init__(self, what, count, stream=None):
+        self.what, self.count, self.done = what, count, 0
+        self.stream = stream or sys.stderr
+        self.start = time.monotonic()
+        self.live = self.stream.isatty()
+
+    def line(self):
+        seconds = time.monotonic() - self.start
+        rate = self.done / seconds if seconds > 0 else 0.0
+        left = (self.count - self.done) / rate if rate > 0 else float("nan")
+        ahead = f"{left:.0f} s left" if math.isfinite(left) else "time left not known yet"
+        return (f"{self.what}: {self.done}/{self.count} runs, {rate:.2f} runs/s, {seconds:.0f} s, {ahead}; "
+                f"{Progress.finished} runs in all")
+
+    def step(self):
+        self.done += 1
+        Progress.finished += 1
+        if self.live:
+            print("\r" + self.line(), end="\n" if self.done == self.count else "", file=self.stream, flush=True)
+        elif self.done == self.count:
+            print(self.line(), file=self.stream, flush=True)
 
 
 def each(function, jobs, what="runs"):
-    """function(job) for every job on a process pool, in order, with a progress line on stderr."""
+    """function(job) for every job on a process pool, in order. A failed job lets the others finish and then
+    raises the error of the first one in order. An interrupt cancels the queued jobs, ends the running ones with
+    their ngspice and raises Interrupted."""
     jobs = list(jobs)
     if not jobs:
         return []
-    count, start, results = len(jobs), time.monotonic(), [None] * len(jobs)
-    with ProcessPoolExecutor(max_workers=min(workers(), count)) as pool:
-        futures = {pool.submit(function, job): at for at, job in enumerate(jobs)}
-        done = 0
-        for future in as_completed(futures):
-            results[futures[future]] = future.result()
-            done += 1
-            if done == count or done % max(1, count // 20) == 0:
-                print(f"{what}: {done}/{count} done, {time.monotonic() - start:.0f} s", file=sys.stderr, flush=True)
+    results, failed, progress = [None] * len(jobs), {}, Progress(what, len(jobs))
+    count = min(workers(), len(jobs))
+    with interruptible():
+        pool = ProcessPoolExecutor(max_workers=count, initializer=_worker)
+        try:
+            futures = {pool.submit(function, job): at for at, job in enumerate(jobs)}
+            waiting = set(futures)
+            while waiting:
+                done, waiting = wait(waiting, return_when=FIRST_COMPLETED)
+                for future in done:
+                    at = futures[future]
+                    try:
+                        results[at] = future.result()
+                    except BrokenExecutor as error:
+                        failed[at] = RunError(f"{what}: a pool worker ended without a result: {error}")
+                    except Exception as error:
+                        failed[at] = error
+                    progress.step()
+        except BaseException:
+            _abandon(pool)
+            raise
+        pool.shutdown()
+    if failed:
+        raise failed[min(failed)]
     return results
-

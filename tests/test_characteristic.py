@@ -1,6 +1,7 @@
 """The pads' DC output characteristic, its chords and committed file, and the bridge check against ngspice."""
 
 import math
+import re
 
 import pytest
 
@@ -277,6 +278,46 @@ def test_header_naming_a_corner_the_kit_lacks_is_refused(tmp_path):
     other.write_text(lines[0].replace(TYP, "nokit") + "\n" + "\n".join(lines[1:]) + "\n")
     with pytest.raises(ch.CharacteristicError, match="nokit"):
         ch.read(other)
+
+
+def spoiled(path, old):
+    """Rewrites path with the first byte of old as 0xe9, a Latin-1 e acute, and gives the error's words for it."""
+    data = path.read_bytes()
+    at = data.index(old.encode())
+    path.write_bytes(data[:at] + b"\xe9" + data[at + 1:])
+    line = data[:at].count(b"\n") + 1
+    return f"{path}: byte 0xe9 at offset {at} (line {line}) is not UTF-8"
+
+
+@pytest.mark.parametrize("old", ["# written by", "drive_ma", "0.4000,"])
+def test_undecodable_file_is_refused(tmp_path, old):
+    path, lines = written(tmp_path)
+    words = spoiled(path, old)
+    with pytest.raises(ch.CharacteristicError, match=re.escape(f"cannot read the output characteristics {words}")):
+        ch.read(path)
+
+
+def test_undecodable_sweep_table_is_refused(tmp_path):
+    path = tmp_path / "sweep.txt"
+    path.write_text(" v-sweep v(pad) i(vpad)\n0 0 1e-9\n0.01 0.01 2e-9\n")
+    words = spoiled(path, "2e-9")
+    assert words.endswith("at offset 43 (line 3) is not UTF-8")
+    with pytest.raises(ch.CharacteristicError, match=re.escape(f"cannot read the sweep table {words}")):
+        ch.sweep_table(path, 2)
+
+
+def test_write_leaves_the_old_file_whole_when_it_cannot_write(tmp_path, monkeypatch):
+    path, lines = written(tmp_path)
+    before = path.read_bytes()
+
+    def refused(*args, **kwargs):
+        raise OSError(28, "No space left on device")
+
+    monkeypatch.setattr(ch.spice.os, "fsync", refused)
+    with pytest.raises(ch.spice.RunError, match=re.escape(f"cannot write {path}")):
+        ch.write(round_trip_curves()[:2], path, "opxtalk drivers")
+    assert path.read_bytes() == before
+    assert sorted(tmp_path.iterdir()) == [path]
 
 
 # bridge check

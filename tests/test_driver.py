@@ -723,3 +723,42 @@ def test_bench_reuses_the_characterisers_run_folders(monkeypatch, tmp_path):
         driver.compare({}, CORNER, [(CELL, 0.02, 0.1, driver.GRID)], tmp_path / "drivers.sp", tmp_path)
     grid, bench = seen
     assert bench[0] in grid
+
+
+
+# Files with bytes that are not UTF-8
+
+def spoiled(path, old):
+    """Rewrites path with the first byte of old as 0xe9, a Latin-1 e acute, and gives the error's words for it."""
+    data = path.read_bytes()
+    at = data.index(old.encode())
+    path.write_bytes(data[:at] + b"\xe9" + data[at + 1:])
+    line = data[:at].count(b"\n") + 1
+    return f"{path}: byte 0xe9 at offset {at} (line {line}) is not UTF-8"
+
+
+def test_undecodable_crossings_are_refused(tmp_path):
+    path = tmp_path / "c.csv"
+    path.write_text("cell,corner,edge,input_slew_ns,load_pf,t10_ns,t50_ns,t90_ns\n"
+                    f"{CELL},{CORNER.name},rise,0.1,0.5,1.0,1.2,1.5\n")
+    words = spoiled(path, "rise")
+    assert words.endswith("(line 2) is not UTF-8")
+    with pytest.raises(driver.DriverError, match=re.escape(f"cannot read the crossings {words}")):
+        driver.read_crossings(path)
+
+
+@pytest.mark.parametrize("old", ["# written by", ",chord,", "rsw_ohm"])
+def test_undecodable_model_file_is_refused(tmp_path, old):
+    path = driver.write([table_of(surface, "rise"), table_of(surface, "fall")], CORNER, tmp_path / "d.csv", "x")
+    words = spoiled(path, old)
+    with pytest.raises(driver.DriverError, match=re.escape(f"cannot read the driver model {words}")):
+        driver.read(path, CORNER.name)
+
+
+def test_undecodable_library_is_refused(tmp_path):
+    tables = [table_of(surface, "rise"), table_of(lambda s, l: surface(s, l) / 2, "fall")]
+    table_path, library_path = model_files(tmp_path, tables)
+    found = driver.read(table_path, CORNER.name)
+    words = spoiled(library_path, "rsw=")
+    with pytest.raises(driver.DriverError, match=re.escape(f"cannot read the driver library {words}")):
+        driver.check_library(found, CORNER, library_path)

@@ -5,8 +5,10 @@ import tomllib
 
 import pytest
 
-from opxtalk import kit, liberty, spice
+from opxtalk import cli, kit, liberty, reader, spice
+from opxtalk.benches import arguments
 from opxtalk.pads import capacitance, characteristic, receiver
+from opxtalk.xtalk import playback
 
 import listed
 
@@ -282,3 +284,187 @@ def test_netlist_is_left_alone_when_unchanged_and_replaced_whole_when_not(tmp_pa
     assert path.read_text().startswith("* written by opxtalk.kit.write_netlist")
     assert path.stat().st_ino != stale
     assert sorted(p.name for p in tmp_path.iterdir()) == ["sg13g2_io.spi"]
+
+
+# a kit that is not whole
+
+# every part of the kit that opxtalk reads or names in its decks, each an empty file or folder in the fake kits
+KIT_FILES = ("libs.tech/ngspice/.spiceinit", "libs.tech/ngspice/models/cornerMOSlv.lib",
+             "libs.tech/ngspice/models/cornerMOShv.lib", "libs.tech/ngspice/models/cornerRES.lib",
+             "libs.tech/ngspice/models/cornerCAP.lib", "libs.tech/ngspice/models/cornerDIO.lib",
+             "libs.tech/ngspice/models/diodes.lib", "libs.ref/sg13g2_io/spice/sg13g2_io.spi")
+WHOLE_KIT = "which must hold the whole ihp-sg13g2 kit"
+
+
+def fake_kit(tmp_path, monkeypatch, leave_out=None):
+    """A PDK_ROOT of empty files in the kit's layout, without leave_out and what lies under it; PDK_ROOT is set."""
+    root = tmp_path / "pdk"
+    root.mkdir()
+    for part in KIT_FILES:
+        if leave_out and (part == leave_out or part.startswith(leave_out + "/")):
+            continue
+        path = root / kit.PDK / part
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.touch()
+    monkeypatch.setenv("PDK_ROOT", str(root))
+    return root
+
+
+def test_fake_kit_with_every_part_is_taken(tmp_path, monkeypatch):
+    root = fake_kit(tmp_path, monkeypatch)
+    assert kit.pdk_root() == root
+    assert kit.models_folder() == root / kit.PDK / "libs.tech" / "ngspice" / "models"
+
+
+@pytest.mark.parametrize("leave_out, named, kind", [
+    ("libs.tech/ngspice/.spiceinit", "libs.tech/ngspice/.spiceinit", "file"),
+    ("libs.tech/ngspice/models", "libs.tech/ngspice/models", "folder"),
+    ("libs.tech/ngspice/models/cornerCAP.lib", "libs.tech/ngspice/models/cornerCAP.lib", "file"),
+    ("libs.tech/ngspice/models/diodes.lib", "libs.tech/ngspice/models/diodes.lib", "file"),
+    ("libs.ref/sg13g2_io/spice/sg13g2_io.spi", "libs.ref/sg13g2_io/spice/sg13g2_io.spi", "file"),
+    ("libs.ref", "libs.ref/sg13g2_io/spice/sg13g2_io.spi", "file"),
+    ("libs.tech", "libs.tech/ngspice/.spiceinit", "file"),
+])
+def test_kit_without_a_part_is_refused_naming_the_part(tmp_path, monkeypatch, leave_out, named, kind):
+    root = fake_kit(tmp_path, monkeypatch, leave_out)
+    for reach in (kit.pdk_root, kit.kit_netlist, kit.models_folder, lambda: kit.corner(TYP).model_lines()):
+        with pytest.raises(kit.KitError) as caught:
+            reach()
+        assert str(caught.value) == f"no {kind} ihp-sg13g2/{named} under PDK_ROOT={root}, {WHOLE_KIT}"
+
+
+def test_model_folder_that_is_a_file_is_refused(tmp_path, monkeypatch):
+    root = fake_kit(tmp_path, monkeypatch, "libs.tech/ngspice/models")
+    (root / kit.PDK / "libs.tech" / "ngspice" / "models").touch()
+    with pytest.raises(kit.KitError, match=f"no folder ihp-sg13g2/libs.tech/ngspice/models under PDK_ROOT={root},"):
+        kit.pdk_root()
+
+
+@pytest.mark.parametrize("holds", [["nokit"], [], None])
+def test_pdk_root_without_the_kit_folder_is_refused(tmp_path, monkeypatch, holds):
+    root = tmp_path / "pdk"
+    for name in holds or []:
+        (root / name / "libs.tech").mkdir(parents=True)
+    if holds is not None:
+        root.mkdir(exist_ok=True)
+    monkeypatch.setenv("PDK_ROOT", str(root))
+    with pytest.raises(kit.KitError) as caught:
+        kit.pdk_root()
+    assert str(caught.value) == f"no folder ihp-sg13g2 under PDK_ROOT={root}, {WHOLE_KIT}"
+
+
+def test_kit_without_the_liberty_of_a_corner_is_refused(tmp_path, monkeypatch):
+    root = fake_kit(tmp_path, monkeypatch)
+    named = f"ihp-sg13g2/libs.ref/sg13g2_io/lib/sg13g2_io_{TYP}.lib"
+    with pytest.raises(kit.KitError) as caught:
+        kit.kit_liberty(TYP)
+    assert str(caught.value) == f"no file {named} under PDK_ROOT={root}, {WHOLE_KIT}"
+    (root / named).parent.mkdir(parents=True)
+    (root / named).touch()
+    assert kit.kit_liberty(TYP) == root / named
+
+
+def test_run_on_a_kit_without_its_spiceinit_is_refused_before_ngspice(tmp_path, monkeypatch):
+    fake_kit(tmp_path, monkeypatch, "libs.tech/ngspice/.spiceinit")
+    monkeypatch.setenv("PATH", str(tmp_path / "nobin"))
+    with pytest.raises(kit.KitError, match="no file ihp-sg13g2/libs.tech/ngspice/.spiceinit under PDK_ROOT="):
+        spice.run(tmp_path / "run", "* no run\n.end\n")
+
+
+@pytest.mark.parametrize("leave_out", ["libs.tech/ngspice/.spiceinit", "libs.tech/ngspice/models",
+                                       "libs.ref/sg13g2_io/spice/sg13g2_io.spi", "libs.tech"])
+def test_command_on_a_kit_that_is_not_whole_prints_one_line(tmp_path, monkeypatch, capsys, leave_out):
+    root = fake_kit(tmp_path, monkeypatch, leave_out)
+    before = kit.NETLIST.stat().st_mtime_ns if kit.NETLIST.exists() else None
+    assert cli.main(["netlist"]) == 1
+    out, err = capsys.readouterr()
+    assert out == "" and "Traceback" not in err
+    assert err.endswith("\n") and err.count("\n") == 1
+    assert re.fullmatch(rf"opxtalk: no (file|folder) ihp-sg13g2/{re.escape(leave_out)}\S* under "
+                        rf"PDK_ROOT={re.escape(str(root))}, {WHOLE_KIT}\n", err), err
+    assert (kit.NETLIST.stat().st_mtime_ns if kit.NETLIST.exists() else None) == before
+
+
+# kit files and our own files with bytes that are not UTF-8
+
+REPAIRABLE = b"* sg13g2_io\n.subckt holder a b iovss\nXR a b sub! rppd l=1u w=1u\n.ends holder\n"
+
+
+def spoiled(path, data, at):
+    """Writes data to path with byte 0xe9 (a Latin-1 e acute) in place of data's byte at offset at."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_bytes(data[:at] + b"\xe9" + data[at + 1:])
+    return path
+
+
+def test_undecodable_kit_netlist_is_refused_naming_its_byte(tmp_path, monkeypatch):
+    root = fake_kit(tmp_path, monkeypatch)
+    source = spoiled(root / kit.PDK / "libs.ref/sg13g2_io/spice/sg13g2_io.spi", REPAIRABLE, 20)
+    with pytest.raises(kit.KitError) as caught:
+        kit.write_netlist(tmp_path / "x.spi")
+    assert str(caught.value) == (f"cannot read the kit's sg13g2_io netlist {source}: byte 0xe9 at offset 20 (line 2) "
+                                 "is not UTF-8")
+    assert not (tmp_path / "x.spi").exists()
+
+
+def test_command_on_an_undecodable_kit_netlist_prints_one_line(tmp_path, monkeypatch, capsys):
+    root = fake_kit(tmp_path, monkeypatch)
+    source = spoiled(root / kit.PDK / "libs.ref/sg13g2_io/spice/sg13g2_io.spi", REPAIRABLE, 20)
+    assert cli.main(["netlist"]) == 1
+    assert capsys.readouterr().err == (f"opxtalk: cannot read the kit's sg13g2_io netlist {source}: byte 0xe9 at "
+                                       "offset 20 (line 2) is not UTF-8\n")
+
+
+def test_undecodable_kit_diodes_are_refused_naming_their_byte(tmp_path, monkeypatch):
+    root = fake_kit(tmp_path, monkeypatch)
+    (root / kit.PDK / "libs.ref/sg13g2_io/spice/sg13g2_io.spi").write_bytes(REPAIRABLE)
+    diodes = spoiled(root / kit.PDK / "libs.tech/ngspice/models/diodes.lib", b"* diodes\n.model darea D (tt=1n)\n", 19)
+    with pytest.raises(kit.KitError, match=re.escape(f"{diodes}: byte 0xe9 at offset 19 (line 2) is not UTF-8")):
+        kit.write_netlist(tmp_path / "x.spi")
+    assert sorted(tmp_path.glob("*.spi")) == []
+
+
+def test_undecodable_pending_list_names_the_byte_past_the_first_read(tmp_path):
+    # past 8 kB, so that the offset counts from the start of the file and not of a buffer
+    data = b"# pending\n" * 1000 + b"opxtalk-spec:x reason\n"
+    path = spoiled(tmp_path / "pending", data, 10005)
+    with pytest.raises(kit.KitError) as caught:
+        kit.pending_row("opxtalk-spec:x", path)
+    assert str(caught.value) == f"cannot read the pending list {path}: byte 0xe9 at offset 10005 (line 1001) is not UTF-8"
+
+
+def test_undecodable_corner_table_is_refused(tmp_path):
+    data = kit.LIMITS.read_bytes()
+    path = spoiled(tmp_path / "limits.toml", data, 0)
+    with pytest.raises(kit.KitError, match=re.escape(f"the corner table {path}: byte 0xe9 at offset 0 (line 1)")):
+        kit.corners(path)
+
+
+def test_undecodable_spiceinit_is_refused_naming_it(tmp_path, monkeypatch):
+    root = fake_kit(tmp_path, monkeypatch)
+    init = spoiled(root / kit.PDK / "libs.tech/ngspice/.spiceinit", b"* init\nsetcs sourcepath = ( $sourcepath )\n", 3)
+    with pytest.raises(spice.RunError, match=re.escape(str(init))):
+        spice.sourcepath()
+
+
+def test_undecodable_liberty_is_refused_naming_its_line(tmp_path):
+    data = b"library (x) {\n  comment : \"made by nobody\";\n}\n"
+    path = spoiled(tmp_path / "x.lib", data, 35)
+    with pytest.raises(reader.LibertyError) as caught:
+        reader.read(path)
+    assert str(caught.value) == f"cannot read {path}: byte 0xe9 at offset 35 (line 2) is not UTF-8"
+
+
+def test_undecodable_configuration_is_refused(tmp_path):
+    path = spoiled(tmp_path / "opxtalk.toml", b'[library]\ncells = ["sg13g2_IOPadIn"]\n', 11)
+    with pytest.raises(arguments.BenchError, match=re.escape(f"{path}: byte 0xe9 at offset 11 (line 2)")):
+        arguments.configured_cells(path)
+
+
+def test_undecodable_far_end_is_refused(tmp_path):
+    rows = "".join(f" {k * 1e-11:.9e}  {k * 1e-3:.9e}\n" for k in range(20))
+    data = (" time                v(v64)\n" + rows).encode()
+    path = spoiled(tmp_path / playback.FAR, data, len(data) - 2)
+    with pytest.raises(playback.PlaybackError, match=re.escape(f"{path}: cannot read the far end: byte 0xe9 at offset "
+                                                               f"{len(data) - 2} (line 21)")):
+        playback.read_far(tmp_path)

@@ -1,6 +1,8 @@
 import dataclasses
 import json
 import math
+import re
+import shutil
 
 import pytest
 
@@ -470,6 +472,110 @@ def test_merge_names_the_arc_that_still_misses(tmp_path):
         liberty.unresolved(result["arcs"]["pad_p2c"])
 
 
+def test_merge_refuses_a_figure_that_is_not_a_number(tmp_path):
+    corner = kit.corner(TYP)
+    for where, value in (("grid", math.nan), ("grid", math.inf), ("checked", -math.inf), ("leakage", math.nan)):
+        stored, path = saved(tmp_path, IN)
+        if where == "leakage":
+            stored["leakage"][1][1]["iovdd"] = value
+        elif where == "grid":
+            stored["arcs"]["pad_p2c"]["grid"][-1][2]["delay_fall"] = value
+        else:
+            stored["arcs"]["pad_p2c"]["checked"][0][2]["figures"]["transition_rise"] = value
+        path.write_text(json.dumps(stored))
+        with pytest.raises(liberty.CharacterisationError, match="not a number"):
+            liberty.merge(corner, [IN], tmp_path, tmp_path / "lib", "opxtalk merge")
+    assert not (tmp_path / "lib").exists()
+
+    result = fake_result(IN)
+    result["leakage"][0][1]["vdd"] = math.nan
+    with pytest.raises(liberty.CharacterisationError, match="not a number"):
+        liberty.save(IN, corner, result, tmp_path / "fresh")
+    assert not (tmp_path / "fresh").exists()
+
+
+def test_merge_refuses_a_result_of_another_corner(tmp_path):
+    stored, path = saved(tmp_path, IN)
+    stored["corner"] = "slow_1p08V_3p0V_125C"
+    path.write_text(json.dumps(stored))
+    with pytest.raises(liberty.CharacterisationError, match=f"run at slow_1p08V_3p0V_125C, not at {TYP}"):
+        liberty.merge(kit.corner(TYP), [IN], tmp_path, tmp_path / "lib", "opxtalk merge")
+    assert liberty.load(path)[0] == IN
+
+
+def test_narrowed_merge_keeps_a_library_of_more_cells(tmp_path):
+    corner = kit.corner(TYP)
+    for name in (IN, OUT):
+        saved(tmp_path, name)
+    both = liberty.merge(corner, [OUT, IN], tmp_path, tmp_path / "lib", "opxtalk merge")
+    text = both.read_text()
+    assert liberty.merged_cells(both) == [OUT, IN]
+    with pytest.raises(liberty.CharacterisationError, match=f"holds {OUT} besides the cells chosen"):
+        liberty.merge(corner, [IN], tmp_path, tmp_path / "lib", "opxtalk merge --cell " + IN, narrowed=True)
+    assert both.read_text() == text
+
+    # the same cells again, or every cell, may replace it
+    liberty.merge(corner, [IN, OUT], tmp_path, tmp_path / "lib", "opxtalk merge --cell both", narrowed=True)
+    assert liberty.merge(corner, [IN], tmp_path, tmp_path / "lib", "opxtalk merge") == both
+    assert liberty.merged_cells(both) == [IN]
+    with pytest.raises(liberty.CharacterisationError, match="no cell to merge"):
+        liberty.merge(corner, [], tmp_path, tmp_path / "lib", "opxtalk merge")
+
+
+def point_job(tmp_path):
+    cell = liberty.cell_of(IN)
+    return (cell, cell.arc("pad_p2c"), kit.corner(TYP), 0.5, 0.01, tmp_path / "point")
+
+
+def refuse_runs(*args, **kwargs):
+    raise AssertionError("a stored point was run again")
+
+
+def test_stored_point_is_reused_beside_its_own_decks(tmp_path, monkeypatch):
+    job = point_job(tmp_path)
+    decks = "".join(deck for _, deck, _, _, _ in liberty.point_deck(*job[:5]))
+    figures = {"delay_rise": 1e-10, "delay_fall": 2e-10}
+    spice.write_whole(tmp_path / "point" / "results.json", json.dumps(
+        {"decks": liberty.hashlib.sha256(decks.encode()).hexdigest(), "figures": figures}))
+    monkeypatch.setattr(spice, "run", refuse_runs)
+    assert liberty.measure_point(job) == figures
+
+    # another deck, as after a change of the template, runs the point again
+    with pytest.raises(AssertionError, match="run again"):
+        liberty.measure_point(job, step=2 * liberty.TIME_STEP)
+
+
+@pytest.mark.parametrize("text, message", [
+    ('{"decks": "0a1b", "figures": {"delay_rise": 1e-10, "delay_fa', "cannot be read"),
+    ("{}", "holds no figures"),
+    ('{"delay_rise": 1e-10}', "holds no figures"),
+    ('{"decks": "0a1b", "figures": {"delay_rise": NaN}}', "not a number"),
+    ('{"decks": "0a1b", "figures": {"delay_rise": "1e-10"}}', "not a number"),
+], ids=["cut short", "empty", "no hash", "not a number", "text"])
+def test_stored_point_that_cannot_be_read_names_its_folder(tmp_path, monkeypatch, text, message):
+    job = point_job(tmp_path)
+    (tmp_path / "point").mkdir()
+    (tmp_path / "point" / "results.json").write_text(text)
+    monkeypatch.setattr(spice, "run", refuse_runs)
+    with pytest.raises(spice.RunError, match=re.escape(str(tmp_path / "point")) + ".*" + message):
+        liberty.measure_point(job)
+
+
+def test_leakage_runs_apart_by_corner_and_cell(tmp_path, monkeypatch):
+    folders = []
+
+    def run(folder, deck, names, tstop=None):
+        folders.append(folder)
+        return {name: 1e-9 for name in names}
+
+    monkeypatch.setattr(spice, "run", run)
+    for corner in (TYP, "slow_1p08V_3p0V_125C"):
+        for name in (IN, OUT):
+            liberty.leakage(liberty.cell_of(name), kit.corner(corner), tmp_path)
+    assert len(folders) == len(set(folders)) == 8
+    assert folders[0] == tmp_path / TYP / IN / "leakage" / "pad0"
+
+
 def test_crossings_record_every_grid_point(tmp_path):
     corner = kit.corner(TYP)
     result = fake_result(INOUT)
@@ -746,3 +852,18 @@ def test_unsettled_output_is_a_failed_run(tmp_path):
     short = dataclasses.replace(cell.arc("c2p_pad"), drive_ohms=1.0)
     with pytest.raises(spice.RunError, match="settled"):
         liberty.measure_point((cell, short, corner, 0.1, 20.0, tmp_path / "point"))
+
+
+def test_point_whose_deck_drops_its_load_fails(tmp_path, monkeypatch):
+    """Without its value the load line is only a warning to ngspice, and every point once ran unloaded."""
+    decks = tmp_path / "decks"
+    shutil.copytree(spice.DECKS, decks)
+    template = decks / "edge_pair.sp"
+    template.write_text(template.read_text().replace("cload $output 0 $load", "cload $output 0"))
+    monkeypatch.setattr(spice, "DECKS", decks)
+    kit.write_netlist()
+    cell = liberty.cell_of(IN)
+    job = (cell, cell.arc("pad_p2c"), kit.corner(TYP), 0.5, 0.01, tmp_path / "point")
+    with pytest.raises(spice.RunError, match="ignored a line.*cload p2c 0"):
+        liberty.measure_point(job)
+    assert not (tmp_path / "point" / liberty.RESULTS).exists()

@@ -2,6 +2,7 @@
 
 import dataclasses
 import math
+import re
 
 import pytest
 
@@ -358,6 +359,54 @@ def test_model_file_must_be_named_after_a_kit_corner(tmp_path):
             receiver.read(edited(tmp_path, lambda text: text, name))
     with pytest.raises(receiver.ReceiverError, match="cannot read"):
         receiver.read(tmp_path / "receivers_fast_1p32V_3p6V_m40C.csv")
+
+
+def spoiled(path, old):
+    """Rewrites path with the first byte of old as 0xe9, a Latin-1 e acute, and gives the error's words for it."""
+    data = path.read_bytes()
+    at = data.index(old.encode())
+    path.write_bytes(data[:at] + b"\xe9" + data[at + 1:])
+    line = data[:at].count(b"\n") + 1
+    return f"{path}: byte 0xe9 at offset {at} (line {line}) is not UTF-8"
+
+
+@pytest.mark.parametrize("old", ["do not edit", "v_ih_v", "sg13g2_IOPadInOut30mA,"])
+def test_undecodable_model_file_is_refused(tmp_path, old):
+    path = receiver.save(receiver.path_of(TYP, tmp_path), rows(), "opxtalk receivers")
+    words = spoiled(path, old)
+    with pytest.raises(receiver.ReceiverError, match=re.escape(f"cannot read the receiver model {words}")):
+        receiver.read(path)
+
+
+def test_undecodable_sweep_is_refused(tmp_path):
+    path = tmp_path / "up.txt"
+    path.write_text(" v-sweep   v(p2c)\n 5.0e-01  1.0e-08\n")
+    words = spoiled(path, "1.0e-08")
+    assert words.endswith("at offset 28 (line 2) is not UTF-8")
+    with pytest.raises(receiver.ReceiverError, match=re.escape(f"cannot read the sweep {words}")):
+        receiver.transfer(path)
+
+
+def test_undecodable_ac_result_is_refused(tmp_path):
+    path = tmp_path / receiver.ADMITTANCE
+    path.write_text(" frequency i(vin) i(vin)\n 1.0e+06 1.0e-09 2.0e-09\n")
+    words = spoiled(path, "frequency")
+    with pytest.raises(receiver.ReceiverError, match=re.escape(f"cannot read the AC result {words}")):
+        receiver.read_admittance(path, 1)
+
+
+def test_save_leaves_the_old_file_whole_when_it_cannot_write(tmp_path, monkeypatch):
+    path = receiver.save(receiver.path_of(TYP, tmp_path), rows(), "opxtalk receivers")
+    before = path.read_bytes()
+
+    def refused(*args, **kwargs):
+        raise OSError(28, "No space left on device")
+
+    monkeypatch.setattr(spice.os, "fsync", refused)
+    with pytest.raises(spice.RunError, match=re.escape(f"cannot write {path}")):
+        receiver.save(path, rows()[:1], "opxtalk receivers")
+    assert path.read_bytes() == before
+    assert sorted(tmp_path.iterdir()) == [path]
 
 
 def test_main_writes_one_file_a_corner_under_its_command(tmp_path, monkeypatch, capsys):

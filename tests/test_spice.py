@@ -133,3 +133,104 @@ def test_pool_size_can_be_set(monkeypatch):
     monkeypatch.delenv("OPXTALK_WORKERS")
     monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {4, 5, 6})
     assert spice.workers() == 3
+
+
+def test_worker_count_that_is_no_number_is_refused(monkeypatch):
+    for count in ("two", "0", "-1", "1.5", ""):
+        monkeypatch.setenv("OPXTALK_WORKERS", count)
+        with pytest.raises(spice.RunError, match="OPXTALK_WORKERS must be a whole number"):
+            spice.workers()
+
+
+def test_worker_count_reaches_the_command_as_one_line(monkeypatch, capsys):
+    from opxtalk import cli
+
+    monkeypatch.setenv("OPXTALK_WORKERS", "two")
+    monkeypatch.setattr(kit, "write_netlist", lambda: None)
+    assert cli.main(["characterise", "--cell", "sg13g2_IOPadIn", "--corner", TYP, "--levels", "0",
+                     "--out", "/nonexistent/opxtalk"]) == 1
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and "OPXTALK_WORKERS" in error and "Traceback" not in error
+
+
+# a deck line that ngspice ignores, and a log of another deck
+
+def test_ignored_deck_line_fails_the_run(tmp_path):
+    """A load line without its value is only a warning to ngspice, which then runs the deck unloaded."""
+    deck = op_deck("divider with a bare capacitor", "v1 a 0 1\nr1 a b 1k\nr2 b 0 1k\ncload b 0", ["vb"])
+    deck = deck.replace("op\n", "op\nlet vb = v(b)\n")
+    folder = tmp_path / "bare"
+    with pytest.raises(spice.RunError, match=re.escape(str(folder)) + ".*ignored a line.*cload b 0"):
+        spice.run(folder, deck, ["vb"])
+    assert spice.run(tmp_path / "whole", deck.replace("cload b 0", "cload b 0 1p"), ["vb"])["vb"] == 0.5
+
+
+def test_log_of_another_deck_is_refused(tmp_path, monkeypatch):
+    """A stand-in ngspice that prints the same log for every deck passes the deck whose title it names only."""
+    log = tmp_path / "one.log"
+    log.write_text("Circuit: * divider one\n\nvb = 5.000000e-01\nngspice-45 done\n")
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    (tools / "ngspice").write_text(f"#!/bin/sh\ncat {log}\n")
+    (tools / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    body = "v1 a 0 1\nr1 a b 1k\nr2 b 0 1k"
+    assert spice.run(tmp_path / "one", op_deck("divider one", body, ["vb"]), ["vb"]) == {"vb": 0.5}
+    folder = tmp_path / "two"
+    with pytest.raises(spice.RunError, match=re.escape(str(folder)) + ".*not the deck's title '\\* divider two'"):
+        spice.run(folder, op_deck("divider two", body, ["vb"]), ["vb"])
+    log.write_text("vb = 5.000000e-01\n")
+    with pytest.raises(spice.RunError, match="no circuit"):
+        spice.run(tmp_path / "three", op_deck("divider one", body, ["vb"]), ["vb"])
+
+
+def test_title_is_compared_without_case():
+    text = "Circuit: * opxtalk: leakage of sg13g2_iopadin, !pad\na = 1\n"
+    assert spice.check("f", text, 0, ["a"], heading="* opxtalk: leakage of sg13g2_IOPadIn, !pad") == {"a": 1.0}
+    with pytest.raises(spice.RunError, match="not the deck's title"):
+        spice.check("f", text + "Circuit: * another\n", 0, ["a"], heading="* opxtalk: leakage of sg13g2_IOPadIn, !pad")
+
+
+# files written whole
+
+def test_files_written_together_or_not_at_all(tmp_path):
+    first, second = tmp_path / "a.json", tmp_path / "b.lib"
+    spice.write_together({first: "old a", second: "old b"})
+    blocked = tmp_path / "blocked"
+    blocked.write_text("a file where a folder must be")
+    with pytest.raises(spice.RunError, match="cannot write"):
+        spice.write_together({first: "new a", blocked / "c.csv": "new c"})
+    assert first.read_text() == "old a" and second.read_text() == "old b"
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["a.json", "b.lib", "blocked"]
+
+
+# progress
+
+class Stream:
+    def __init__(self, tty):
+        self.tty, self.text = tty, ""
+
+    def isatty(self):
+        return self.tty
+
+    def write(self, text):
+        self.text += text
+
+    def flush(self):
+        pass
+
+
+def test_progress_is_one_line_a_phase():
+    for tty in (False, True):
+        stream = Stream(tty)
+        progress = spice.Progress("grid", 3, stream)
+        for _ in range(3):
+            progress.step()
+        lines = stream.text.replace("\r", "\n").strip("\n").split("\n")
+        assert stream.text.count("\n") == 1 and stream.text.endswith("\n")
+        assert len(lines) == (3 if tty else 1)
+        assert re.fullmatch(r"grid: 3/3 runs, [\d.]+ runs/s, \d+ s, 0 s left; \d+ runs in all", lines[-1])
+    halfway = spice.Progress("midpoints", 4, Stream(False))
+    halfway.start -= 10
+    halfway.done = 1
+    assert re.search(r"1/4 runs, 0\.10 runs/s, 10 s, 30 s left", halfway.line())

@@ -74,6 +74,17 @@ def test_reader_refuses_a_missing_file(tmp_path):
         workloads.read(tmp_path / "none.toml")
 
 
+def test_reader_refuses_a_byte_that_is_not_utf8(tmp_path):
+    # the committed file with a Latin-1 mu in its second line
+    data = workloads.PATH.read_bytes()
+    at = data.index(b"\n") + 1
+    path = tmp_path / "workloads.toml"
+    path.write_bytes(data[:at] + b"\xb5" + data[at:])
+    with pytest.raises(SolverError) as caught:
+        workloads.read(path)
+    assert str(caught.value) == f"cannot read the workloads {path}: byte 0xb5 at offset {at} (line 2) is not UTF-8"
+
+
 def test_ci_sample_is_the_specification_s():
     sample = workloads.CI_SAMPLE
     assert [point.number for point in sample] == list(range(1, 9))

@@ -1,9 +1,11 @@
 """The accuracy rows of signoff's report: a row may stand open only because its bench is not built yet.
 
 signoff accepts any failed row that signoff/pending lists. An accuracy row may stand there only while its bench is
-missing, which signoff says as "there is no [[bench]] named BENCH yet", BENCH being the bench of the row's figure.
+missing, which signoff says as "there is no [[bench]] named BENCH yet", BENCH being the bench of the row's figure,
+and while the project's signoff configuration, with the files that it includes, has no [[bench]] of that name.
 A row open for any other reason (a figure past its bound, a bench that crashed, a status other than pass or fail)
-must fail CI, and so must a report that can't be read, has no spec check or lacks a row.
+must fail CI, and so must a report, a limits file or a configuration that can't be read, and a report that has no
+spec check or lacks a row.
 """
 
 import argparse
@@ -19,12 +21,13 @@ from .. import kit
 ROWS = ("kit_median", "driver_delay", "driver_points", "xtalk_delay", "xtalk_push_out", "xtalk_glitch",
         "xtalk_points", "path_delay", "path_count")
 NOT_BUILT = "there is no [[bench]] named {bench} yet"
+CONFIG = kit.ROOT / "signoff" / "opxtalk.toml"
 
 PASS, WAITING, OPEN = "passes", "not built yet", "open"
 
 
 class ReportError(RuntimeError):
-    """The report or the limits file can't be read, or lacks what the check needs."""
+    """The report, the limits file or the configuration can't be read, or lacks what the check needs."""
 
 
 @dataclass(frozen=True)
@@ -61,6 +64,44 @@ def spec_rows(limits=kit.LIMITS):
     return rows
 
 
+def _configuration(path, parents, read):
+    """The tables of a configuration file and of the files that it includes, each file once."""
+    if path.resolve() in parents:
+        raise ReportError(f"the configuration {path} includes itself")
+    if path.resolve() in read:
+        return []
+    read.add(path.resolve())
+    try:
+        table = tomllib.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise ReportError(f"cannot read the configuration {path}: {error}") from None
+    included = table.get("include", [])
+    if isinstance(included, str):
+        included = [included]
+    if not isinstance(included, list) or not all(isinstance(other, str) for other in included):
+        raise ReportError(f"{path}: include is neither a path nor a list of paths")
+    tables = [(path, table)]
+    for other in included:
+        # signoff runs from the repository root, so that is where an include's path starts
+        tables += _configuration(kit.ROOT / other, parents | {path.resolve()}, read)
+    return tables
+
+
+def configured_benches(config=CONFIG):
+    """The names of the [[bench]] tables of signoff's configuration and of the files that it includes."""
+    names = set()
+    for path, table in _configuration(Path(config), frozenset(), set()):
+        benches = table.get("bench", [])
+        if not isinstance(benches, list):
+            raise ReportError(f"{path}: bench is not a list of [[bench]] tables")
+        for bench in benches:
+            name = bench.get("name") if isinstance(bench, dict) else None
+            if not isinstance(name, str) or not name:
+                raise ReportError(f"{path}: a [[bench]] without a name: {bench!r}")
+            names.add(name)
+    return names
+
+
 def spec_items(report):
     """The items of the spec check of signoff's report.json."""
     path = Path(report)
@@ -86,23 +127,29 @@ def spec_items(report):
     return spec["items"]
 
 
-def _judge(name, bench, item):
+def _judge(name, bench, item, configured):
     status, text = item["status"], item.get("text", "")
     if status == "pass":
         return Row(name, bench, PASS, text)
+    if status == "fail" and text == NOT_BUILT.format(bench=bench):
+        # signoff did not see a bench that the configuration has, so the report is stale or from another configuration
+        if bench in configured:
+            return Row(name, bench, OPEN, f"{text}, though the configuration has a [[bench]] named {bench}")
+        return Row(name, bench, WAITING, text)
     if status == "fail":
-        return Row(name, bench, WAITING if text == NOT_BUILT.format(bench=bench) else OPEN, text)
+        return Row(name, bench, OPEN, text)
     # an accuracy row always has something to judge, so n/a, error or any other word is open
     return Row(name, bench, OPEN, f"status {status!r}: {text}")
 
 
-def judge(report, limits=kit.LIMITS):
+def judge(report, limits=kit.LIMITS, config=CONFIG):
     """Each [[spec]] row of the limits file as a Row: it passes, its bench is not built yet, or it is open."""
     benches = spec_rows(limits)
+    configured = configured_benches(config)
     items = spec_items(report)
     rows = []
     for name, bench in benches.items():
-        found = [_judge(name, bench, item) for item in items if item["name"] == name]
+        found = [_judge(name, bench, item, configured) for item in items if item["name"] == name]
         if not found:
             rows.append(Row(name, bench, OPEN, "not in the report's spec check"))
             continue
@@ -111,9 +158,9 @@ def judge(report, limits=kit.LIMITS):
     return rows
 
 
-def open_rows(report, limits=kit.LIMITS):
-    """The rows open for a reason other than a bench not built yet; raises ReportError for a bad report."""
-    return [row for row in judge(report, limits) if row.state == OPEN]
+def open_rows(report, limits=kit.LIMITS, config=CONFIG):
+    """The rows open for a reason other than a bench not built yet; raises ReportError for a bad input."""
+    return [row for row in judge(report, limits, config) if row.state == OPEN]
 
 
 def main(argv=None):
@@ -123,9 +170,12 @@ def main(argv=None):
     parser.add_argument("report", help="signoff's report.json, e.g. build/signoff/opxtalk/report.json")
     parser.add_argument("--limits", default=str(kit.LIMITS),
                         help="the locked limits file (default: signoff/opxtalk.limits.toml of the repository)")
+    parser.add_argument("--config", default=str(CONFIG),
+                        help="signoff's configuration, whose [[bench]] tables and includes are read "
+                             "(default: signoff/opxtalk.toml of the repository)")
     args = parser.parse_args(argv)
     try:
-        rows = judge(args.report, args.limits)
+        rows = judge(args.report, args.limits, args.config)
     except ReportError as error:
         print(f"accuracy: {error}", file=sys.stderr)
         return 1

@@ -31,9 +31,9 @@ def corner(args):
 def configured_cells(path=CONFIG):
     """The cells of [library] in signoff's configuration, the ones we characterise."""
     try:
-        cells = tomllib.loads(Path(path).read_text())["library"]["cells"]
-    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
-        raise BenchError(f"cannot read [library] cells from {path}: {error}") from error
+        cells = tomllib.loads(Path(path).read_text(encoding="utf-8"))["library"]["cells"]
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise BenchError(f"cannot read [library] cells from {path}: {kit.unreadable(error)}") from error
     if not cells or not all(isinstance(cell, str) for cell in cells):
         raise BenchError(f"{path}: [library] cells is not a list of cell names")
     return cells

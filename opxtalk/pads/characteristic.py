@@ -8,6 +8,7 @@ resistor sized so that the chord predicts a given depth, and the depth of its op
 
 import bisect
 import csv
+import io
 import math
 import numbers
 from dataclasses import dataclass
@@ -205,9 +206,9 @@ def sweep_table(path, points):
     """[(pad voltage, current of vpad)] of a sweep's wrdata table, which must hold points rows."""
     path = Path(path)
     try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise CharacteristicError(f"cannot read the sweep table {path}: {error}") from error
+        lines = path.read_text(encoding="utf-8").splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise CharacteristicError(f"cannot read the sweep table {path}: {kit.unreadable(error)}") from error
     if not lines or lines[0].split() != ["v-sweep", "v(pad)", "i(vpad)"]:
         raise CharacteristicError(f"{path}: the table does not begin with the columns v-sweep, v(pad), i(vpad)")
     rows = []
@@ -260,7 +261,8 @@ def _first_line(command, corner_name):
 
 
 def write(curves, path, command):
-    """The committed file of one corner: every curve at the committed pitch, pad voltage from the held rail."""
+    """The committed file of one corner, written whole or not at all: every curve at the committed pitch, pad
+    voltage from the held rail."""
     curves = list(curves)
     if not curves:
         raise CharacteristicError(f"{path}: no curve to write")
@@ -272,26 +274,25 @@ def write(curves, path, command):
         if (curve.cell, curve.state) in seen:
             raise CharacteristicError(f"{path}: {curve.cell} held {curve.state} is given twice")
         seen.add((curve.cell, curve.state))
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w", newline="") as handle:
-        handle.write(_first_line(command, corners[0]) + "\n")
-        out = csv.writer(handle, lineterminator="\n")
-        out.writerow(COLUMNS)
-        for curve in curves:
-            coarse = thin(curve)
-            for volts, amps in zip(coarse.volts, coarse.amps):
-                out.writerow([curve.cell, curve.state, f"{volts:.4f}", f"{amps * 1e3:.6g}"])
-    return path
+    text = io.StringIO()
+    text.write(_first_line(command, corners[0]) + "\n")
+    out = csv.writer(text, lineterminator="\n")
+    out.writerow(COLUMNS)
+    for curve in curves:
+        coarse = thin(curve)
+        for volts, amps in zip(coarse.volts, coarse.amps):
+            out.writerow([curve.cell, curve.state, f"{volts:.4f}", f"{amps * 1e3:.6g}"])
+    return spice.write_whole(path, text.getvalue())
 
 
 def read(path, corner=None):
     """{(cell, state): Curve} of a committed file; corner (a name), when given, must be the file's."""
     path = Path(path)
     try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise CharacteristicError(f"cannot read the output characteristics {path}: {error}") from error
+        lines = path.read_text(encoding="utf-8").splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise CharacteristicError(f"cannot read the output characteristics {path}: {kit.unreadable(error)}") \
+            from error
     head = lines[0] if lines else ""
     marker = "; output characteristic of "
     if not (head.startswith("# written by `") and marker in head):

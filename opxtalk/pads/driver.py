@@ -17,7 +17,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq, minimize_scalar
 
-from .. import liberty
+from .. import kit, liberty
 
 EDGES = ("rise", "fall")
 SHARES = (0.1, 0.5, 0.9)
@@ -231,10 +231,9 @@ def read_crossings(path):
     """{(edge, slew_ns, load_pf): (t10, t50, t90) in s} of a .crossings.csv that liberty.write_crossings wrote."""
     path = Path(path)
     try:
-        with path.open(newline="") as handle:
-            rows = list(csv.DictReader(handle))
-    except OSError as error:
-        raise DriverError(f"cannot read the crossings {path}: {error}") from error
+        rows = list(csv.DictReader(path.read_text(encoding="utf-8").splitlines()))
+    except (OSError, UnicodeDecodeError) as error:
+        raise DriverError(f"cannot read the crossings {path}: {kit.unreadable(error)}") from error
     if not rows:
         raise DriverError(f"{path} holds no crossings")
     found, cells = {}, set()
@@ -322,9 +321,9 @@ def read(path, corner=None):
     """{(cell, edge): Table} of a models/drivers_CORNER.csv; corner, when given, must be the file's."""
     path = Path(path)
     try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise DriverError(f"cannot read the driver model {path}: {error}") from error
+        lines = path.read_text(encoding="utf-8").splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise DriverError(f"cannot read the driver model {path}: {kit.unreadable(error)}") from error
     if not lines or not lines[0].startswith("# written by"):
         raise DriverError(f"{path} does not begin with the line naming its command")
     if corner is not None and not lines[0].rstrip().endswith(f"driver model of {corner}"):
@@ -463,9 +462,9 @@ def check_library(tables, corner, path):
     """The .sp must be the library that its table gives, under its own command, or DriverError names the line."""
     path = Path(path)
     try:
-        text = path.read_text()
-    except OSError as error:
-        raise DriverError(f"cannot read the driver library {path}: {error}") from error
+        text = path.read_text(encoding="utf-8")
+    except (OSError, UnicodeDecodeError) as error:
+        raise DriverError(f"cannot read the driver library {path}: {kit.unreadable(error)}") from error
     match = re.match(r"\* written by `(.+?)`", text)
     if not match:
         raise DriverError(f"{path} does not begin with the line naming its command")

@@ -9,6 +9,7 @@ with it. V_M is checked against a slow transient ramp of the pad in both directi
 
 import argparse
 import csv
+import io
 import math
 import re
 import shlex
@@ -265,9 +266,9 @@ def transfer(path, output="p2c"):
     """(pad, p2c) of a file that wrdata wrote, in the order swept."""
     path = Path(path)
     try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise ReceiverError(f"cannot read the sweep {path}: {error}") from error
+        lines = path.read_text(encoding="utf-8").splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise ReceiverError(f"cannot read the sweep {path}: {kit.unreadable(error)}") from error
     if not lines or lines[0].split() != ["v-sweep", f"v({output})"]:
         raise ReceiverError(f"{path} does not begin with the columns v-sweep and v({output})")
     pad, p2c = [], []
@@ -381,9 +382,9 @@ def read_admittance(path, levels, per_decade=PER_DECADE):
     """(frequencies in Hz, admittance into the pin in S, one row a level) of the file that the deck wrote."""
     path = Path(path)
     try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise ReceiverError(f"cannot read the AC result {path}: {error}") from error
+        lines = path.read_text(encoding="utf-8").splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise ReceiverError(f"cannot read the AC result {path}: {kit.unreadable(error)}") from error
     expected = frequencies_of(per_decade)
     blocks = []
     for number, line in enumerate(lines, start=1):
@@ -593,19 +594,17 @@ def path_of(corner_name, folder):
 
 
 def save(path, receivers, command):
-    """Writes the rows of one corner, under a first line that names the command."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w", newline="") as handle:
-        handle.write(f"# written by `{command}` (opxtalk.pads.receiver.write); do not edit\n")
-        out = csv.writer(handle, lineterminator="\n")
-        out.writerow(COLUMNS)
-        for one in receivers:
-            out.writerow([one.cell, one.corner, f"{one.c_l_rise_ff:.4f}", f"{one.c_l_fall_ff:.4f}",
-                          f"{one.c_l_ff:.4f}", f"{one.v_il_v:.6f}", f"{one.v_m_v:.6f}", f"{one.v_ih_v:.6f}",
-                          f"{one.c_near_ff:.4f}", f"{one.r_in_ohm:.1f}", f"{one.c_far_ff:.4f}",
-                          f"{one.pi_error_pct:.2f}"])
-    return path
+    """Writes the rows of one corner whole or not at all, under a first line that names the command."""
+    text = io.StringIO()
+    text.write(f"# written by `{command}` (opxtalk.pads.receiver.write); do not edit\n")
+    out = csv.writer(text, lineterminator="\n")
+    out.writerow(COLUMNS)
+    for one in receivers:
+        out.writerow([one.cell, one.corner, f"{one.c_l_rise_ff:.4f}", f"{one.c_l_fall_ff:.4f}",
+                      f"{one.c_l_ff:.4f}", f"{one.v_il_v:.6f}", f"{one.v_m_v:.6f}", f"{one.v_ih_v:.6f}",
+                      f"{one.c_near_ff:.4f}", f"{one.r_in_ohm:.1f}", f"{one.c_far_ff:.4f}",
+                      f"{one.pi_error_pct:.2f}"])
+    return spice.write_whole(path, text.getvalue())
 
 
 def write(corner, folder, command, root=None):
@@ -624,9 +623,9 @@ def read(path):
         raise ReceiverError(f"{path} is not named receivers_CORNER.csv after a kit corner")
     corner = match[1]
     try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise ReceiverError(f"cannot read the receiver model {path}: {error}") from error
+        lines = path.read_text(encoding="utf-8").splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise ReceiverError(f"cannot read the receiver model {path}: {kit.unreadable(error)}") from error
     if not lines or not lines[0].startswith("# written by "):
         raise ReceiverError(f"{path}: the first line does not name the command that wrote the file")
 

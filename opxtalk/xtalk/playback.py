@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import liberty, spice
+from .. import kit, liberty, spice
 from ..pads import driver
 from . import ladder, sweep
 from .solver import Source, cases
@@ -243,10 +243,10 @@ def read_far(folder):
     """(times, volts) of the victim's far end as the run wrote it."""
     path = Path(folder) / FAR
     try:
-        rows = path.read_text().splitlines()[1:]
+        rows = path.read_text(encoding="utf-8").splitlines()[1:]
         table = np.loadtxt(rows, ndmin=2) if rows else np.zeros((0, 2))
     except (OSError, UnicodeDecodeError, ValueError) as error:
-        raise PlaybackError(f"{path}: cannot read the far end: {error}") from error
+        raise PlaybackError(f"{path}: cannot read the far end: {kit.unreadable(error)}") from error
     if table.shape[1] != 2 or len(table) < 10 or not np.all(np.isfinite(table)):
         raise PlaybackError(f"{path}: the far end is not a column of times and one of volts")
     times, volts = table[:, 0], table[:, 1]

@@ -43,10 +43,10 @@ def read(path=PATH):
     """{name: Workload} of data/workloads.toml."""
     path = Path(path)
     try:
-        text = path.read_text()
+        text = path.read_text(encoding="utf-8")
         table = tomllib.loads(text)
     except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise SolverError(f"cannot read the workloads {path}: {error}") from error
+        raise SolverError(f"cannot read the workloads {path}: {kit.unreadable(error)}") from error
     if not text.startswith("# written by "):
         raise SolverError(f"{path} does not begin with the line naming its command")
     found = {}

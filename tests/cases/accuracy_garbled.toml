@@ -1,0 +1,3 @@
+include = "signoff/opxtalk.limits.toml"
+[[bench]
+name = "kitref"

@@ -1,0 +1,3 @@
+# a configuration written in Latin-1, with -40 °C in a comment
+[[bench]]
+name = "kitref"

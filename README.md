@@ -19,8 +19,15 @@ itself.
 | main job: characterise every cell at every corner and write `lib/` and `models/` | `pip install -e . && opxtalk all` |
 | tests | `pip install -e ".[test]" && python3 -m pytest` |
 
-`opxtalk all` uses every core that the process may run on, and its bulk results stay in `build/`. doc/results.md
-gives the run count and time of the runs that wrote `lib/` and `models/`.
+`opxtalk all` uses every core that the process may run on, or `OPXTALK_WORKERS` of them, and its bulk results stay
+in `build/`. doc/results.md gives the run count and time of the runs that wrote `lib/` and `models/`. Each phase
+prints one line on stderr with its count of runs, the rate and the time left.
+
+Each point keeps its results in its run folder with the hash of the decks that made them, so a later start reuses
+every point that finished. SIGINT or SIGTERM cancels the queued points, ends the running ngspice processes and
+exits with 130 or 143. A run narrowed with `--cell` writes only the per-cell files of its cells in `build/lib/`,
+and `opxtalk merge` or `opxtalk drivers` narrowed the same way refuses to replace a library or model file that holds
+other cells.
 
 | command | what it does |
 | --- | --- |
