@@ -498,6 +498,7 @@ class Progress:
         self.stream = stream or sys.stderr
         self.start = time.monotonic()
         self.live = self.stream.isatty()
+        self.width = 0
 
     def line(self):
         seconds = time.monotonic() - self.start
@@ -511,7 +512,10 @@ class Progress:
         self.done += 1
         Progress.finished += 1
         if self.live:
-            print("\r" + self.line(), end="\n" if self.done == self.count else "", file=self.stream, flush=True)
+            # a shorter line must blank the rest of the one before it
+            text = self.line()
+            text, self.width = text.ljust(self.width), max(self.width, len(text))
+            print("\r" + text, end="\n" if self.done == self.count else "", file=self.stream, flush=True)
         elif self.done == self.count:
             print(self.line(), file=self.stream, flush=True)
 

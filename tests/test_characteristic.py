@@ -7,6 +7,7 @@ import pytest
 
 from opxtalk.pads import characteristic as ch
 from opxtalk import kit
+from spoiled import spoiled
 
 TYP = "typ_1p2V_3p3V_25C"
 FAST = "fast_1p32V_3p6V_m40C"
@@ -278,15 +279,6 @@ def test_header_naming_a_corner_the_kit_lacks_is_refused(tmp_path):
     other.write_text(lines[0].replace(TYP, "nokit") + "\n" + "\n".join(lines[1:]) + "\n")
     with pytest.raises(ch.CharacteristicError, match="nokit"):
         ch.read(other)
-
-
-def spoiled(path, old):
-    """Rewrites path with the first byte of old as 0xe9, a Latin-1 e acute, and gives the error's words for it."""
-    data = path.read_bytes()
-    at = data.index(old.encode())
-    path.write_bytes(data[:at] + b"\xe9" + data[at + 1:])
-    line = data[:at].count(b"\n") + 1
-    return f"{path}: byte 0xe9 at offset {at} (line {line}) is not UTF-8"
 
 
 @pytest.mark.parametrize("old", ["# written by", "drive_ma", "0.4000,"])

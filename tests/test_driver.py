@@ -10,6 +10,7 @@ import listed
 from opxtalk import kit, liberty, spice
 from opxtalk.pads import characteristic, driver
 from opxtalk.benches import drivers
+from spoiled import spoiled
 
 CORNER = kit.corner("typ_1p2V_3p3V_25C")
 CELL = "sg13g2_IOPadOut16mA"
@@ -725,17 +726,7 @@ def test_bench_reuses_the_characterisers_run_folders(monkeypatch, tmp_path):
     assert bench[0] in grid
 
 
-
 # Files with bytes that are not UTF-8
-
-def spoiled(path, old):
-    """Rewrites path with the first byte of old as 0xe9, a Latin-1 e acute, and gives the error's words for it."""
-    data = path.read_bytes()
-    at = data.index(old.encode())
-    path.write_bytes(data[:at] + b"\xe9" + data[at + 1:])
-    line = data[:at].count(b"\n") + 1
-    return f"{path}: byte 0xe9 at offset {at} (line {line}) is not UTF-8"
-
 
 def test_undecodable_crossings_are_refused(tmp_path):
     path = tmp_path / "c.csv"

@@ -9,6 +9,7 @@ import pytest
 from opxtalk import kit, liberty, reader, spice
 from opxtalk.pads import capacitance, receiver
 from opxtalk.benches import kitref
+from spoiled import spoiled
 
 TYP = "typ_1p2V_3p3V_25C"
 CELL = "sg13g2_IOPadIn"
@@ -359,15 +360,6 @@ def test_model_file_must_be_named_after_a_kit_corner(tmp_path):
             receiver.read(edited(tmp_path, lambda text: text, name))
     with pytest.raises(receiver.ReceiverError, match="cannot read"):
         receiver.read(tmp_path / "receivers_fast_1p32V_3p6V_m40C.csv")
-
-
-def spoiled(path, old):
-    """Rewrites path with the first byte of old as 0xe9, a Latin-1 e acute, and gives the error's words for it."""
-    data = path.read_bytes()
-    at = data.index(old.encode())
-    path.write_bytes(data[:at] + b"\xe9" + data[at + 1:])
-    line = data[:at].count(b"\n") + 1
-    return f"{path}: byte 0xe9 at offset {at} (line {line}) is not UTF-8"
 
 
 @pytest.mark.parametrize("old", ["do not edit", "v_ih_v", "sg13g2_IOPadInOut30mA,"])

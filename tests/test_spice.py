@@ -229,7 +229,12 @@ def test_progress_is_one_line_a_phase():
         lines = stream.text.replace("\r", "\n").strip("\n").split("\n")
         assert stream.text.count("\n") == 1 and stream.text.endswith("\n")
         assert len(lines) == (3 if tty else 1)
-        assert re.fullmatch(r"grid: 3/3 runs, [\d.]+ runs/s, \d+ s, 0 s left; \d+ runs in all", lines[-1])
+        assert re.fullmatch(r"grid: 3/3 runs, [\d.]+ runs/s, \d+ s, 0 s left; \d+ runs in all *", lines[-1])
+    stream = Stream(True)
+    progress = spice.Progress("grid", 2, stream)
+    progress.width = 200
+    progress.step()
+    assert len(stream.text) == 201
     halfway = spice.Progress("midpoints", 4, Stream(False))
     halfway.start -= 10
     halfway.done = 1
