@@ -5,10 +5,8 @@ import tomllib
 
 import pytest
 
-from opxtalk import cli, kit, liberty, reader, spice
-from opxtalk.benches import arguments
+from opxtalk import cli, kit, liberty, spice
 from opxtalk.pads import capacitance, characteristic, receiver
-from opxtalk.xtalk import playback
 
 import listed
 
@@ -445,26 +443,3 @@ def test_undecodable_spiceinit_is_refused_naming_it(tmp_path, monkeypatch):
     init = spoiled(root / kit.PDK / "libs.tech/ngspice/.spiceinit", b"* init\nsetcs sourcepath = ( $sourcepath )\n", 3)
     with pytest.raises(spice.RunError, match=re.escape(str(init))):
         spice.sourcepath()
-
-
-def test_undecodable_liberty_is_refused_naming_its_line(tmp_path):
-    data = b"library (x) {\n  comment : \"made by nobody\";\n}\n"
-    path = spoiled(tmp_path / "x.lib", data, 35)
-    with pytest.raises(reader.LibertyError) as caught:
-        reader.read(path)
-    assert str(caught.value) == f"cannot read {path}: byte 0xe9 at offset 35 (line 2) is not UTF-8"
-
-
-def test_undecodable_configuration_is_refused(tmp_path):
-    path = spoiled(tmp_path / "opxtalk.toml", b'[library]\ncells = ["sg13g2_IOPadIn"]\n', 11)
-    with pytest.raises(arguments.BenchError, match=re.escape(f"{path}: byte 0xe9 at offset 11 (line 2)")):
-        arguments.configured_cells(path)
-
-
-def test_undecodable_far_end_is_refused(tmp_path):
-    rows = "".join(f" {k * 1e-11:.9e}  {k * 1e-3:.9e}\n" for k in range(20))
-    data = (" time                v(v64)\n" + rows).encode()
-    path = spoiled(tmp_path / playback.FAR, data, len(data) - 2)
-    with pytest.raises(playback.PlaybackError, match=re.escape(f"{path}: cannot read the far end: byte 0xe9 at offset "
-                                                               f"{len(data) - 2} (line 21)")):
-        playback.read_far(tmp_path)

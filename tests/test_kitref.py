@@ -11,6 +11,7 @@ import pytest
 
 from opxtalk import kit, reader
 from opxtalk.benches import arguments, kitref
+from spoiled import spoiled
 
 CASES = kit.ROOT / "tests" / "cases"
 KIT_CASE = CASES / "kitref_kit.lib"
@@ -274,3 +275,22 @@ def test_bench_prints_its_figure_first(tmp_path):
     env["SIGNOFF_CORNER"] = "nokit_corner"
     done = subprocess.run([sys.executable, "-m", "opxtalk.benches.kitref"], cwd=kit.ROOT, env=env, capture_output=True, text=True)
     assert done.returncode != 0 and "median_error_pct" not in done.stdout
+
+
+# files with a byte that is not UTF-8
+
+def test_undecodable_liberty_is_refused_naming_its_line(tmp_path):
+    path = tmp_path / "x.lib"
+    path.write_text('library (x) {\n  comment : "made by nobody";\n}\n')
+    words = spoiled(path, "by nobody")
+    with pytest.raises(reader.LibertyError) as caught:
+        reader.read(path)
+    assert str(caught.value) == f"cannot read {words}"
+
+
+def test_undecodable_configuration_is_refused(tmp_path):
+    path = tmp_path / "opxtalk.toml"
+    path.write_text('[library]\ncells = ["sg13g2_IOPadIn"]\n')
+    words = spoiled(path, "cells")
+    with pytest.raises(arguments.BenchError, match=re.escape(words)):
+        arguments.configured_cells(path)

@@ -9,6 +9,7 @@ import pytest
 from opxtalk import kit, liberty
 from opxtalk.xtalk import playback, sweep, workloads
 from opxtalk.xtalk.solver import Source, cases
+from spoiled import spoiled
 
 CORNER = kit.corner("typ_1p2V_3p3V_25C")
 IOVDD = CORNER.iovdd
@@ -263,3 +264,12 @@ def test_receiver_pis_deck(models):
 def test_unknown_deck_kind_fails(models):
     with pytest.raises(playback.PlaybackError, match="no playback of kind 'ideal'"):
         playback.deck(point_of(models, "sg13g2_IOPadOut16mA"), playback.Case("quiet", QUIET), "ideal")
+
+
+def test_undecodable_far_end_is_refused(tmp_path):
+    path = tmp_path / playback.FAR
+    path.write_text(" time                v(v64)\n" + "".join(f" {k * 1e-11:.9e}  {k * 1e-3:.9e}\n" for k in range(20)))
+    words = spoiled(path, "1.900000000e-02")
+    assert "(line 21)" in words
+    with pytest.raises(playback.PlaybackError, match=re.escape(words.replace(": byte", ": cannot read the far end: byte"))):
+        playback.read_far(tmp_path)

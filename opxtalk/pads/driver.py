@@ -9,6 +9,7 @@ capacitance lies there.
 
 import csv
 import functools
+import io
 import math
 import re
 from dataclasses import dataclass
@@ -298,23 +299,19 @@ def fit_table(cell, edge, crossings, chord):
 
 
 def write(tables, corner, path, command):
-    """models/drivers_CORNER.csv of the given tables, written whole under a temporary name and renamed."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(path.name + ".partial")
-    with partial.open("w", newline="") as handle:
-        handle.write(f"# written by `{command}` (opxtalk.pads.driver.write); driver model of {corner.name}\n")
-        out = csv.writer(handle)
-        out.writerow(COLUMNS)
-        for table in tables:
-            for slew in table.slews:
-                for load in table.loads:
-                    point = (slew, load)
-                    out.writerow([table.cell, table.edge, f"{slew:g}", f"{load:g}", f"{table.t0[point] * 1e9:.6f}",
-                                  f"{table.tr[point] * 1e9:.6f}", f"{table.rsw[point]:.6g}", table.source[point],
-                                  f"{table.error[point] * 1e12:.6g}"])
-    partial.replace(path)
-    return path
+    """models/drivers_CORNER.csv of the given tables, written whole or not at all."""
+    text = io.StringIO()
+    text.write(f"# written by `{command}` (opxtalk.pads.driver.write); driver model of {corner.name}\n")
+    out = csv.writer(text)
+    out.writerow(COLUMNS)
+    for table in tables:
+        for slew in table.slews:
+            for load in table.loads:
+                point = (slew, load)
+                out.writerow([table.cell, table.edge, f"{slew:g}", f"{load:g}", f"{table.t0[point] * 1e9:.6f}",
+                              f"{table.tr[point] * 1e9:.6f}", f"{table.rsw[point]:.6g}", table.source[point],
+                              f"{table.error[point] * 1e12:.6g}"])
+    return liberty.spice.write_whole(path, text.getvalue())
 
 
 def read(path, corner=None):
@@ -450,12 +447,7 @@ def library(tables, corner, command):
 
 
 def write_library(tables, corner, path, command):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(path.name + ".partial")
-    partial.write_text(library(tables, corner, command))
-    partial.replace(path)
-    return path
+    return liberty.spice.write_whole(path, library(tables, corner, command))
 
 
 def check_library(tables, corner, path):
