@@ -273,9 +273,9 @@ def measure_point(job, header=None, step=TIME_STEP):
     if (saved := stored_point(folder)) is not None and saved[0] == digest:
         return saved[1]
     figures = {}
-    for run, deck, names, tstop, events in decks:
+    for run, deck, names, _, events in decks:
         where = folder / run if run else folder
-        values = spice.run(where, deck, names, tstop)
+        values = spice.run(where, deck, names)
         figures |= figures_of(arc, corner, load_pf, values, events, where)
     spice.write_together({folder / "decks.sp": text, folder / RESULTS: json.dumps(
         {"decks": digest, "figures": figures}, indent=1, sort_keys=True, allow_nan=False)})

@@ -3,10 +3,11 @@
 Every run has a folder of its own holding one deck, the kit's .spiceinit and the log. A run that fails, stops
 short of its end time, loses a device library or leaves a result unparsed raises RunError naming that folder;
 nothing is ever replaced by a default. A result cache answers a deck that has run before, keyed by the deck, every
-file that ngspice reads for it and the ngspice version.
+file that ngspice reads for it and the ngspice version, and each entry carries the digest of its figures.
 """
 
 import contextlib
+import fcntl
 import functools
 import hashlib
 import json
@@ -53,6 +54,8 @@ SOURCEPATH = re.compile(r"(?i)^\s*set(?:cs)?\s+sourcepath\s*=\s*\((.*)\)")
 OSDI = re.compile(r"(?i)^\s*osdi\s+" + PATH_WORD)
 VARIABLE = re.compile(r"\$\{?(\w+)\}?")
 VERSION = re.compile(r"\bngspice-\d")
+TRAN = re.compile(r"(?im)^[ \t]*\.?tran[ \t]+(.*)$")
+BUDGET = re.compile(r"(?im)^[ \t]*stop[ \t]+after[ \t]+(\S+)")
 
 # A file written this recently may be written again within one tick of the file system clock, keeping its size
 # and mtime, so its digest is not kept.
@@ -125,10 +128,54 @@ def parse(text):
     return values, failed
 
 
-def run(folder, deck, expect=(), tstop=None):
-    """Runs one deck in its own folder and returns {name: value} of the expected results."""
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+NUMBER = re.compile(r"(?i)^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*$")
+
+
+def number(word):
+    """The value of a SPICE number such as 1.5e-9, 10n or 2meg; ValueError where word is none."""
+    match = NUMBER.match(word)
+    if not match:
+        raise ValueError(f"{word!r} is not a number")
+    return float(match[1]) * SCALE.get((match[2] or "").lower(), 1.0)
+
+
+def transient(deck):
+    """(end time, largest step, step budget) of the deck's transient, or None where it runs none."""
+    found = TRAN.findall(deck)
+    if not found:
+        return None
+    if len(found) > 1:
+        raise RunError(f"the deck runs {len(found)} transients, and a run is checked against one end time")
+    words = found[0].split()
+    budgets = BUDGET.findall(deck)
+    try:
+        step, end = number(words[0]), number(words[1])
+        largest = number(words[3]) if len(words) > 3 else min(step, end / 50)
+        budget = int(budgets[0]) if budgets else None
+    except (IndexError, ValueError) as error:
+        raise RunError(f"cannot read the end time and step of the deck's line 'tran {found[0]}'") from error
+    if not (math.isfinite(end) and math.isfinite(largest) and end > 0 and largest > 0):
+        raise RunError(f"the deck's line 'tran {found[0]}' needs an end time and a largest step above zero")
+    return end, largest, budget
+
+
+def least_points(end, largest):
+    """The fewest time points in which a transient can reach end (s) at its largest step (s)."""
+    # the share of 1e-9 keeps a quotient such as 1000.0000000000001 at 1000
+    return math.ceil(end / largest * (1 - 1e-9))
+
+
+def run(folder, deck, expect=()):
+    """Runs one deck in its own folder and returns {name: value} of the expected results. A transient must reach
+    the end time of its own tran line."""
     global _child
     folder = Path(folder)
+    timing = transient(deck)
+    if timing and timing[2] is not None and (needed := least_points(*timing[:2])) > timing[2]:
+        end, largest, budget = timing
+        raise RunError(f"{folder}: a transient of {end:.4g} s at a largest step of {largest:.4g} s needs at least "
+                       f"{needed:,} time points, more than its step budget of {budget:,}")
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
@@ -147,7 +194,8 @@ def run(folder, deck, expect=(), tstop=None):
         finally:
             _child = None
     (folder / "ngspice.log").write_text(text)
-    return check(folder, text, child.returncode, expect, tstop, title(deck))
+    end, _, budget = timing or (None, None, None)
+    return check(folder, text, child.returncode, expect, end, title(deck), budget)
 
 
 def title(deck):
@@ -155,14 +203,24 @@ def title(deck):
     return deck.split("\n", 1)[0].strip()
 
 
-def check(folder, text, code, expect=(), tstop=None, heading=None):
+def check(folder, text, code, expect=(), tstop=None, heading=None, budget=None):
     """The expected results of a finished run, or RunError. heading, where given, is the deck's title line, which
-    the log must carry."""
+    the log must carry, and budget the transient's step budget, which a run cut short names."""
     if OSDI_FAILURE.search(text):
         raise RunError(f"{folder}: ngspice could not load the kit's OSDI device libraries")
     if code != 0:
         raise RunError(f"{folder}: ngspice exited with {code}")
-    if found := [line.strip() for line in text.splitlines() if FAILURES.search(line)]:
+    values, failed = parse(text)
+    found = [line.strip() for line in text.splitlines() if FAILURES.search(line)]
+
+    # The deck gives the end time to six digits and ngspice prints it to seven, so a run that reached the end lies
+    # within 1e-6 of the deck's figure. A run cut short fails its measures too, so its end time is told first.
+    if tstop is not None and "tend" in values and values["tend"] < float(f"{tstop:.6g}") * (1 - 1e-6):
+        aborted = [line for line in found if not re.search(r"(?i)\bmeas(?:ure)?\b", line)]
+        cause = f": {aborted[0][:200]}" if aborted else \
+            f", on its step budget of {budget:,} time points" if budget else ", on its step budget"
+        raise RunError(f"{folder}: the transient stopped at {values['tend']:.4g} s of {tstop:.4g} s{cause}")
+    if found:
         raise RunError(f"{folder}: {found[0][:200]}")
     if found := [line.strip() for line in text.splitlines() if IGNORED.search(line)]:
         raise RunError(f"{folder}: ngspice ignored a line of the deck: {found[0][:200]}")
@@ -171,14 +229,8 @@ def check(folder, text, code, expect=(), tstop=None, heading=None):
         if not circuits or any(name.lower() != heading.lower() for name in circuits):
             seen = circuits[0] if circuits else "no circuit"
             raise RunError(f"{folder}: the log names {seen[:120]!r}, not the deck's title {heading[:120]!r}")
-    values, failed = parse(text)
-    if tstop is not None:
-        if "tend" not in values:
-            raise RunError(f"{folder}: the run printed no end time")
-        # The deck gives the end time to six digits and ngspice prints it to seven, so a run that reached the
-        # end lies within 1e-6 of the deck's figure.
-        if values["tend"] < float(f"{tstop:.6g}") * (1 - 1e-6):
-            raise RunError(f"{folder}: the transient stopped at {values['tend']:.4g} s of {tstop:.4g} s (step budget)")
+    if tstop is not None and "tend" not in values:
+        raise RunError(f"{folder}: the run printed no end time")
     wanted = {name.lower() for name in expect}
     if bad := sorted(name for name in failed if name in wanted or "meas" in failed[name]):
         raise RunError(f"{folder}: measure {bad[0]} failed: {failed[bad[0]][:120]}")
@@ -314,11 +366,11 @@ def key(deck, reader=""):
     # project count from its root, so that a copy of the project, as signoff's fault runs make, finds its runs.
     parts = [_portable(deck), *(f"{_portable(path)}\0{digest}" for path, digest in _files(deck).items()), version(),
              reader]
-    digest = hashlib.sha256()
+    hashed = hashlib.sha256()
     for part in parts:
         data = part.encode()
-        digest.update(len(data).to_bytes(8, "big") + data)
-    return digest.hexdigest()
+        hashed.update(len(data).to_bytes(8, "big") + data)
+    return hashed.hexdigest()
 
 
 def _entry(name, cache):
@@ -335,21 +387,44 @@ def _number(value):
     return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
 
-def _load(path, name, expect):
+def digest(values):
+    """Hex SHA-256 of a run's figures, as its cache entry holds them."""
+    return hashlib.sha256(json.dumps(values, sort_keys=True, allow_nan=False).encode()).hexdigest()
+
+
+def figures(values, expect, nullable, where):
+    """values with exactly the expected names, each a number or, where nullable, None; else RunError naming
+    where."""
+    if not isinstance(values, dict):
+        raise RunError(f"{where} holds no figures")
+    if missing := sorted(expect - values.keys()):
+        raise RunError(f"{where} has no result for {missing[0]}")
+    if extra := sorted(values.keys() - expect):
+        raise RunError(f"{where} has a result {extra[0]} that its reader does not expect")
+    for name, value in values.items():
+        if value is None and name in nullable:
+            continue
+        if not _number(value):
+            raise RunError(f"{where}: {name} is not a number")
+    return {name: None if value is None else float(value) for name, value in values.items()}
+
+
+def _load(path, name, expect, nullable):
     """The results held by one cache entry, or RunError naming the entry."""
     try:
-        record = json.loads(path.read_text())
-    except (OSError, ValueError) as error:
+        record = json.loads(path.read_text(encoding="utf-8"))
+    except (OSError, UnicodeDecodeError, ValueError) as error:
         raise RunError(f"cache entry {path} cannot be read: {error}") from error
     values = record.get("values") if isinstance(record, dict) else None
     if not isinstance(values, dict) or record.get("key") != name:
         raise RunError(f"cache entry {path} holds no results of key {name}")
-    wanted = {expected.lower() for expected in expect}
-    if missing := sorted(wanted - values.keys()):
-        raise RunError(f"cache entry {path} has no result for {missing[0]}; remove it to run the deck again")
-    if bad := sorted(found for found, value in values.items() if not _number(value)):
-        raise RunError(f"cache entry {path}: {bad[0]} is not a number")
-    return {found: float(value) for found, value in values.items()}
+    try:
+        matched = record.get("digest") == digest(values)
+    except (TypeError, ValueError):
+        matched = False
+    if not matched:
+        raise RunError(f"cache entry {path}: its figures do not match their digest; remove it to run the deck again")
+    return figures(values, expect, nullable, f"cache entry {path}")
 
 
 def write_whole(path, text):
@@ -399,25 +474,40 @@ def _store(path, record):
     write_whole(path, json.dumps(record, indent=1, allow_nan=False))
 
 
-def cached_run(folder, deck, expect=(), tstop=None, cache=CACHE, measure=None, reader=""):
+@contextlib.contextmanager
+def _held(path):
+    """An exclusive lock on path while the block runs, so that one deck is never run twice at once."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "a") as handle:
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        try:
+            yield
+        finally:
+            fcntl.flock(handle, fcntl.LOCK_UN)
+
+
+def cached_run(folder, deck, expect=(), cache=CACHE, measure=None, reader="", nullable=()):
     """run() answered from the cache where the deck's key has an entry; a new successful run is stored.
 
-    measure(folder), where given, reads the figures from the files that the run wrote, and its {name: value} is
-    what the entry keeps and what is returned. reader is the text of the code that measure runs, which the key
-    covers, so that a change of the measurement never returns figures of the old one.
+    The run's folder is folder/KEY, KEY the first 16 digits of the key, so that two decks never share one. measure
+    (folder), where given, reads the figures from the files that the run wrote, and its {name: value} is what the
+    entry keeps and what is returned. Its names must be exactly those of expect, and only the nullable ones may be
+    None. reader is the text of the code that measure runs, which the key covers, so that a change of the
+    measurement never returns figures of the old one.
     """
     name = key(deck, reader)
     path = _entry(name, cache)
+    expect, nullable = {one.lower() for one in expect}, {one.lower() for one in nullable}
     if path.exists():
-        return _load(path, name, expect)
-    values = run(folder, deck, () if measure else expect, tstop)
-    if measure:
-        values = measure(Path(folder))
-        if missing := sorted({expected.lower() for expected in expect} - values.keys()):
-            raise RunError(f"{folder}: no result for {missing[0]}")
-        if bad := sorted(found for found, value in values.items() if not _number(value)):
-            raise RunError(f"{folder}: {bad[0]} is not a number")
-    _store(path, {"key": name, "folder": str(Path(folder).absolute()), "values": values})
+        return _load(path, name, expect, nullable)
+    with _held(path.with_suffix(".lock")):
+        if path.exists():
+            return _load(path, name, expect, nullable)
+        folder = Path(folder) / name[:16]
+        values = run(folder, deck, () if measure else expect)
+        if measure:
+            values = figures(measure(folder), expect, nullable, folder)
+        _store(path, {"key": name, "folder": str(folder.absolute()), "values": values, "digest": digest(values)})
     return values
 
 

@@ -1,6 +1,7 @@
 """The ngspice result cache: what its key covers, and entries that must never answer."""
 
 import json
+import multiprocessing
 import os
 import re
 import shutil
@@ -31,7 +32,7 @@ def test_second_run_is_answered_without_ngspice(tmp_path, monkeypatch):
     assert first == {"vb": pytest.approx(0.5)}
     entry = spice.cached(deck, cache)
     assert entry == cache / spice.key(deck)[:2] / f"{spice.key(deck)}.json"
-    assert json.loads(entry.read_text())["folder"] == str(tmp_path / "first")
+    assert json.loads(entry.read_text())["folder"] == str(tmp_path / "first" / spice.key(deck)[:16])
 
     no_ngspice(tmp_path, monkeypatch)
     assert spice.cached_run(tmp_path / "second", deck, ["vb"], cache=cache) == first
@@ -44,7 +45,7 @@ def test_failed_run_leaves_no_entry(tmp_path):
     with pytest.raises(spice.RunError, match=re.escape(str(folder))):
         spice.cached_run(folder, deck, ["vb"], cache=cache)
     assert spice.cached(deck, cache) is None
-    assert not [path for path in cache.rglob("*") if path.is_file()]
+    assert not list(cache.rglob("*.json"))
 
 
 @pytest.mark.parametrize("garbled", ["cut short", "a list", "without vb"])
@@ -53,13 +54,72 @@ def test_garbled_entry_is_refused(tmp_path, monkeypatch, garbled):
     name = spice.key(deck)
     entry = cache / name[:2] / f"{name}.json"
     entry.parent.mkdir(parents=True)
-    record = json.dumps({"key": name, "folder": str(tmp_path), "values": {"va": 1.0}})
+    values = {"va": 1.0}
+    record = json.dumps({"key": name, "folder": str(tmp_path), "values": values, "digest": spice.digest(values)})
     entry.write_text({"cut short": record[:-5], "a list": "[]", "without vb": record}[garbled])
 
     no_ngspice(tmp_path, monkeypatch)
     with pytest.raises(spice.RunError, match=re.escape(str(entry))):
         spice.cached_run(tmp_path / "run", deck, ["vb"], cache=cache)
     assert not (tmp_path / "run").exists()
+
+
+def test_changed_figure_is_refused_by_its_digest(tmp_path, monkeypatch):
+    cache, deck = tmp_path / "cache", divider_deck()
+    spice.cached_run(tmp_path / "first", deck, ["vb"], cache=cache)
+    entry = spice.cached(deck, cache)
+    record = json.loads(entry.read_text())
+    record["values"]["vb"] *= 2
+    entry.write_text(json.dumps(record))
+
+    no_ngspice(tmp_path, monkeypatch)
+    with pytest.raises(spice.RunError, match=re.escape(str(entry)) + ": its figures do not match their digest"):
+        spice.cached_run(tmp_path / "second", deck, ["vb"], cache=cache)
+
+
+def measured(values):
+    return lambda folder: dict(values)
+
+
+def test_measured_nulls_are_kept_and_read_back(tmp_path, monkeypatch):
+    cache, deck = tmp_path / "cache", divider_deck()
+    figures = {"vb": 0.5, "peak": None}
+    first = spice.cached_run(tmp_path / "first", deck, ["vb", "peak"], cache=cache, measure=measured(figures),
+                             nullable=["peak"])
+    assert first == figures
+
+    no_ngspice(tmp_path, monkeypatch)
+    assert spice.cached_run(tmp_path / "second", deck, ["vb", "peak"], cache=cache, measure=measured({}),
+                            nullable=["peak"]) == figures
+
+
+@pytest.mark.parametrize("figures, words", [
+    ({"vb": 0.5}, "has no result for peak"), ({"vb": 0.5, "peak": 1.0, "time": 2.0}, "a result time that"),
+    ({"vb": None, "peak": 1.0}, "vb is not a number"), ({"vb": float("nan"), "peak": 1.0}, "vb is not a number")],
+    ids=["missing", "unexpected", "null where a number is needed", "nan"])
+def test_measured_figures_that_miss_their_names_are_not_cached(tmp_path, figures, words):
+    cache, deck = tmp_path / "cache", divider_deck()
+    with pytest.raises(spice.RunError, match=re.escape(str(tmp_path / "run")) + ".*" + words):
+        spice.cached_run(tmp_path / "run", deck, ["vb", "peak"], cache=cache, measure=measured(figures),
+                         nullable=["peak"])
+    assert spice.cached(deck, cache) is None
+
+
+def run_divider(folder, cache):
+    spice.cached_run(folder, divider_deck(), ["vb"], cache=cache)
+
+
+def test_same_deck_asked_twice_at_once_runs_once(tmp_path):
+    """The second asker waits for the first run and reads its entry, so that no two runs share a folder."""
+    cache = tmp_path / "cache"
+    askers = [multiprocessing.get_context("fork").Process(target=run_divider, args=(tmp_path / name, cache))
+              for name in ("one", "two")]
+    for asker in askers:
+        asker.start()
+    for asker in askers:
+        asker.join(120)
+    assert [asker.exitcode for asker in askers] == [0, 0]
+    assert len([name for name in ("one", "two") if (tmp_path / name).exists()]) == 1
 
 
 # key

@@ -592,17 +592,17 @@ def test_subcircuit_played_in_ngspice_meets_the_closed_form(tmp_path):
 
     # off the grid, where the deck's at must cover the rise's negative t_0
     slew, load = 0.55, 4.0
-    deck, names, tstop, at = driver.playback_deck(tables, CELL, CORNER, slew, load, path)
-    values = spice.run(tmp_path / "run", deck, names, tstop)
+    deck, names, _, at = driver.playback_deck(tables, CELL, CORNER, slew, load, path)
+    values = spice.run(tmp_path / "run", deck, names)
     for edge in driver.EDGES:
         expected = driver.crossing_of(*driver.parameters(tables, CELL, edge, slew, load), load)
         assert values[f"p50_{edge}"] - at == pytest.approx(expected, abs=0.1e-12)
 
     # at a grid point, the library's own subcircuit of that point
     slew, load = SLEWS[1], LOADS[2]
-    deck, names, tstop, at = driver.playback_deck(tables, CELL, CORNER, slew, load, path, driver.GRID)
+    deck, names, _, at = driver.playback_deck(tables, CELL, CORNER, slew, load, path, driver.GRID)
     assert "opxtalk_thevenin" not in deck.split(".include", 1)[1]
-    values = spice.run(tmp_path / "grid", deck, names, tstop)
+    values = spice.run(tmp_path / "grid", deck, names)
     for edge in driver.EDGES:
         expected = driver.crossing_of(*driver.parameters(tables, CELL, edge, slew, load), load)
         assert values[f"p50_{edge}"] - at == pytest.approx(expected, abs=0.1e-12)

@@ -165,7 +165,7 @@ def edges(folder, load_pf, shares):
                             header=spice.header(corner, netlist=netlist), vdd=f"{corner.vdd:g}",
                             iovdd=f"{corner.iovdd:g}", pwl=pwl, cell=COMPARE_CELL, load=f"{load_pf:g}p",
                             control=spice.control(measures, COMPARE_STOP, liberty.TIME_STEP))
-        found[name] = spice.run(folder / f"{name}_{load_pf:g}pF", deck, names, COMPARE_STOP)
+        found[name] = spice.run(folder / f"{name}_{load_pf:g}pF", deck, names)
     return found
 
 

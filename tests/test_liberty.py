@@ -564,7 +564,7 @@ def test_stored_point_that_cannot_be_read_names_its_folder(tmp_path, monkeypatch
 def test_leakage_runs_apart_by_corner_and_cell(tmp_path, monkeypatch):
     folders = []
 
-    def run(folder, deck, names, tstop=None):
+    def run(folder, deck, names):
         folders.append(folder)
         return {name: 1e-9 for name in names}
 

@@ -69,7 +69,7 @@ def test_single_line_without_coupling_has_double_poles():
 def ladder_delay(folder, pair_line, sources, receiver, tstop, segments=128):
     deck = ladder.deck("DC start reference", pair_line, 1, 0, sources, receiver,
                        [f"meas tran cross when v(v{segments})={IOVDD / 2} cross=LAST"], tstop, 2e-12, segments)
-    return spice.run(folder, deck, ["cross"], tstop)["cross"]
+    return spice.run(folder, deck, ["cross"])["cross"]
 
 
 def test_falling_aggressor_on_10_mm_against_a_ladder_started_at_dc(tmp_path):
@@ -91,7 +91,7 @@ def test_glitch_on_10_mm_against_the_ladder(tmp_path):
     time, peak = newton.extreme(solution.far["victim"], +1)
     deck = ladder.deck("glitch reference", pair_line, 2, 0, sources, PI,
                        ["meas tran peak max v(v128)", "meas tran peak_time max_at v(v128)"], 20e-9, 2e-12, 128)
-    reference = spice.run(tmp_path / "ladder", deck, ["peak", "peak_time"], 20e-9)
+    reference = spice.run(tmp_path / "ladder", deck, ["peak", "peak_time"])
     assert peak == pytest.approx(reference["peak"], abs=10e-3)
     assert time == pytest.approx(reference["peak_time"], rel=0.01, abs=0)
 

@@ -35,22 +35,75 @@ def test_end_time_of_many_digits_is_reached(tmp_path):
     """The deck rounds the end time to six digits and ngspice prints seven, so a full run of such an end time
     passes, and the same run cut at 99.9% of it is refused."""
     tstop, tmax = 2.1376249e-07, 1e-10
-    values = spice.run(tmp_path / "full", rc_deck(spice.control([], tstop, tmax)), ["tend"], tstop)
+    values = spice.run(tmp_path / "full", rc_deck(spice.control([], tstop, tmax)), ["tend"])
     assert values["tend"] < tstop
     with pytest.raises(spice.RunError, match="stopped at"):
         spice.check(tmp_path / "cut", f"tend = {0.999 * tstop:.6e}\n", 0, ["tend"], tstop)
 
 
 def test_transient_short_of_its_step_budget_is_refused(tmp_path):
-    tstop, tmax = 10e-9, 10e-12
+    """The run takes its end time from its own tran line, so no caller can leave the check out."""
+    tstop, tmax = 10e-9, 1e-9
     measures = ["meas tran t50 when v(b)=0.5 rise=1"]
-    values = spice.run(tmp_path / "full", rc_deck(spice.control(measures, tstop, tmax)), ["t50", "tend"], tstop)
+    values = spice.run(tmp_path / "full", rc_deck(spice.control(measures, tstop, tmax)), ["t50", "tend"])
     assert values["tend"] == pytest.approx(tstop, rel=1e-9, abs=0)
     assert 1e-9 < values["t50"] < tstop
 
+    # the full run takes 35 time points, and 20 allow the 10 that the largest step needs
     folder = tmp_path / "short"
-    with pytest.raises(spice.RunError, match=re.escape(str(folder)) + r".*stopped at .* of .*step budget"):
-        spice.run(folder, rc_deck(spice.control([], tstop, tmax, steps=50)), [], tstop)
+    with pytest.raises(spice.RunError, match=re.escape(str(folder)) + r": the transient stopped at .* of 1e-08 s, on "
+                                                                      r"its step budget of 20 time points"):
+        spice.run(folder, rc_deck(spice.control(measures, tstop, tmax, steps=20)), ["t50"])
+
+
+@pytest.mark.parametrize("steps, runs", [(1000, True), (999, False)])
+def test_transient_whose_largest_step_cannot_reach_its_end_is_refused_before_it_runs(tmp_path, monkeypatch, steps,
+                                                                                      runs):
+    """10 ns at a largest step of 10 ps needs 1,000 time points at least."""
+    deck = rc_deck(spice.control([], 10e-9, 10e-12, steps=steps))
+    if runs:
+        with pytest.raises(spice.RunError, match="on its step budget of 1,000 time points"):
+            spice.run(tmp_path / "runs", deck)
+        return
+    no_ngspice = tmp_path / "bin"
+    no_ngspice.mkdir()
+    monkeypatch.setenv("PATH", str(no_ngspice))
+    folder = tmp_path / "refused"
+    with pytest.raises(spice.RunError, match=re.escape(str(folder)) + ": a transient of 1e-08 s at a largest step of "
+                                             "1e-11 s needs at least 1,000 time points, more than its step budget "
+                                             "of 999"):
+        spice.run(folder, deck)
+    assert not folder.exists()
+
+
+@pytest.mark.parametrize("line, words", [
+    ("tran 1e-11", "cannot read the end time"), ("tran 1e-11 ten", "cannot read the end time"),
+    ("tran 1e-11 1e-08 0 1x-11", "cannot read the end time"),
+    ("tran 1e-11 1e-08 0 inf", "cannot read the end time"), ("tran 1e-11 -1e-08 0 1e-11", "above zero"),
+    ("tran 1e-11 1e-08 0 1e-11\ntran 1e-11 2e-08 0 1e-11", "2 transients")])
+def test_garbled_transient_line_is_refused(tmp_path, line, words):
+    with pytest.raises(spice.RunError, match=words):
+        spice.run(tmp_path / "garbled", rc_deck(f".control\nstop after 100\n{line}\nquit\n.endc"))
+    assert not (tmp_path / "garbled").exists()
+
+
+@pytest.mark.parametrize("word, value", [("1.5e-9", 1.5e-9), ("10n", 1e-8), ("10ns", 1e-8), ("2MEG", 2e6),
+                                         ("-.5p", -5e-13), ("3", 3.0), ("1m", 1e-3)])
+def test_spice_numbers_are_read_with_their_scale(word, value):
+    assert spice.number(word) == pytest.approx(value, rel=1e-15)
+
+
+@pytest.mark.parametrize("word", ["", "n", "1.2.3", "inf", "nan", "1 n", "e5"])
+def test_words_that_are_no_spice_number_are_refused(word):
+    with pytest.raises(ValueError):
+        spice.number(word)
+
+
+def test_transient_without_a_budget_or_largest_step_is_read():
+    assert spice.transient(rc_deck(".control\ntran 1e-11 1e-08\nquit\n.endc")) == (1e-8, 1e-11, None)
+    # ngspice's largest step is the smaller of the print step and a fiftieth of the end time
+    assert spice.transient(rc_deck(".tran 1n 10n")) == (1e-8, 2e-10, None)
+    assert spice.transient(rc_deck(".control\nop\nquit\n.endc")) is None
 
 
 def test_missing_osdi_libraries_are_refused(tmp_path, monkeypatch):

@@ -130,7 +130,7 @@ def spice_point(point, line, stops, count, step):
                            stops[case.name], step, count)
         folder = FOLDER / f"{count}-segments-{step * 1e12:g}ps" / f"point{point.number}" / case.name.replace(" ", "-")
         start = time.perf_counter()
-        values = spice.run(folder, deck, ["figure"], stops[case.name])
+        values = spice.run(folder, deck, ["figure"])
         elapsed += time.perf_counter() - start
         figures[case.name] = values["figure"] - (0.0 if case.switching else case.rail)
     return figures, elapsed

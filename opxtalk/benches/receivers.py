@@ -211,8 +211,8 @@ def line_deck(cell, corner, line, pi, into, header=None, step=TIME_STEP, count=S
 
 def line_delays(cell, corner, line, pi, into, folder, header=None, step=TIME_STEP):
     """{edge: far-end 50% delay in s} of one run of the line."""
-    deck, names, tstop, events = line_deck(cell, corner, line, pi, into, header, step)
-    values = spice.run(folder, deck, names, tstop)
+    deck, names, _, events = line_deck(cell, corner, line, pi, into, header, step)
+    values = spice.run(folder, deck, names)
     found = {}
     for event in events:
         e = event.name

@@ -542,8 +542,8 @@ def playback_deck(tables, cell, corner, slew, load, library_path, kind=MIDPOINT)
 
 def _play(job):
     tables, cell, corner, slew, load, kind, library_path, folder = job
-    deck, names, tstop, at = playback_deck(tables, cell, corner, slew, load, library_path, kind)
-    values = liberty.spice.run(folder, deck, names, tstop)
+    deck, names, _, at = playback_deck(tables, cell, corner, slew, load, library_path, kind)
+    values = liberty.spice.run(folder, deck, names)
     return {name.removeprefix("p50_"): values[name] - at for name in names}
 
 

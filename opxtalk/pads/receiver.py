@@ -326,8 +326,8 @@ def ramp_deck(cell, corner, header=None):
 def ramp(cell, corner, folder, header=None):
     """(rising, falling): the pad voltage at which p2c crosses vdd/2 on the slow rising and falling ramp."""
     cell = cell_of(cell)
-    deck, names, tstop = ramp_deck(cell, corner, header)
-    values = spice.run(folder, deck, names, tstop)
+    deck, names, _ = ramp_deck(cell, corner, header)
+    values = spice.run(folder, deck, names)
     found = []
     for edge in liberty.EDGES:
         first, last = values[f"v_m_{edge}_first"], values[f"v_m_{edge}_last"]
