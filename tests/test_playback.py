@@ -67,7 +67,7 @@ def test_victim_that_settles_short_of_half_has_no_transition(tmp_path, victim, p
     volts = corners_of(points)
     assert len(playback.crossings(TIMES, volts, IOVDD / 2)) == 2
     found = measured(tmp_path, volts, victim)
-    assert "delay" not in found
+    assert found["delay"] is None
     assert playback.played("quiet", victim, found).delay is None
 
 
@@ -105,7 +105,7 @@ def test_glitch_that_settles_above_half_has_no_trailing_crossing(tmp_path):
     found = measured(tmp_path, volts, "low")
     assert found["excursion"] == pytest.approx(0.4, rel=1e-4)
     assert found["lead"] == pytest.approx(1.5 * NS + found["excursion"] / 2 * NS - START, abs=1e-3 * PS)
-    assert "trail" not in found
+    assert found["trail"] is None
     assert playback.played("held low", "low", found).half == (found["lead"], None)
 
 
@@ -114,7 +114,7 @@ def test_far_end_that_only_settles_gives_its_offset(tmp_path, victim, sense):
     moved = np.where(TIMES > START, 0.03 * (1 - np.exp(-(TIMES - START) / (300 * PS))), 0.0)
     found = measured(tmp_path, cases.rail(victim, IOVDD) + sense * moved, victim, sense)
     assert found["excursion"] == found["offset"] == pytest.approx(sense * 0.03, rel=1e-9)
-    assert "time" not in found and "lead" not in found and "trail" not in found
+    assert found["time"] is found["lead"] is found["trail"] is None
     assert playback.played("held", victim, found).time is None
 
 

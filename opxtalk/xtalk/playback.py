@@ -35,6 +35,9 @@ TAIL = 2
 # the far end may move at most this much over the window's last tenth
 SETTLED_VOLTS = 5e-3
 
+# a far end still moving is run again with its window doubled, at most this many times
+DOUBLINGS = 2
+
 FAR = "far.txt"
 RUNS = spice.RUNS / "playback"
 
@@ -46,6 +49,14 @@ ENDS = {TRANSISTOR: "the transistor pads", DRIVER_MODELS: "the solver's driver m
 
 class PlaybackError(RuntimeError):
     pass
+
+
+class Unsettled(PlaybackError):
+    """A far end still moving at the window's end, with the figures that it reached there."""
+
+    def __init__(self, text, reached):
+        super().__init__(text)
+        self.reached = reached
 
 
 @dataclass(frozen=True)
@@ -179,9 +190,9 @@ def own_capacitance(point):
 
 
 def window(point, drives):
-    """The end time (s) of a run: the later pad's edge at the line's total load and once more its ramp, for the
-    pad's slow approach to the rail, then SETTLE Elmore constants of the line on its odd mode from the slowest
-    driver, through its own pin capacitance, into the receiver."""
+    """The end time (s) of a run: the whole c2p ramp, the later pad's edge at the line's total load and once more
+    its ramp, for the pad's slow approach to the rail, then SETTLE Elmore constants of the line on its odd mode from
+    the slowest driver, through its own pin capacitance, into the receiver."""
     line, pi = point.line, point.pi
     total = cases.total_capacitance(line, point.k, pi) * 1e12
     ends = []
@@ -194,15 +205,19 @@ def window(point, drives):
     c_line = (line.c_s + 2 * point.k * line.c_c) * line.length
     c_all = own_capacitance(point) + c_line + pi.c_l
     elmore = TAIL * slowest_resistance(point, drives) * c_all + line.r * line.length * (c_line / 2 + pi.c_l)
-    return start_of(drives, point.slew) + max(ends) + SETTLE * elmore
+
+    # At large input slews the pad reaches its rail well after t_0 + 2 t_r, because its pre-driver follows the c2p
+    # ramp to its end, so the whole ramp counts and not only its half after the crossing.
+    return start_of(drives, point.slew) + point.slew * 1e-9 / 0.8 + max(ends) + SETTLE * elmore
 
 
-def deck(point, case, kind=TRANSISTOR, step=None, segments=SEGMENTS):
-    """(deck, start, end) of one case: the victim's c2p crosses vdd/2 at start (s) and the run ends at end (s)."""
+def deck(point, case, kind=TRANSISTOR, step=None, segments=SEGMENTS, doublings=0):
+    """(deck, start, end) of one case: the victim's c2p crosses vdd/2 at start (s) and the run ends at end (s), the
+    window doubled the given number of times."""
     if kind not in KINDS:
         raise PlaybackError(f"no playback of kind {kind!r}")
     drives, corner = case.drives, point.corner
-    start, end = start_of(drives, point.slew), window(point, drives)
+    start, end = start_of(drives, point.slew), window(point, drives) * 2 ** doublings
     sources, drivers, receivers = [], [], []
     for line in ladder.LINES:
         if kind == DRIVER_MODELS:
@@ -267,13 +282,9 @@ def crossings(times, volts, level):
     return found
 
 
-def settled(times, volts, folder):
-    """The final level; a far end still moving over the window's last tenth fails the run."""
-    tail = volts[times >= times[-1] - 0.1 * (times[-1] - times[0])]
-    if np.ptp(tail) > SETTLED_VOLTS:
-        raise PlaybackError(f"{folder}: the far end still moves by {np.ptp(tail) * 1e3:.1f} mV over the window's "
-                            f"last tenth, so the window is too short")
-    return float(volts[-1])
+def moving(times, volts):
+    """How far (V) the far end moves over the window's last tenth."""
+    return float(np.ptp(volts[times >= times[-1] - 0.1 * (times[-1] - times[0])]))
 
 
 def peak_of(times, volts, i):
@@ -288,26 +299,40 @@ def peak_of(times, volts, i):
     return float(t[1] + shift), float(c + b * shift + a * shift ** 2)
 
 
+SWITCHING = ("initial", "final", "delay")
+HELD = ("initial", "final", "offset", "excursion", "time", "lead", "trail")
+
+# "no transition", "no peak" and a side without a half-height crossing are stored as None
+NULLABLE = ("delay", "time", "lead", "trail")
+
+
 def measure(folder, start, iovdd, victim, sense):
     """{name: value} of one run's far end: the last 50% crossing of a switching victim, or the excursion of a held
     one in sense (+1 up, -1 down) from its rail with its time, half-height crossings and settled offset.
 
-    Times are counted from start (s). A figure that the far end does not have is left out.
+    Times are counted from start (s). A figure that the far end does not have is None. A far end still moving over
+    the window's last tenth raises Unsettled with the figures that it reached.
     """
     times, volts = read_far(folder)
-    final = settled(times, volts, folder)
+    found = figures_of(times, volts, start, iovdd, victim, sense)
+    if (moved := moving(times, volts)) > SETTLED_VOLTS:
+        raise Unsettled(f"{folder}: the far end still moves by {moved * 1e3:.1f} mV over the last tenth of its "
+                        f"{times[-1] * 1e9:.4g} ns window", found)
+    return found
+
+
+def figures_of(times, volts, start, iovdd, victim, sense):
+    final = float(volts[-1])
     found = {"initial": float(volts[0]), "final": final}
     if victim in cases.EDGES:
         level = iovdd / 2
-        if (volts[0] - level) * (final - level) < 0:
-            found["delay"] = crossings(times, volts, level)[-1] - start
-        return found
+        crossed = (volts[0] - level) * (final - level) < 0
+        return found | {"delay": crossings(times, volts, level)[-1] - start if crossed else None}
 
     rail = cases.rail(victim, iovdd)
-    found["offset"] = final - rail
+    found |= {"offset": final - rail, "excursion": final - rail, "time": None, "lead": None, "trail": None}
     i = int(np.argmax(sense * volts))
     if i == len(times) - 1 or sense * final >= sense * volts[i] or sense * (volts[i] - rail) <= 0:
-        found["excursion"] = found["offset"]
         return found
     time, value = peak_of(times, volts, i)
     found |= {"excursion": value - rail, "time": time - start}
@@ -323,9 +348,16 @@ def measure(folder, start, iovdd, victim, sense):
 def played(name, victim, values):
     """The Played case of a run's measured values."""
     if victim in cases.EDGES:
-        return Played(name, delay=values.get("delay"))
-    return Played(name, excursion=values["excursion"], time=values.get("time"),
-                  half=(values.get("lead"), values.get("trail")), offset=values["offset"])
+        return Played(name, delay=values["delay"])
+    return Played(name, excursion=values["excursion"], time=values["time"], half=(values["lead"], values["trail"]),
+                  offset=values["offset"])
+
+
+def reached(victim, values):
+    """Words for the figures of a far end that did not settle."""
+    if victim in cases.EDGES:
+        return "no transition" if values["delay"] is None else f"a delay of {values['delay'] * 1e12:.2f} ps"
+    return f"an excursion of {values['excursion'] * 1e3:+.1f} mV with an offset of {values['offset'] * 1e3:+.1f} mV"
 
 
 # Runs
@@ -337,18 +369,32 @@ def folder_of(root, point, case, kind, segments, step):
 
 
 def play(job):
-    """Played of one case: job is (point, case, kind, step, segments, root, cache)."""
+    """Played of one case: job is (point, case, kind, step, segments, root, cache). A far end that is still moving
+    is run again with the window doubled, at most DOUBLINGS times."""
     point, case, kind, step, segments, root, cache = job
-    text, start, _ = deck(point, case, kind, step, segments)
     victim = case.drives["victim"].action
     sense = 1.0 if case.drives["aggressor"].action == "rise" else -1.0
     folder = folder_of(root, point, case, kind, segments, step)
-    reader = partial(measure, start=start, iovdd=point.corner.iovdd, victim=victim, sense=sense)
+    names = SWITCHING if victim in cases.EDGES else HELD
+    code = Path(__file__).read_text()
     try:
-        values = spice.cached_run(folder, text, cache=cache, measure=reader, reader=Path(__file__).read_text())
+        decks = [deck(point, case, kind, step, segments, doublings) for doublings in range(DOUBLINGS + 1)]
+
+        # a longer window that the cache holds means that the shorter ones did not settle
+        first = next((at for at, (text, _, _) in enumerate(decks) if spice.cached(text, cache, code)), 0)
+        for text, start, _ in decks[first:]:
+            reader = partial(measure, start=start, iovdd=point.corner.iovdd, victim=victim, sense=sense)
+            try:
+                values = spice.cached_run(folder, text, names, cache=cache, measure=reader, reader=code,
+                                          nullable=NULLABLE)
+            except Unsettled as error:
+                last = error
+                continue
+            return played(case.name, victim, values)
     except PlaybackError as error:
         raise spice.RunError(str(error)) from error
-    return played(case.name, victim, values)
+    raise spice.RunError(f"{last}, with the window doubled {DOUBLINGS} times, and it reached "
+                         f"{reached(victim, last.reached)} there")
 
 
 def cases_of(point, ramp):
