@@ -6,7 +6,9 @@ more. Characterising the in/out pads found rows 20 to 26, and fitting the driver
 to 32. Rows 33 to 41 come from the review of the plan's third change, each with the part that it changes. Running
 the solver on the committed models found rows 42 and 43, and rows 44 and 45 follow from them. Rows 46, 50 and 51
 come from the review of the plan's fourth change and are covered by the transistor playback of the CI sample. Rows
-52 to 55 come from a trial of the tool with interrupts, narrowed runs and damaged inputs. Each row gives the failing case, its severity, the fix or
+52 to 55 come from a trial of the tool with interrupts, narrowed runs and damaged inputs, and rows 61 to 64 from a
+trial of the playback as a new user would run it. Rows 56 to 60 belong to the output-stage driver, which is not
+built yet. Each row gives the failing case, its severity, the fix or
 the reason for none, and the test or run that covers it. A part that does not exist yet is marked "not built yet", and its key in
 ``signoff/pending`` names the part that will cover the case.
 
@@ -425,3 +427,41 @@ the reason for none, and the test or run that covers it. A part that does not ex
        128 plus the signal's number. A point's results are written whole with the hash of its decks, so the points
        that finished answer the next start.
      - ``test_interrupted_run_stops_and_keeps_its_finished_points`` (a real characterisation, four ways)
+   * - 61
+     - A playback run that stopped on ngspice's step budget was measured as it stood. With ``--step 0.008`` every
+       run of sg13g2_IOPadOut16mA's local line stopped at 1.60 ns of its 4.05 ns window, and the command printed
+       "no transition" and 0.0 mV glitches with exit 0 and cached them, because the playback called the cached run
+       without the end time.
+     - serious
+     - Every run takes the end time of its own tran line and fails where it stops short, naming the step budget
+       and the time reached. A window that the largest step cannot reach within the budget is refused before it
+       runs. A failed run is never cached.
+     - ``test_run_cut_short_by_its_step_budget_fails_and_is_not_cached``,
+       ``test_step_that_cannot_reach_the_window_is_refused_before_a_run``,
+       ``test_transient_short_of_its_step_budget_is_refused``
+   * - 62
+     - A cache entry whose "delay" was removed read as "no transition", and one whose figure was doubled was
+       printed as 999.5% of the bound, both with exit 0.
+     - serious
+     - Each entry stores its figures with their SHA-256 digest. A reader names every figure that it expects, and
+       "no transition" and "no peak" are stored as null. An entry whose digest, names or values do not match is an
+       error that names the file.
+     - ``test_changed_cache_entry_is_refused`` (seven changes), ``test_changed_figure_is_refused_by_its_digest``,
+       ``test_measured_figures_that_miss_their_names_are_not_cached``
+   * - 63
+     - The playback window did not count the c2p ramp, so the 16 and 30 mA pads on the local line at c2p slews of
+       1.1, 1.6 and 2.5 ns failed as "window too short" and could never be played back.
+     - serious
+     - The window counts the whole c2p ramp besides the pad's edge and the line's settling. A far end still moving
+       at the end is run again with the window doubled, at most twice, and then fails with the figures that it
+       reached.
+     - ``test_local_line_plays_back_at_large_input_slews`` (every case settles in its first window),
+       ``test_far_end_still_moving_is_run_again_with_its_window_doubled``,
+       ``test_far_end_that_never_settles_fails_with_what_it_reached``
+   * - 64
+     - The playback's run folder left out the slew, and a run empties its folder first, so two playbacks of one
+       point at 0.3 and 0.4 ns at once lost a result file.
+     - moderate
+     - A cached run's folder ends in the first 16 digits of its key, and the run holds a lock on its key, so two
+       decks never share a folder and one deck asked twice at once runs once.
+     - ``test_two_playbacks_that_differ_only_in_slew_run_at_once``, ``test_same_deck_asked_twice_at_once_runs_once``

@@ -171,7 +171,12 @@ list does not name, the bench prints no value for the figures that the case woul
 others are still judged. The bench also prints the glitch's half-height
 crossings and, on the long lines, its peak time beside the playback's. Each playback run is kept in `build/cache/`
 under a hash of its deck, every file that ngspice reads for it and the ngspice version, so a planted fault in the
-solver reruns the bench on the clean transistor runs.
+solver reruns the bench on the clean transistor runs. An entry holds every figure that its reader expects, with
+"no transition" and "no peak" as null, and the SHA-256 digest of its figures. An entry whose digest or names do not
+match is an error that names its file. A run goes into a folder named after its key, and it is cached only when it
+reached the end time of its own transient, where a run cut short by ngspice's step budget is an error. The window
+of a run covers the whole c2p ramp, the later pad's edge and eight Elmore constants of the line, and a far end still
+moving over the window's last tenth is run again with the window doubled, at most twice, before it fails.
 
 CI runs `.ci/run`, which installs the package, runs the tests, characterises the CI sample afresh, compares it
 with its committed per-cell files and runs signoff whole. It then reads signoff's report and fails when an accuracy
