@@ -1,6 +1,7 @@
 """The opxtalk command."""
 
 import argparse
+import math
 import shlex
 import sys
 from pathlib import Path
@@ -223,8 +224,6 @@ def solve(args):
 
 def play(args):
     """The five cases of one point played back in ngspice beside the solver's."""
-    if args.segments < 1 or args.step is not None and not args.step > 0:
-        sys.exit("opxtalk playback: a ladder needs a segment at least and ngspice a step above zero")
     found, line, figures = solved(args)
     if figures[0].error:
         sys.exit(f"opxtalk playback: the solver refused the quiet case: {figures[0].error}")
@@ -250,16 +249,61 @@ def levels(text):
     return value
 
 
+def finite(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"{text!r} is not a finite number")
+    return value
+
+
+def at_least_zero(text):
+    value = finite(text)
+    if value < 0:
+        raise argparse.ArgumentTypeError(f"{text!r} is below zero")
+    return value
+
+
+def above_zero(text):
+    value = finite(text)
+    if not value > 0:
+        raise argparse.ArgumentTypeError(f"{text!r} is not above zero")
+    return value
+
+
+def c2p_slew(text):
+    """An input slew in ns on the driver tables, whose slews are those of the Liberty's c2p arcs."""
+    value = finite(text)
+    low, high = liberty.C2P_SLEWS[0], liberty.C2P_SLEWS[-1]
+    if not low <= value <= high:
+        raise argparse.ArgumentTypeError(f"{text!r} ns lies outside the driver tables' slews of {low:g} to "
+                                         f"{high:g} ns")
+    return value
+
+
+def segment_count(text):
+    try:
+        value = int(text)
+    except ValueError:
+        value = 0
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a count of ladder segments, 1 or more")
+    return value
+
+
 def point_arguments(command):
     command.add_argument("--corner", default=SAMPLE_CORNER, choices=list(kit.IOVDD),
                          help=f"a corner of the specification (default: {SAMPLE_CORNER})")
     command.add_argument("--pad", required=True, choices=workloads.PADS, help="the driver pad of both lines")
     command.add_argument("--workload", required=True, choices=workloads.NAMES, help="a line of the second paper")
-    command.add_argument("--scale", type=float, default=1.0, help="the line's length in units of the workload's")
-    command.add_argument("--k", type=float, default=1.0, help="defect factor of the coupling capacitance")
-    command.add_argument("--w", type=float, default=0.0, help="defect factor of the mutual conductance")
-    command.add_argument("--slew", type=float, required=True, help="c2p input slew in ns")
-    command.add_argument("--skew", type=float, default=0.0, help="the aggressor's lag in units of the victim's t_r")
+    command.add_argument("--scale", type=above_zero, default=1.0,
+                         help="the line's length in units of the workload's")
+    command.add_argument("--k", type=at_least_zero, default=1.0, help="defect factor of the coupling capacitance")
+    command.add_argument("--w", type=at_least_zero, default=0.0, help="defect factor of the mutual conductance")
+    command.add_argument("--slew", type=c2p_slew, required=True, help="c2p input slew in ns")
+    command.add_argument("--skew", type=finite, default=0.0, help="the aggressor's lag in units of the victim's t_r")
     command.add_argument("--models", default="models", help="the model files (default: models)")
 
 
@@ -312,8 +356,8 @@ def main(argv=None):
     point_arguments(one)
     one.add_argument("--kind", choices=playback.KINDS, default=playback.TRANSISTOR,
                      help="what ends the lines in ngspice (default: the transistor pads)")
-    one.add_argument("--step", type=float, help="largest ngspice step in ps (default: the workload's)")
-    one.add_argument("--segments", type=int, default=playback.SEGMENTS,
+    one.add_argument("--step", type=xtalk.step_ps, help="largest ngspice step in ps (default: the workload's)")
+    one.add_argument("--segments", type=segment_count, default=playback.SEGMENTS,
                      help=f"ladder segments a line (default: {playback.SEGMENTS})")
     one.set_defaults(run=play)
 

@@ -1,5 +1,6 @@
 """The opxtalk command on narrowed runs and bad choices: what it writes, what it keeps and how it fails."""
 
+import math
 import shutil
 
 import pytest
@@ -150,3 +151,64 @@ def test_interrupt_reaches_the_command_as_its_exit_status(monkeypatch, capsys):
     monkeypatch.setattr(cli, "netlist", stopped)
     assert cli.main(["netlist"]) == 143
     assert "stopped by SIGTERM" in capsys.readouterr().err
+
+
+# Arguments of a crosstalk point, refused where argparse reads them
+
+POINT = ["--pad", "sg13g2_IOPadOut16mA", "--workload", "local", "--slew", "0.1"]
+OFF_THE_TABLES = "ns lies outside the driver tables' slews of 0.02 to 2.5 ns"
+NO_STEP = "ps is no step for ngspice, which needs a finite step above zero"
+NO_COUNT = "is not a count of ladder segments, 1 or more"
+
+
+@pytest.mark.parametrize("command, argument, edge, past, words", [
+    ("solve", "--k", "0", "-5e-324", "is below zero"),
+    ("solve", "--w", "0", "-5e-324", "is below zero"),
+    ("solve", "--scale", "5e-324", "0", "is not above zero"),
+    ("solve", "--slew", "0.02", repr(math.nextafter(0.02, 0)), OFF_THE_TABLES),
+    ("solve", "--slew", "2.5", repr(math.nextafter(2.5, 3)), OFF_THE_TABLES),
+    ("playback", "--step", "1e-311", "1e-312", NO_STEP),
+    ("playback", "--step", "1e-311", "0", NO_STEP),
+    ("playback", "--segments", "1", "0", NO_COUNT),
+])
+def test_point_argument_takes_its_limit_and_refuses_just_past_it(command, argument, edge, past, words, monkeypatch,
+                                                                 capsys):
+    taken = []
+    monkeypatch.setattr(cli, "solve" if command == "solve" else "play", taken.append)
+    assert cli.main([command, *POINT, f"{argument}={edge}"]) == 0
+    assert getattr(taken[0], argument[2:]) == float(edge)
+
+    with pytest.raises(SystemExit) as stop:
+        cli.main([command, *POINT, f"{argument}={past}"])
+    assert stop.value.code == 2
+    assert f"argument {argument}: {past!r} {words}" in capsys.readouterr().err
+    assert len(taken) == 1
+
+
+@pytest.mark.parametrize("command", ["solve", "playback"])
+@pytest.mark.parametrize("argument", ["--scale", "--k", "--w", "--slew", "--skew"])
+@pytest.mark.parametrize("value, words", [("inf", "is not a finite number"), ("-inf", "is not a finite number"),
+                                          ("nan", "is not a finite number"), ("one", "is not a number"),
+                                          ("", "is not a number")])
+def test_point_argument_that_is_no_finite_number_is_refused_by_name(command, argument, value, words, monkeypatch,
+                                                                    capsys):
+    """--k inf once reached the solver, which blamed the load."""
+    monkeypatch.setattr(cli, "solve", refuse)
+    monkeypatch.setattr(cli, "play", refuse)
+    with pytest.raises(SystemExit) as stop:
+        cli.main([command, *POINT, f"{argument}={value}"])
+    assert stop.value.code == 2
+    assert f"argument {argument}: {value!r} {words}" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("argument, value, words", [
+    ("--step", "inf", NO_STEP), ("--step", "nan", NO_STEP), ("--step", "one", "is not a number of ps"),
+    ("--step", "", "is not a number of ps"), ("--segments", "inf", NO_COUNT), ("--segments", "1.5", NO_COUNT),
+    ("--segments", "", NO_COUNT)])
+def test_playback_argument_that_is_no_number_is_refused_by_name(argument, value, words, monkeypatch, capsys):
+    """--step inf once reached ngspice, which answered that TSTEP is invalid."""
+    monkeypatch.setattr(cli, "play", refuse)
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["playback", *POINT, f"{argument}={value}"])
+    assert stop.value.code == 2
+    assert f"argument {argument}: {value!r} {words}" in capsys.readouterr().err

@@ -126,10 +126,3 @@ def test_playback_command_on_a_damaged_model_fails(tmp_path):
     done = playback_command("--models", str(folder))
     assert done.returncode == 1
     assert "sg13g2_IOPadIn" in done.stderr
-
-
-@pytest.mark.parametrize("extra", [("--segments", "0"), ("--step", "0"), ("--step", "-8")])
-def test_playback_command_refuses_an_empty_ladder_or_step(extra):
-    done = playback_command(*extra)
-    assert done.returncode == 1
-    assert "a ladder needs a segment at least and ngspice a step above zero" in done.stderr

@@ -278,3 +278,48 @@ def test_hand_check_of_one_point(tmp_path):
     assert figures(lines) == pytest.approx({"delay_error_of_bound_pct": delay, "push_out_error_of_bound_pct": push_out,
                                             "glitch_error_mv": glitch, "points": 1}, rel=1e-3)
     assert lines[4].startswith(f"point 1 ({PAD}, local) compared: delay 147.5%, push-out 600.0%, glitch 55.0 mV")
+
+
+# Arguments
+
+def stopped(*args, **kwargs):
+    raise AssertionError("the bench went on past its arguments")
+
+
+@pytest.mark.parametrize("argument, edge, past, words", [
+    ("--step", ["1e-311"], "0", "ps is no step for ngspice, which needs a finite step above zero"),
+    ("--step", ["1e-311"], "1e-312", "ps is no step for ngspice, which needs a finite step above zero"),
+    ("--step", ["1e-311"], "-5e-324", "ps is no step for ngspice, which needs a finite step above zero"),
+    ("--step", ["1e-311"], "inf", "ps is no step for ngspice, which needs a finite step above zero"),
+    ("--step", ["1e-311"], "nan", "ps is no step for ngspice, which needs a finite step above zero"),
+    ("--step", ["1e-311"], "one", "is not a number of ps"),
+    ("--step", ["1e-311"], "", "is not a number of ps"),
+    ("--points", ["1", "8"], "0", "is not a point of the CI sample, 1 to 8"),
+    ("--points", ["1", "8"], "9", "is not a point of the CI sample, 1 to 8"),
+    ("--points", ["1", "8"], "2.5", "is not a point of the CI sample, 1 to 8"),
+    ("--points", ["1", "8"], "", "is not a point of the CI sample, 1 to 8")])
+def test_bench_takes_its_limits_and_refuses_just_past_them(argument, edge, past, words, monkeypatch, capsys):
+    """--points 9 once ran nothing and printed points = 0, and --step inf reached ngspice. A step of 1e-312 ps is
+    zero in s."""
+    taken = []
+
+    def solve_sample(models, table, numbers=None):
+        taken.append(numbers)
+        return []
+
+    def play_sample(sampled, kind, step):
+        taken.append(step)
+        raise xtalk.XtalkError("stopped after the arguments")
+
+    monkeypatch.setattr(kit, "write_netlist", lambda: None)
+    monkeypatch.setattr(xtalk, "solve_sample", solve_sample)
+    monkeypatch.setattr(xtalk, "play_sample", play_sample)
+    assert xtalk.main(["--corner", CORNER.name, argument, *edge]) == 1
+    assert taken == ([[1, 8], None] if argument == "--points" else [None, 1e-311 * 1e-12])
+    assert "stopped after the arguments" in capsys.readouterr().err
+
+    monkeypatch.setattr(xtalk, "solve_sample", stopped)
+    with pytest.raises(SystemExit) as stop:
+        xtalk.main(["--corner", CORNER.name, f"{argument}={past}"])
+    assert stop.value.code == 2
+    assert f"argument {argument}: {past!r} {words}" in capsys.readouterr().err

@@ -7,6 +7,8 @@ point that misses a bound drops its pad pair's table on that workload at that co
 name, and it is left out of the figures.
 """
 
+import argparse
+import math
 import sys
 from dataclasses import dataclass, field
 
@@ -166,6 +168,31 @@ def opposite_less_quiet(found):
     return found["opposite"].delay - found["quiet"].delay
 
 
+# Arguments of the bench, and the step that `opxtalk playback` shares
+
+def step_ps(text):
+    """The largest ngspice step in ps, which must be finite and above zero in s too."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number of ps") from None
+    if not (math.isfinite(value) and value * 1e-12 > 0):
+        raise argparse.ArgumentTypeError(f"{text!r} ps is no step for ngspice, which needs a finite step above zero")
+    return value
+
+
+def sample_point(text):
+    numbers = [one.number for one in workloads.CI_SAMPLE]
+    try:
+        value = int(text)
+    except ValueError:
+        value = None
+    if value not in numbers:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a point of the CI sample, {min(numbers)} to "
+                                         f"{max(numbers)}")
+    return value
+
+
 # The sample at one corner
 
 @dataclass(frozen=True)
@@ -274,11 +301,10 @@ def main(argv=None):
     parser.add_argument("--models", default=str(sweep.MODELS), help="the model files (default: models)")
     parser.add_argument("--kind", choices=playback.KINDS, default=playback.TRANSISTOR,
                         help="what ends the lines in ngspice (default: the transistor pads)")
-    parser.add_argument("--points", type=int, nargs="+", metavar="N", help="sample points (default: all eight)")
-    parser.add_argument("--step", type=float, help="largest ngspice step in ps (default: the workload's)")
+    parser.add_argument("--points", type=sample_point, nargs="+", metavar="N",
+                        help="sample points (default: all eight)")
+    parser.add_argument("--step", type=step_ps, help="largest ngspice step in ps (default: the workload's)")
     args = parser.parse_args(argv)
-    if args.step is not None and not args.step > 0:
-        parser.error("ngspice needs a step above zero")
     try:
         corner = arguments.corner(args)
         models = sweep.models(corner, kit.ROOT / args.models)
