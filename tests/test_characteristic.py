@@ -246,6 +246,15 @@ def test_garbled_file_is_refused(tmp_path, old, new, message):
         ch.read(path)
 
 
+@pytest.mark.parametrize("tail", ["", "\n\n"])
+def test_file_of_its_header_alone_names_the_line_where_rows_begin(tmp_path, tail):
+    path, lines = written(tmp_path)
+    path.write_text("\n".join(lines[:2]) + "\n" + tail)
+    with pytest.raises(ch.CharacteristicError,
+                       match=re.escape(f"{path} holds only its header, and its rows should begin at line 3")):
+        ch.read(path)
+
+
 @pytest.mark.parametrize("state, rail", [("low", "0.0000"), ("high", "3.3000")])
 def test_curve_that_does_not_start_at_the_rail_is_refused(tmp_path, state, rail):
     path, lines = written(tmp_path)

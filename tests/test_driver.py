@@ -266,6 +266,15 @@ def test_garbled_model_file_fails(tmp_path, change):
     assert caught.type is not AssertionError
 
 
+@pytest.mark.parametrize("tail", ["", "\n\n"])
+def test_model_file_of_its_header_alone_names_the_line_where_rows_begin(tmp_path, tail):
+    path = driver.write([table_of(surface)], CORNER, tmp_path / "d.csv", "x")
+    path.write_text("\n".join(path.read_text().splitlines()[:2]) + "\n" + tail)
+    with pytest.raises(driver.DriverError,
+                       match=re.escape(f"{path} holds only its header, and its rows should begin at line 3")):
+        driver.read(path, CORNER.name)
+
+
 def test_model_file_of_another_corner_or_none_fails(tmp_path):
     path = driver.write([table_of(surface)], CORNER, tmp_path / "d.csv", "x")
     with pytest.raises(driver.DriverError, match="not the driver model"):

@@ -348,6 +348,14 @@ def test_model_file_edits_are_refused(tmp_path, change, match):
         receiver.read(edited(tmp_path, change))
 
 
+@pytest.mark.parametrize("tail", ["", "\n\n"])
+def test_model_file_of_its_header_alone_names_the_line_where_rows_begin(tmp_path, tail):
+    path = edited(tmp_path, lambda text: "\n".join(text.splitlines()[:2]) + "\n" + tail)
+    with pytest.raises(receiver.ReceiverError,
+                       match=re.escape(f"{path} holds only its header, and its rows should begin at line 3")):
+        receiver.read(path)
+
+
 def test_model_file_takes_the_pi_within_its_rounding(tmp_path):
     """C_near and C_far may miss c_l_ff by the three roundings of 0.05 aF each."""
     path = edited(tmp_path, lambda text: text.replace(",99.4588,", ",99.4589,"))

@@ -327,7 +327,7 @@ def read(path, corner=None):
             raise CharacteristicError(f"{path} line {number}: {row['pad_v']}, {row['drive_ma']} is not a number")
         points.setdefault((row["cell"], row["state"]), []).append((volts, milliamps * 1e-3))
     if not points:
-        raise CharacteristicError(f"{path} holds no curve")
+        raise CharacteristicError(f"{path} holds only its header, and its rows should begin at line 3")
 
     curves = {}
     for (cell, state), found in points.items():

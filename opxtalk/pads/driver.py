@@ -325,9 +325,12 @@ def read(path, corner=None):
         raise DriverError(f"{path} does not begin with the line naming its command")
     if corner is not None and not lines[0].rstrip().endswith(f"driver model of {corner}"):
         raise DriverError(f"{path} is not the driver model of {corner}")
-    records = list(csv.DictReader(lines[1:]))
-    if not records or tuple(records[0].keys()) != COLUMNS:
+    rows = csv.DictReader(lines[1:])
+    if tuple(rows.fieldnames or ()) != COLUMNS:
         raise DriverError(f"{path}: the columns are not {', '.join(COLUMNS)}")
+    records = list(rows)
+    if not records:
+        raise DriverError(f"{path} holds only its header, and its rows should begin at line 3")
     tables = {}
     for number, row in enumerate(records, 3):
         if None in row or None in row.values():

@@ -673,6 +673,8 @@ def read(path):
         if one.cell in [other.cell for other in found]:
             raise ReceiverError(f"{where}: a second row of {one.cell}")
         found.append(one)
+    if not found:
+        raise ReceiverError(f"{path} holds only its header, and its rows should begin at line 3")
     if missing := [name for name in RECEIVERS if name not in [one.cell for one in found]]:
         raise ReceiverError(f"{path}: no row of {missing[0]}")
     return found
