@@ -80,6 +80,14 @@ def test_refused_case_keeps_its_error():
     assert sweep.lines(figures)[-1] == "push-out   none, a delay is missing"
 
 
+def test_delay_lines_say_that_the_victim_rises():
+    figures = [sweep.Figure("quiet", delay=1110.03e-12, c_eff={"victim": 0.0574e-12}, r_hold={"aggressor": 53.7}),
+               sweep.Figure("same", delay=None, c_eff={"aggressor": 0.05e-12, "victim": 0.05e-12}, r_hold={})]
+    assert sweep.lines(figures)[:2] == [
+        "quiet      victim rising, delay 1110.03 ps; C_eff victim 0.0574 pF; R_hold aggressor 53.7 ohm",
+        "same       victim rising, no transition; C_eff aggressor 0.0500 pF, C_eff victim 0.0500 pF"]
+
+
 def solve_command(*extra):
     return subprocess.run([sys.executable, "-m", "opxtalk.cli", "solve", "--pad", PAD, "--workload", "long",
                            "--slew", "0.2", *extra], cwd=kit.ROOT, capture_output=True, text=True)
@@ -115,7 +123,8 @@ def test_playback_command_prints_each_figure_beside_the_solvers():
     assert lines[1] == "solver against ngspice with the transistor pads, 64 segments a line"
     figures = [line.split(" solver ")[0] for line in lines[2:] if " solver " in line]
     assert [name for name in figures if not name.endswith(("half", "peak"))] == \
-        ["quiet delay", "same delay", "opposite delay", "held low glitch", "held high glitch", "push-out"]
+        ["quiet delay, victim rising,", "same delay, victim rising,", "opposite delay, victim rising,",
+         "held low glitch", "held high glitch", "push-out"]
 
 
 def test_playback_command_on_a_damaged_model_fails(tmp_path):

@@ -94,6 +94,15 @@ def test_worst_case_of_a_point_in_either_order(reverse):
 
 # What cannot be compared
 
+def test_report_lines_name_each_bound_and_the_victims_edge():
+    one = judged({"quiet": 512 * PS, "opposite": 655 * PS}, {"quiet": 500 * PS, "opposite": 610 * PS})
+    # quiet 12 ps of max(25 ps, 2 ps); push-out 143 ps against 110 ps, so 33 ps of max(5.5 ps, 2 ps)
+    assert one.lines[0] == "quiet delay, victim rising, solver 512.00 ps, playback 500.00 ps, 48.0% of max(5% of " \
+                           "the playback's delay, 2 ps)"
+    assert one.lines[-1] == "push-out solver 143.00 ps, playback 110.00 ps, 600.0% of max(5% of the playback's " \
+                            "push-out, 2 ps)"
+
+
 def test_refused_case_is_a_miss():
     one = judged(refused=("same",))
     assert "same" not in one.delays

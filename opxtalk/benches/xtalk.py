@@ -36,6 +36,11 @@ class XtalkError(RuntimeError):
     pass
 
 
+# the bounds in the words of the report
+DELAY_BOUND = f"max({liberty.ARC_PCT:g}% of the playback's delay, {liberty.ARC_PS:g} ps)"
+PUSH_OUT_BOUND = f"max({PUSH_OUT_PCT:g}% of the playback's push-out, {PUSH_OUT_PS:g} ps)"
+
+
 def push_out_bound(value):
     return max(PUSH_OUT_PCT / 100 * abs(value), PUSH_OUT_PS * 1e-12)
 
@@ -140,8 +145,9 @@ def judge(number, pad, workload, figures, played, peak=False):
                 judged.miss(name, f"solver {words[0]}, playback {words[1]}")
             elif mine.delay is not None:
                 judged.delays[name] = abs(mine.delay - theirs.delay) / liberty.bound(theirs.delay)
-                judged.lines.append(f"{name} delay solver {mine.delay * 1e12:.2f} ps, playback "
-                                    f"{theirs.delay * 1e12:.2f} ps, {100 * judged.delays[name]:.1f}% of the bound")
+                judged.lines.append(f"{name} delay, victim {sweep.EDGE_WORDS[sweep.VICTIM[name]]}, solver "
+                                    f"{mine.delay * 1e12:.2f} ps, playback {theirs.delay * 1e12:.2f} ps, "
+                                    f"{100 * judged.delays[name]:.1f}% of {DELAY_BOUND}")
             continue
         judged.glitches[name] = abs(mine.glitch.excursion - theirs.excursion)
         judged.lines.append(f"{name} glitch solver {mine.glitch.excursion * 1e3:+.1f} mV, playback "
@@ -158,7 +164,7 @@ def judge(number, pad, workload, figures, played, peak=False):
     if mine is not None and theirs is not None:
         judged.push_out = abs(mine - theirs) / push_out_bound(theirs)
         judged.lines.append(f"push-out solver {mine * 1e12:.2f} ps, playback {theirs * 1e12:.2f} ps, "
-                            f"{100 * judged.push_out:.1f}% of the bound")
+                            f"{100 * judged.push_out:.1f}% of {PUSH_OUT_BOUND}")
     return judged
 
 

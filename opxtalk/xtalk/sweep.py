@@ -11,6 +11,8 @@ MODELS = kit.ROOT / "models"
 # (name, aggressor, victim)
 CASES = (("quiet", "low", "rise"), ("same", "rise", "rise"), ("opposite", "fall", "rise"),
          ("held low", "rise", "low"), ("held high", "fall", "high"))
+VICTIM = {name: victim for name, _, victim in CASES}
+EDGE_WORDS = {"rise": "rising", "fall": "falling"}
 
 
 @dataclass(frozen=True)
@@ -105,7 +107,9 @@ def lines(figures):
         loads = ", ".join(f"C_eff {name} {value * 1e12:.4f} pF" for name, value in figure.c_eff.items())
         holds = ", ".join(f"R_hold {name} {value:.1f} ohm" for name, value in figure.r_hold.items())
         if figure.glitch is None:
-            text = "no transition" if figure.delay is None else f"delay {figure.delay * 1e12:.2f} ps"
+            edge = f"victim {EDGE_WORDS[VICTIM[figure.name]]}"
+            text = f"{edge}, no transition" if figure.delay is None else \
+                f"{edge}, delay {figure.delay * 1e12:.2f} ps"
         else:
             glitch = figure.glitch
             when = "settles" if glitch.time is None else \
