@@ -213,20 +213,31 @@ def solved(args):
     return found, line, sweep.point(found, args.pad, line, args.k, args.w, args.slew, args.skew)
 
 
+def too_short(args, line, figures):
+    """The sentence that names --scale where the solver refused a case because the line is too short for its time
+    grid, or None."""
+    if any(figure.short for figure in figures):
+        return f"the {line.length * 1e3:g} mm line of --scale {args.scale:g} is too short for the solver's time " \
+               f"grid, so a larger --scale is needed"
+    return None
+
+
 def solve(args):
     """The five crosstalk cases of one point on the committed models."""
-    _, _, figures = solved(args)
+    _, line, figures = solved(args)
     for text in sweep.lines(figures):
         print(text)
     if refused := [figure.name for figure in figures if figure.error]:
-        sys.exit(f"opxtalk solve: the solver refused {', '.join(refused)}")
+        reason = too_short(args, line, figures)
+        sys.exit(f"opxtalk solve: the solver refused {', '.join(refused)}" + (f"; {reason}" if reason else ""))
 
 
 def play(args):
     """The five cases of one point played back in ngspice beside the solver's."""
     found, line, figures = solved(args)
     if figures[0].error:
-        sys.exit(f"opxtalk playback: the solver refused the quiet case: {figures[0].error}")
+        sys.exit(f"opxtalk playback: the solver refused the quiet case: {figures[0].error}" +
+                 (f"; a larger --scale than {args.scale:g} is needed" if figures[0].short else ""))
     point = playback.Point(args.pad, args.workload, line, args.k, args.w, args.slew, args.skew, found)
     jobs = playback.point_jobs(point, figures[0].sources["victim"].t_r, args.kind,
                                args.step * 1e-12 if args.step else None, args.segments,
@@ -237,6 +248,8 @@ def play(args):
     print(f"solver against ngspice with {playback.ENDS[args.kind]}, {args.segments} segments a line")
     for text in judged.lines + [f"refused or not compared: {text}" for text in judged.misses]:
         print(text)
+    if reason := too_short(args, line, figures):
+        print(reason)
 
 
 def levels(text):

@@ -7,10 +7,10 @@ import sys
 import numpy as np
 import pytest
 
-from opxtalk import kit
+from opxtalk import cli, kit, spice
 from opxtalk.pads import characteristic, receiver
-from opxtalk.xtalk import sweep, workloads
-from opxtalk.xtalk.solver import cases
+from opxtalk.xtalk import playback, sweep, workloads
+from opxtalk.xtalk.solver import SolverError, cases, newton
 
 from solver_cases import IOVDD, table
 
@@ -86,6 +86,66 @@ def test_delay_lines_say_that_the_victim_rises():
     assert sweep.lines(figures)[:2] == [
         "quiet      victim rising, delay 1110.03 ps; C_eff victim 0.0574 pF; R_hold aggressor 53.7 ohm",
         "same       victim rising, no transition; C_eff aggressor 0.0500 pF, C_eff victim 0.0500 pF"]
+
+
+# A line too short for the solver's time grid
+
+SHORT = 1e-3
+TOO_SHORT = "the 0.001 mm line is too short for the solver's time grid, because the waveform turns within one"
+
+
+def refuse(*args, **kwargs):
+    raise AssertionError("the command went on past a refused case")
+
+
+def test_line_too_short_for_the_time_grid_is_refused_as_such():
+    """On the 1 um local line the held pad turns at the end of the other pad's ramp within one 60 fs step of the
+    grid, because the line's own fastest pole has a time constant of about 1 fs. The grid then brackets no zero of
+    the slope, and the case is refused with no figure."""
+    figures = sweep.point(sweep.models(CORNER), PAD, workloads.read()["local"].line(SHORT), 1, 0, 0.1)
+    refused = [figure for figure in figures if figure.error]
+    assert [figure.name for figure in refused] == ["quiet", "held low"]
+    for figure in refused:
+        assert figure.short and figure.delay is None and figure.glitch is None, figure
+        assert figure.error.startswith(TOO_SHORT)
+    assert not any(figure.short for figure in figures if not figure.error)
+
+
+@pytest.mark.parametrize("fastest, short", [(59e-15, True), (60e-15, False)])
+def test_grid_error_is_the_lines_only_where_a_pole_is_faster_than_a_step(fastest, short):
+    assert sweep.too_short(newton.GridError("turns", 60e-15, fastest)) == short
+    assert not sweep.too_short(SolverError("no sign change"))
+
+
+def test_solve_command_names_the_scale_of_a_line_too_short():
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["solve", "--pad", PAD, "--workload", "local", "--slew", "0.1", "--scale", str(SHORT)])
+    assert stop.value.code == "opxtalk solve: the solver refused quiet, held low; the 0.001 mm line of --scale " \
+                              "0.001 is too short for the solver's time grid, so a larger --scale is needed"
+
+
+def test_playback_command_names_the_scale_of_a_line_too_short_for_its_quiet_case(monkeypatch):
+    monkeypatch.setattr(spice, "each", refuse)
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["playback", "--pad", PAD, "--workload", "local", "--slew", "0.1", "--scale", str(SHORT)])
+    assert stop.value.code.startswith(f"opxtalk playback: the solver refused the quiet case: {TOO_SHORT}")
+    assert stop.value.code.endswith("; a larger --scale than 0.001 is needed")
+
+
+def test_playback_command_names_the_scale_of_a_line_too_short_for_a_later_case(monkeypatch, capsys):
+    """At 5 um only held high is refused, so the playback runs, here on made-up figures."""
+    def played(function, jobs, label):
+        return [playback.Played(case.name, delay=1.1e-9) if case.drives["victim"].switching else
+                playback.Played(case.name, excursion=0.0, half=(None, None), offset=0.0) for _, case, *_ in jobs]
+
+    monkeypatch.setattr(kit, "write_netlist", lambda: None)
+    monkeypatch.setattr(spice, "each", played)
+    assert cli.main(["playback", "--pad", PAD, "--workload", "local", "--slew", "0.1", "--scale", "5e-3"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[-2].startswith("refused or not compared: held high: the solver refused it: the 0.005 mm line is "
+                                "too short for the solver's time grid")
+    assert lines[-1] == "the 0.005 mm line of --scale 0.005 is too short for the solver's time grid, so a larger " \
+                        "--scale is needed"
 
 
 def solve_command(*extra):

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from .. import kit
 from ..pads import characteristic, driver, receiver
-from .solver import Receiver, SolverError, cases
+from .solver import Receiver, SolverError, cases, newton
 
 MODELS = kit.ROOT / "models"
 
@@ -39,7 +39,8 @@ def receiving_pad(pad):
 class Figure:
     """One case: the victim's delay (s, None for "no transition") or its Glitch, and the loops' settled values
     with the Thevenin sources they gave. floored gives the reason of each line whose C_eff is held at the driver
-    table's least load."""
+    table's least load, and short is true where the case was refused because the line is too short for the
+    solver's time grid."""
     name: str
     delay: float = None
     glitch: cases.Glitch = None
@@ -48,6 +49,7 @@ class Figure:
     error: str = None
     floored: dict = None
     sources: dict = None
+    short: bool = False
 
 
 def point(found, pad, line, k, w, slew, skew=0.0):
@@ -72,7 +74,11 @@ def point(found, pad, line, k, w, slew, skew=0.0):
             result = cases.run(line, k, w, far_end, found.corner.iovdd, listening.v_il_v,
                                {"aggressor": model, "victim": model}, drives)
         except (SolverError, driver.DriverError, characteristic.CharacteristicError) as error:
-            figures.append(Figure(name, error=str(error)))
+            if too_short(error):
+                figures.append(Figure(name, error=f"the {line.length * 1e3:g} mm line is too short for the solver's "
+                                                  f"time grid, because {error}", short=True))
+            else:
+                figures.append(Figure(name, error=str(error)))
             continue
         if name == "quiet":
             ramp = result.solution.sources["victim"].t_r
@@ -83,6 +89,12 @@ def point(found, pad, line, k, w, slew, skew=0.0):
         else:
             figures.append(Figure(name, glitch=cases.glitch(result), **settled))
     return figures
+
+
+def too_short(error):
+    """True where the grid stepped over a turn of the waveform and the fastest pole, which a short line's own L and
+    C set, is faster than one step."""
+    return isinstance(error, newton.GridError) and error.fastest < error.step
 
 
 def push_out(figures):

@@ -46,6 +46,10 @@ class NearEnd:
     def settled(self):
         return self.current.settled
 
+    @property
+    def fastest(self):
+        return self.current.fastest
+
     def end(self, share):
         return self.current.end(share)
 

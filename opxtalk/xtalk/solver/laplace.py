@@ -141,6 +141,11 @@ class Waveform:
         moving = [source.t_a + source.t_r for _, source in self.terms if source.swing != 0]
         return max(moving) if moving else 0.0
 
+    @property
+    def fastest(self):
+        """The shortest time constant (s) of the poles, which every term shares."""
+        return self.tau / float(np.max(np.abs(self.terms[0][0].poles)))
+
     def __call__(self, t, order=0):
         """Value (order 0), derivative (1 to 2, per s^order) or integral of the change from DC (-1, V s) at t (s)."""
         t = np.asarray(t, dtype=float)

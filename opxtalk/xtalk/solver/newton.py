@@ -12,6 +12,15 @@ TIME_TOLERANCE = 1e-16
 SETTLED = 1e-4
 
 
+class GridError(SolverError):
+    """A waveform that turns within one step of its grid, so that no step brackets the turn. step is the grid's
+    step and fastest the shortest time constant of the waveform's poles, both in s."""
+
+    def __init__(self, text, step, fastest):
+        super().__init__(text)
+        self.step, self.fastest = step, fastest
+
+
 def window(wave):
     """(start, end) in s of the grid on which a waveform is searched."""
     start, end = wave.start, wave.end(SETTLED)
@@ -107,6 +116,12 @@ def extreme(wave, sense, iterations=NEWTON_ITERATIONS):
     # the slope is zero where the window starts, before the excursion
     if low == times[0] and slope(low) <= 0:
         low += (high - low) * 1e-6
+
+    if np.sign(slope(low)) == np.sign(slope(high)) != 0:
+        step = times[1] - times[0]
+        raise GridError(f"the waveform turns within one {step * 1e15:.3g} fs step of its {GRID_POINTS:,}-point grid "
+                        f"near {times[i] * 1e12:.2f} ps, where its fastest pole's time constant is "
+                        f"{wave.fastest * 1e15:.3g} fs", step, wave.fastest)
     peak = refine(slope, lambda t: sense * float(wave(t, 2)), low, high, iterations)
     return peak, float(wave(peak))
 
