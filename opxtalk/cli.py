@@ -250,6 +250,9 @@ def play(args):
         print(text)
     if reason := too_short(args, line, figures):
         print(reason)
+    if judged.misses:
+        names = [text.split(":", 1)[0] for text in judged.misses]
+        sys.exit(f"opxtalk playback: {', '.join(names)} could not be compared")
 
 
 def levels(text):

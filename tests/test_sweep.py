@@ -140,12 +140,42 @@ def test_playback_command_names_the_scale_of_a_line_too_short_for_a_later_case(m
 
     monkeypatch.setattr(kit, "write_netlist", lambda: None)
     monkeypatch.setattr(spice, "each", played)
-    assert cli.main(["playback", "--pad", PAD, "--workload", "local", "--slew", "0.1", "--scale", "5e-3"]) == 0
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["playback", "--pad", PAD, "--workload", "local", "--slew", "0.1", "--scale", "5e-3"])
+    assert stop.value.code == "opxtalk playback: held high could not be compared"
     lines = capsys.readouterr().out.splitlines()
     assert lines[-2].startswith("refused or not compared: held high: the solver refused it: the 0.005 mm line is "
                                 "too short for the solver's time grid")
     assert lines[-1] == "the 0.005 mm line of --scale 0.005 is too short for the solver's time grid, so a larger " \
                         "--scale is needed"
+
+
+@pytest.mark.parametrize("missing", ["quiet", "held low"])
+def test_playback_command_fails_where_a_case_is_not_compared(monkeypatch, capsys, missing):
+    """A playback that gives no transition where the solver has a delay, or no excursion at all, still prints every
+    other figure, and the command fails."""
+    def played(function, jobs, label):
+        found = []
+        for _, case, *_ in jobs:
+            if case.drives["victim"].switching:
+                found.append(playback.Played(case.name, delay=None if case.name == missing else 1.1e-9))
+            else:
+                found.append(playback.Played(case.name, excursion=0.2, time=1.2e-9, half=(1.1e-9, 1.3e-9),
+                                             offset=0.0))
+        return found
+
+    monkeypatch.setattr(kit, "write_netlist", lambda: None)
+    monkeypatch.setattr(spice, "each", played)
+    if missing == "held low":
+        original = sweep.point
+        monkeypatch.setattr(sweep, "point", lambda *args: [
+            sweep.Figure(one.name, error="refused here") if one.name == missing else one for one in original(*args)])
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["playback", "--pad", PAD, "--workload", "local", "--slew", "0.1"])
+    assert stop.value.code == f"opxtalk playback: {missing} could not be compared"
+    lines = capsys.readouterr().out.splitlines()
+    assert any(line.startswith(f"refused or not compared: {missing}: ") for line in lines)
+    assert any(line.startswith("held high glitch solver") for line in lines)
 
 
 def solve_command(*extra):
