@@ -7,6 +7,7 @@ file that ngspice reads for it and the ngspice version, and each entry carries t
 """
 
 import contextlib
+import ctypes
 import fcntl
 import functools
 import hashlib
@@ -169,7 +170,6 @@ def least_points(end, largest):
 def run(folder, deck, expect=()):
     """Runs one deck in its own folder and returns {name: value} of the expected results. A transient must reach
     the end time of its own tran line."""
-    global _child
     folder = Path(folder)
     timing = transient(deck)
     if timing and timing[2] is not None and (needed := least_points(*timing[:2])) > timing[2]:
@@ -185,14 +185,11 @@ def run(folder, deck, expect=()):
         raise RunError(f"{folder}: ngspice is not on PATH")
     with subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment(), stdin=subprocess.DEVNULL,
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace") as child:
-        _child = child
         try:
             text, _ = child.communicate()
         except BaseException:
             child.kill()
             raise
-        finally:
-            _child = None
     (folder / "ngspice.log").write_text(text)
     end, _, budget = timing or (None, None, None)
     return check(folder, text, child.returncode, expect, end, title(deck), budget)
@@ -523,7 +520,10 @@ def workers():
 
 # Interrupts
 
-_child = None
+# prctl's option that sends the calling process a signal when its parent dies
+PR_SET_PDEATHSIG = 1
+# seconds that a pool worker is given to end itself before it and its process group are killed
+GRACE_S = 5
 
 
 def _stop(number, frame):
@@ -545,18 +545,38 @@ def interruptible():
             signal.signal(number, handler)
 
 
-def _end_child(number, frame):
-    """A pool worker's SIGTERM: its ngspice is killed by its process id before the worker exits."""
-    if _child is not None and _child.poll() is None:
-        _child.kill()
-        _child.wait()
-    os._exit(128 + number)
+def _end_group(number, frame):
+    """A pool worker's SIGTERM: the worker and every process that it started, its ngspice among them, are killed
+    together."""
+    # The handler may interrupt Popen.wait while that holds its lock, and a handler that waited for the ngspice
+    # again would wait for that lock for ever. One kill of the group takes no lock and waits for nothing.
+    os.killpg(0, signal.SIGKILL)
 
 
-def _worker():
-    # A terminal's Ctrl-C reaches the whole process group; the main process alone decides what stops.
+def _worker(parent):
+    """A pool worker's start: it leads a process group of its own, which its ngspice runs join, and ends that group
+    on SIGTERM and when the main process dies."""
+    # the main process alone decides what stops
     signal.signal(signal.SIGINT, signal.SIG_IGN)
-    signal.signal(signal.SIGTERM, _end_child)
+    os.setpgid(0, 0)
+    signal.signal(signal.SIGTERM, _end_group)
+
+    # parent's death, also by SIGKILL
+    libc = ctypes.CDLL(None, use_errno=True)
+    if libc.prctl(PR_SET_PDEATHSIG, signal.SIGTERM, 0, 0, 0) != 0:
+        error = ctypes.get_errno()
+        raise OSError(error, f"prctl(PR_SET_PDEATHSIG): {os.strerror(error)}")
+    # a parent that died before prctl sends nothing
+    if os.getppid() != parent:
+        _end_group(signal.SIGTERM, None)
+
+
+def _kill(worker):
+    """Kills a pool worker and then its process group, which holds the ngspice that it started."""
+    worker.kill()
+    with contextlib.suppress(ProcessLookupError):
+        os.killpg(worker.pid, signal.SIGKILL)
+    worker.join()
 
 
 def _abandon(pool):
@@ -568,10 +588,9 @@ def _abandon(pool):
         for child in children:
             child.terminate()
         for child in children:
-            child.join(5)
+            child.join(GRACE_S)
             if child.is_alive():
-                child.kill()
-                child.join()
+                _kill(child)
     finally:
         for number, handler in before.items():
             signal.signal(number, handler)
@@ -609,6 +628,12 @@ class Progress:
         elif self.done == self.count:
             print(self.line(), file=self.stream, flush=True)
 
+    def close(self):
+        """Ends the line that a stopped phase leaves open on a terminal, so that the next message has a line of its
+        own."""
+        if self.live and 0 < self.done < self.count:
+            print(file=self.stream, flush=True)
+
 
 def each(function, jobs, what="runs"):
     """function(job) for every job on a process pool, in order. A failed job lets the others finish and then
@@ -620,7 +645,9 @@ def each(function, jobs, what="runs"):
     results, failed, progress = [None] * len(jobs), {}, Progress(what, len(jobs))
     count = min(workers(), len(jobs))
     with interruptible():
-        pool = ProcessPoolExecutor(max_workers=count, initializer=_worker)
+        # Forked workers have this process as their parent, whose death they watch.
+        pool = ProcessPoolExecutor(max_workers=count, mp_context=multiprocessing.get_context("fork"),
+                                   initializer=_worker, initargs=(os.getpid(),))
         try:
             futures = {pool.submit(function, job): at for at, job in enumerate(jobs)}
             waiting = set(futures)
@@ -637,6 +664,7 @@ def each(function, jobs, what="runs"):
                     progress.step()
         except BaseException:
             _abandon(pool)
+            progress.close()
             raise
         pool.shutdown()
     if failed:

@@ -1,6 +1,8 @@
 """A real characterisation stopped by SIGINT or SIGTERM ends within seconds, leaves no ngspice behind and keeps the
-points that finished for the next start."""
+points that finished for the next start. A run whose main process is killed takes its pool workers and their ngspice
+with it."""
 
+import contextlib
 import os
 import signal
 import subprocess
@@ -17,6 +19,10 @@ CELL = "sg13g2_IOPadIn"
 
 # polls of the run folders, 0.1 s apart, before the test gives up on the run finishing a point
 POLLS = 1200
+# polls, 0.02 s apart, within which a run stopped by SIGTERM to its group and all that it started must be gone
+QUICK_POLLS = 50
+# polls, 0.1 s apart, within which the workers of a killed run and their ngspice must be gone
+ENDING_POLLS = 50
 
 
 def finished(root):
@@ -35,8 +41,73 @@ def ngspice_in(root):
     return found
 
 
+def processes():
+    """{process id: (parent's process id, state)} of every process."""
+    found = {}
+    for entry in Path("/proc").iterdir():
+        if not entry.name.isdigit():
+            continue
+        try:
+            status = (entry / "stat").read_text()
+        except OSError:
+            continue
+        state, parent = status[status.rindex(")") + 2:].split()[:2]
+        found[int(entry.name)] = (int(parent), state)
+    return found
+
+
+def started_by(pid):
+    """Process ids of the processes below pid: its pool workers and their ngspice."""
+    table, found, parents = processes(), set(), [pid]
+    while parents:
+        parent = parents.pop()
+        for child, (above, _) in table.items():
+            if above == parent and child not in found:
+                found.add(child)
+                parents.append(child)
+    return found
+
+
+def living(pids):
+    """The processes of pids that have not ended; a zombie has ended."""
+    table = processes()
+    return sorted(pid for pid in pids if pid in table and table[pid][1] != "Z")
+
+
 def ignore_interrupts():
     signal.signal(signal.SIGINT, signal.SIG_IGN)
+
+
+def launch(tmp_path):
+    """(process, folder of its runs) of a real characterisation in a session of its own."""
+    env = dict(os.environ, OPXTALK_WORKERS="2", PDK="ihp-sg13g2")
+    command = [sys.executable, "-m", "opxtalk.cli", "characterise", "--cell", CELL, "--corner", TYP, "--levels", "0",
+               "--out", str(tmp_path)]
+    child = subprocess.Popen(command, env=env, cwd=tmp_path, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                             text=True, start_new_session=True)
+    return child, tmp_path
+
+
+def running(child, root, count=2):
+    """Waits until count ngspice processes run under root; false where the run ended first or never got there."""
+    for _ in range(POLLS):
+        if child.poll() is not None:
+            return False
+        if len(ngspice_in(root)) >= count:
+            return True
+        time.sleep(0.1)
+    return False
+
+
+def end(child, family, root):
+    """Kills what is left of a run and returns its stderr; the processes are the run's own, named by their ids."""
+    if child.poll() is None:
+        os.killpg(child.pid, signal.SIGKILL)
+    for pid in living(family) + ngspice_in(root):
+        with contextlib.suppress(ProcessLookupError):
+            os.kill(pid, signal.SIGKILL)
+    _, error = child.communicate(timeout=60)
+    return error
 
 
 @pytest.mark.parametrize("number, group, background", [
@@ -82,3 +153,46 @@ def test_interrupted_run_stops_and_keeps_its_finished_points(tmp_path, monkeypat
         slew, load = (float(part[1:]) for part in path.parent.name.split("_"))
         figures = liberty.measure_point((cell, cell.arc("pad_p2c"), kit.corner(TYP), slew, load, path.parent))
         assert figures["delay_rise"] > 0
+
+
+def test_sigterm_to_the_group_ends_the_run_within_a_second(tmp_path):
+    child, root = launch(tmp_path)
+    family = set()
+    try:
+        assert running(child, root), "the run ended, or started no two ngspice, before the signal"
+        family = started_by(child.pid)
+        begun = time.monotonic()
+        os.killpg(child.pid, signal.SIGTERM)
+        for _ in range(QUICK_POLLS):
+            if child.poll() is not None and not living(family) and not ngspice_in(root):
+                break
+            time.sleep(0.02)
+        took = time.monotonic() - begun
+        left = living(family) + ngspice_in(root)
+        code = child.poll()
+    finally:
+        error = end(child, family, root)
+
+    main = "had ended" if code is not None else "still ran"
+    assert code is not None and took < 1 and not left, f"{took:.2f} s after the signal the main process {main}, " \
+        f"and of the workers and ngspice {left} still ran"
+    assert code == 128 + signal.SIGTERM, error
+    assert "stopped by SIGTERM" in error and "Traceback" not in error
+
+
+def test_killed_run_takes_its_workers_and_their_ngspice_with_it(tmp_path):
+    child, root = launch(tmp_path)
+    family = set()
+    try:
+        assert running(child, root), "the run ended, or started no two ngspice, before the signal"
+        family = started_by(child.pid)
+        os.kill(child.pid, signal.SIGKILL)
+        for _ in range(ENDING_POLLS):
+            if not living(family) and not ngspice_in(root):
+                break
+            time.sleep(0.1)
+        left = living(family) + ngspice_in(root)
+    finally:
+        end(child, family, root)
+
+    assert len(family) >= 4 and not left, f"of the workers and ngspice {sorted(family)}, {left} outlived the run"

@@ -292,3 +292,21 @@ def test_progress_is_one_line_a_phase():
     halfway.start -= 10
     halfway.done = 1
     assert re.search(r"1/4 runs, 0\.10 runs/s, 10 s, 30 s left", halfway.line())
+
+
+def test_a_stopped_phase_leaves_no_line_open_on_a_terminal():
+    stream = Stream(True)
+    progress = spice.Progress("grid", 3, stream)
+    progress.step()
+    progress.close()
+    assert stream.text.count("\n") == 1 and stream.text.endswith("\n")
+
+    # nothing to end before the first step, after the last one or off a terminal
+    for tty, steps in ((True, 0), (True, 3), (False, 1)):
+        stream = Stream(tty)
+        progress = spice.Progress("grid", 3, stream)
+        for _ in range(steps):
+            progress.step()
+        before = stream.text
+        progress.close()
+        assert stream.text == before
