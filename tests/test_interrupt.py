@@ -1,9 +1,10 @@
 """A real characterisation stopped by SIGINT or SIGTERM ends within seconds, leaves no ngspice behind and keeps the
-points that finished for the next start. A run whose main process is killed takes its pool workers and their ngspice
-with it."""
+points that finished for the next start. A bench ends the same way, and a run whose main process is killed takes its
+pool workers and their ngspice with it."""
 
 import contextlib
 import os
+import shutil
 import signal
 import subprocess
 import sys
@@ -21,7 +22,7 @@ CELL = "sg13g2_IOPadIn"
 POLLS = 1200
 # polls, 0.02 s apart, within which a run stopped by SIGTERM to its group and all that it started must be gone
 QUICK_POLLS = 50
-# polls, 0.1 s apart, within which the workers of a killed run and their ngspice must be gone
+# polls, 0.1 s apart, within which a run stopped by SIGINT, or killed, and all that it started must be gone
 ENDING_POLLS = 50
 
 
@@ -78,14 +79,29 @@ def ignore_interrupts():
     signal.signal(signal.SIGINT, signal.SIG_IGN)
 
 
-def launch(tmp_path):
-    """(process, folder of its runs) of a real characterisation in a session of its own."""
+def project(tmp_path):
+    """A copy of the project without build/, so that the xtalk bench finds no cached playback and runs ngspice."""
+    copy = tmp_path / "project"
+    shutil.copytree(kit.ROOT, copy, ignore=shutil.ignore_patterns(".git", "build", "tests", "__pycache__",
+                                                                   "*.egg-info", ".pytest_cache"))
+    return copy
+
+
+def launch(kind, tmp_path, points=("1",)):
+    """(process, folder of its runs) of a real run in a session of its own: a characterisation, or the xtalk bench
+    on a copy of the project."""
     env = dict(os.environ, OPXTALK_WORKERS="2", PDK="ihp-sg13g2")
-    command = [sys.executable, "-m", "opxtalk.cli", "characterise", "--cell", CELL, "--corner", TYP, "--levels", "0",
-               "--out", str(tmp_path)]
+    if kind == "characterise":
+        root = tmp_path
+        command = [sys.executable, "-m", "opxtalk.cli", "characterise", "--cell", CELL, "--corner", TYP, "--levels",
+                   "0", "--out", str(tmp_path)]
+    else:
+        root = project(tmp_path)
+        env["PYTHONPATH"] = str(root)
+        command = [sys.executable, "-m", "opxtalk.benches.xtalk", "--corner", TYP, "--points", *points]
     child = subprocess.Popen(command, env=env, cwd=tmp_path, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
                              text=True, start_new_session=True)
-    return child, tmp_path
+    return child, root
 
 
 def running(child, root, count=2):
@@ -155,8 +171,9 @@ def test_interrupted_run_stops_and_keeps_its_finished_points(tmp_path, monkeypat
         assert figures["delay_rise"] > 0
 
 
-def test_sigterm_to_the_group_ends_the_run_within_a_second(tmp_path):
-    child, root = launch(tmp_path)
+@pytest.mark.parametrize("kind", ["characterise", "xtalk bench"])
+def test_sigterm_to_the_group_ends_the_run_within_a_second(tmp_path, kind):
+    child, root = launch(kind, tmp_path)
     family = set()
     try:
         assert running(child, root), "the run ended, or started no two ngspice, before the signal"
@@ -181,7 +198,7 @@ def test_sigterm_to_the_group_ends_the_run_within_a_second(tmp_path):
 
 
 def test_killed_run_takes_its_workers_and_their_ngspice_with_it(tmp_path):
-    child, root = launch(tmp_path)
+    child, root = launch("characterise", tmp_path)
     family = set()
     try:
         assert running(child, root), "the run ended, or started no two ngspice, before the signal"
@@ -196,3 +213,38 @@ def test_killed_run_takes_its_workers_and_their_ngspice_with_it(tmp_path):
         end(child, family, root)
 
     assert len(family) >= 4 and not left, f"of the workers and ngspice {sorted(family)}, {left} outlived the run"
+
+
+@pytest.mark.parametrize("phase", ["playback", "solve"])
+def test_sigint_ends_a_bench_with_one_line(tmp_path, phase):
+    """The xtalk bench stopped while ngspice runs, and while the solver works on the sample before any run."""
+    child, root = launch("xtalk bench", tmp_path, points=("1",) if phase == "playback" else ("1", "2", "3"))
+    family = set()
+    try:
+        if phase == "playback":
+            assert running(child, root, 1), "the bench ended, or started no ngspice, before the signal"
+        else:
+            # the bench writes the netlist just before it solves the sample, which takes seconds
+            netlist = root / kit.NETLIST.relative_to(kit.ROOT)
+            for _ in range(POLLS):
+                if netlist.exists() or child.poll() is not None:
+                    break
+                time.sleep(0.1)
+            assert netlist.exists() and child.poll() is None, "the bench ended, or wrote no netlist, before the signal"
+        family = started_by(child.pid)
+        os.kill(child.pid, signal.SIGINT)
+        for _ in range(ENDING_POLLS):
+            if child.poll() is not None and not living(family) and not ngspice_in(root):
+                break
+            time.sleep(0.1)
+        left = living(family) + ngspice_in(root)
+        code = child.poll()
+    finally:
+        error = end(child, family, root)
+
+    assert code == 128 + signal.SIGINT, error
+    assert error.splitlines() == ["xtalk: stopped by SIGINT"]
+    assert not left
+    if phase == "solve":
+        assert not (root / spice.RUNS.relative_to(kit.ROOT)).exists(), "the signal reached the bench after its " \
+            "playback began"

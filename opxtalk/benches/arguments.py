@@ -1,17 +1,35 @@
 """The arguments that every bench of ours takes: its corner and signoff's configuration."""
 
 import argparse
+import functools
 import os
+import sys
 import tomllib
 from pathlib import Path
 
-from .. import kit
+from .. import kit, spice
 
 CONFIG = kit.ROOT / "signoff" / "opxtalk.toml"
 
 
 class BenchError(RuntimeError):
     pass
+
+
+def interruptible(name):
+    """A bench's main that SIGINT and SIGTERM end with one line on stderr and the exit status 128 + the signal's
+    number, as they end the opxtalk command, wherever they reach it."""
+    def wrap(main):
+        @functools.wraps(main)
+        def stoppable(argv=None):
+            try:
+                with spice.interruptible():
+                    return main(argv)
+            except spice.Interrupted as stop:
+                print(f"{name}: {stop}", file=sys.stderr)
+                return 128 + stop.number
+        return stoppable
+    return wrap
 
 
 def parser(prog, description):

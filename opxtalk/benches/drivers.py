@@ -63,6 +63,7 @@ def report(comparisons, corner):
     return lines
 
 
+@arguments.interruptible("drivers")
 def main(argv=None):
     parser = arguments.parser("python3 -m opxtalk.benches.drivers",
                               "Play the driver model back against the transistor pads at midpoints.")

@@ -176,6 +176,7 @@ def report(comparisons, corner):
     return lines
 
 
+@arguments.interruptible("inout")
 def main(argv=None):
     parser = arguments.parser("python3 -m opxtalk.benches.inout",
                               "Check what signoff does not simulate on the in/out pads.")

@@ -241,6 +241,7 @@ def report(entries, corner):
     return lines
 
 
+@arguments.interruptible("kitref")
 def main(argv=None):
     parser = arguments.parser("opxtalk kitref", "Compare our Liberty with the kit's tables.")
     parser.add_argument("--ours", help="our Liberty (default: lib/opxtalk_CORNER.lib)")

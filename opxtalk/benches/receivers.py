@@ -281,6 +281,7 @@ def report(checks, corner):
     return lines + [describe(one) for one in checks]
 
 
+@arguments.interruptible("receiver check")
 def main(argv=None):
     parser = arguments.parser("python3 -m opxtalk.benches.receivers",
                               "Check the receivers' pis against the transistor pads, at 1 GHz and on a 1 mm line.")

@@ -301,6 +301,7 @@ def report(judged, corner_name, pending=None, drop=True):
     return lines
 
 
+@arguments.interruptible("xtalk")
 def main(argv=None):
     parser = arguments.parser("python3 -m opxtalk.benches.xtalk",
                               "Solve the CI sample and play it back on the transistor pads.")
