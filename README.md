@@ -24,8 +24,11 @@ in `build/`. doc/results.md gives the run count and time of the runs that wrote 
 prints one line on stderr with its count of runs, the rate and the time left.
 
 Each point keeps its results in its run folder with the hash of the decks that made them, so a later start reuses
-every point that finished. SIGINT or SIGTERM cancels the queued points, ends the running ngspice processes and
-exits with 130 or 143. A run narrowed with `--cell` writes only the per-cell files of its cells in `build/lib/`,
+every point that finished. SIGINT or SIGTERM, to the process or to its whole process group, cancels the queued
+points, ends the running ngspice processes within a second and exits with 130 or 143, and a bench ends the same way
+with one line on stderr. Each pool worker leads a process group of its own with the ngspice runs that it starts,
+and that group ends when the main process dies, also by SIGKILL. Note that Ctrl-Z therefore stops the main process
+alone, and its workers finish the runs they hold. A run narrowed with `--cell` writes only the per-cell files of its cells in `build/lib/`,
 and `opxtalk merge` or `opxtalk drivers` narrowed the same way refuses to replace a library or model file that holds
 other cells.
 
@@ -44,6 +47,12 @@ other cells.
 refinement, and prints it with its error. It also writes the sample's per-cell Liberty to `lib/sample/`. CI compares
 those files and the ones in `models/sample/` with the sample written afresh, and a test requires each of them to
 equal its cell's part of the merged files.
+
+`opxtalk solve` and `opxtalk playback` refuse a number that is not finite or lies outside its range as they read it,
+and name the argument. `--scale` must be above zero, `--k` and `--w` at least zero, `--slew` within the driver
+tables' 0.02 to 2.5 ns, `--step` above zero and `--segments` 1 or more. The xtalk bench refuses the same `--step` and
+a `--points` number outside the CI sample. `opxtalk playback` prints every figure that it could compare and exits
+with 1 when a case was refused or could not be compared.
 
 ## Cells
 
@@ -90,6 +99,10 @@ each mode's chain matrix is summed as a power series in s and truncated at fourt
 and the receivers' pis close the chain. The far-end voltages then follow in closed form from the poles of an
 eighth-order denominator, for sources that start at their DC point and ramp with any skew. Newton-Raphson finds the
 last 50% crossing of a victim and the peak of a glitch on that closed form.
+
+On a very short line, such as the local line at `--scale 0.001`, the line's own poles are faster than one step of
+the 4,000-point search grid, and a waveform can turn between two grid points. The solver then refuses the case as
+too short for its time grid and gives it no figure.
 
 | module | holds |
 | --- | --- |

@@ -501,9 +501,10 @@ typical corner's committed models, at point 5 (10 mm, k = 2, the 4 mA in/out pad
 The xtalk bench solves the eight points of the CI sample on the committed models at a c2p input slew of 0.1 ns and
 plays each point's five cases back in ngspice. Both lines are ladders of 64 uniform segments, the transistor driver
 pads sit at the near ends with c2p inputs as the solver's, and the receiving pads sit at the far ends. Each run's
-window ends eight Elmore constants of the line after the later pad's edge, and a run whose far end still moves by
-more than 5 mV over its last tenth fails. The largest step is 8 ps on the local lines and 100 ps on the long ones.
-The figures below were printed by `python3 -m opxtalk.benches.xtalk --corner CORNER` at commit cee43bb.
+window covers the whole c2p ramp, the later pad's edge and eight Elmore constants of the line. A far end that still
+moves by more than 5 mV over the window's last tenth is run again with the window doubled, at most twice, and then
+fails. The largest step is 8 ps on the local lines and 100 ps on the long ones. The figures below were printed by
+`python3 -m opxtalk.benches.xtalk --corner CORNER` at commit cee43bb.
 
 | corner | delay (% of bound) | push-out (% of bound) | glitch (mV) | points kept | points dropped |
 | --- | --- | --- | --- | --- | --- |
