@@ -171,7 +171,10 @@ def run(folder, deck, expect=()):
     """Runs one deck in its own folder and returns {name: value} of the expected results. A transient must reach
     the end time of its own tran line."""
     folder = Path(folder)
-    timing = transient(deck)
+    try:
+        timing = transient(deck)
+    except RunError as error:
+        raise RunError(f"{folder}: {error}") from error
     if timing and timing[2] is not None and (needed := least_points(*timing[:2])) > timing[2]:
         end, largest, budget = timing
         raise RunError(f"{folder}: a transient of {end:.4g} s at a largest step of {largest:.4g} s needs at least "

@@ -82,7 +82,7 @@ def test_transient_whose_largest_step_cannot_reach_its_end_is_refused_before_it_
     ("tran 1e-11 1e-08 0 inf", "cannot read the end time"), ("tran 1e-11 -1e-08 0 1e-11", "above zero"),
     ("tran 1e-11 1e-08 0 1e-11\ntran 1e-11 2e-08 0 1e-11", "2 transients")])
 def test_garbled_transient_line_is_refused(tmp_path, line, words):
-    with pytest.raises(spice.RunError, match=words):
+    with pytest.raises(spice.RunError, match=re.escape(str(tmp_path / "garbled")) + ": .*" + words):
         spice.run(tmp_path / "garbled", rc_deck(f".control\nstop after 100\n{line}\nquit\n.endc"))
     assert not (tmp_path / "garbled").exists()
 
