@@ -555,6 +555,18 @@ Counted from time zero, the C_eff loop had given the rising victim of point 2 at
 falling aggressor's 0.22 pF, and a push-out of 114 ps. With the charge counted from the start of each pad's own edge,
 the victim takes 0.32 pF and the solver's push-out is 67.03 ps against the transistor pads' 66.30 ps.
 
+### Windows and the cache
+
+Before commit 7d913e0 the window counted only the half of the c2p ramp after the crossing. The 16 and 30 mA pads on
+the local line then failed as "window too short" at c2p slews of 1.1 ns and above, and a run that stopped on ngspice's
+step budget was measured and cached as it stood. With the whole c2p ramp counted, every case of both pads at 1.1 ns
+and at 2.5 ns settles in its first window (`test_local_line_plays_back_at_large_input_slews`). At the bench's 0.1 ns
+the window grows by 0.125 ns. The bench run by signoff in CI on a clean clone of 6b0626b printed the same four
+figures at every corner as the table above, which the same bench at e55aba1 printed too. Its point lines agreed to
+the printed digit, with two exceptions that the longer windows cause by moving ngspice's time points. At the
+typical corner two playback delays of point 4 moved by 0.01 and 0.02 ps, which moved its push-out error from 157.9%
+to 158.0% of the bound. At the fast corner two held offsets moved by 0.1 mV.
+
 ### Where the error comes from
 
 The same bench with `--kind driver-models` puts the solver's own settled Thevenin sources and R_hold in place of the
