@@ -1,14 +1,13 @@
 """The opxtalk command."""
 
 import argparse
-import math
 import shlex
 import sys
 from pathlib import Path
 
 from . import kit, liberty, spice
 from .pads import characteristic, driver, receiver
-from .benches import xtalk
+from .benches import arguments, xtalk
 from .xtalk import playback, sweep, workloads
 from .xtalk.solver import SolverError
 
@@ -236,8 +235,9 @@ def play(args):
     """The five cases of one point played back in ngspice beside the solver's."""
     found, line, figures = solved(args)
     if figures[0].error:
+        reason = too_short(args, line, figures[:1])
         sys.exit(f"opxtalk playback: the solver refused the quiet case: {figures[0].error}" +
-                 (f"; a larger --scale than {args.scale:g} is needed" if figures[0].short else ""))
+                 (f"; {reason}" if reason else ""))
     point = playback.Point(args.pad, args.workload, line, args.k, args.w, args.slew, args.skew, found)
     jobs = playback.point_jobs(point, figures[0].sources["victim"].t_r, args.kind,
                                args.step * 1e-12 if args.step else None, args.segments,
@@ -255,57 +255,13 @@ def play(args):
         sys.exit(f"opxtalk playback: {', '.join(names)} could not be compared")
 
 
-def levels(text):
-    try:
-        value = int(text)
-    except ValueError:
-        value = -1
-    if value < 0:
-        raise argparse.ArgumentTypeError(f"{text!r} is not a count of interval splits, 0 or more")
-    return value
-
-
-def finite(text):
-    try:
-        value = float(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"{text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise argparse.ArgumentTypeError(f"{text!r} is not a finite number")
-    return value
-
-
-def at_least_zero(text):
-    value = finite(text)
-    if value < 0:
-        raise argparse.ArgumentTypeError(f"{text!r} is below zero")
-    return value
-
-
-def above_zero(text):
-    value = finite(text)
-    if not value > 0:
-        raise argparse.ArgumentTypeError(f"{text!r} is not above zero")
-    return value
-
-
 def c2p_slew(text):
     """An input slew in ns on the driver tables, whose slews are those of the Liberty's c2p arcs."""
-    value = finite(text)
+    value = arguments.finite(text)
     low, high = liberty.C2P_SLEWS[0], liberty.C2P_SLEWS[-1]
     if not low <= value <= high:
         raise argparse.ArgumentTypeError(f"{text!r} ns lies outside the driver tables' slews of {low:g} to "
                                          f"{high:g} ns")
-    return value
-
-
-def segment_count(text):
-    try:
-        value = int(text)
-    except ValueError:
-        value = 0
-    if value < 1:
-        raise argparse.ArgumentTypeError(f"{text!r} is not a count of ladder segments, 1 or more")
     return value
 
 
@@ -314,12 +270,15 @@ def point_arguments(command):
                          help=f"a corner of the specification (default: {SAMPLE_CORNER})")
     command.add_argument("--pad", required=True, choices=workloads.PADS, help="the driver pad of both lines")
     command.add_argument("--workload", required=True, choices=workloads.NAMES, help="a line of the second paper")
-    command.add_argument("--scale", type=above_zero, default=1.0,
+    command.add_argument("--scale", type=arguments.above_zero, default=1.0,
                          help="the line's length in units of the workload's")
-    command.add_argument("--k", type=at_least_zero, default=1.0, help="defect factor of the coupling capacitance")
-    command.add_argument("--w", type=at_least_zero, default=0.0, help="defect factor of the mutual conductance")
+    command.add_argument("--k", type=arguments.at_least_zero, default=1.0,
+                         help="defect factor of the coupling capacitance")
+    command.add_argument("--w", type=arguments.at_least_zero, default=0.0,
+                         help="defect factor of the mutual conductance")
     command.add_argument("--slew", type=c2p_slew, required=True, help="c2p input slew in ns")
-    command.add_argument("--skew", type=finite, default=0.0, help="the aggressor's lag in units of the victim's t_r")
+    command.add_argument("--skew", type=arguments.finite, default=0.0,
+                         help="the aggressor's lag in units of the victim's t_r")
     command.add_argument("--models", default="models", help="the model files (default: models)")
 
 
@@ -338,7 +297,8 @@ def main(argv=None):
     commands.add_parser("netlist", help="write the characterisation netlist").set_defaults(run=netlist)
     one = with_selection(commands.add_parser("characterise", help="characterise cells into OUT/lib/CORNER/CELL.*"))
     one.add_argument("--out", default="build", help="the build folder (default: build)")
-    one.add_argument("--levels", type=levels, default=liberty.LEVELS, help="interval splits at most (default: 2)")
+    one.add_argument("--levels", type=arguments.count(0, "interval splits"), default=liberty.LEVELS,
+                     help="interval splits at most (default: 2)")
     one.add_argument("--arc", action="append", choices=ARCS,
                      help="run only this arc of each cell that has it; writes no Liberty (default: every arc)")
     one.set_defaults(run=characterise)
@@ -372,8 +332,8 @@ def main(argv=None):
     point_arguments(one)
     one.add_argument("--kind", choices=playback.KINDS, default=playback.TRANSISTOR,
                      help="what ends the lines in ngspice (default: the transistor pads)")
-    one.add_argument("--step", type=xtalk.step_ps, help="largest ngspice step in ps (default: the workload's)")
-    one.add_argument("--segments", type=segment_count, default=playback.SEGMENTS,
+    one.add_argument("--step", type=arguments.step_ps, help="largest ngspice step in ps (default: the workload's)")
+    one.add_argument("--segments", type=arguments.count(1, "ladder segments"), default=playback.SEGMENTS,
                      help=f"ladder segments a line (default: {playback.SEGMENTS})")
     one.set_defaults(run=play)
 

@@ -129,7 +129,8 @@ def test_playback_command_names_the_scale_of_a_line_too_short_for_its_quiet_case
     with pytest.raises(SystemExit) as stop:
         cli.main(["playback", "--pad", PAD, "--workload", "local", "--slew", "0.1", "--scale", str(SHORT)])
     assert stop.value.code.startswith(f"opxtalk playback: the solver refused the quiet case: {TOO_SHORT}")
-    assert stop.value.code.endswith("; a larger --scale than 0.001 is needed")
+    assert stop.value.code.endswith("; the 0.001 mm line of --scale 0.001 is too short for the solver's time grid, "
+                                    "so a larger --scale is needed")
 
 
 def test_playback_command_names_the_scale_of_a_line_too_short_for_a_later_case(monkeypatch, capsys):

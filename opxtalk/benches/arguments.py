@@ -2,6 +2,7 @@
 
 import argparse
 import functools
+import math
 import os
 import sys
 import tomllib
@@ -30,6 +31,54 @@ def interruptible(name):
                 return 128 + stop.number
         return stoppable
     return wrap
+
+
+def finite(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"{text!r} is not a finite number")
+    return value
+
+
+def at_least_zero(text):
+    value = finite(text)
+    if value < 0:
+        raise argparse.ArgumentTypeError(f"{text!r} is below zero")
+    return value
+
+
+def above_zero(text):
+    value = finite(text)
+    if not value > 0:
+        raise argparse.ArgumentTypeError(f"{text!r} is not above zero")
+    return value
+
+
+def step_ps(text):
+    """The largest ngspice step in ps, which must be finite and above zero in s too."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number of ps") from None
+    if not (math.isfinite(value) and value * 1e-12 > 0):
+        raise argparse.ArgumentTypeError(f"{text!r} ps is no step for ngspice, which needs a finite step above zero")
+    return value
+
+
+def count(least, what):
+    """An argument type of whole numbers from least up, its error naming what they count."""
+    def whole(text):
+        try:
+            value = int(text)
+        except ValueError:
+            value = least - 1
+        if value < least:
+            raise argparse.ArgumentTypeError(f"{text!r} is not a count of {what}, {least} or more")
+        return value
+    return whole
 
 
 def parser(prog, description):

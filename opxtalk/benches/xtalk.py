@@ -8,7 +8,6 @@ name, and it is left out of the figures.
 """
 
 import argparse
-import math
 import sys
 from dataclasses import dataclass, field
 
@@ -174,18 +173,7 @@ def opposite_less_quiet(found):
     return found["opposite"].delay - found["quiet"].delay
 
 
-# Arguments of the bench, and the step that `opxtalk playback` shares
-
-def step_ps(text):
-    """The largest ngspice step in ps, which must be finite and above zero in s too."""
-    try:
-        value = float(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"{text!r} is not a number of ps") from None
-    if not (math.isfinite(value) and value * 1e-12 > 0):
-        raise argparse.ArgumentTypeError(f"{text!r} ps is no step for ngspice, which needs a finite step above zero")
-    return value
-
+# Arguments of the bench
 
 def sample_point(text):
     numbers = [one.number for one in workloads.CI_SAMPLE]
@@ -310,7 +298,7 @@ def main(argv=None):
                         help="what ends the lines in ngspice (default: the transistor pads)")
     parser.add_argument("--points", type=sample_point, nargs="+", metavar="N",
                         help="sample points (default: all eight)")
-    parser.add_argument("--step", type=step_ps, help="largest ngspice step in ps (default: the workload's)")
+    parser.add_argument("--step", type=arguments.step_ps, help="largest ngspice step in ps (default: the workload's)")
     args = parser.parse_args(argv)
     try:
         corner = arguments.corner(args)
