@@ -7,7 +7,8 @@ to 32. Rows 33 to 41 come from the review of the plan's third change, each with 
 the solver on the committed models found rows 42 and 43, and rows 44 and 45 follow from them. Rows 46, 50 and 51
 come from the review of the plan's fourth change and are covered by the transistor playback of the CI sample. Rows
 52 to 55 come from a trial of the tool with interrupts, narrowed runs and damaged inputs, and rows 61 to 64 from a
-trial of the playback as a new user would run it. Rows 56 to 60 belong to the output-stage driver, which is not
+trial of the playback as a new user would run it. Row 65 comes from a trial of the written Liberty in OpenSTA
+and on one timed path. Rows 56 to 60 belong to the output-stage driver, which is not
 built yet. Each row gives the failing case, its severity, the fix or
 the reason for none, and the test or run that covers it. A part that does not exist yet is marked "not built yet", and its key in
 ``signoff/pending`` names the part that will cover the case.
@@ -465,3 +466,9 @@ the reason for none, and the test or run that covers it. A part that does not ex
      - A cached run's folder ends in the first 16 digits of its key, and the run holds a lock on its key, so two
        decks never share a folder and one deck asked twice at once runs once.
      - ``test_two_playbacks_that_differ_only_in_slew_run_at_once``, ``test_same_deck_asked_twice_at_once_runs_once``
+   * - 65
+     - The disable figures were called the pad's release, but OpenSTA reads them as a slew, a false
+       max_transition violation. A weak cell's c2p misses path_delay at the slow corner.
+     - moderate
+     - Both are stated, and path_delay stays pending.
+     - doc/results.md, ``signoff/pending``

@@ -55,9 +55,14 @@ A disabled pad floats, so it never crosses a threshold of its own accord, and so
 release can be seen. We chose a termination to the middle of the swing so that both releases, from 1 and from 0,
 are measured in one run against the same resistor. With the driver on, the termination moves the pad from its rail
 by less than 5% of the swing for the weakest pad, and each run checks that bound. A released pad then moves with the
-time constant of 5 kOhm and the pad's load, and it never crosses 90%, so the transition is taken from its slope. Note
-that both disable figures therefore grow with the load, and that the transition mostly describes the termination.
-STA should take them as the time at which the pad stops driving, not as a slew that the pad produces.
+time constant of 5 kOhm and the pad's load, and it never crosses 90%, so the transition is taken from its slope.
+Both disable figures therefore include the termination's time constant with the load. At large loads the delay is
+mostly that time constant rather than the driver's turn-off, and the transition describes the termination alone.
+
+OpenSTA takes the disable transition as the slew of the pad's driver, so its slew check can report a released in/out
+pad above max_transition at loads where the pad's own edges stay well inside it. OpenSTA 3.1.0 on the committed
+Liberty, with one sg13g2_IOPadInOut4mA, 0.1 ns on c2p and c2p_en and 1 pF on the pad, reports such a violation at
+every corner. The pad's load vertex keeps the slew of its port, so the pad to p2c arc is not disturbed.
 
 The internal power of the enable arc is written so that a timer, which looks both events of a kind up by the
 output's rise or fall, gets the right energy over a whole enable and release. rise_power holds the mean of the
